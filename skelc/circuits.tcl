@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------
+# circuits.tcl    circuit table of every C-element function
+# ----------------------------------------------------------------------
+# A device row is {name type drain gate source width length role}, in um.
+# Bulks go to VDD for PMOS and VSS for NMOS.
+
+namespace eval skelc::circuits {
+    variable functions [dict create]
+    variable built {c2wf}
+}
+
+# ----------------------------------------------------------------------
+# c2wf: symmetric Weak-Feedback
+# ----------------------------------------------------------------------
+# Provisional sizes until the keeper sweep chooses them.
+#   input stacks   0.84 um PMOS, 0.64 um NMOS, both at minimum length,
+#                  so the stack wins over the keeper at 0.8 V
+#   keeper PMOS    0.15/0.44 um, lengthened because long PMOS leak less
+#   keeper NMOS    two 0.15/0.13 um in series, stacked instead of long
+#                  because a long NMOS leaks more in this kit
+#   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
+dict set skelc::circuits::functions c2wf {
+    inputs  {A B}
+    output  Z
+    sizes {
+        1 {
+            input_p   0.84
+            input_n   0.64
+            keeper_p  {0.15 0.44}
+            keeper_n  {0.15 0.13}
+            output_p  1.12
+            output_n  0.74
+        }
+    }
+}
+
+proc skelc::circuits::known {function} {
+    variable functions
+    dict exists $functions $function
+}
+
+proc skelc::circuits::is_built {function} {
+    variable built
+    expr {$function in $built}
+}
+
+proc skelc::circuits::info_of {function} {
+    variable functions
+    if {![dict exists $functions $function]} {
+        error "skelc: unknown function '$function'"
+    }
+    dict get $functions $function
+}
+
+proc skelc::circuits::sizes {function drive} {
+    set info [info_of $function]
+    if {![dict exists $info sizes $drive]} {
+        error "skelc: function '$function' has no sizes for drive $drive"
+    }
+    dict get $info sizes $drive
+}
+
+proc skelc::circuits::cell_name {function drive stack} {
+    # the l variant is the one that -stack 2 selects
+    set variant [expr {$stack == 2 ? "l" : ""}]
+    return "${function}${variant}_${drive}"
+}
+
+# ----------------------------------------------------------------------
+# device list
+# ----------------------------------------------------------------------
+proc skelc::circuits::devices {function drive} {
+    set size [sizes $function $drive]
+    dict with size {}
+    set lmin 0.13
+    lassign $keeper_p keeper_p_w keeper_p_l
+    lassign $keeper_n keeper_n_w keeper_n_l
+
+    switch -- $function {
+        c2wf {
+            return [list \
+                [list MPA  pmos p1 A VDD $input_p  $lmin      input] \
+                [list MPB  pmos Y  B p1  $input_p  $lmin      input] \
+                [list MNB  nmos Y  B n1  $input_n  $lmin      input] \
+                [list MNA  nmos n1 A VSS $input_n  $lmin      input] \
+                [list MPK  pmos Y  Z VDD $keeper_p_w $keeper_p_l keeper] \
+                [list MNK1 nmos Y  Z nk  $keeper_n_w $keeper_n_l keeper] \
+                [list MNK2 nmos nk Z VSS $keeper_n_w $keeper_n_l keeper] \
+                [list MPO  pmos Z  Y VDD $output_p $lmin      output] \
+                [list MNO  nmos Z  Y VSS $output_n $lmin      output] \
+            ]
+        }
+        default {
+            error "skelc: function '$function' has no circuit yet"
+        }
+    }
+}
+
+proc skelc::circuits::ports {function} {
+    set info [info_of $function]
+    concat [dict get $info inputs] [dict get $info output] VDD VSS
+}
+
+package provide skelc::circuits 0.1

@@ -16,6 +16,7 @@ namespace eval skelc::place {
         poly_diff     0.07 \
         pcut_diff     0.14 \
         metal_space   0.18 \
+        m1_endcap     0.05 \
         diff_side     0.17 \
         jog           0.07 \
     ]
@@ -158,7 +159,6 @@ proc skelc::place::c2wf {size} {
     set p_out_cut_bot [expr {$p_out_bot + [r diff_cut]}]
     lappend shapes [rect ndc $rail_cut_left $n_cut_bot [expr {$rail_cut_left + $cut}] $n_in_cut_top]
     lappend shapes [rect ndc $y_cut $n_cut_bot [expr {$y_cut + $cut}] $n_in_cut_top]
-    lappend shapes [rect ndc $rail_cut $n_cut_bot [expr {$rail_cut + $cut}] $n_out_cut_top]
     lappend shapes [rect ndc $z_cut $n_cut_bot [expr {$z_cut + $cut}] $n_out_cut_top]
     lappend shapes [rect pdc $rail_cut_left $p_in_cut_bot [expr {$rail_cut_left + $cut}] $p_cut_top]
     lappend shapes [rect pdc $y_cut $p_in_cut_bot [expr {$y_cut + $cut}] $p_cut_top]
@@ -172,8 +172,13 @@ proc skelc::place::c2wf {size} {
     set z_cut_bot [expr {$y_wire_top + [r metal_space]}]
 
     # the VDD contact beside the output gate stays clear of the Z wire
-    set rail_p_cut_bot [expr {max($p_out_cut_bot, $z_cut_bot + $cut + [r metal_space])}]
+    set rail_p_cut_bot [expr {max($p_out_cut_bot, \
+        $z_cut_bot + $cut + [r metal_space] + [r m1_endcap])}]
+    # the VSS contact beside the output gate stays clear of the Y wire
+    set rail_n_cut_top [expr {min($n_out_cut_top, \
+        $y_wire_bot - [r metal_space] - [r m1_endcap])}]
     lappend shapes [rect pdc $rail_cut $rail_p_cut_bot [expr {$rail_cut + $cut}] $p_cut_top]
+    lappend shapes [rect ndc $rail_cut $n_cut_bot [expr {$rail_cut + $cut}] $rail_n_cut_top]
 
     # gate contacts of the inputs, pads facing left
     set in_cut_bot $gate_cut_bot
@@ -200,29 +205,34 @@ proc skelc::place::c2wf {size} {
     lappend shapes [rect pc $k_cut_left $z_cut_bot [expr {$k_cut_left + $cut}] \
         [expr {$z_cut_bot + $cut}]]
 
-    # supply stubs
+    # supply stubs; metal ends 0.05 past each cut along the stub (M1.c1)
+    set cap [r m1_endcap]
     set rail [dict get $skelc::template::row rail_half_height]
     set height [dict get $skelc::template::row row_height]
-    lappend shapes [rect metal1 $rail_cut_left $rail [expr {$rail_cut_left + $cut}] $n_in_cut_top]
-    lappend shapes [rect metal1 $rail_cut $rail [expr {$rail_cut + $cut}] $n_out_cut_top]
-    lappend shapes [rect metal1 $rail_cut_left $p_in_cut_bot [expr {$rail_cut_left + $cut}] \
-        [expr {$height - $rail}]]
-    lappend shapes [rect metal1 $rail_cut $rail_p_cut_bot [expr {$rail_cut + $cut}] \
-        [expr {$height - $rail}]]
+    lappend shapes [rect metal1 $rail_cut_left $rail [expr {$rail_cut_left + $cut}] \
+        [expr {$n_in_cut_top + $cap}]]
+    lappend shapes [rect metal1 $rail_cut $rail [expr {$rail_cut + $cut}] \
+        [expr {$rail_n_cut_top + $cap}]]
+    lappend shapes [rect metal1 $rail_cut_left [expr {$p_in_cut_bot - $cap}] \
+        [expr {$rail_cut_left + $cut}] [expr {$height - $rail}]]
+    lappend shapes [rect metal1 $rail_cut [expr {$rail_p_cut_bot - $cap}] \
+        [expr {$rail_cut + $cut}] [expr {$height - $rail}]]
 
     # Y: drains of both stacks and the keeper, to the output gate
-    lappend shapes [rect metal1 $y_cut $n_cut_bot [expr {$y_cut + $cut}] $p_cut_top]
+    lappend shapes [rect metal1 $y_cut [expr {$n_cut_bot - $cap}] [expr {$y_cut + $cut}] \
+        [expr {$p_cut_top + $cap}]]
     lappend shapes [rect metal1 $y_cut $y_wire_bot $out_cut_right $y_wire_top]
 
     # Z: output drains, to the keeper gate
     set z_right [expr {$z_cut + $cut + 0.14}]
-    lappend shapes [rect metal1 $z_cut $n_cut_bot $z_right $p_cut_top]
-    lappend shapes [rect metal1 [expr {$k_cut_left - 0.05}] $z_cut_bot $z_cut \
+    lappend shapes [rect metal1 $z_cut [expr {$n_cut_bot - $cap}] $z_right \
+        [expr {$p_cut_top + $cap}]]
+    lappend shapes [rect metal1 [expr {$k_cut_left - $cap}] $z_cut_bot $z_cut \
         [expr {$z_cut_bot + $cut}]]
 
     # input pins, widened to the left
     set pin_bot [expr {$in_cut_bot - 0.05}]
-    set pin_top [expr {$p_in_cut_bot - [r metal_space]}]
+    set pin_top [expr {$p_in_cut_bot - $cap - [r metal_space]}]
     set a_cut_right [expr {$gate_a + $lmin - $pad_enclosure}]
     set b_cut_right [expr {$gate_b + $lmin - $pad_enclosure}]
     set a_pin [list [expr {$rail_cut_left - 0.02}] $pin_bot $a_cut_right $pin_top]

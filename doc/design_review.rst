@@ -38,7 +38,7 @@ raised by a second review of the plan.
        carry the 5 % gap row, and one-edge inputs must switch with
        their threshold between 20 % and 80 % of VDD (sections 2.1
        and 7.2).
-     - Not built yet (``skelc:plan:thresholds``).
+     - Not built yet (``plan:thresholds``).
    * - R2
      - Conventional cells have no zone 3, so kmax and the geometric
        mean were undefined, and 1.3 kmin still missed the 5 % gap at
@@ -47,7 +47,7 @@ raised by a second review of the plan.
      - Zones are set by the point where the gap reaches 5 % (k5).
        Weak-Feedback cells take the geometric mean of k5 and kmax, and
        conventional cells take 1.3 k5 bounded by leakage (section 2.3).
-     - Not built yet (``skelc:plan:keeper_sweep``).
+     - Not built yet (``plan:keeper_sweep``).
    * - R3
      - Long NMOS devices leak more in this kit, so a long stacked
        keeper made the l cells leak more than their base cells.
@@ -56,7 +56,7 @@ raised by a second review of the plan.
        minimum length. The l cells cut the dominant off devices, and
        each must leak at least 20 % less than its base cell (sections
        2.2 and 8.3).
-     - Not built yet (``skelc:plan:leakage_bench``).
+     - Not built yet (``plan:leakage_bench``).
    * - R4
      - With input stages the size of sg13g2_inv_1, c2cv_1 needs a
        keeper that makes its worst held state leak more than the kit
@@ -64,8 +64,8 @@ raised by a second review of the plan.
      - high
      - The conventional input stage is reduced to about 0.37/0.56 um,
        and the keeper is bounded by the leakage row (section 2.3).
-     - Not built yet (``skelc:plan:keeper_sweep``,
-       ``skelc:plan:leakage_bench``).
+     - Not built yet (``plan:keeper_sweep``,
+       ``plan:leakage_bench``).
    * - R5
      - A slow side-input edge flipped Z before the ramp, and the deck
        read 0 V for both ramp lengths, so the doubling test passed a
@@ -74,15 +74,15 @@ raised by a second review of the plan.
      - Side edges take 1 ns at a 0.1 ns step. The deck checks Z before
        the ramp and the crossing inside it, and a test case that flips
        early must fail (section 7.1).
-     - Not built yet (``skelc:plan:thresholds``).
+     - Not built yet (``plan:thresholds``).
    * - R6
      - The runner stopped with an error on a cell in zone 3, so the
        sweep and the study could not record kmax.
      - medium
      - A run that does not switch is returned as its own result, and
        only the specification rows fail on it (section 6).
-     - Not built yet (``skelc:plan:runner``,
-       ``skelc:plan:thresholds``).
+     - Not built yet (``plan:runner``,
+       ``plan:thresholds``).
    * - R7
      - The plan's own figures put CI at about 174 minutes on 2 cores,
        with the keeper sweep left out of the budget.
@@ -90,7 +90,7 @@ raised by a second review of the plan.
      - The budget is kept in core-minutes. Ramps are 5 us at a 50 ns
        step, holds use a 1 us step, decks and faults touch one cell,
        and the sweep runs only in ``make study`` (section 12).
-     - Not built yet (``skelc:plan:runner``).
+     - Not built yet (``plan:runner``).
    * - R8
      - The reset PMOS of c2wfr could not overcome the keeper at 0.8 V,
        and nothing in the plan checked it.
@@ -98,8 +98,8 @@ raised by a second review of the plan.
      - Reset and set devices are sized against the keeper at every
        sweep point, and the one-edge row covers RESET_B and SET
        (sections 2.3 and 7.2).
-     - Not built yet (``skelc:plan:keeper_sweep``,
-       ``skelc:plan:thresholds``).
+     - Not built yet (``plan:keeper_sweep``,
+       ``plan:thresholds``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale
        netlist after a size change, and ``build`` could write c2aspl_1,
@@ -110,7 +110,7 @@ raised by a second review of the plan.
        a name that ``signoff/skelc.toml`` does not list (sections 1
        and 2.1).
      - Name check by ``tests/build.test``. Extraction of a missing or
-       stale netlist not built yet (``skelc:plan:extract_stale``).
+       stale netlist not built yet (``plan:extract_stale``).
    * - R10
      - The template test asserted single NWell and pSD edges that some
        kit cells do not have, so it would fail on the kit itself.
@@ -125,7 +125,7 @@ raised by a second review of the plan.
      - medium
      - The bench counts extra and missing edges and runs the
        slow-request and slow-acknowledge cases (section 8.1).
-     - Not built yet (``skelc:plan:slope_bench``).
+     - Not built yet (``plan:slope_bench``).
    * - R12
      - The block fault patched the source netlist while the token test
        read the routed one, and the swapped lane fails on X after reset
@@ -134,19 +134,19 @@ raised by a second review of the plan.
      - The token test also runs on the block netlist, the fault uses
        that run, and X after reset fails with its own message
        (sections 9.2 and 10).
-     - Not built yet (``skelc:plan:block``).
+     - Not built yet (``plan:block``).
    * - L1
      - Decks holding many cells sometimes aborted because the time step
        became too small.
      - low
      - Every deck holds one cell (section 6).
-     - Not built yet (``skelc:plan:runner``).
+     - Not built yet (``plan:runner``).
    * - L2
      - Without its keeper, c2wf drifted in only two of its four held
        states.
      - low
      - The retention bench runs every held state (section 8.2).
-     - Not built yet (``skelc:plan:retention_bench``).
+     - Not built yet (``plan:retention_bench``).
    * - L3
      - The kit's smallest latch was ambiguous, because sg13g2_dlhrq_1
        is the smallest by area and sg13g2_dlhq_1 has the fewest
@@ -154,53 +154,53 @@ raised by a second review of the plan.
      - low
      - Both latches are measured, and sg13g2_dlhrq_1 on the same bench
        is the bound (section 8.3).
-     - Not built yet (``skelc:plan:leakage_bench``).
+     - Not built yet (``plan:leakage_bench``).
    * - L4
      - The flow's Metal1 and Metal2 track pitches are the opposite of
        the tech LEF, so a pin on one grid can miss the router's Via1.
      - low
      - Every signal pin covers a Via1 landing on both grids
        (section 3).
-     - Not built yet (``skelc:plan:block``).
+     - Not built yet (``plan:block``).
    * - L5
      - A conventional keeper at the 5 % gap is about 0.7 of the input
        stage's W/L, which costs about 20 % in delay.
      - low
      - None needed. The delay cost is expected and is reported.
-     - Not built yet (``skelc:plan:characterisation``).
+     - Not built yet (``plan:characterisation``).
    * - L6
      - A keeper_widened patch that breaks the build could be taken for
        a caught fault.
      - low
      - The patch states its factor of four and builds in two fingers
        (section 10).
-     - Not built yet (``skelc:plan:fault_keeper_widened``).
+     - Not built yet (``plan:fault_keeper_widened``).
    * - C1
      - The 50 us and 5 us ramps were checked for lying on the plateau,
        and 50 to 100 us moved the thresholds by less than 0.5 mV.
      - none
      - None needed, no fault found.
-     - Not built yet (``skelc:plan:thresholds``).
+     - Not built yet (``plan:thresholds``).
    * - C2
      - Without its keeper, Z moved 10 % within about 100 us at tt and
        12 us at ss, so a 1 ms hold catches keeper_removed.
      - none
      - None needed, no fault found.
-     - Not built yet (``skelc:plan:retention_bench``,
-       ``skelc:plan:fault_keeper_removed``).
+     - Not built yet (``plan:retention_bench``,
+       ``plan:fault_keeper_removed``).
    * - C3
      - A cell that never switches gives a failed measure, which the
        threshold row scores as a failure, so keeper_widened is caught.
      - none
      - None needed, no fault found.
-     - Not built yet (``skelc:plan:thresholds``,
-       ``skelc:plan:fault_keeper_widened``).
+     - Not built yet (``plan:thresholds``,
+       ``plan:fault_keeper_widened``).
    * - C4
      - The reset protocol and the X rows of the UDPs were checked to
        settle every lane to zero.
      - none
      - None needed, no fault found.
-     - Not built yet (``skelc:plan:block``).
+     - Not built yet (``plan:block``).
    * - N1
      - The threshold bench can measure A of c2asp_1 and c2asn_1 in the
        easy side-input state only (B = 1 while A falls on c2asp_1),
@@ -209,5 +209,5 @@ raised by a second review of the plan.
      - Each edge is measured in every side-input state that enables
        it, and gap_pct takes the lowest VTH and the highest VTL. The
        keeper sweep uses the same rule.
-     - Not built yet (``skelc:plan:thresholds``,
-       ``skelc:plan:keeper_sweep``).
+     - Not built yet (``plan:thresholds``,
+       ``plan:keeper_sweep``).

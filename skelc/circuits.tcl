@@ -6,7 +6,10 @@
 
 namespace eval skelc::circuits {
     variable functions [dict create]
-    variable built {c2wf}
+    # every function of the library (architecture, section 2.1), and the
+    # cells that have sizes and a placement so far
+    variable planned {c2wf c2cv c2asp c2wfr c3wf c2asn c2wfs}
+    variable built {c2wf_1}
 }
 
 # ----------------------------------------------------------------------
@@ -35,13 +38,13 @@ dict set skelc::circuits::functions c2wf {
 }
 
 proc skelc::circuits::known {function} {
-    variable functions
-    dict exists $functions $function
+    variable planned
+    expr {$function in $planned}
 }
 
-proc skelc::circuits::is_built {function} {
+proc skelc::circuits::is_built {cell} {
     variable built
-    expr {$function in $built}
+    expr {$cell in $built}
 }
 
 proc skelc::circuits::info_of {function} {

@@ -57,7 +57,7 @@ proc skelc::draw::um {value} {
 }
 
 proc skelc::draw::paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
@@ -95,14 +95,14 @@ proc skelc::draw::cell {cell layout folder} {
             paint_box $layer $x1 $y1 $x2 $y2
         }
 
-        box 0 0 0 0
+        box values 0 0 0 0
         getcell $implant_cell child 0 0 parent 0 0
 
         set index 0
         foreach label [dict get $layout labels] {
             lassign $label name x1 y1 x2 y2
             incr index
-            box [um $x1] [um $y1] [um $x2] [um $y2]
+            box values [um $x1] [um $y1] [um $x2] [um $y2]
             label $name c metal1
             select area label
             port make $index

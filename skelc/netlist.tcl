@@ -30,13 +30,4 @@ proc skelc::netlist::text {cell function drive} {
     return "[join $lines \n]\n"
 }
 
-proc skelc::netlist::write {path cell function drive} {
-    set text [text $cell $function $drive]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 package provide skelc::netlist 0.1

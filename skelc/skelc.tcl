@@ -63,7 +63,7 @@ proc skelc::build {function args} {
     if {$cell ni [listed_cells]} {
         error "skelc: cell '$cell' is not listed in signoff/skelc.toml"
     }
-    if {![skelc::circuits::is_built $function] || $stack != 1} {
+    if {![skelc::circuits::is_built $cell]} {
         error "skelc: cell '$cell' has no circuit yet"
     }
 
@@ -78,6 +78,7 @@ proc skelc::build {function args} {
     file mkdir $folder
     set mag [skelc::draw::cell $cell $layout $folder]
     set spice [file join $root schematic $cell.spice]
+    file mkdir [file dirname $spice]
     set channel [open $spice w]
     puts -nonewline $channel $schematic
     close $channel

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------
 # kit_template.py    check the skelc row template against a cell library GDS
 # ----------------------------------------------------------------------
-# Usage: $PYTHON_EXE tests/kit_template.py --values FILE --gds GDS [--no-waivers]
+# Usage: $PYTHON_EXE tests/kit_template.py --values FILE --gds GDS [--strict]
 #
 # FILE is the output of tests/template_values.tcl ("name value" lines, um).
 # Every cell of GDS that has a prBoundary shape (boundary_layer, 189/4) is
@@ -32,7 +32,7 @@
 #
 # A kit cell that breaks an exact rule is not hidden by a tolerance: it is
 # listed in KIT_DEVIATIONS with the exact geometry found, printed on every
-# run, and only that exact geometry is accepted (--no-waivers fails it).
+# run, and only that exact geometry is accepted (--strict fails it).
 #
 # Exit 0: all checks pass (one-line summary on stdout, last line).
 # Exit 1: a check failed (every failing cell and item is listed).
@@ -317,7 +317,7 @@ def main(argv):
     ap.add_argument("--values", required=True,
                     help="output of tests/template_values.tcl")
     ap.add_argument("--gds", required=True, help="cell library GDS")
-    ap.add_argument("--no-waivers", action="store_true",
+    ap.add_argument("--strict", action="store_true",
                     help="fail the listed kit deviations too")
     args = ap.parse_args(argv)
 
@@ -362,7 +362,7 @@ def main(argv):
         problems, _ = check_cell(layout, cell, bnd_li, t, measures)
         for item, detail in problems:
             known = KIT_DEVIATIONS.get((cell.name, item))
-            if known == detail and not args.no_waivers:
+            if known == detail and not args.strict:
                 listed.append((cell.name, item, detail))
             else:
                 failures.append((cell.name, item, detail))

@@ -59,9 +59,9 @@ test template-1.1 {the real kit GDS passes} -body {
         [expr {$n > 0}]
 } -result {0 1 1}
 
-test template-1.2 {the kit's exact-rule breaks are listed, and fail without waivers} -body {
+test template-1.2 {the kit's exact-rule breaks are listed, and fail in strict mode} -body {
     lassign [check [values [file join $root skelc template.tcl]] $kitgds \
-                 --no-waivers] code out
+                 --strict] code out
     list $code [lsort -unique [regexp -all -inline \
         {FAIL sg13g2_\w+} $out]]
 } -result {1 {{FAIL sg13g2_a21oi_1} {FAIL sg13g2_einvn_8} {FAIL sg13g2_nor3_2}}}

@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------
+# build.test    skelc::build: refusals, the schematic, and a real build
+# ----------------------------------------------------------------------
+# Run: tclsh tests/build.test
+#
+# The refusals run in plain tclsh against a scratch root under
+# build/tests/, holding only a copy of signoff/skelc.toml, and each test
+# checks that nothing else appeared there.  The build tests copy skelc/
+# and signoff/skelc.toml to a scratch root and run Magic on it; a missing
+# Magic fails them.  Exits 1 when a test fails.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set magic [expr {[info exists ::env(MAGIC)] ? $::env(MAGIC) : "magic"}]
+
+set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
+package require skelc
+
+file mkdir [file join $root build tests]
+set tmp [file join $root build tests build.[pid]]
+file delete -force $tmp
+file mkdir [file join $tmp signoff]
+file copy [file join $root signoff skelc.toml] [file join $tmp signoff]
+set skelc::root $tmp
+
+# every file under a folder, relative to it
+proc files_under {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            foreach inner [files_under $path] {
+                lappend found [file join [file tail $path] $inner]
+            }
+        } else {
+            lappend found [file tail $path]
+        }
+    }
+    lsort $found
+}
+
+# refused ARGS -> {message files-after}
+proc refused {args} {
+    global tmp
+    set code [catch {skelc::build {*}$args} message]
+    list $code $message [files_under $tmp]
+}
+
+set untouched [list signoff/skelc.toml]
+
+test build-1.1 {an unknown function is refused} -body {
+    refused c9xx -drive 1
+} -result [list 1 "skelc: unknown function 'c9xx'" $untouched]
+
+test build-1.2 {drive 3 is refused} -body {
+    refused c2wf -drive 3
+} -result [list 1 "skelc: drive must be 1 or 2, not '3'" $untouched]
+
+test build-1.3 {drive 0 is refused} -body {
+    refused c2wf -drive 0
+} -result [list 1 "skelc: drive must be 1 or 2, not '0'" $untouched]
+
+test build-1.4 {stack 3 is refused} -body {
+    refused c2wf -drive 1 -stack 3
+} -result [list 1 "skelc: stack must be 1 or 2, not '3'" $untouched]
+
+test build-1.5 {a name outside signoff/skelc.toml is refused} -body {
+    refused c2asn -drive 2
+} -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml" $untouched]
+
+test build-1.6 {a listed function not built yet is refused} -body {
+    refused c2cv -drive 1
+} -result [list 1 "skelc: cell 'c2cv_1' has no circuit yet" $untouched]
+
+test build-1.7 {the stacked variant of a built function is refused until drawn} -body {
+    refused c2wf -drive 1 -stack 2
+} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet" $untouched]
+
+test build-1.8 {a second drive of a built function is refused until sized} -body {
+    refused c2wf -drive 2
+} -result [list 1 "skelc: cell 'c2wf_2' has no circuit yet" $untouched]
+
+test build-1.9 {an unknown option is refused} -body {
+    lassign [refused c2wf -drives 1] code message written
+    list $code [string match "skelc: unknown option '-drives'*" $message] $written
+} -result [list 1 1 $untouched]
+
+test build-1.10 {a missing option value is refused} -body {
+    lassign [refused c2wf -drive] code message written
+    list $code [string match "skelc: wrong arguments*" $message] $written
+} -result [list 1 1 $untouched]
+
+test build-1.11 {build outside Magic is refused} -body {
+    refused c2wf -drive 1
+} -result [list 1 "skelc: build draws in Magic; start it with magic -dnull -noconsole -rcfile skelc/magicrc" $untouched]
+
+test build-1.12 {a missing signoff/skelc.toml is refused} -setup {
+    file rename [file join $tmp signoff skelc.toml] [file join $tmp signoff skelc.toml.away]
+} -body {
+    lassign [refused c2wf -drive 1] code message
+    list $code [string match "skelc: cannot read */signoff/skelc.toml" $message]
+} -cleanup {
+    file rename [file join $tmp signoff skelc.toml.away] [file join $tmp signoff skelc.toml]
+} -result {1 1}
+
+test build-1.13 {a signoff/skelc.toml without a cells list is refused} -setup {
+    file rename [file join $tmp signoff skelc.toml] [file join $tmp signoff skelc.toml.away]
+    file copy [file join $cases skelc_no_cells.toml] [file join $tmp signoff skelc.toml]
+} -body {
+    lassign [refused c2wf -drive 1] code message
+    list $code [string match "skelc: */signoff/skelc.toml has no cells list" $message]
+} -cleanup {
+    file delete [file join $tmp signoff skelc.toml]
+    file rename [file join $tmp signoff skelc.toml.away] [file join $tmp signoff skelc.toml]
+} -result {1 1}
+
+# ----------------------------------------------------------------------
+# schematic
+# ----------------------------------------------------------------------
+test build-2.1 {the committed schematic is what the circuit table writes} -body {
+    set channel [open [file join $root schematic c2wf_1.spice]]
+    set committed [read $channel]
+    close $channel
+    expr {$committed eq [skelc::netlist::text c2wf_1 c2wf 1]}
+} -result 1
+
+test build-2.2 {the c2wf_1 schematic has nine devices, bulks on the rails} -body {
+    set text [skelc::netlist::text c2wf_1 c2wf 1]
+    set devices [regexp -all -inline -line {^X\S+ .*$} $text]
+    set bulks {}
+    foreach line $devices {
+        lassign $line name d g s b model
+        lappend bulks "$model:$b"
+    }
+    list [llength $devices] [lsort -unique $bulks]
+} -result {9 {sg13_lv_nmos:VSS sg13_lv_pmos:VDD}}
+
+test build-2.3 {the header names the generator} -body {
+    string match "* c2wf_1 schematic\n* generated by skelc::build*" \
+        [skelc::netlist::text c2wf_1 c2wf 1]
+} -result 1
+
+# ----------------------------------------------------------------------
+# placement
+# ----------------------------------------------------------------------
+test build-3.1 {every c2wf_1 edge is on the 5 nm grid and the width on the site grid} -body {
+    set layout [skelc::place::layout c2wf 1]
+    set off {}
+    foreach shape [dict get $layout shapes] {
+        foreach value [lrange $shape 1 end] {
+            if {abs($value * 200 - round($value * 200)) > 1e-6} {
+                lappend off $shape
+            }
+        }
+    }
+    set sites [expr {[dict get $layout width] / 0.48}]
+    list $off [expr {abs($sites - round($sites)) < 1e-6}] [dict get $layout width]
+} -result {{} 1 3.36}
+
+test build-3.2 {a keeper PMOS too short for two NMOS fingers is refused} -body {
+    set size [skelc::circuits::sizes c2wf 1]
+    dict set size keeper_p {0.15 0.40}
+    catch {skelc::place::c2wf $size} message
+    set message
+} -result {skelc: keeper PMOS length 0.40 cannot cover two NMOS fingers}
+
+# ----------------------------------------------------------------------
+# build in Magic
+# ----------------------------------------------------------------------
+# magic_run FOLDER SCRIPT -> output; the scratch root gets its own skelc
+proc magic_run {folder script} {
+    global magic
+    set path [file join $folder run.tcl]
+    set channel [open $path w]
+    puts $channel $script
+    puts $channel "quit -noprompt"
+    close $channel
+    exec $magic -dnull -noconsole -rcfile [file join $folder skelc magicrc] \
+        $path < /dev/null 2>@1
+}
+
+proc scratch_root {name} {
+    global root tmp
+    set folder [file join $tmp $name]
+    file mkdir [file join $folder signoff]
+    file copy [file join $root skelc] $folder
+    file copy [file join $root signoff skelc.toml] [file join $folder signoff]
+    return $folder
+}
+
+test build-4.1 {skelc::build c2wf -drive 1 writes the cell and its schematic} -body {
+    set folder [scratch_root magic_build]
+    magic_run $folder {skelc::build c2wf -drive 1}
+    set channel [open [file join $folder schematic c2wf_1.spice]]
+    set written [read $channel]
+    close $channel
+    set channel [open [file join $root schematic c2wf_1.spice]]
+    set committed [read $channel]
+    close $channel
+    list [file exists [file join $folder build mag c2wf_1.mag]] \
+        [expr {$written eq $committed}]
+} -result {1 1}
+
+test build-4.2 {a refused build in Magic writes nothing} -body {
+    set folder [scratch_root magic_refused]
+    set before [files_under $folder]
+    set out [magic_run $folder {
+        if {[catch {skelc::build c2cv -drive 1} message]} { puts "REFUSED $message" }
+    }]
+    list [regexp {REFUSED skelc: cell 'c2cv_1' has no circuit yet} $out] \
+        [expr {[lsort [concat $before run.tcl]] eq [files_under $folder]}]
+} -result {1 1}
+
+file delete -force $tmp
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed == 0 ? 0 : 1}]

@@ -1,0 +1,86 @@
+# skelc
+
+skelc is a Tcl package for Magic 8.3 that generates asynchronous C-element
+standard cells for IHP SG13G2. The cells sit on the kit's sg13g2_stdcell
+rows (CoreSite, 0.48 um by 3.78 um), tie their wells under the rails as the
+kit's cells do, and abut the kit's cells on either side. They are sized for
+low standby leakage at reduced supply.
+
+Each cell is described once, as a transistor list in a circuit table. From
+that table the package writes the schematic and draws the layout with Tcl
+procs. The schematic is never read back from the layout. The layout is
+extracted by `signoff extract`, and Magic writes the LEF abstract.
+
+## 1 Cells
+
+The library lists twelve cells. The following table gives the ones that
+are built.
+
+| cell | function | pins | devices | size (um) | area (um2) |
+|---|---|---|---|---|---|
+| c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
+
+The area of c2wf_1 is the figure `c2wf_1.area_um2 = 12.701` of the
+`signoff run signoff/skelc.toml` of 2026-12-22, made from the commit that
+adds this README. The kit-built C-element of sg13g2_nand2_1,
+sg13g2_o21ai_1 and sg13g2_nand2_1 takes 23.6 um2 (1.92, 2.40 and 1.92 um
+wide, from the kit's LEF), so c2wf_1 takes 54 % of its area.
+
+c2wf_1 holds two series input stacks on the storage node Y, an output
+inverter (the sizes of sg13g2_inv_1) and an always-on keeper. The keeper
+PMOS is 0.15/0.44 um, and the keeper NMOS is two 0.15/0.13 um devices in
+series, because a long NMOS leaks more than a short one in this kit. These
+sizes are provisional until the keeper sweep chooses them.
+
+The other eleven cells (c2cv_1, c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1,
+c2asn_1, c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
+`signoff/skelc.toml` and not drawn yet. Each has its rows in
+`signoff/pending`.
+
+## 2 Set-up
+
+The following tools are needed. They are on the machine image, and
+`.ci/run` fails with a message naming any that is missing.
+
+| tool | use |
+|---|---|
+| Magic 8.3 | drawing, LEF |
+| `signoff` | extraction and sign-off |
+| KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS |
+| tclsh 8.6 with tcltest, GNU make | tests and targets |
+| IHP SG13G2 kit under `$PDK_ROOT` | rules, device models, kit cells |
+
+Two commands build and test the library.
+
+    make lib     # draw every built cell, write its LEF, extract it
+    make test    # the project's tests; the last line is "N passed, N failed"
+
+One cell can also be built by hand in Magic.
+
+    magic -dnull -noconsole -rcfile skelc/magicrc
+    % skelc::build c2wf -drive 1
+    % skelc::views c2wf_1
+
+`skelc::build` writes `build/mag/c2wf_1.mag` and `schematic/c2wf_1.spice`.
+It refuses an unknown function, a drive other than 1 or 2, a stack other
+than 1 or 2, a cell that `signoff/skelc.toml` does not list and a cell that
+has no circuit yet, and it writes nothing on a refusal. `skelc::views`
+writes `build/lef/CELL.lef`. After a layout change, `make lef` copies the
+built LEF over the committed one in `lef/`, which signoff compares with
+each new build.
+
+## 3 Sign-off
+
+`signoff` is the project's sign-off command, and `make signoff` runs it on
+`signoff/skelc.toml`. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, each row with its reason. That list also holds every
+part of the design that is not built yet, under keys beginning `plan:`,
+and no release is cut while it holds a row.
+
+The specification is `signoff/skelc.limits.toml`, an exact copy of the
+locked file, and it is never edited here. The review of the design and the
+cover of each finding are in `doc/design_review.rst`.
+
+`.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
+`signoff/pending` and ends with the summary line of the tests.

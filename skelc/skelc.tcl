@@ -4,7 +4,7 @@
 
 namespace eval skelc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    namespace export build views
+    namespace export build views thresholds
 }
 
 # ----------------------------------------------------------------------
@@ -60,9 +60,7 @@ proc skelc::build {function args} {
         error "skelc: stack must be 1 or 2, not '$stack'"
     }
     set cell [skelc::circuits::cell_name $function $drive $stack]
-    if {$cell ni [listed_cells]} {
-        error "skelc: cell '$cell' is not listed in signoff/skelc.toml"
-    }
+    check_listed $cell
     if {![skelc::circuits::is_built $cell]} {
         error "skelc: cell '$cell' has no circuit yet"
     }
@@ -91,9 +89,7 @@ proc skelc::build {function args} {
 # Liberty and Verilog views are not written yet; only the LEF abstract.
 proc skelc::views {cell} {
     variable root
-    if {$cell ni [listed_cells]} {
-        error "skelc: cell '$cell' is not listed in signoff/skelc.toml"
-    }
+    check_listed $cell
     set mag [file join $root build mag $cell.mag]
     if {![file exists $mag]} {
         error "skelc: no layout $mag; run skelc::build first"
@@ -112,6 +108,117 @@ proc skelc::views {cell} {
         cd $here
     }
     return [file join $folder $cell.lef]
+}
+
+# ----------------------------------------------------------------------
+# cell names and extracted netlists
+# ----------------------------------------------------------------------
+# cell_parts CELL -> {function stack drive}
+proc skelc::cell_parts {cell} {
+    if {![regexp {^(c\d[a-z]+)_(\d+)$} $cell -> stem drive]} {
+        error "skelc: '$cell' is not a cell name"
+    }
+    if {[skelc::circuits::known $stem]} {
+        return [list $stem 1 $drive]
+    }
+    if {[string index $stem end] eq "l" &&
+        [skelc::circuits::known [string range $stem 0 end-1]]} {
+        return [list [string range $stem 0 end-1] 2 $drive]
+    }
+    error "skelc: '$cell' names no known function"
+}
+
+proc skelc::check_listed {cell} {
+    if {$cell ni [listed_cells]} {
+        error "skelc: cell '$cell' is not listed in signoff/skelc.toml"
+    }
+}
+
+# The extracted netlist, extracted again when it is missing or older
+# than the layout or the schematic.
+proc skelc::extracted {cell} {
+    variable root
+    set netlist [file join $root build extracted $cell.spice]
+    set mag [file join $root build mag $cell.mag]
+    set schematic [file join $root schematic $cell.spice]
+    foreach source [list $mag $schematic] {
+        if {![file exists $source]} {
+            error "skelc: no $source; run skelc::build first"
+        }
+    }
+    if {[file exists $netlist] &&
+        [file mtime $netlist] >= [file mtime $mag] &&
+        [file mtime $netlist] >= [file mtime $schematic]} {
+        return $netlist
+    }
+    set here [pwd]
+    cd $root
+    try {
+        exec signoff extract signoff/skelc.toml $cell 2>@1
+    } on error message {
+        error "skelc: signoff extract of $cell failed: $message"
+    } finally {
+        cd $here
+    }
+    if {![file exists $netlist]} {
+        error "skelc: signoff extract wrote no $netlist"
+    }
+    return $netlist
+}
+
+# ----------------------------------------------------------------------
+# thresholds
+# ----------------------------------------------------------------------
+proc skelc::thresholds {cell args} {
+    variable root
+    set usage "skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? ?-corner tt?"
+    set options [parse_options $usage $args {vdd {1.2 1.0 0.8} corner tt}]
+    set supplies [dict get $options vdd]
+    set corner [dict get $options corner]
+    check_listed $cell
+    if {![llength $supplies]} {
+        error "skelc: no supply given"
+    }
+    foreach vdd $supplies {
+        skelc::spice::check_vdd $vdd
+    }
+    set header [skelc::spice::header $corner]
+    lassign [cell_parts $cell] function
+    set netlist [extracted $cell]
+    set info [skelc::circuits::info_of $function]
+
+    set inputs [dict get $info inputs]
+    set runs [skelc::threshold::run_cell cell $cell \
+        behaviour [dict get $skelc::threshold::behaviours $function] \
+        inputs $inputs output [dict get $info output] \
+        netlist $netlist header $header vdd_list $supplies \
+        folder [file join $root build runs thresholds $cell $corner]]
+
+    puts "$cell thresholds at $corner"
+    puts [format "%-8s %-6s %6s %9s %9s %8s" corner input vdd VTL VTH gap]
+    foreach run $runs {
+        dict for {input data} [dict get $run figures inputs] {
+            puts [format "%-8s %-6s %6.2f %9s %9s %8s" $corner $input [dict get $run vdd] \
+                [volts [dict get $data vtl]] [volts [dict get $data vth]] \
+                [percent [dict get $data gap_pct]]]
+        }
+        foreach result [dict get $run results] {
+            if {[dict get $result status] ne "ok"} {
+                puts "         [skelc::threshold::describe $inputs $result]"
+            }
+        }
+    }
+    return $runs
+}
+
+proc skelc::volts {value} {
+    if {$value eq ""} { return "-" }
+    format "%.4f V" $value
+}
+
+proc skelc::percent {value} {
+    if {$value eq ""} { return "-" }
+    format "%.1f %%" $value
 }
 
 package provide skelc 0.1

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------
+# vt.tcl    threshold bench run by signoff for one cell
+# ----------------------------------------------------------------------
+# signoff runs this once per corner and supply, with the cell named in
+# the bench's cell key, and reads the figures gap_pct, single_min_pct
+# and single_max_pct (% of VDD) from its output. It exits 1 when a
+# simulation fails; a cell that does not switch prints failing figures.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
+package require skelc
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "vt: $name is not set; signoff runs this bench"
+    }
+    return $::env($name)
+}
+
+if {[catch {
+    if {[llength $argv] != 1} {
+        error "vt: usage: tclsh benches/vt.tcl CELL"
+    }
+    set cell [lindex $argv 0]
+    set vdd [skelc::spice::check_vdd [environment SIGNOFF_VDD]]
+    set folder [environment SIGNOFF_DIR]
+    set netlist [environment SIGNOFF_NETLIST]
+    set channel [open [environment SIGNOFF_HEADER]]
+    set header [read $channel]
+    close $channel
+
+    lassign [skelc::cell_parts $cell] function
+    set info [skelc::circuits::info_of $function]
+    set inputs [dict get $info inputs]
+    set runs [skelc::threshold::run_cell cell $cell \
+        behaviour [dict get $skelc::threshold::behaviours $function] \
+        inputs $inputs output [dict get $info output] \
+        netlist $netlist header $header vdd_list [list $vdd] \
+        folder [file join $folder runs]]
+
+    set run [lindex $runs 0]
+    foreach result [dict get $run results] {
+        puts "vt: [skelc::threshold::describe $inputs $result]"
+    }
+    set figures [dict get $run figures]
+    foreach name {gap_pct single_min_pct single_max_pct} {
+        if {[dict exists $figures $name]} {
+            puts [format "%s = %.3f" $name [dict get $figures $name]]
+        }
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,259 @@
+# ----------------------------------------------------------------------
+# spice.tcl    ngspice decks, run pool and result reader
+# ----------------------------------------------------------------------
+
+namespace eval skelc::spice {
+    variable ngspice   ngspice
+    variable max_steps 20000
+
+    # sweep and library corners: kit process section and temperature
+    variable corners {
+        tt      {process tt temp 25}
+        ss      {process ss temp 125}
+        ff      {process ff temp -40}
+        sf_cold {process sf temp -40}
+        sf_hot  {process sf temp 125}
+        fs_cold {process fs temp -40}
+        fs_hot  {process fs temp 125}
+    }
+}
+
+proc skelc::spice::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "skelc: PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        error "skelc: no ihp-sg13g2 kit under PDK_ROOT=$::env(PDK_ROOT)"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc skelc::spice::kit_cells {} {
+    file join [pdk_root] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice
+}
+
+# ----------------------------------------------------------------------
+# corners and supplies
+# ----------------------------------------------------------------------
+proc skelc::spice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "skelc: unknown corner '$name', should be one of [join [dict keys $corners] {, }]"
+    }
+    dict get $corners $name
+}
+
+proc skelc::spice::check_vdd {vdd} {
+    if {![string is double -strict $vdd] || $vdd < 0.6 || $vdd > 1.5} {
+        error "skelc: supply '$vdd' is outside 0.6 to 1.5 V"
+    }
+    return $vdd
+}
+
+# model lines of the project's own runs
+proc skelc::spice::header {corner_name} {
+    set corner [corner $corner_name]
+    set models [file join [pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    return [join [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+    ] \n]
+}
+
+# The kit's .spiceinit finds its OSDI models through $PDK, which a run
+# started from make or signoff may not have, so the paths are written out.
+proc skelc::spice::spiceinit {} {
+    set osdi [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
+    return [join [list \
+        "* written by skelc::spice for one ngspice run" \
+        "set num_threads=1" \
+        "osdi '[file join $osdi psp103.osdi]'" \
+        "osdi '[file join $osdi psp103_nqs.osdi]'" \
+    ] \n]
+}
+
+# ----------------------------------------------------------------------
+# subcircuit ports
+# ----------------------------------------------------------------------
+proc skelc::spice::subckt_ports {path cell} {
+    if {![file readable $path]} {
+        error "skelc: cannot read netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    # continuation lines join the .subckt line
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] &&
+            [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "skelc: netlist $path has no subcircuit $cell"
+}
+
+# ----------------------------------------------------------------------
+# run pool
+# ----------------------------------------------------------------------
+# A job is a dict with name, folder and deck. Every job gets its own
+# folder, deck.sp and .spiceinit. The result of a job is a dict with
+# status (ok or error), message, log and the job's own keys.
+proc skelc::spice::cores {} {
+    if {[info exists ::env(SKELC_JOBS)] && [string is integer -strict $::env(SKELC_JOBS)]
+        && $::env(SKELC_JOBS) > 0} {
+        return $::env(SKELC_JOBS)
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 1
+    }
+    return $count
+}
+
+proc skelc::spice::run {jobs} {
+    variable ngspice
+    variable pending
+    variable running
+    variable results
+    set pending $jobs
+    set running 0
+    set results [dict create]
+    set limit [cores]
+
+    foreach job $jobs {
+        set folder [dict get $job folder]
+        file delete -force $folder
+        file mkdir $folder
+        write_file [file join $folder deck.sp] [dict get $job deck]
+        write_file [file join $folder .spiceinit] [spiceinit]
+    }
+
+    set order {}
+    foreach job $jobs {
+        lappend order [dict get $job name]
+    }
+    while {[llength $pending] || $running} {
+        while {[llength $pending] && $running < $limit} {
+            set job [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            start $job
+        }
+        vwait [namespace current]::running
+    }
+
+    set out {}
+    foreach name $order {
+        lappend out [dict get $results $name]
+    }
+    return $out
+}
+
+proc skelc::spice::start {job} {
+    variable ngspice
+    variable running
+    set folder [dict get $job folder]
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open [list |$ngspice -b deck.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    incr running
+    fileevent $channel readable [list [namespace current]::collect $channel $job ""]
+}
+
+proc skelc::spice::collect {channel job text} {
+    variable running
+    variable results
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list [namespace current]::collect $channel $job $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    set folder [dict get $job folder]
+    write_file [file join $folder run.log] $text
+    dict set job log [file join $folder run.log]
+    dict set job status ok
+    dict set job message ""
+    set problem [log_problem $text]
+    if {$code} {
+        set problem "ngspice exited with an error: [lindex [split $message \n] 0]"
+    }
+    if {$problem ne ""} {
+        dict set job status error
+        dict set job message "deck [file join $folder deck.sp]: $problem"
+    }
+    dict set results [dict get $job name] $job
+    incr running -1
+}
+
+# the first line of an ngspice log that voids a run, or ""
+proc skelc::spice::log_problem {text} {
+    variable max_steps
+    foreach line [split $text \n] {
+        if {[string match "*condition met: stop after*" $line]} {
+            return "stopped after $max_steps steps"
+        }
+        if {[regexp -nocase {^\s*error\y} $line] ||
+            [string match "*no simulations run*" $line] ||
+            [string match "*simulation interrupted*" $line] ||
+            [string match "*Timestep too small*" $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+proc skelc::spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ----------------------------------------------------------------------
+# result reader
+# ----------------------------------------------------------------------
+# Reads a wrdata table written with wr_singlescale and wr_vecnames:
+# a header of column names, then rows of numbers. Returns a dict of
+# columns (lists) under their names.
+proc skelc::spice::read_table {path} {
+    if {![file readable $path]} {
+        error "skelc: no simulation output $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "skelc: simulation output $path holds no data"
+    }
+    set names [lindex $lines 0]
+    set width [llength $names]
+    if {$width < 2 || [lindex $names 0] ne "time"} {
+        error "skelc: simulation output $path has no header line of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != $width} {
+            error "skelc: simulation output $path, line $number: expected $width numbers"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "skelc: simulation output $path, line $number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+package provide skelc::spice 0.1

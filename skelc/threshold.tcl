@@ -1,0 +1,421 @@
+# ----------------------------------------------------------------------
+# threshold.tcl    switching thresholds VTL and VTH of one cell
+# ----------------------------------------------------------------------
+# The method is that of "Robustness analysis and improvement of QDI
+# self-timed circuits", sections 5.3.1 and 6.2, with one input moving at
+# a time. Each measurement stores a known Z, moves the other inputs with
+# 1 ns edges to a state that enables the edge, and then ramps the
+# measured input. Every enabling state of the other inputs is measured.
+
+namespace eval skelc::threshold {
+    # times in seconds
+    variable timing [dict create \
+        settle     100e-9 \
+        edge       1e-9   \
+        ramp_start 300e-9 \
+        ramp       5e-6   \
+        tail       200e-9 \
+        ramp_step  2e-9   \
+    ]
+    # At a 50 ns step the flip of Z fell inside one step, which left
+    # 12 mV of doubt at 1.2 V. A 2 ns step keeps it under 0.5 mV.
+
+    # Z must stay within this share of VDD of its stored level until
+    # the ramp starts
+    variable hold_share 0.1
+
+    # Score of a measurement that fails: it holds no threshold, and every
+    # figure built on it fails its row.
+    variable no_threshold_pct -100.0
+
+    # next-state behaviour of each function
+    variable behaviours {
+        c2wf  symmetric
+        c2cv  symmetric
+        c3wf  symmetric
+        c2asp asp
+        c2asn asn
+        c2wfr reset
+        c2wfs set
+    }
+}
+
+# ----------------------------------------------------------------------
+# behaviour
+# ----------------------------------------------------------------------
+# next_state BEHAVIOUR INPUTS VALUES Z -> the value Z settles to
+proc skelc::threshold::next_state {behaviour inputs values z} {
+    foreach name $inputs value $values {
+        set level($name) $value
+    }
+    set data {}
+    foreach name $inputs {
+        if {$name ni {RESET_B SET}} {
+            lappend data $level($name)
+        }
+    }
+    set all_one  [expr {[lsearch -exact $data 0] < 0}]
+    set all_zero [expr {[lsearch -exact $data 1] < 0}]
+    switch -- $behaviour {
+        inverter  { return [expr {!$level(A)}] }
+        symmetric { set rise $all_one; set fall $all_zero }
+        asp       { set rise $all_one; set fall [expr {!$level(A)}] }
+        asn       { set rise $level(A); set fall $all_zero }
+        reset {
+            if {!$level(RESET_B)} { return 0 }
+            set rise $all_one; set fall $all_zero
+        }
+        set {
+            if {$level(SET)} { return 1 }
+            set rise $all_one; set fall $all_zero
+        }
+        default { error "skelc: unknown behaviour '$behaviour'" }
+    }
+    if {$rise} { return 1 }
+    if {$fall} { return 0 }
+    return $z
+}
+
+proc skelc::threshold::vectors {count} {
+    set out {{}}
+    for {set i 0} {$i < $count} {incr i} {
+        set next {}
+        foreach vector $out {
+            lappend next [concat $vector 0] [concat $vector 1]
+        }
+        set out $next
+    }
+    return $out
+}
+
+# ----------------------------------------------------------------------
+# measurement plan
+# ----------------------------------------------------------------------
+# One row per measurement: input, direction (up or down), stored Z, the
+# starting levels of every input and the enabling levels they move to.
+proc skelc::threshold::plan {behaviour inputs} {
+    set rows {}
+    foreach input $inputs {
+        set index [lsearch -exact $inputs $input]
+        foreach direction {up down} {
+            set from [expr {$direction eq "up" ? 0 : 1}]
+            set to [expr {1 - $from}]
+            foreach stored {0 1} {
+                set start [forcing $behaviour $inputs $index $from $stored]
+                if {$start eq ""} continue
+                foreach vector [vectors [llength $inputs]] {
+                    if {[lindex $vector $index] != $from} continue
+                    set after [lreplace $vector $index $index $to]
+                    if {[next_state $behaviour $inputs $vector $stored] != $stored} continue
+                    if {[next_state $behaviour $inputs $after $stored] == $stored} continue
+                    lappend rows [dict create input $input direction $direction \
+                        stored $stored start $start enable $vector]
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# input levels, with input INDEX at FROM, that store Z whatever it held
+proc skelc::threshold::forcing {behaviour inputs index from stored} {
+    foreach vector [vectors [llength $inputs]] {
+        if {[lindex $vector $index] != $from} continue
+        if {[next_state $behaviour $inputs $vector 0] == $stored &&
+            [next_state $behaviour $inputs $vector 1] == $stored} {
+            return $vector
+        }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------
+# deck
+# ----------------------------------------------------------------------
+# ARGS: cell, ports (the subcircuit's order), inputs, output, vdd,
+# header (model lines), netlist (path), row (a plan row), ramp (s)
+proc skelc::threshold::deck {args} {
+    variable timing
+    dict with args {}
+    dict with timing {}
+    set ramp_end [expr {$ramp_start + $ramp}]
+    set stop [expr {$ramp_end + $tail}]
+
+    set lines {}
+    lappend lines "* skelc threshold deck: $cell [dict get $row input] [dict get $row direction]"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".include [skelc::spice::kit_cells]"
+    lappend lines "vdd vdd 0 $vdd"
+    lappend lines "vss vss 0 0"
+
+    foreach name $inputs first [dict get $row start] enabled [dict get $row enable] {
+        set net [string tolower $name]
+        if {$name eq [dict get $row input]} {
+            set level_from [expr {$first * $vdd}]
+            set level_to [expr {(1 - $first) * $vdd}]
+            set wave "0 $level_from $ramp_start $level_from $ramp_end $level_to"
+        } else {
+            set level_from [expr {$first * $vdd}]
+            set level_to [expr {$enabled * $vdd}]
+            set wave "0 $level_from $settle $level_from [expr {$settle + $edge}] $level_to"
+        }
+        lappend lines "v$net $net 0 pwl($wave)"
+    }
+
+    set nets {}
+    foreach port $ports {
+        switch -- [string toupper $port] {
+            VDD     { lappend nets vdd }
+            VSS     { lappend nets vss }
+            default { lappend nets [string tolower $port] }
+        }
+    }
+    set out [string tolower $output]
+    lappend lines "xdut [join $nets] $cell"
+    lappend lines "xload load $out vdd vss sg13g2_inv_1"
+
+    set probes {}
+    foreach name [concat $inputs [list $output]] {
+        lappend probes "v([string tolower $name])"
+    }
+    lappend lines ".control"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "stop after $skelc::spice::max_steps"
+    lappend lines "tran 0.1n $stop 0 $ramp_step"
+    lappend lines "wrdata data.txt [join $probes]"
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------
+# reading one measurement
+# ----------------------------------------------------------------------
+# Returns a dict: status (ok, flipped, no_switch or late) and, when ok,
+# threshold (V). A status other than ok holds no threshold.
+proc skelc::threshold::measure {table row inputs output vdd ramp} {
+    variable timing
+    variable hold_share
+    set time [dict get $table time]
+    set input [dict get $table "v([string tolower [dict get $row input]])"]
+    set z [dict get $table "v([string tolower $output])"]
+    set ramp_start [dict get $timing ramp_start]
+    set ramp_end [expr {$ramp_start + $ramp}]
+    set half [expr {$vdd / 2.0}]
+    set stored [dict get $row stored]
+    set level [expr {$stored * $vdd}]
+
+    if {[lindex $time end] < $ramp_end + [dict get $timing tail] * 0.99} {
+        error "skelc: simulation ended at [lindex $time end] s, before the ramp and its tail"
+    }
+
+    # Z holds from the end of the settling time to the ramp
+    set watch [expr {[dict get $timing settle] / 2.0}]
+    foreach t $time v $z {
+        if {$t < $watch} continue
+        if {$t > $ramp_start} break
+        if {abs($v - $level) > $hold_share * $vdd} {
+            return [dict create status flipped time $t]
+        }
+    }
+
+    # first crossing of VDD/2 after the ramp starts
+    set previous_t ""
+    foreach t $time v $z x $input {
+        if {$t < $ramp_start} {
+            set previous_t $t; set previous_v $v; set previous_x $x
+            continue
+        }
+        if {$previous_t ne "" &&
+            (($stored == 0 && $previous_v < $half && $v >= $half) ||
+             ($stored == 1 && $previous_v > $half && $v <= $half))} {
+            set share [expr {($half - $previous_v) / ($v - $previous_v)}]
+            set crossing [expr {$previous_t + $share * ($t - $previous_t)}]
+            set threshold [expr {$previous_x + $share * ($x - $previous_x)}]
+            if {$crossing > $ramp_end} {
+                return [dict create status late time $crossing]
+            }
+            return [dict create status ok threshold $threshold time $crossing]
+        }
+        set previous_t $t; set previous_v $v; set previous_x $x
+    }
+    return [dict create status no_switch]
+}
+
+# ----------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------
+# RESULTS: list of dicts {input direction threshold status}. Returns a
+# dict per input (vth, vtl, edges) and the cell's figures gap_pct,
+# single_min_pct and single_max_pct, in % of VDD. VTH is the lowest
+# threshold over the enabling states of the rising input and VTL the
+# highest of the falling one, so the gap is the least one.
+proc skelc::threshold::figures {results vdd} {
+    variable no_threshold_pct
+    set per_input [dict create]
+    foreach result $results {
+        set input [dict get $result input]
+        set direction [dict get $result direction]
+        if {![dict exists $per_input $input]} {
+            dict set per_input $input [dict create up {} down {} failed 0]
+        }
+        if {[dict get $result status] ne "ok"} {
+            dict set per_input $input failed 1
+            dict set per_input $input $direction \
+                [concat [dict get $per_input $input $direction] [list {}]]
+            continue
+        }
+        dict set per_input $input $direction \
+            [concat [dict get $per_input $input $direction] [dict get $result threshold]]
+    }
+
+    set gaps {}
+    set singles {}
+    set single_failed 0
+    set table [dict create]
+    dict for {input data} $per_input {
+        set up [dict get $data up]
+        set down [dict get $data down]
+        set failed [dict get $data failed]
+        set vth [least [ok_values $up]]
+        set vtl [greatest [ok_values $down]]
+        if {[llength $up] && [llength $down]} {
+            if {$failed || $vth eq "" || $vtl eq ""} {
+                set gap $no_threshold_pct
+            } else {
+                set gap [expr {100.0 * ($vth - $vtl) / $vdd}]
+            }
+            lappend gaps $gap
+            dict set table $input [dict create vth $vth vtl $vtl gap_pct $gap edges both]
+        } else {
+            set values [ok_values [concat $up $down]]
+            if {$failed || ![llength $values]} {
+                set single_failed 1
+            }
+            foreach value $values {
+                lappend singles [expr {100.0 * $value / $vdd}]
+            }
+            dict set table $input [dict create vth [least [ok_values $up]] \
+                vtl [greatest [ok_values $down]] gap_pct "" edges one]
+        }
+    }
+
+    set figures [dict create inputs $table]
+    if {[llength $gaps]} {
+        dict set figures gap_pct [least $gaps]
+    }
+    if {[llength $singles] || $single_failed} {
+        if {$single_failed} {
+            dict set figures single_min_pct $no_threshold_pct
+            dict set figures single_max_pct [expr {100.0 - $no_threshold_pct}]
+        } else {
+            dict set figures single_min_pct [least $singles]
+            dict set figures single_max_pct [greatest $singles]
+        }
+    }
+    return $figures
+}
+
+proc skelc::threshold::ok_values {values} {
+    set out {}
+    foreach value $values {
+        if {$value ne ""} {
+            lappend out $value
+        }
+    }
+    return $out
+}
+
+proc skelc::threshold::least {values} {
+    if {![llength $values]} { return "" }
+    set best [lindex $values 0]
+    foreach value $values {
+        if {$value < $best} { set best $value }
+    }
+    return $best
+}
+
+proc skelc::threshold::greatest {values} {
+    if {![llength $values]} { return "" }
+    set best [lindex $values 0]
+    foreach value $values {
+        if {$value > $best} { set best $value }
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------
+# one cell at one corner
+# ----------------------------------------------------------------------
+# ARGS: cell, behaviour, inputs, output, netlist, header, vdd_list,
+# folder, ramp (default 5 us). Returns a list of dicts per supply:
+# vdd, results (one per plan row), figures.
+proc skelc::threshold::run_cell {args} {
+    variable timing
+    set ramp [dict get $timing ramp]
+    dict with args {}
+    set ports [skelc::spice::subckt_ports $netlist $cell]
+    set rows [plan $behaviour $inputs]
+    if {![llength $rows]} {
+        error "skelc: $cell has nothing to measure"
+    }
+
+    set jobs {}
+    foreach vdd $vdd_list {
+        set index 0
+        foreach row $rows {
+            incr index
+            set name "${cell}_[format %.2f $vdd]_$index"
+            set deck [deck cell $cell ports $ports inputs $inputs output $output \
+                vdd $vdd header $header netlist [file normalize $netlist] row $row \
+                ramp $ramp]
+            lappend jobs [dict create name $name folder [file join $folder $name] \
+                deck $deck vdd $vdd row $row]
+        }
+    }
+
+    set finished [skelc::spice::run $jobs]
+    set out {}
+    foreach vdd $vdd_list {
+        set results {}
+        foreach job $finished {
+            if {[dict get $job vdd] != $vdd} continue
+            if {[dict get $job status] ne "ok"} {
+                error "skelc: [dict get $job message]"
+            }
+            set table [skelc::spice::read_table [file join [dict get $job folder] data.txt]]
+            set row [dict get $job row]
+            set result [measure $table $row $inputs $output $vdd $ramp]
+            dict set result input [dict get $row input]
+            dict set result direction [dict get $row direction]
+            dict set result enable [dict get $row enable]
+            dict set result deck [file join [dict get $job folder] deck.sp]
+            lappend results $result
+        }
+        lappend out [dict create vdd $vdd results $results figures [figures $results $vdd]]
+    }
+    return $out
+}
+
+# one line per measurement, for logs and bench output
+proc skelc::threshold::describe {inputs result} {
+    set others {}
+    foreach name $inputs level [dict get $result enable] {
+        if {$name ne [dict get $result input]} {
+            lappend others "$name=$level"
+        }
+    }
+    set text "[dict get $result input] [dict get $result direction] ([join $others {, }])"
+    switch -- [dict get $result status] {
+        ok        { append text ": threshold [format %.4f [dict get $result threshold]] V" }
+        flipped   { append text ": Z left its stored value before the ramp" }
+        no_switch { append text ": Z did not switch during the ramp" }
+        late      { append text ": Z switched after the ramp ended" }
+    }
+    return $text
+}
+
+package provide skelc::threshold 0.1

@@ -86,9 +86,10 @@ proc skelc::spice::subckt_ports {path cell} {
     # continuation lines join the .subckt line
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
-        if {[string equal -nocase [lindex $line 0] .subckt] &&
-            [lindex $line 1] eq $cell} {
-            return [lrange $line 2 end]
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] &&
+            [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
         }
     }
     error "skelc: netlist $path has no subcircuit $cell"
@@ -196,7 +197,7 @@ proc skelc::spice::collect {channel job text} {
 proc skelc::spice::log_problem {text} {
     variable max_steps
     foreach line [split $text \n] {
-        if {[string match "*condition met: stop after*" $line]} {
+        if {[regexp {condition met: stop\s+after} $line]} {
             return "stopped after $max_steps steps"
         }
         if {[regexp -nocase {^\s*error\y} $line] ||

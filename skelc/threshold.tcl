@@ -137,7 +137,9 @@ proc skelc::threshold::forcing {behaviour inputs index from stored} {
 proc skelc::threshold::deck {args} {
     variable timing
     dict with args {}
-    dict with timing {}
+    foreach name {settle edge ramp_start tail ramp_step} {
+        set $name [dict get $timing $name]
+    }
     set ramp_end [expr {$ramp_start + $ramp}]
     set stop [expr {$ramp_end + $tail}]
 

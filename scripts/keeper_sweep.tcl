@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------
+# keeper_sweep.tcl    threshold gap against keeper strength
+# ----------------------------------------------------------------------
+# Usage: tclsh scripts/keeper_sweep.tcl CELL ...   (make study)
+#
+# Writes build/study/keeper_CELL.csv: one line per scale, corner,
+# supply and keeper scale k, with the gap in % of VDD and the first
+# failed measurement's status (no_switch, flipped, late), if any. The
+# schematic netlist is used,
+# with the keeper widths multiplied by k (k >= 1) or the keeper lengths
+# divided by k (k < 1), since the keepers are drawn at minimum width.
+# The NMOS and PMOS keepers are scaled apart, the other one held at its
+# table size.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
+package require skelc
+
+set scales   {0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
+set supplies {1.2 1.0 0.8}
+set corners  {tt ss ff sf_cold sf_hot fs_cold fs_hot}
+
+proc snap {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+# keeper size {width length} scaled by k
+proc scaled {size k} {
+    lassign $size width length
+    if {$k >= 1} {
+        return [list [snap [expr {$width * $k}]] $length]
+    }
+    return [list $width [snap [expr {$length / $k}]]]
+}
+
+proc sweep_cell {cell} {
+    global root scales supplies corners
+    lassign [skelc::cell_parts $cell] function stack drive
+    set info [skelc::circuits::info_of $function]
+    set table_sizes [skelc::circuits::sizes $function $drive]
+    set behaviour [dict get $skelc::threshold::behaviours $function]
+    set folder [file join $root build study $cell]
+    file mkdir $folder
+
+    set lines [list "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,status"]
+    foreach side {n p} {
+        foreach k $scales {
+            set sizes $table_sizes
+            dict set sizes keeper_$side [scaled [dict get $table_sizes keeper_$side] $k]
+            dict set skelc::circuits::functions $function sizes $drive $sizes
+            set netlist [file join $folder ${side}_$k.spice]
+            set channel [open $netlist w]
+            puts -nonewline $channel [skelc::netlist::text $cell $function $drive]
+            close $channel
+
+            foreach corner $corners {
+                set runs [skelc::threshold::run_cell cell $cell behaviour $behaviour \
+                    inputs [dict get $info inputs] output [dict get $info output] \
+                    netlist $netlist header [skelc::spice::header $corner] \
+                    vdd_list $supplies folder [file join $folder runs]]
+                foreach run $runs {
+                    set status ok
+                    foreach result [dict get $run results] {
+                        if {[dict get $result status] ne "ok"} {
+                            set status [dict get $result status]
+                            break
+                        }
+                    }
+                    lassign [dict get $sizes keeper_$side] width length
+                    lappend lines [format "%s,%s,%.2f,%s,%s,%s,%.3f,%s" $side $corner \
+                        [dict get $run vdd] $k $width $length \
+                        [dict get $run figures gap_pct] $status]
+                }
+            }
+            puts "keeper_sweep: $cell $side k=$k done"
+        }
+    }
+    dict set skelc::circuits::functions $function sizes $drive $table_sizes
+
+    set path [file join $root build study keeper_$cell.csv]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "keeper_sweep: wrote $path"
+}
+
+if {![llength $argv]} {
+    puts stderr "usage: tclsh scripts/keeper_sweep.tcl CELL ..."
+    exit 1
+}
+if {[catch {
+    foreach cell $argv {
+        sweep_cell $cell
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -6,6 +6,7 @@
 #               of the diff; [[rebuilt]] compares the two)
 # make test     the project's own tests
 # make signoff  the whole sign-off run; its last line is the verdict
+# make study    keeper sweep of the central cells into doc/study.rst
 
 MAGIC    ?= magic
 TCLSH    ?= tclsh
@@ -13,7 +14,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/skelc.toml
 BUILT    := c2wf_1
 
-.PHONY: lib lef test signoff clean
+.PHONY: lib lef test signoff study clean
 
 lib:
 	$(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
@@ -31,6 +32,12 @@ test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+STUDIED := c2wf_1
+
+study:
+	$(TCLSH) scripts/keeper_sweep.tcl $(STUDIED)
+	$(TCLSH) scripts/study_doc.tcl $(STUDIED)
 
 clean:
 	rm -rf build

@@ -12,9 +12,11 @@ set structures {c2wf weak_feedback c2cv conventional}
 set gap_min 5.0
 set margin 1.3
 
-proc read_sweep {cell} {
+proc read_sweep {cell {path ""}} {
     global root
-    set path [file join $root build study keeper_$cell.csv]
+    if {$path eq ""} {
+        set path [file join $root build study keeper_$cell.csv]
+    }
     if {![file readable $path]} {
         error "study_doc: no $path; run scripts/keeper_sweep.tcl $cell first"
     }
@@ -235,18 +237,23 @@ proc write_doc {cells} {
     return [join $out \n]
 }
 
-if {![llength $argv]} {
-    puts stderr "usage: tclsh scripts/study_doc.tcl CELL ..."
-    exit 1
-}
-if {[catch {
-    set text [write_doc $argv]
+proc main {cells} {
+    global root
+    if {![llength $cells]} {
+        error "usage: tclsh scripts/study_doc.tcl CELL ..."
+    }
+    set text [write_doc $cells]
     set path [file join $root doc study.rst]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     puts "study_doc: wrote $path"
-} message]} {
-    puts stderr $message
-    exit 1
+}
+
+# tests source this file for its procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

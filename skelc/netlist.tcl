@@ -2,7 +2,10 @@
 # netlist.tcl    schematic writer
 # ----------------------------------------------------------------------
 
-namespace eval skelc::netlist {}
+namespace eval skelc::netlist {
+    # source and drain extension past the gate, as in the kit's netlists
+    variable diffusion 0.34
+}
 
 proc skelc::netlist::nm {um} {
     format "%.0fn" [expr {$um * 1000.0}]
@@ -23,8 +26,11 @@ proc skelc::netlist::text {cell function drive} {
             set model sg13_lv_nmos
             set bulk VSS
         }
-        lappend lines [format "X%-4s %-3s %-3s %-3s %-3s %s w=%s l=%s ng=1 m=1" \
-            $name $drain $gate $source $bulk $model [nm $width] [nm $length]]
+        set area [format %.4gp [expr {$width * $skelc::netlist::diffusion}]]
+        set perimeter [format %.4gu [expr {2 * ($width + $skelc::netlist::diffusion)}]]
+        lappend lines [format "X%-4s %-3s %-3s %-3s %-3s %s w=%s l=%s ad=%s as=%s pd=%s ps=%s ng=1 m=1" \
+            $name $drain $gate $source $bulk $model [nm $width] [nm $length] \
+            $area $area $perimeter $perimeter]
     }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"

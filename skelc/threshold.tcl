@@ -146,10 +146,9 @@ proc skelc::threshold::deck {args} {
     set lines {}
     lappend lines "* skelc threshold deck: $cell [dict get $row input] [dict get $row direction]"
     lappend lines $header
-    # The stack node between the input devices has no capacitance in a
-    # schematic netlist, and the time step collapsed there at some keeper
-    # scales. Gear steps and 0.01 fF on every node get through.
-    lappend lines ".option method=gear cshunt=1e-17"
+    # The time step collapsed on the stack nodes at some keeper scales
+    # with the default trapezoidal steps.
+    lappend lines ".option method=gear"
     lappend lines ".include $netlist"
     lappend lines ".include [skelc::spice::kit_cells]"
     lappend lines "vdd vdd 0 $vdd"

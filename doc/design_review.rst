@@ -38,7 +38,10 @@ raised by a second review of the plan.
        carry the 5 % gap row, and one-edge inputs must switch with
        their threshold between 20 % and 80 % of VDD (sections 2.1
        and 7.2).
-     - Not built yet (``plan:thresholds``).
+     - ``skelc::threshold::plan`` and ``figures``, tested in
+       ``tests/threshold.test`` (threshold-1.2, 1.3 and 2.4). The rows
+       of the asymmetric cells wait for those cells
+       (``plan:cell:c2asp_1``).
    * - R2
      - Conventional cells have no zone 3, so kmax and the geometric
        mean were undefined, and 1.3 kmin still missed the 5 % gap at
@@ -47,7 +50,9 @@ raised by a second review of the plan.
      - Zones are set by the point where the gap reaches 5 % (k5).
        Weak-Feedback cells take the geometric mean of k5 and kmax, and
        conventional cells take 1.3 k5 bounded by leakage (section 2.3).
-     - Not built yet (``plan:keeper_sweep``).
+     - ``make study`` (``scripts/keeper_sweep.tcl``), with the zones and
+       the choice tested in ``tests/study.test``. The result is in the
+       keeper sweep document.
    * - R3
      - Long NMOS devices leak more in this kit, so a long stacked
        keeper made the l cells leak more than their base cells.
@@ -74,23 +79,28 @@ raised by a second review of the plan.
      - Side edges take 1 ns at a 0.1 ns step. The deck checks Z before
        the ramp and the crossing inside it, and a test case that flips
        early must fail (section 7.1).
-     - Not built yet (``plan:thresholds``).
+     - ``tests/threshold.test``: threshold-3.1 to 3.5 at each limit, and
+       threshold-5.2 on a cell that flips before the ramp.
    * - R6
      - The runner stopped with an error on a cell in zone 3, so the
        sweep and the study could not record kmax.
      - medium
      - A run that does not switch is returned as its own result, and
        only the specification rows fail on it (section 6).
-     - Not built yet (``plan:runner``,
-       ``plan:thresholds``).
+     - ``tests/threshold.test`` (threshold-2.5 and 3.5), and the sweep,
+       which records such points as "stop".
    * - R7
      - The plan's own figures put CI at about 174 minutes on 2 cores,
        with the keeper sweep left out of the budget.
      - high
      - The budget is kept in core-minutes. Ramps are 5 us at a 50 ns
        step, holds use a 1 us step, decks and faults touch one cell,
-       and the sweep runs only in ``make study`` (section 12).
-     - Not built yet (``plan:runner``).
+       and the sweep runs only in ``make study`` (section 12). The ramp
+       is stepped at 2 ns (row C1), which costs about 0.5 s of one core
+       for each deck.
+     - The time of ``.ci/run``, printed by CI. The budget of the later
+       benches is not measured yet (``plan:slope_bench``,
+       ``plan:retention_bench``, ``plan:leakage_bench``).
    * - R8
      - The reset PMOS of c2wfr could not overcome the keeper at 0.8 V,
        and nothing in the plan checked it.
@@ -98,8 +108,9 @@ raised by a second review of the plan.
      - Reset and set devices are sized against the keeper at every
        sweep point, and the one-edge row covers RESET_B and SET
        (sections 2.3 and 7.2).
-     - Not built yet (``plan:keeper_sweep``,
-       ``plan:thresholds``).
+     - The sweep and the one-edge figures exist. The reset and set
+       cells are not drawn yet (``plan:cell:c2wfr_1``,
+       ``plan:cell:c2wfs_1``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale
        netlist after a size change, and ``build`` could write c2aspl_1,
@@ -109,8 +120,10 @@ raised by a second review of the plan.
        its sources. c2aspl_1 is in the library, and ``build`` refuses
        a name that ``signoff/skelc.toml`` does not list (sections 1
        and 2.1).
-     - Name check by ``tests/build.test``. Extraction of a missing or
-       stale netlist not built yet (``plan:extract_stale``).
+     - Name check by ``tests/build.test``, and extraction of a missing
+       or stale netlist by ``tests/extract.test``. ``skelc::views``
+       writes only LEF, from the layout, so it needs no netlist yet
+       (``plan:extract_stale`` for ``views`` and ``leak``).
    * - R10
      - The template test asserted single NWell and pSD edges that some
        kit cells do not have, so it would fail on the kit itself.
@@ -140,7 +153,8 @@ raised by a second review of the plan.
        became too small.
      - low
      - Every deck holds one cell (section 6).
-     - Not built yet (``plan:runner``).
+     - ``skelc::threshold::deck``, which writes one cell under test and
+       its load into each deck.
    * - L2
      - Without its keeper, c2wf drifted in only two of its four held
        states.
@@ -179,8 +193,9 @@ raised by a second review of the plan.
      - The 50 us and 5 us ramps were checked for lying on the plateau,
        and 50 to 100 us moved the thresholds by less than 0.5 mV.
      - none
-     - None needed, no fault found.
-     - Not built yet (``plan:thresholds``).
+     - None needed, no fault found. The ramp is stepped at 2 ns, not
+       50 ns, because a 50 ns step left 12 mV of doubt in the crossing.
+     - ``tests/threshold.test`` (threshold-5.1, 5 us against 10 us).
    * - C2
      - Without its keeper, Z moved 10 % within about 100 us at tt and
        12 us at ss, so a 1 ms hold catches keeper_removed.
@@ -193,8 +208,8 @@ raised by a second review of the plan.
        threshold row scores as a failure, so keeper_widened is caught.
      - none
      - None needed, no fault found.
-     - Not built yet (``plan:thresholds``,
-       ``plan:fault_keeper_widened``).
+     - ``tests/threshold.test`` (threshold-2.5), and the fault
+       keeper_widened (``plan:fault_keeper_widened`` until it runs).
    * - C4
      - The reset protocol and the X rows of the UDPs were checked to
        settle every lane to zero.
@@ -209,5 +224,6 @@ raised by a second review of the plan.
      - Each edge is measured in every side-input state that enables
        it, and gap_pct takes the lowest VTH and the highest VTL. The
        keeper sweep uses the same rule.
-     - Not built yet (``plan:thresholds``,
-       ``plan:keeper_sweep``).
+     - ``tests/threshold.test`` (threshold-1.2, 1.3 and 2.3). The sweep
+       calls the same measurement. The asymmetric cells are not drawn
+       yet (``plan:cell:c2asp_1``, ``plan:cell:c2asn_1``).

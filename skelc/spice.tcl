@@ -98,9 +98,11 @@ proc skelc::spice::subckt_ports {path cell} {
 # ----------------------------------------------------------------------
 # run pool
 # ----------------------------------------------------------------------
-# A job is a dict with name, folder and deck. Every job gets its own
-# folder, deck.sp and .spiceinit. The result of a job is a dict with
-# status (ok or error), message, log and the job's own keys.
+# A job is a dict with name, folder and deck, and optionally fallback:
+# a second deck, run in the same folder when the time step of the first
+# collapses. Every job gets its own folder, deck.sp and .spiceinit. The
+# result of a job is a dict with status (ok or error), message, log and
+# the job's own keys.
 proc skelc::spice::cores {} {
     if {[info exists ::env(SKELC_JOBS)] && [string is integer -strict $::env(SKELC_JOBS)]
         && $::env(SKELC_JOBS) > 0} {
@@ -113,7 +115,33 @@ proc skelc::spice::cores {} {
 }
 
 proc skelc::spice::run {jobs} {
-    variable ngspice
+    set finished [pool $jobs]
+    set again {}
+    foreach job $finished {
+        if {[dict get $job status] ne "ok" && [dict exists $job fallback] &&
+            [string match "*Timestep too small*" [dict get $job message]]} {
+            dict set job deck [dict get $job fallback]
+            dict unset job fallback
+            lappend again $job
+        }
+    }
+    if {![llength $again]} {
+        return $finished
+    }
+    set retried [dict create]
+    foreach job [pool $again] {
+        dict set job attempts 2
+        dict set retried [dict get $job name] $job
+    }
+    set out {}
+    foreach job $finished {
+        set name [dict get $job name]
+        lappend out [expr {[dict exists $retried $name] ? [dict get $retried $name] : $job}]
+    }
+    return $out
+}
+
+proc skelc::spice::pool {jobs} {
     variable pending
     variable running
     variable results

@@ -136,6 +136,7 @@ proc skelc::threshold::forcing {behaviour inputs index from stored} {
 # header (model lines), netlist (path), row (a plan row), ramp (s)
 proc skelc::threshold::deck {args} {
     variable timing
+    set method gear
     dict with args {}
     foreach name {settle edge ramp_start tail ramp_step} {
         set $name [dict get $timing $name]
@@ -146,9 +147,15 @@ proc skelc::threshold::deck {args} {
     set lines {}
     lappend lines "* skelc threshold deck: $cell [dict get $row input] [dict get $row direction]"
     lappend lines $header
-    # The time step collapsed on the stack nodes at some keeper scales
-    # with the default trapezoidal steps.
-    lappend lines ".option method=gear"
+    # Near the edge of zone 3 the time step can collapse on a stack node
+    # while the cell creeps over. Gear steps get through most such runs,
+    # and the runner repeats the others with trapezoidal steps at a
+    # tighter reltol.
+    if {$method eq "gear"} {
+        lappend lines ".option method=gear"
+    } else {
+        lappend lines ".option method=trap reltol=1e-4"
+    }
     lappend lines ".include $netlist"
     lappend lines ".include [skelc::spice::kit_cells]"
     lappend lines "vdd vdd 0 $vdd"
@@ -374,11 +381,12 @@ proc skelc::threshold::run_cell {args} {
         foreach row $rows {
             incr index
             set name "${cell}_[format %.2f $vdd]_$index"
-            set deck [deck cell $cell ports $ports inputs $inputs output $output \
+            set settings [list cell $cell ports $ports inputs $inputs output $output \
                 vdd $vdd header $header netlist [file normalize $netlist] row $row \
                 ramp $ramp]
             lappend jobs [dict create name $name folder [file join $folder $name] \
-                deck $deck vdd $vdd row $row]
+                deck [deck {*}$settings] fallback [deck {*}$settings method trap] \
+                vdd $vdd row $row]
         }
     }
 

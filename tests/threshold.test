@@ -213,6 +213,49 @@ test threshold-4.5 {a run past the step count fails and names its deck} -body {
     set message
 } -match glob -result {skelc: deck */deck.sp: stopped after 50 steps}
 
+proc fake_jobs {decks} {
+    global tmp
+    set jobs {}
+    set index 0
+    foreach {deck fallback} $decks {
+        set job [dict create name job[incr index] folder [file join $tmp fake $index] deck $deck]
+        if {$fallback ne ""} {
+            dict set job fallback $fallback
+        }
+        lappend jobs $job
+    }
+    return $jobs
+}
+
+proc fake_run {jobs} {
+    global cases
+    set saved $skelc::spice::ngspice
+    set skelc::spice::ngspice [file join $cases fake_ngspice.sh]
+    try {
+        set out {}
+        foreach job [skelc::spice::run $jobs] {
+            lappend out [dict get $job status] \
+                [expr {[dict exists $job attempts] ? [dict get $job attempts] : 1}]
+        }
+        return $out
+    } finally {
+        set skelc::spice::ngspice $saved
+    }
+}
+
+test threshold-4.6 {a collapsed time step is run again with the fallback deck} -body {
+    fake_run [fake_jobs {".option method=gear" ".option method=trap"
+                         ".option method=trap" ""}]
+} -result {ok 2 ok 1}
+
+test threshold-4.7 {a collapsed time step with no fallback is an error} -body {
+    fake_run [fake_jobs {".option method=gear" ""}]
+} -result {error 1}
+
+test threshold-4.8 {a fallback that collapses too is an error} -body {
+    fake_run [fake_jobs {".option method=gear" ".option method=gear"}]
+} -result {error 2}
+
 # ----------------------------------------------------------------------
 # simulations
 # ----------------------------------------------------------------------

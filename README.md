@@ -55,6 +55,10 @@ Two commands build and test the library.
     make lib     # draw every built cell, write its LEF, extract it
     make test    # the project's tests; the last line is "N passed, N failed"
 
+`make study` runs the keeper sweep of the central cells over seven
+corners and three supplies, and writes `doc/study.rst`. It is not part of
+CI.
+
 One cell can also be built by hand in Magic.
 
     magic -dnull -noconsole -rcfile skelc/magicrc
@@ -62,6 +66,9 @@ One cell can also be built by hand in Magic.
     % skelc::views c2wf_1
 
 `skelc::build` writes `build/mag/c2wf_1.mag` and `schematic/c2wf_1.spice`.
+`skelc::thresholds c2wf_1 -vdd {1.2 1.0 0.8} -corner tt` prints VTL, VTH
+and their gap for each input and supply, and extracts the cell first when
+its netlist is missing or older than the layout or the schematic.
 It refuses an unknown function, a drive other than 1 or 2, a stack other
 than 1 or 2, a cell that `signoff/skelc.toml` does not list and a cell that
 has no circuit yet, and it writes nothing on a refusal. `skelc::views`

@@ -12,7 +12,7 @@ MAGIC    ?= magic
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 CONFIG   := signoff/skelc.toml
-BUILT    := c2wf_1
+BUILT    := c2wf_1 c2cv_1
 
 .PHONY: lib lef test signoff study clean
 

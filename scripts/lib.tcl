@@ -7,6 +7,7 @@
 
 set cells {
     {c2wf 1 1}
+    {c2cv 1 1}
 }
 if {[catch {
     foreach row $cells {

@@ -9,7 +9,7 @@ namespace eval skelc::circuits {
     # every function of the library (architecture, section 2.1), and the
     # cells that have sizes and a placement so far
     variable planned {c2wf c2cv c2asp c2wfr c3wf c2asn c2wfs}
-    variable built {c2wf_1}
+    variable built {c2wf_1 c2cv_1}
 }
 
 # ----------------------------------------------------------------------
@@ -30,6 +30,31 @@ dict set skelc::circuits::functions c2wf {
             input_p   0.84
             input_n   0.64
             keeper_p  {0.15 0.44}
+            keeper_n  {0.15 0.13}
+            output_p  1.12
+            output_n  0.74
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# c2cv: symmetric conventional
+# ----------------------------------------------------------------------
+# Provisional sizes until the keeper sweep chooses them.
+#   input stacks   0.56 um PMOS, 0.37 um NMOS, minimum length, small so
+#                  that the keeper stays within the leakage row
+#   keeper PMOS    three 0.15/0.30 um, long because a long PMOS leaks less
+#   keeper NMOS    three 0.15/0.13 um, minimum length because a long NMOS
+#                  leaks more in this kit
+#   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
+dict set skelc::circuits::functions c2cv {
+    inputs  {A B}
+    output  Z
+    sizes {
+        1 {
+            input_p   0.56
+            input_n   0.37
+            keeper_p  {0.15 0.30}
             keeper_n  {0.15 0.13}
             output_p  1.12
             output_n  0.74
@@ -89,6 +114,22 @@ proc skelc::circuits::devices {function drive} {
                 [list MPK  pmos Y  Z VDD $keeper_p_w $keeper_p_l keeper] \
                 [list MNK1 nmos Y  Z nk  $keeper_n_w $keeper_n_l keeper] \
                 [list MNK2 nmos nk Z VSS $keeper_n_w $keeper_n_l keeper] \
+                [list MPO  pmos Z  Y VDD $output_p $lmin      output] \
+                [list MNO  nmos Z  Y VSS $output_n $lmin      output] \
+            ]
+        }
+        c2cv {
+            return [list \
+                [list MPA  pmos p1 A VDD $input_p  $lmin      input] \
+                [list MPB  pmos Y  B p1  $input_p  $lmin      input] \
+                [list MNB  nmos Y  B n1  $input_n  $lmin      input] \
+                [list MNA  nmos n1 A VSS $input_n  $lmin      input] \
+                [list MPK  pmos Y  Z pk  $keeper_p_w $keeper_p_l keeper] \
+                [list MPKA pmos pk A VDD $keeper_p_w $keeper_p_l keeper] \
+                [list MPKB pmos pk B VDD $keeper_p_w $keeper_p_l keeper] \
+                [list MNK  nmos Y  Z nk  $keeper_n_w $keeper_n_l keeper] \
+                [list MNKA nmos nk A VSS $keeper_n_w $keeper_n_l keeper] \
+                [list MNKB nmos nk B VSS $keeper_n_w $keeper_n_l keeper] \
                 [list MPO  pmos Z  Y VDD $output_p $lmin      output] \
                 [list MNO  nmos Z  Y VSS $output_n $lmin      output] \
             ]

@@ -71,8 +71,8 @@ test build-1.5 {a name outside signoff/skelc.toml is refused} -body {
 } -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml" $untouched]
 
 test build-1.6 {a listed function not built yet is refused} -body {
-    refused c2cv -drive 1
-} -result [list 1 "skelc: cell 'c2cv_1' has no circuit yet" $untouched]
+    refused c2asp -drive 1
+} -result [list 1 "skelc: cell 'c2asp_1' has no circuit yet" $untouched]
 
 test build-1.7 {the stacked variant of a built function is refused until drawn} -body {
     refused c2wf -drive 1 -stack 2
@@ -142,6 +142,13 @@ test build-2.3 {the header names the generator} -body {
         [skelc::netlist::text c2wf_1 c2wf 1]
 } -result 1
 
+test build-2.4 {the committed c2cv_1 schematic is what the circuit table writes} -body {
+    set channel [open [file join $root schematic c2cv_1.spice]]
+    set committed [read $channel]
+    close $channel
+    expr {$committed eq [skelc::netlist::text c2cv_1 c2cv 1]}
+} -result 1
+
 # ----------------------------------------------------------------------
 # placement
 # ----------------------------------------------------------------------
@@ -165,6 +172,34 @@ test build-3.2 {a keeper PMOS too short for two NMOS fingers is refused} -body {
     catch {skelc::place::c2wf $size} message
     set message
 } -result {skelc: keeper PMOS length 0.40 cannot cover two NMOS fingers}
+
+test build-3.3 {every c2cv_1 edge is on the 5 nm grid and the width on the site grid} -body {
+    set layout [skelc::place::layout c2cv 1]
+    set off {}
+    foreach shape [dict get $layout shapes] {
+        foreach value [lrange $shape 1 end] {
+            if {abs($value * 200 - round($value * 200)) > 1e-6} {
+                lappend off $shape
+            }
+        }
+    }
+    set sites [expr {[dict get $layout width] / 0.48}]
+    list $off [expr {abs($sites - round($sites)) < 1e-6}] [dict get $layout width]
+} -result {{} 1 4.32}
+
+test build-3.4 {an input PMOS too narrow for the c2cv Y contact is refused} -body {
+    set size [skelc::circuits::sizes c2cv 1]
+    dict set size input_p 0.40
+    catch {skelc::place::c2cv $size} message
+    set message
+} -result {skelc: c2cv input_p 0.40 is too narrow for the Y contact under the pk track, which needs 0.46 um}
+
+test build-3.5 {a keeper NMOS too wide for the c2cv keeper gate contact is refused} -body {
+    set size [skelc::circuits::sizes c2cv 1]
+    dict set size keeper_n {0.70 0.13}
+    catch {skelc::place::c2cv $size} message
+    set message
+} -result {skelc: c2cv keeper_n width 0.70 leaves no room for the keeper gate contact}
 
 # ----------------------------------------------------------------------
 # build in Magic
@@ -207,9 +242,9 @@ test build-4.2 {a refused build in Magic writes nothing} -body {
     set folder [scratch_root magic_refused]
     set before [files_under $folder]
     set out [magic_run $folder {
-        if {[catch {skelc::build c2cv -drive 1} message]} { puts "REFUSED $message" }
+        if {[catch {skelc::build c2asp -drive 1} message]} { puts "REFUSED $message" }
     }]
-    list [regexp {REFUSED skelc: cell 'c2cv_1' has no circuit yet} $out] \
+    list [regexp {REFUSED skelc: cell 'c2asp_1' has no circuit yet} $out] \
         [expr {[lsort [concat $before run.tcl]] eq [files_under $folder]}]
 } -result {1 1}
 

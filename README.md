@@ -19,6 +19,7 @@ are built.
 | cell | function | pins | devices | size (um) | area (um2) |
 |---|---|---|---|---|---|
 | c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
+| c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
 
 The area of c2wf_1 is the figure `c2wf_1.area_um2 = 12.701` of the
 `signoff run signoff/skelc.toml` of 2026-12-22, made from the commit that
@@ -32,7 +33,19 @@ PMOS is 0.15/0.44 um, and the keeper NMOS is two 0.15/0.13 um devices in
 series, because a long NMOS leaks more than a short one in this kit. These
 sizes are provisional until the keeper sweep chooses them.
 
-The other eleven cells (c2cv_1, c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1,
+c2cv_1 has the same kind of input stacks and output inverter, but its
+keeper is conventional. The keeper PMOS and NMOS on Y are gated by Z, and
+each reaches its rail through two devices in parallel gated by A and B, so
+the keeper half that would oppose the input stacks is off whenever the
+inputs agree. The input stacks are 0.56 um
+PMOS and 0.37 um NMOS, small enough that the keeper stays within the
+leakage row. The three keeper PMOS are 0.15/0.30 um and the three keeper
+NMOS 0.15/0.13 um, and these keeper sizes are provisional until the keeper
+sweep chooses them. The area of c2cv_1 is the figure
+`c2cv_1.area_um2 = 16.330` of `signoff run signoff/skelc.toml`, 69 % of
+the kit-built C-element.
+
+The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1,
 c2asn_1, c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
 `signoff/skelc.toml` and not drawn yet. Each has its rows in
 `signoff/pending`.

@@ -15,11 +15,10 @@ namespace eval skelc::circuits {
 # ----------------------------------------------------------------------
 # c2wf: symmetric Weak-Feedback
 # ----------------------------------------------------------------------
-# Provisional sizes until the keeper sweep chooses them.
-#   input stacks   0.84 um PMOS, 0.64 um NMOS, both at minimum length,
-#                  so the stack wins over the keeper at 0.8 V
-#   keeper PMOS    0.15/0.44 um, lengthened because long PMOS leak less
-#   keeper NMOS    two 0.15/0.13 um in series, stacked instead of long
+# Sizes by the keeper sweep (keeper sweep document).
+#   input stacks   0.84 um PMOS, 0.64 um NMOS, both at minimum length
+#   keeper PMOS    0.42/0.44 um, lengthened because a long PMOS leaks less
+#   keeper NMOS    two 0.21/0.13 um in series, stacked instead of long
 #                  because a long NMOS leaks more in this kit
 #   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
 dict set skelc::circuits::functions c2wf {
@@ -29,8 +28,8 @@ dict set skelc::circuits::functions c2wf {
         1 {
             input_p   0.84
             input_n   0.64
-            keeper_p  {0.15 0.44}
-            keeper_n  {0.15 0.13}
+            keeper_p  {0.42 0.44}
+            keeper_n  {0.21 0.13}
             output_p  1.12
             output_n  0.74
         }

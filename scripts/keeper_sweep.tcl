@@ -9,8 +9,9 @@
 # schematic netlist is used,
 # with the keeper widths multiplied by k (k >= 1) or the keeper lengths
 # divided by k (k < 1), since the keepers are drawn at minimum width.
-# The NMOS and PMOS keepers are scaled apart, the other one held at its
-# table size.
+# The NMOS and PMOS keepers are scaled apart (scale n or p), the other
+# one held at its table size, and together (scale both, whose size
+# columns give the PMOS keeper).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
@@ -43,10 +44,13 @@ proc sweep_cell {cell} {
     file mkdir $folder
 
     set lines [list "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,status"]
-    foreach side {n p} {
+    foreach side {n p both} {
+        set keepers [expr {$side eq "both" ? {n p} : $side}]
         foreach k $scales {
             set sizes $table_sizes
-            dict set sizes keeper_$side [scaled [dict get $table_sizes keeper_$side] $k]
+            foreach keeper $keepers {
+                dict set sizes keeper_$keeper [scaled [dict get $table_sizes keeper_$keeper] $k]
+            }
             dict set skelc::circuits::functions $function sizes $drive $sizes
             set netlist [file join $folder ${side}_$k.spice]
             set channel [open $netlist w]
@@ -66,7 +70,7 @@ proc sweep_cell {cell} {
                             break
                         }
                     }
-                    lassign [dict get $sizes keeper_$side] width length
+                    lassign [dict get $sizes keeper_[lindex $keepers end]] width length
                     lappend lines [format "%s,%s,%.2f,%s,%s,%s,%.3f,%s" $side $corner \
                         [dict get $run vdd] $k $width $length \
                         [dict get $run figures gap_pct] $status]

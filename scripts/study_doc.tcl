@@ -138,10 +138,11 @@ proc write_doc {cells} {
     lappend out "scale k multiplies the keeper widths, or divides the keeper lengths"
     lappend out "where k is below 1, because the keepers are drawn at minimum width."
     lappend out "The NMOS and PMOS keepers are scaled apart, the other held at its"
-    lappend out "size in the circuit table. Each point is the threshold measurement of"
-    lappend out "skelc::thresholds on the schematic netlist, with the gap VTH - VTL in"
-    lappend out "% of VDD taken as the least over the inputs. \"stop\" marks a point at"
-    lappend out "which some input no longer switched the cell (zone 3)."
+    lappend out "size in the circuit table, and then together. Each point is the"
+    lappend out "threshold measurement of skelc::thresholds on the schematic netlist,"
+    lappend out "with the gap VTH - VTL in % of VDD taken as the least over the"
+    lappend out "inputs. \"stop\" marks a point at which some input no longer switched"
+    lappend out "the cell (zone 3)."
     lappend out ""
     lappend out "At each point, the first k at which the gap reaches $gap_min % is taken"
     lappend out "from the sweep grid, and k5 is the largest of these over all points."
@@ -166,18 +167,26 @@ proc write_doc {cells} {
         lappend out [string repeat = [string length "$section  $cell"]]
         lappend out ""
         set sub 0
-        foreach side {n p} {
+        foreach side {n p both} {
             incr sub
             set zone [zones $rows $side]
             set scales [dict get $zone scales]
-            set name [expr {$side eq "n" ? "NMOS" : "PMOS"}]
-            lassign [dict get $sizes keeper_$side] width length
-            set title "$section.$sub  $name keeper"
+            lassign [dict get $sizes keeper_n] n_width n_length
+            lassign [dict get $sizes keeper_p] p_width p_length
+            switch -- $side {
+                n    { set name "NMOS keeper"
+                       set what "its NMOS keeper, whose table size is $n_width/$n_length um" }
+                p    { set name "PMOS keeper"
+                       set what "its PMOS keeper, whose table size is $p_width/$p_length um" }
+                both { set name "both keepers"
+                       set what "both keepers together, from $n_width/$n_length um NMOS and $p_width/$p_length um PMOS" }
+            }
+            set title "$section.$sub  [string toupper $name 0 0]"
             lappend out $title
             lappend out [string repeat - [string length $title]]
             lappend out ""
             lappend out "The following table gives the gap of $cell in % of VDD against"
-            lappend out "the scale of its $name keeper, whose table size is $width/$length um."
+            lappend out "the scale of $what."
             lappend out ""
             lappend out ".. list-table::"
             lappend out "   :header-rows: 1"

@@ -39,22 +39,23 @@ dict set skelc::circuits::functions c2wf {
 # ----------------------------------------------------------------------
 # c2cv: symmetric conventional
 # ----------------------------------------------------------------------
-# Provisional sizes until the keeper sweep chooses them.
-#   input stacks   0.56 um PMOS, 0.37 um NMOS, minimum length, small so
-#                  that the keeper stays within the leakage row
-#   keeper PMOS    three 0.15/0.30 um, long because a long PMOS leaks less
-#   keeper NMOS    three 0.15/0.13 um, minimum length because a long NMOS
-#                  leaks more in this kit
+# The conventional keeper is gated by the input being measured, so the
+# gap grows slowly with keeper strength. These are the largest keepers
+# and the smallest input stacks that one finger can hold, and they still
+# fall short of the 5 % gap (keeper sweep document).
+#   input stacks   0.46 um PMOS, 0.36 um NMOS, minimum length
+#   keeper PMOS    three 0.67/0.13 um, at minimum length for strength
+#   keeper NMOS    three 0.58/0.13 um
 #   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
 dict set skelc::circuits::functions c2cv {
     inputs  {A B}
     output  Z
     sizes {
         1 {
-            input_p   0.56
-            input_n   0.37
-            keeper_p  {0.15 0.30}
-            keeper_n  {0.15 0.13}
+            input_p   0.46
+            input_n   0.36
+            keeper_p  {0.67 0.13}
+            keeper_n  {0.58 0.13}
             output_p  1.12
             output_n  0.74
         }

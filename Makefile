@@ -33,7 +33,7 @@ test:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-STUDIED := c2wf_1
+STUDIED := c2wf_1 c2cv_1
 
 study:
 	$(TCLSH) scripts/keeper_sweep.tcl $(STUDIED)

@@ -20,6 +20,8 @@ namespace eval skelc::place {
         m1_endcap     0.05 \
         diff_side     0.17 \
         diff_edge     0.11 \
+        diff_space    0.21 \
+        sd_extension  0.23 \
         jog           0.07 \
         via_landing   0.21 \
     ]
@@ -97,6 +99,14 @@ proc skelc::place::cell_width {right_edge {side diff_side}} {
 # The NMOS keeper is two minimum fingers under the one long PMOS keeper
 # gate, and the cross-coupled Y and Z wires pass each other in the gap
 # between the rows (Y low, Z high).
+#
+# A keeper PMOS too wide for one finger is drawn as two fingers of half
+# its width, and the PMOS row then reads
+#   rail | A | B | Y | keeper | VDD | keeper | Y | break | rail | output gate | Z
+# The second Y contact drops to the Y wire across the path of the Z wire,
+# so the two keeper gates are joined by a poly bridge in the gap and take
+# Z from a contact right of that drop. The NMOS keeper stays under the
+# first finger, and its VSS diffusion runs on under the second.
 proc skelc::place::c2wf {size} {
     dict with size {}
     lassign $keeper_p keeper_p_w keeper_p_l
@@ -111,6 +121,45 @@ proc skelc::place::c2wf {size} {
         error "skelc: keeper PMOS length $keeper_p_l cannot cover two NMOS fingers"
     }
 
+    # rows
+    set n_in_top  [expr {$nmos_bottom + $input_n}]
+    set n_k_top   [expr {$nmos_bottom + $keeper_n_w}]
+    set n_out_top [expr {$nmos_bottom + $output_n}]
+    set p_in_bot  [expr {$pmos_top - $input_p}]
+    set p_out_bot [expr {$pmos_top - $output_p}]
+
+    # gap between the rows: Y wire low, Z wire high
+    set gate_cut_bot [expr {max($n_in_top, $n_out_top) + [r pcut_diff]}]
+    set y_wire_bot [expr {$gate_cut_bot - 0.05}]
+    set y_wire_top [expr {$gate_cut_bot + $cut + 0.05}]
+    set z_cut_bot [expr {$y_wire_top + [r metal_space]}]
+
+    # keeper fingers, each clear of the keeper gate contact on the Z wire
+    set keeper_n_top_max [expr {min([skelc::template::value ndiff_top_max], \
+        $z_cut_bot - [r pcut_diff], $z_cut_bot - [r diff_cut] - [r poly_endcap])}]
+    set keeper_p_bot_min [expr {max([skelc::template::value pdiff_bottom_min], \
+        $z_cut_bot + $cut + [r pcut_diff], $z_cut_bot + $cut + [r diff_cut] + [r poly_diff])}]
+    set finger_n_max [snap [expr {$keeper_n_top_max - $nmos_bottom}]]
+    set finger_p_max [snap [expr {$pmos_top - $keeper_p_bot_min}]]
+    foreach {name value} [list keeper_p $keeper_p_w keeper_n $keeper_n_w] {
+        if {$value < 0.15 - 1e-9} {
+            error "skelc: c2wf $name width $value is below the 0.15 um Activ minimum"
+        }
+    }
+    if {$keeper_n_w > $finger_n_max + 1e-9} {
+        error "skelc: c2wf keeper_n width $keeper_n_w is too wide for one finger, which holds at most $finger_n_max um"
+    }
+    if {$keeper_p_w <= $finger_p_max + 1e-9} {
+        set fingers 1
+        set finger_p_w $keeper_p_w
+    } elseif {$keeper_p_w <= 2 * $finger_p_max + 1e-9} {
+        set fingers 2
+        set finger_p_w [expr {$keeper_p_w / 2.0}]
+    } else {
+        error "skelc: c2wf keeper_p width $keeper_p_w is too wide for two fingers of at most $finger_p_max um"
+    }
+    set p_k_bot [expr {$pmos_top - $finger_p_w}]
+
     # columns
     set diff_left [r diff_side]
     set rail_cut_left [expr {$diff_left + [r diff_cut]}]
@@ -121,28 +170,59 @@ proc skelc::place::c2wf {size} {
     set y_jog [expr {$y_cut + $cut + [r diff_cut]}]
     set keeper [expr {$y_jog + [r jog]}]
     set keeper_end [expr {$keeper + $keeper_p_l}]
-    set rail_jog [expr {$keeper_end + [r jog]}]
-    set rail_cut [expr {$rail_jog + [r diff_cut]}]
-    set gate_out [expr {$rail_cut + $cut + [r cut_gate]}]
+    if {$fingers == 1} {
+        set rail_jog [expr {$keeper_end + [r jog]}]
+        set rail_cut [expr {$rail_jog + [r diff_cut]}]
+        set gate_out [expr {$rail_cut + $cut + [r cut_gate]}]
+        # a keeper NMOS taller than the output NMOS ends a full extension
+        # past its gate, and the output gate pad keeps clear of that end
+        if {$keeper_n_w > $output_n + 1e-9} {
+            set gate_out [expr {max($gate_out, $keeper_end + [r sd_extension] + [r poly_diff] \
+                + $cut + 2 * [r diff_cut] - $lmin)}]
+        }
+    } else {
+        set vdd_cut [expr {$keeper_end + [r cut_gate]}]
+        set keeper_2 [expr {$vdd_cut + $cut + [r cut_gate]}]
+        set keeper_2_end [expr {$keeper_2 + $keeper_p_l}]
+        set drop_cut [expr {$keeper_2_end + [r cut_gate]}]
+        set keeper_right [expr {$drop_cut + $cut + [r diff_cut]}]
+        set k_cut_left [expr {$drop_cut + $cut + [r metal_space] + [r m1_endcap]}]
+        set bridge_right [expr {$k_cut_left + $cut + [r diff_cut]}]
+        # the bridge pad clears the output gate pad, which faces left
+        set gate_out [expr {max($keeper_right + [r diff_space] + [r diff_cut] + $cut + [r cut_gate], \
+            $bridge_right + [r poly_space] + $cut + 2 * [r diff_cut] - $lmin)}]
+        set rail_cut [expr {$gate_out - [r cut_gate] - $cut}]
+        set rail_jog [expr {$rail_cut - [r diff_cut]}]
+    }
     set z_cut [expr {$gate_out + $lmin + [r cut_gate]}]
     set diff_right [expr {$z_cut + $cut + [r diff_cut]}]
     set width [cell_width $diff_right]
 
-    # rows
-    set n_in_top  [expr {$nmos_bottom + $input_n}]
-    set n_k_top   [expr {$nmos_bottom + $keeper_n_w}]
-    set n_out_top [expr {$nmos_bottom + $output_n}]
-    set p_in_bot  [expr {$pmos_top - $input_p}]
-    set p_k_bot   [expr {$pmos_top - $keeper_p_w}]
-    set p_out_bot [expr {$pmos_top - $output_p}]
-
     # diffusion
-    lappend shapes [rect ndiff $diff_left $nmos_bottom $y_jog $n_in_top]
-    lappend shapes [rect ndiff $y_jog $nmos_bottom $rail_jog $n_k_top]
-    lappend shapes [rect ndiff $rail_jog $nmos_bottom $diff_right $n_out_top]
-    lappend shapes [rect pdiff $diff_left $p_in_bot $y_jog $pmos_top]
-    lappend shapes [rect pdiff $y_jog $p_k_bot $rail_jog $pmos_top]
-    lappend shapes [rect pdiff $rail_jog $p_out_bot $diff_right $pmos_top]
+    # A keeper narrower than its neighbour steps down one jog from its
+    # gate. A wider one steps down a full source/drain extension away
+    # (Act.c), still clear of the neighbouring gate.
+    set extension [r sd_extension]
+    set n_left [expr {$keeper_n_w > $input_n + 1e-9 ? $keeper - $extension : $y_jog}]
+    set p_left [expr {$finger_p_w > $input_p + 1e-9 ? $keeper - $extension : $y_jog}]
+    set n_right $rail_jog
+    set p_right $rail_jog
+    if {$fingers == 1 && $keeper_n_w > $output_n + 1e-9} {
+        set n_right [expr {$keeper_end + $extension}]
+    }
+    if {$fingers == 1 && $keeper_p_w > $output_p + 1e-9} {
+        set p_right [expr {$keeper_end + $extension}]
+    }
+    lappend shapes [rect ndiff $diff_left $nmos_bottom $n_left $n_in_top]
+    lappend shapes [rect ndiff $n_left $nmos_bottom $n_right $n_k_top]
+    lappend shapes [rect ndiff $n_right $nmos_bottom $diff_right $n_out_top]
+    lappend shapes [rect pdiff $diff_left $p_in_bot $p_left $pmos_top]
+    if {$fingers == 1} {
+        lappend shapes [rect pdiff $p_left $p_k_bot $p_right $pmos_top]
+    } else {
+        lappend shapes [rect pdiff $p_left $p_k_bot $keeper_right $pmos_top]
+    }
+    lappend shapes [rect pdiff $p_right $p_out_bot $diff_right $pmos_top]
 
     # gates
     set poly_bottom [expr {$nmos_bottom - [r poly_endcap]}]
@@ -154,6 +234,12 @@ proc skelc::place::c2wf {size} {
     lappend shapes [rect poly $keeper $finger_join $keeper_end $poly_top]
     lappend shapes [rect poly $keeper $poly_bottom [expr {$keeper + $keeper_n_l}] $finger_join]
     lappend shapes [rect poly [expr {$keeper_end - $keeper_n_l}] $poly_bottom $keeper_end $finger_join]
+    if {$fingers == 2} {
+        set bridge_bot [expr {$z_cut_bot - [r diff_cut]}]
+        set bridge_top [expr {$z_cut_bot + $cut + [r diff_cut]}]
+        lappend shapes [rect poly $keeper_2 $bridge_bot $keeper_2_end $poly_top]
+        lappend shapes [rect poly $keeper $bridge_bot $bridge_right $bridge_top]
+    }
 
     # diffusion contacts
     set n_cut_bot [expr {$nmos_bottom + [r diff_cut]}]
@@ -168,13 +254,11 @@ proc skelc::place::c2wf {size} {
     lappend shapes [rect pdc $rail_cut_left $p_in_cut_bot [expr {$rail_cut_left + $cut}] $p_cut_top]
     lappend shapes [rect pdc $y_cut $p_in_cut_bot [expr {$y_cut + $cut}] $p_cut_top]
     lappend shapes [rect pdc $z_cut $p_out_cut_bot [expr {$z_cut + $cut}] $p_cut_top]
-
-    # gap between the rows: Y wire low, Z wire high
-    set pad_enclosure [r diff_cut]
-    set gate_cut_bot [expr {max($n_in_top, $n_out_top) + [r pcut_diff]}]
-    set y_wire_bot [expr {$gate_cut_bot - 0.05}]
-    set y_wire_top [expr {$gate_cut_bot + $cut + 0.05}]
-    set z_cut_bot [expr {$y_wire_top + [r metal_space]}]
+    if {$fingers == 2} {
+        set p_k_cut_bot [expr {$p_k_bot + [r diff_cut]}]
+        lappend shapes [rect pdc $vdd_cut $p_k_cut_bot [expr {$vdd_cut + $cut}] $p_cut_top]
+        lappend shapes [rect pdc $drop_cut $p_k_cut_bot [expr {$drop_cut + $cut}] $p_cut_top]
+    }
 
     # the VDD contact beside the output gate stays clear of the Z wire
     set rail_p_cut_bot [expr {max($p_out_cut_bot, \
@@ -186,6 +270,7 @@ proc skelc::place::c2wf {size} {
     lappend shapes [rect ndc $rail_cut $n_cut_bot [expr {$rail_cut + $cut}] $rail_n_cut_top]
 
     # gate contacts of the inputs, pads facing left
+    set pad_enclosure [r diff_cut]
     set in_cut_bot $gate_cut_bot
     set in_cut_top [expr {$in_cut_bot + $cut}]
     foreach x [list $gate_a $gate_b] {
@@ -205,8 +290,10 @@ proc skelc::place::c2wf {size} {
         [expr {$gate_cut_bot + $cut}]]
 
     # keeper gate contact, on the Z wire
-    set keeper_mid [expr {($keeper + $keeper_end) / 2.0}]
-    set k_cut_left [expr {$keeper_mid - $cut / 2.0}]
+    if {$fingers == 1} {
+        set keeper_mid [expr {($keeper + $keeper_end) / 2.0}]
+        set k_cut_left [expr {$keeper_mid - $cut / 2.0}]
+    }
     lappend shapes [rect pc $k_cut_left $z_cut_bot [expr {$k_cut_left + $cut}] \
         [expr {$z_cut_bot + $cut}]]
 
@@ -222,11 +309,19 @@ proc skelc::place::c2wf {size} {
         [expr {$rail_cut_left + $cut}] [expr {$height - $rail}]]
     lappend shapes [rect metal1 $rail_cut [expr {$rail_p_cut_bot - $cap}] \
         [expr {$rail_cut + $cut}] [expr {$height - $rail}]]
+    if {$fingers == 2} {
+        lappend shapes [rect metal1 $vdd_cut [expr {$p_k_cut_bot - $cap}] \
+            [expr {$vdd_cut + $cut}] [expr {$height - $rail}]]
+    }
 
     # Y: drains of both stacks and the keeper, to the output gate
     lappend shapes [rect metal1 $y_cut [expr {$n_cut_bot - $cap}] [expr {$y_cut + $cut}] \
         [expr {$p_cut_top + $cap}]]
     lappend shapes [rect metal1 $y_cut $y_wire_bot $out_cut_right $y_wire_top]
+    if {$fingers == 2} {
+        lappend shapes [rect metal1 $drop_cut $y_wire_bot [expr {$drop_cut + $cut}] \
+            [expr {$p_cut_top + $cap}]]
+    }
 
     # Z: output drains, to the keeper gate
     set z_right [expr {$z_cut + $cut + 0.14}]

@@ -201,6 +201,62 @@ test build-3.5 {a keeper NMOS too wide for the c2cv keeper gate contact is refus
     set message
 } -result {skelc: c2cv keeper_n width 0.70 leaves no room for the keeper gate contact}
 
+# shapes off the 5 nm grid
+proc off_grid {shapes} {
+    set off {}
+    foreach shape $shapes {
+        foreach value [lrange $shape 1 end] {
+            if {abs($value * 200 - round($value * 200)) > 1e-6} {
+                lappend off $shape
+            }
+        }
+    }
+    return $off
+}
+
+# poly shapes of LENGTH that cross a pdiff shape
+proc pmos_gates {shapes length} {
+    set count 0
+    foreach gate $shapes {
+        lassign $gate layer x1 y1 x2 y2
+        if {$layer ne "poly" || abs($x2 - $x1 - $length) > 1e-6} {
+            continue
+        }
+        foreach diff $shapes {
+            lassign $diff diff_layer dx1 dy1 dx2 dy2
+            if {$diff_layer eq "pdiff" && $x1 > $dx1 && $x2 < $dx2 && $y1 < $dy1 && $y2 > $dy2} {
+                incr count
+                break
+            }
+        }
+    }
+    return $count
+}
+
+test build-3.6 {a 1.68 um keeper PMOS is drawn as two fingers on the 5 nm and site grids} -body {
+    set size [skelc::circuits::sizes c2wf 1]
+    dict set size keeper_p {1.68 0.44}
+    set layout [skelc::place::c2wf $size]
+    set shapes [dict get $layout shapes]
+    set sites [expr {[dict get $layout width] / 0.48}]
+    list [off_grid $shapes] [expr {abs($sites - round($sites)) < 1e-6}] \
+        [dict get $layout width] [pmos_gates $shapes 0.44]
+} -result {{} 1 4.8 2}
+
+test build-3.7 {a keeper PMOS too wide for two fingers is refused} -body {
+    set size [skelc::circuits::sizes c2wf 1]
+    dict set size keeper_p {2.40 0.44}
+    catch {skelc::place::c2wf $size} message
+    set message
+} -result {skelc: c2wf keeper_p width 2.40 is too wide for two fingers of at most 1.13 um}
+
+test build-3.8 {a keeper NMOS too wide for one finger is refused} -body {
+    set size [skelc::circuits::sizes c2wf 1]
+    dict set size keeper_n {1.00 0.13}
+    catch {skelc::place::c2wf $size} message
+    set message
+} -result {skelc: c2wf keeper_n width 1.00 is too wide for one finger, which holds at most 0.94 um}
+
 # ----------------------------------------------------------------------
 # build in Magic
 # ----------------------------------------------------------------------

@@ -51,7 +51,8 @@ proc read_sweep {cell {path ""}} {
 # zones of one scale
 # ----------------------------------------------------------------------
 # Returns a dict: points (corner/vdd -> k -> {gap status}), k5, kmax,
-# empty (points whose zone 2 is empty), scales (sorted k values).
+# empty (points whose zone 2 is empty), dips (points whose gap falls
+# under the bar again at a larger k) and scales (sorted k values).
 proc zones {rows side} {
     global gap_min
     set points [dict create]
@@ -67,6 +68,7 @@ proc zones {rows side} {
     set k5 ""
     set kmax ""
     set empty {}
+    set dips {}
     dict for {point by_k} $points {
         set first_ok ""
         set first_stop ""
@@ -81,6 +83,9 @@ proc zones {rows side} {
             }
             if {$first_ok eq "" && $first_stop eq "" && $gap >= $gap_min} {
                 set first_ok $k
+            } elseif {$first_ok ne "" && $first_stop eq "" && $gap < $gap_min &&
+                      $point ni $dips} {
+                lappend dips $point
             }
         }
         if {$first_ok eq ""} {
@@ -92,7 +97,7 @@ proc zones {rows side} {
             set kmax $first_stop
         }
     }
-    dict create points $points k5 $k5 kmax $kmax empty $empty scales $scales
+    dict create points $points k5 $k5 kmax $kmax empty $empty dips $dips scales $scales
 }
 
 # chosen k by the rule of the structure, or "" with the reason
@@ -212,6 +217,12 @@ proc write_doc {cells} {
             lappend summary [list $cell $name $k5 $kmax $chosen $reason]
             foreach point [dict get $zone empty] {
                 lappend out "Zone 2 is empty at $point V: no k of the grid reaches $gap_min % there."
+                lappend out ""
+            }
+            if {[llength [dict get $zone dips]]} {
+                lappend out "The gap is not monotonic in k here. At [llength [dict get $zone dips]]\
+                    of [dict size [dict get $zone points]] points it falls under $gap_min %\
+                    again at a larger k, so k5 does not bound zone 2 from below."
                 lappend out ""
             }
         }

@@ -40,12 +40,12 @@ dict set skelc::circuits::functions c2wf {
 # c2cv: symmetric conventional
 # ----------------------------------------------------------------------
 # The conventional keeper is gated by the input being measured, so the
-# gap grows slowly with keeper strength. These are the largest keepers
-# and the smallest input stacks that one finger can hold, and they still
-# fall short of the 5 % gap (keeper sweep document).
-#   input stacks   0.46 um PMOS, 0.36 um NMOS, minimum length
-#   keeper PMOS    three 0.67/0.13 um, at minimum length for strength
-#   keeper NMOS    three 0.58/0.13 um
+# gap grows slowly with keeper width. Lengthening the NMOS keeper, whose
+# threshold falls with length in this kit, widens it far more (keeper
+# sweep document), at a leakage cost that the leakage row will bound.
+#   input stacks   0.46 um PMOS, 0.36 um NMOS, the smallest that draw
+#   keeper PMOS    three 0.67/0.13 um, the widest that one finger holds
+#   keeper NMOS    three 0.58/0.26 um, k = 0.5 of the NMOS sweep
 #   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
 dict set skelc::circuits::functions c2cv {
     inputs  {A B}
@@ -55,7 +55,7 @@ dict set skelc::circuits::functions c2cv {
             input_p   0.46
             input_n   0.36
             keeper_p  {0.67 0.13}
-            keeper_n  {0.58 0.13}
+            keeper_n  {0.58 0.26}
             output_p  1.12
             output_n  0.74
         }

@@ -30,6 +30,11 @@ test study-1.3 {a gap just under 5 % before the stop leaves zone 2 empty} -body 
     list [dict get $zone k5] [dict get $zone kmax] [dict get $zone empty]
 } -result {1 2 {{sf_hot 0.80}}}
 
+test study-1.4 {a gap that falls under 5 % again is listed as a dip} -body {
+    set zone [zones_of sweep_dip.csv n]
+    list [dict get $zone k5] [dict get $zone dips]
+} -result {0.5 {{tt 1.20}}}
+
 test study-2.1 {a Weak-Feedback keeper takes the geometric mean} -body {
     lassign [choose weak_feedback 1 4] k reason
     format %.3f $k

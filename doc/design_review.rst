@@ -69,8 +69,12 @@ raised by a second review of the plan.
      - high
      - The conventional input stage is reduced to about 0.37/0.56 um,
        and the keeper is bounded by the leakage row (section 2.3).
-     - Not built yet (``plan:keeper_sweep``,
-       ``plan:leakage_bench``).
+     - The keeper sweep of c2cv_1 and the row vt_order_c2cv_1. Even at
+       0.46/0.36 um input stacks and 0.67/0.58 um keepers, the largest
+       that one finger holds, the gap is 3.2 % to 4.3 % of VDD on the
+       extracted netlist, so the row is pending
+       (``skelc:spec:vt_order_c2cv_1``). The leakage bound is not built
+       yet (``plan:leakage_bench``).
    * - R5
      - A slow side-input edge flipped Z before the ramp, and the deck
        read 0 V for both ramp lengths, so the doubling test passed a

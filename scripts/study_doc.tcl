@@ -141,7 +141,7 @@ proc write_doc {cells} {
     lappend out "The keeper of each central cell is sized by the method of \"Robustness"
     lappend out "analysis and improvement of QDI self-timed circuits\", section 5.4.1. A"
     lappend out "scale k multiplies the keeper widths, or divides the keeper lengths"
-    lappend out "where k is below 1, because the keepers are drawn at minimum width."
+    lappend out "where k is below 1, so that no device falls under the minimum width."
     lappend out "The NMOS and PMOS keepers are scaled apart, the other held at its"
     lappend out "size in the circuit table, and then together. Each point is the"
     lappend out "threshold measurement of skelc::thresholds on the schematic netlist,"
@@ -170,6 +170,18 @@ proc write_doc {cells} {
         set sizes [skelc::circuits::sizes $function $drive]
         lappend out "$section  $cell"
         lappend out [string repeat = [string length "$section  $cell"]]
+        lappend out ""
+        set least ""
+        foreach row $rows {
+            if {[dict get $row k] == 1 && ($least eq "" || [dict get $row gap] < $least)} {
+                set least [dict get $row gap]
+            }
+        }
+        if {$least eq ""} {
+            error "study_doc: the sweep of $cell has no run at k=1"
+        }
+        lappend out "At k = 1, the sizes of the circuit table, the least gap over all"
+        lappend out "points is [format %.1f $least] % of VDD."
         lappend out ""
         set sub 0
         foreach side {n p both} {
@@ -233,7 +245,9 @@ proc write_doc {cells} {
     lappend out [string repeat = [string length "$section  Choice"]]
     lappend out ""
     lappend out "The following table gives k5, kmax and the k that the rule gives for"
-    lappend out "each keeper."
+    lappend out "each keeper. The circuit table holds k = 1. Where the rule gives a"
+    lappend out "k below 1 for a conventional cell, the table keeps the shorter"
+    lappend out "keeper, because a long NMOS leaks more in this kit."
     lappend out ""
     lappend out ".. list-table::"
     lappend out "   :header-rows: 1"

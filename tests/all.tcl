@@ -11,7 +11,11 @@
 # "N passed, N failed"; the exit status is 1 when anything not listed
 # as a miss failed.
 
-set here   [file dirname [file normalize [info script]]]
+# SKELC_TEST_DIR points the runner at another folder, for its own test
+set here [file dirname [file normalize [info script]]]
+if {[info exists ::env(SKELC_TEST_DIR)] && $::env(SKELC_TEST_DIR) ne ""} {
+    set here [file normalize $::env(SKELC_TEST_DIR)]
+}
 set tclsh  [info nameofexecutable]
 
 # known misses: one "TEST-NAME  reason" a line, # for comments
@@ -51,8 +55,7 @@ foreach file [lsort [glob -directory $here *.test]] {
         incr failed $skip
         lappend unexpected "$name (skipped)"
     }
-    foreach test [regexp -all -inline -line {^==== (\S+) FAILED$} $out] {
-        set test [lindex $test 1]
+    foreach {line test} [regexp -all -inline -line {^==== (\S+) FAILED$} $out] {
         if {[dict exists $misses $test]} {
             lappend missed $test
         } else {

@@ -187,15 +187,20 @@ test build-3.3 {every c2cv_1 edge is on the 5 nm grid and the width on the site 
     list $off [expr {abs($sites - round($sites)) < 1e-6}] [dict get $layout width]
 } -result {{} 1 4.32}
 
+# The limit moves with the keeper track, so these cases fix the sizes
+# they were written at, the first sizes of c2cv_1.
+set c2cv_first {input_p 0.56 input_n 0.37 keeper_p {0.15 0.30} keeper_n {0.15 0.13}
+                output_p 1.12 output_n 0.74}
+
 test build-3.4 {an input PMOS too narrow for the c2cv Y contact is refused} -body {
-    set size [skelc::circuits::sizes c2cv 1]
+    set size $c2cv_first
     dict set size input_p 0.40
     catch {skelc::place::c2cv $size} message
     set message
 } -result {skelc: c2cv input_p 0.40 is too narrow for the Y contact under the pk track, which needs 0.46 um}
 
 test build-3.5 {a keeper NMOS too wide for the c2cv keeper gate contact is refused} -body {
-    set size [skelc::circuits::sizes c2cv 1]
+    set size $c2cv_first
     dict set size keeper_n {0.70 0.13}
     catch {skelc::place::c2cv $size} message
     set message

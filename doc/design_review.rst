@@ -192,7 +192,9 @@ raised by a second review of the plan.
      - low
      - The patch states its factor of four and builds in two fingers
        (section 10).
-     - Not built yet (``plan:fault_keeper_widened``).
+     - The fault keeper_widened in ``signoff run`` (faults check). The
+       widened cell passed drc and lvs when built by hand, and it no
+       longer switches at any point of the row.
    * - C1
      - The 50 us and 5 us ramps were checked for lying on the plateau,
        and 50 to 100 us moved the thresholds by less than 0.5 mV.
@@ -213,7 +215,7 @@ raised by a second review of the plan.
      - none
      - None needed, no fault found.
      - ``tests/threshold.test`` (threshold-2.5), and the fault
-       keeper_widened (``plan:fault_keeper_widened`` until it runs).
+       keeper_widened, which the row vt_order_c2wf_1 catches at -100 %.
    * - C4
      - The reset protocol and the X rows of the UDPs were checked to
        settle every lane to zero.

@@ -21,32 +21,34 @@ are built.
 | c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
 | c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
 
-The area of c2wf_1 is the figure `c2wf_1.area_um2 = 12.701` of the
-`signoff run signoff/skelc.toml` of 2026-12-22, made from the commit that
-adds this README. The kit-built C-element of sg13g2_nand2_1,
-sg13g2_o21ai_1 and sg13g2_nand2_1 takes 23.6 um2 (1.92, 2.40 and 1.92 um
-wide, from the kit's LEF), so c2wf_1 takes 54 % of its area.
+The areas are the figures `c2wf_1.area_um2 = 12.701` and
+`c2cv_1.area_um2 = 16.330` of `signoff run signoff/skelc.toml` of
+2026-12-22. The kit-built C-element of sg13g2_nand2_1, sg13g2_o21ai_1 and
+sg13g2_nand2_1 takes 23.6 um2 (1.92, 2.40 and 1.92 um wide, from the kit's
+LEF), so c2wf_1 takes 54 % and c2cv_1 69 % of its area.
 
-c2wf_1 holds two series input stacks on the storage node Y, an output
-inverter (the sizes of sg13g2_inv_1) and an always-on keeper. The keeper
-PMOS is 0.15/0.44 um, and the keeper NMOS is two 0.15/0.13 um devices in
-series, because a long NMOS leaks more than a short one in this kit. These
-sizes are provisional until the keeper sweep chooses them.
+Both cells hold two series input stacks on the storage node Y and an
+output inverter with the sizes of sg13g2_inv_1. c2wf_1 has an always-on
+keeper, a 0.42/0.44 um PMOS and two 0.21/0.13 um NMOS in series. In
+c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and reach their rails
+through two devices in parallel gated by A and B, so the half of the
+keeper that opposes the input stacks is off once the inputs agree. Its
+input stacks are 0.46 um PMOS and 0.36 um NMOS, and its keepers are three
+0.67/0.13 um PMOS and three 0.58/0.26 um NMOS. The keepers were sized by
+the keeper sweep of `make study`, whose tables are in `doc/study.rst`.
 
-c2cv_1 has the same kind of input stacks and output inverter, but its
-keeper is conventional. The keeper PMOS and NMOS on Y are gated by Z, and
-each reaches its rail through two devices in parallel gated by A and B, so
-the keeper half that would oppose the input stacks is off whenever the
-inputs agree. The input stacks are 0.56 um
-PMOS and 0.37 um NMOS, small enough that the keeper stays within the
-leakage row. The three keeper PMOS are 0.15/0.30 um and the three keeper
-NMOS 0.15/0.13 um, and these keeper sizes are provisional until the keeper
-sweep chooses them. The area of c2cv_1 is the figure
-`c2cv_1.area_um2 = 16.330` of `signoff run signoff/skelc.toml`, 69 % of
-the kit-built C-element.
+The specification asks for a threshold gap VTH - VTL of at least 5 % of
+VDD on every input, at tt and ss and at 1.2, 1.0 and 0.8 V. The following
+table gives the least gap that the benches vt_c2wf_1 and vt_c2cv_1 of the
+signoff run of 2026-12-22 measured on the extracted netlists.
 
-The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1,
-c2asn_1, c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
+| cell | least gap (% of VDD) | where |
+|---|---|---|
+| c2wf_1 | 23.5 | ss, 1.2 V |
+| c2cv_1 | 8.1 | tt, 1.2 V |
+
+The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
+c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
 `signoff/skelc.toml` and not drawn yet. Each has its rows in
 `signoff/pending`.
 
@@ -101,6 +103,11 @@ and no release is cut while it holds a row.
 The specification is `signoff/skelc.limits.toml`, an exact copy of the
 locked file, and it is never edited here. The review of the design and the
 cover of each finding are in `doc/design_review.rst`.
+
+A planted fault, keeper_widened, multiplies both keeper widths of c2wf_1
+by four (tests/faults/keeper_widened.patch). signoff builds it in a copy
+of the project and must see the row vt_order_c2wf_1 fail, which it does,
+because the widened cell no longer switches.
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.

@@ -86,7 +86,9 @@ proc skelc::build {function args} {
 # ----------------------------------------------------------------------
 # views
 # ----------------------------------------------------------------------
-# Liberty and Verilog views are not written yet; only the LEF abstract.
+# LEF (in Magic), then a characterisation at every corner of the
+# specification, the libraries of all characterised cells, and the
+# Verilog model. Returns the files written.
 proc skelc::views {cell} {
     variable root
     check_listed $cell
@@ -94,9 +96,63 @@ proc skelc::views {cell} {
     if {![file exists $mag]} {
         error "skelc: no layout $mag; run skelc::build first"
     }
-    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
-        error "skelc: views needs Magic; start it with magic -dnull -noconsole -rcfile skelc/magicrc"
+    set written {}
+    if {[info commands ::magic::box] ne "" || [info commands ::box] ne ""} {
+        lappend written [write_lef $cell]
     }
+    lassign [cell_parts $cell] function stack drive
+    set info [skelc::circuits::info_of $function]
+    set behaviour [dict get $skelc::threshold::behaviours $function]
+    set inputs [dict get $info inputs]
+    set output [dict get $info output]
+    set netlist [extracted $cell]
+    set layout [skelc::place::layout $function $drive]
+    set area [expr {[dict get $layout width] * [dict get $skelc::template::row row_height]}]
+
+    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
+    dict for {name corner} $corners {
+        set data [skelc::charac::run_cell cell $cell behaviour $behaviour inputs $inputs \
+            output $output netlist $netlist vdd [dict get $corner vdd] \
+            header [skelc::spice::models [dict get $corner process] [dict get $corner temp]] \
+            folder [file join $root build runs charac $cell $name]]
+        set text [skelc::liberty::cell_group cell $cell behaviour $behaviour inputs $inputs \
+            output $output area $area data $data]
+        set path [file join $root build lib cells $name $cell.lib]
+        file mkdir [file dirname $path]
+        skelc::spice::write_file $path $text
+        lappend written $path
+    }
+    set written [concat $written [libraries]]
+    lappend written [skelc::verilog::write $cell [file join $root build lib skelc_tt.lib] \
+        [file join $root build verilog]]
+    return $written
+}
+
+# every corner's library, from the cells characterised so far
+proc skelc::libraries {} {
+    variable root
+    set written {}
+    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
+    dict for {name corner} $corners {
+        set cells {}
+        foreach cell [listed_cells] {
+            set path [file join $root build lib cells $name $cell.lib]
+            if {[file exists $path]} {
+                set channel [open $path]
+                lappend cells [read $channel]
+                close $channel
+            }
+        }
+        set path [file join $root build lib skelc_$name.lib]
+        skelc::spice::write_file $path [skelc::liberty::library skelc_$name $corner $cells]
+        lappend written $path
+    }
+    return $written
+}
+
+proc skelc::write_lef {cell} {
+    variable root
+    set mag [file join $root build mag $cell.mag]
     set folder [file join $root build lef]
     file mkdir $folder
     set here [pwd]

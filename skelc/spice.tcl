@@ -54,10 +54,17 @@ proc skelc::spice::check_vdd {vdd} {
 # model lines of the project's own runs
 proc skelc::spice::header {corner_name} {
     set corner [corner $corner_name]
+    models [dict get $corner process] [dict get $corner temp]
+}
+
+proc skelc::spice::models {process temp} {
+    if {$process ni {tt ss ff sf fs}} {
+        error "skelc: unknown process corner '$process'"
+    }
     set models [file join [pdk_root] ihp-sg13g2 libs.tech ngspice models]
     return [join [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
+        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
+        ".temp $temp" \
     ] \n]
 }
 

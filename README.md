@@ -87,7 +87,7 @@ its netlist is missing or older than the layout or the schematic.
 It refuses an unknown function, a drive other than 1 or 2, a stack other
 than 1 or 2, a cell that `signoff/skelc.toml` does not list and a cell that
 has no circuit yet, and it writes nothing on a refusal. `skelc::views`
-writes `build/lef/CELL.lef`. After a layout change, `make lef` copies the
+writes `build/lef/CELL.lef`. After a layout change, `make views` copies the
 built LEF over the committed one in `lef/`, which signoff compares with
 each new build.
 

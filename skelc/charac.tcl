@@ -15,8 +15,12 @@ namespace eval skelc::charac {
     variable side_start  0.5
     variable edge_start  2.0
     variable settle      8.0
-    variable step        0.002
     variable steps       60000
+
+    # Largest time step. Against a 2 ps step, 5 ps moved no delay or slew
+    # by more than 2 ps and no energy by more than 0.4 %, at less than
+    # half the cost; 10 ps moved delays by up to 2 %.
+    variable step        0.005
 
     # input slew whose deck gives the pin capacitance
     variable capacitance_slew 2

@@ -125,9 +125,9 @@ raised by a second review of the plan.
        a name that ``signoff/skelc.toml`` does not list (sections 1
        and 2.1).
      - Name check by ``tests/build.test``, and extraction of a missing
-       or stale netlist by ``tests/extract.test``. ``skelc::views``
-       writes only LEF, from the layout, so it needs no netlist yet
-       (``plan:extract_stale`` for ``views`` and ``leak``).
+       or stale netlist by ``tests/extract.test``. ``skelc::thresholds``
+       and ``skelc::views`` both call it. ``skelc::leak`` is not built
+       yet (``plan:leak``).
    * - R10
      - The template test asserted single NWell and pSD edges that some
        kit cells do not have, so it would fail on the kit itself.

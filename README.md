@@ -87,11 +87,47 @@ its netlist is missing or older than the layout or the schematic.
 It refuses an unknown function, a drive other than 1 or 2, a stack other
 than 1 or 2, a cell that `signoff/skelc.toml` does not list and a cell that
 has no circuit yet, and it writes nothing on a refusal. `skelc::views`
-writes `build/lef/CELL.lef`. After a layout change, `make views` copies the
-built LEF over the committed one in `lef/`, which signoff compares with
-each new build.
+writes `build/lef/CELL.lef` (in Magic), characterises the cell at every
+corner, rebuilds the libraries in `build/lib/` and writes
+`build/verilog/CELL.v`. It extracts the cell first when its netlist is
+missing or stale.
 
-## 3 Sign-off
+## 3 Views
+
+Each built cell has a LEF abstract written by Magic, a cell in the
+Liberty library of each corner of the specification (`lib/skelc_tt.lib`
+at 1.2 V and 25 C, `lib/skelc_ss.lib` at 1.08 V and 125 C) and a Verilog
+model (`verilog/CELL.v`). `make lib` writes them under `build/`, and
+`make views` copies them over the committed ones.
+
+The Liberty files use the units, thresholds (50 % delay, 20 to 80 % slew)
+and 7 by 7 grid of the kit's own files, so they can be read beside them.
+Each cell has a statetable on IQ, with Z = IQ, delay, slew and internal
+power tables for every edge that each input causes, the capacitance of
+each input, and the leakage of every held state. The tables come from
+ngspice runs on the netlist that `signoff extract` writes, one deck per
+edge and input slew, with one copy of the cell for each load. Where more
+than one state of the other inputs enables an edge, the slowest sets the
+table. The Verilog model holds a level-sensitive primitive made from the
+same behaviour as the statetable and a specify block whose delays are
+those of the typical library at the second slew and the second load of
+the grid (0.0966 ns, 0.0234 pF).
+
+The characteriser's cost was measured on 2026-12-22 with two ngspice jobs
+(`SKELC_JOBS=2`). The following table gives it against the budget of the
+architecture, which allows 14 core-minutes for 12 cells at 2 corners.
+
+| run | wall time | core time |
+|---|---|---|
+| c2wf_1 at tt, characterisation alone | 27 s | 52 s |
+| `make lib`, c2wf_1 and c2cv_1 at tt and ss, with drawing and extraction | 142 s | 269 s |
+| budget for one cell at one corner | | 35 s |
+
+One cell at one corner costs about 1.5 times its share of the budget, so
+the runs must be cut further before the other ten cells are added
+(`plan:charac_budget` in `signoff/pending`).
+
+## 4 Sign-off
 
 `signoff` is the project's sign-off command, and `make signoff` runs it on
 `signoff/skelc.toml`. Only a last line of SIGNOFF PASS is signed off.

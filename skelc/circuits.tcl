@@ -74,8 +74,11 @@ proc skelc::circuits::is_built {cell} {
 
 proc skelc::circuits::info_of {function} {
     variable functions
-    if {![dict exists $functions $function]} {
+    if {![known $function]} {
         error "skelc: unknown function '$function'"
+    }
+    if {![dict exists $functions $function]} {
+        error "skelc: function '$function' has no circuit yet"
     }
     dict get $functions $function
 }

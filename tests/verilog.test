@@ -506,7 +506,7 @@ test verilog-4.14 {one table on another grid is refused, since one grid point is
 
 test verilog-4.15 {a cell outside signoff/skelc.toml and one with no circuit are refused} -body {
     list [lrange [written c2wf_3 $case_lib] 1 2] [lrange [written c2asp_1 $case_lib] 1 2]
-} -result {{{skelc: cell 'c2wf_3' is not listed in signoff/skelc.toml} {}} {{skelc: unknown function 'c2asp'} {}}}
+} -result {{{skelc: cell 'c2wf_3' is not listed in signoff/skelc.toml} {}} {{skelc: function 'c2asp' has no circuit yet} {}}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

@@ -193,8 +193,8 @@ raised by a second review of the plan.
      - The patch states its factor of four and builds in two fingers
        (section 10).
      - The fault keeper_widened in ``signoff run`` (faults check). The
-       widened cell passed drc and lvs when built by hand, and it no
-       longer switches at any point of the row.
+       widened cell, built in a scratch copy of the project, passed drc
+       and lvs, and it no longer switches at any point of the row.
    * - C1
      - The 50 us and 5 us ramps were checked for lying on the plateau,
        and 50 to 100 us moved the thresholds by less than 0.5 mV.

@@ -1,7 +1,7 @@
 /* ----------------------------------------------------------------------
    verilog_garbled.lib    test case of Liberty tables the reader refuses
    ----------------------------------------------------------------------
-   Written by hand for tests/verilog.test. The delays are made up.
+   A test case for tests/verilog.test, not generated. The delays are made up.
    c2wf_1 holds a word among the cell_rise values of A, short_row has a
    row one number short, and other_template names a template that the
    library does not define. */

@@ -1,7 +1,7 @@
 /* ----------------------------------------------------------------------
    verilog_tt.lib    test case for the Verilog writer's Liberty reader
    ----------------------------------------------------------------------
-   Written by hand for tests/verilog.test. The delays are made up and
+   A test case for tests/verilog.test, not generated. The delays are made up and
    were never characterised. A's and B's tables differ in every entry.
    c2wf_1 lists A's timing group before B's and takes its index from
    the template. c2cv_1 lists B's first and gives the index in each table.

@@ -74,7 +74,7 @@ Two commands build and test the library.
 corners and three supplies, and writes `doc/study.rst`. It is not part of
 CI.
 
-One cell can also be built by hand in Magic.
+One cell can also be built from an interactive Magic session.
 
     magic -dnull -noconsole -rcfile skelc/magicrc
     % skelc::build c2wf -drive 1

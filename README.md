@@ -62,6 +62,8 @@ The following tools are needed. They are on the machine image, and
 | Magic 8.3 | drawing, LEF |
 | `signoff` | extraction and sign-off |
 | KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS |
+| ngspice | thresholds, keeper sweep, characterisation |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
 | tclsh 8.6 with tcltest, GNU make | tests and targets |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules, device models, kit cells |
 

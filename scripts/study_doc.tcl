@@ -9,6 +9,8 @@ package require skelc
 
 # the structure of each function, for the choice of k
 set structures {c2wf weak_feedback c2cv conventional}
+# the least gap of the vt_order rows of the specification, and the
+# margin of the sizing rule
 set gap_min 5.0
 set margin 1.3
 

@@ -33,7 +33,6 @@ proc skelc::liberty::corners {path} {
     set text [read $channel]
     close $channel
     set corners [dict create]
-    foreach block [lrange [split $text "\x01"] 0 end] {}
     set blocks [regexp -all -inline {\[\[corner\]\][^\[]*} $text]
     foreach block $blocks {
         set entry [dict create]

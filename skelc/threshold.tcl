@@ -76,12 +76,15 @@ proc skelc::threshold::next_state {behaviour inputs values z} {
     return $z
 }
 
-proc skelc::threshold::vectors {count} {
+# every vector of COUNT inputs over LEVELS, the first input slowest
+proc skelc::threshold::vectors {count {levels {0 1}}} {
     set out {{}}
     for {set i 0} {$i < $count} {incr i} {
         set next {}
         foreach vector $out {
-            lappend next [concat $vector 0] [concat $vector 1]
+            foreach level $levels {
+                lappend next [concat $vector $level]
+            }
         }
         set out $next
     }

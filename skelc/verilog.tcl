@@ -315,21 +315,6 @@ proc skelc::verilog::udp_name {behaviour inputs} {
     return "skelc_udp_c$data[dict get $suffixes $behaviour]"
 }
 
-# every vector over LEVELS of COUNT inputs
-proc skelc::verilog::patterns {count levels} {
-    set out {{}}
-    for {set i 0} {$i < $count} {incr i} {
-        set next {}
-        foreach vector $out {
-            foreach level $levels {
-                lappend next [concat $vector $level]
-            }
-        }
-        set out $next
-    }
-    return $out
-}
-
 # every 0/1 vector that an input vector with x levels can stand for
 proc skelc::verilog::completions {vector} {
     set out {{}}
@@ -365,7 +350,7 @@ proc skelc::verilog::udp_rows {behaviour inputs} {
     set count [llength $inputs]
     set known {}
     set unknown {}
-    foreach vector [patterns $count {0 1 x}] {
+    foreach vector [skelc::threshold::vectors $count {0 1 x}] {
         if {"x" in $vector} {
             lappend unknown $vector
         } else {

@@ -35,7 +35,13 @@ set passed 0
 set failed 0
 set missed {}
 set unexpected {}
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {![llength $files]} {
+    puts "all.tcl: no test files in $here"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+foreach file $files {
     set name [file tail $file]
     set status 0
     if {[catch {exec $tclsh $file 2>@1} out options]} {

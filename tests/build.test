@@ -12,11 +12,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set magic [expr {[info exists ::env(MAGIC)] ? $::env(MAGIC) : "magic"}]
-
-set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require skelc
 
 file mkdir [file join $root build tests]
@@ -25,21 +21,6 @@ file delete -force $tmp
 file mkdir [file join $tmp signoff]
 file copy [file join $root signoff skelc.toml] [file join $tmp signoff]
 set skelc::root $tmp
-
-# every file under a folder, relative to it
-proc files_under {folder} {
-    set found {}
-    foreach path [glob -nocomplain -directory $folder *] {
-        if {[file isdirectory $path]} {
-            foreach inner [files_under $path] {
-                lappend found [file join [file tail $path] $inner]
-            }
-        } else {
-            lappend found [file tail $path]
-        }
-    }
-    lsort $found
-}
 
 # refused ARGS -> {message files-after}
 proc refused {args} {
@@ -265,29 +246,8 @@ test build-3.8 {a keeper NMOS too wide for one finger is refused} -body {
 # ----------------------------------------------------------------------
 # build in Magic
 # ----------------------------------------------------------------------
-# magic_run FOLDER SCRIPT -> output; the scratch root gets its own skelc
-proc magic_run {folder script} {
-    global magic
-    set path [file join $folder run.tcl]
-    set channel [open $path w]
-    puts $channel $script
-    puts $channel "quit -noprompt"
-    close $channel
-    exec $magic -dnull -noconsole -rcfile [file join $folder skelc magicrc] \
-        $path < /dev/null 2>@1
-}
-
-proc scratch_root {name} {
-    global root tmp
-    set folder [file join $tmp $name]
-    file mkdir [file join $folder signoff]
-    file copy [file join $root skelc] $folder
-    file copy [file join $root signoff skelc.toml] [file join $folder signoff]
-    return $folder
-}
-
 test build-4.1 {skelc::build c2wf -drive 1 writes the cell and its schematic} -body {
-    set folder [scratch_root magic_build]
+    set folder [scratch_root [file join $tmp magic_build]]
     magic_run $folder {skelc::build c2wf -drive 1}
     set channel [open [file join $folder schematic c2wf_1.spice]]
     set written [read $channel]
@@ -300,7 +260,7 @@ test build-4.1 {skelc::build c2wf -drive 1 writes the cell and its schematic} -b
 } -result {1 1}
 
 test build-4.2 {a refused build in Magic writes nothing} -body {
-    set folder [scratch_root magic_refused]
+    set folder [scratch_root [file join $tmp magic_refused]]
     set before [files_under $folder]
     set out [magic_run $folder {
         if {[catch {skelc::build c2asp -drive 1} message]} { puts "REFUSED $message" }

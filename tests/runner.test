@@ -60,6 +60,13 @@ test runner-1.3 {a file that dies without a summary fails the run} -setup {
     runner
 } -result {1 {2 passed, 2 failed}}
 
+test runner-1.4 {a folder with no test files fails the run} -setup {
+    file delete -force $tmp
+    file mkdir $tmp
+} -body {
+    runner
+} -result {1 {0 passed, 1 failed}}
+
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)
 cleanupTests

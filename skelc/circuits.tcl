@@ -6,21 +6,21 @@
 
 namespace eval skelc::circuits {
     variable functions [dict create]
-    # every function of the library (architecture, section 2.1), and the
-    # cells that have sizes and a placement so far
+
+    # every function of the library (architecture section 2.1); a cell
+    # is built when its function has a table entry with sizes for its
+    # drive
     variable planned {c2wf c2cv c2asp c2wfr c3wf c2asn c2wfs}
-    variable built {c2wf_1 c2cv_1}
 }
 
 # ----------------------------------------------------------------------
 # c2wf: symmetric Weak-Feedback
 # ----------------------------------------------------------------------
-# Sizes by the keeper sweep (keeper sweep document).
-#   input stacks   0.84 um PMOS, 0.64 um NMOS, both at minimum length
-#   keeper PMOS    0.42/0.44 um, lengthened because a long PMOS leaks less
-#   keeper NMOS    two 0.21/0.13 um in series, stacked instead of long
-#                  because a long NMOS leaks more in this kit
-#   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
+# The keepers are sized by the keeper sweep (keeper sweep document,
+# section 3). The keeper PMOS is lengthened because a long PMOS leaks
+# less, and the keeper NMOS is two minimum-length devices in series,
+# because a long NMOS leaks more in this kit. The output stage has the
+# sizes of the kit's sg13g2_inv_1.
 dict set skelc::circuits::functions c2wf {
     inputs  {A B}
     output  Z
@@ -41,12 +41,12 @@ dict set skelc::circuits::functions c2wf {
 # ----------------------------------------------------------------------
 # The conventional keeper is gated by the input being measured, so the
 # gap grows slowly with keeper width. Lengthening the NMOS keeper, whose
-# threshold falls with length in this kit, widens it far more (keeper
-# sweep document), at a leakage cost that the leakage row will bound.
-#   input stacks   0.46 um PMOS, 0.36 um NMOS, the smallest that draw
-#   keeper PMOS    three 0.67/0.13 um, the widest that one finger holds
-#   keeper NMOS    three 0.58/0.26 um, k = 0.5 of the NMOS sweep
-#   output         the kit's sg13g2_inv_1 sizes, 1.12 um and 0.74 um
+# threshold falls with length in this kit, widens it far more. The sweep
+# rule asks for a still longer NMOS keeper (k below 1 in the keeper
+# sweep document, section 3), and the table keeps this one because a
+# long NMOS leaks more. The keeper PMOS is the widest that one finger
+# holds with room for its gate contact. The output stage has the sizes
+# of the kit's sg13g2_inv_1.
 dict set skelc::circuits::functions c2cv {
     inputs  {A B}
     output  Z
@@ -67,9 +67,20 @@ proc skelc::circuits::known {function} {
     expr {$function in $planned}
 }
 
+# the cells that have a circuit, in table order
+proc skelc::circuits::built_cells {} {
+    variable functions
+    set cells {}
+    dict for {function info} $functions {
+        foreach drive [dict keys [dict get $info sizes]] {
+            lappend cells [cell_name $function $drive 1]
+        }
+    }
+    return $cells
+}
+
 proc skelc::circuits::is_built {cell} {
-    variable built
-    expr {$cell in $built}
+    expr {$cell in [built_cells]}
 }
 
 proc skelc::circuits::info_of {function} {

@@ -1,52 +1,60 @@
 # ----------------------------------------------------------------------
-# Makefile    skelc: build, test and sign off the C-element library
+# Makefile    build, test and sign off the skelc library
 # ----------------------------------------------------------------------
-# make lib      draw every built cell in Magic, extract it, write its LEF,
-#               characterise it and write the Liberty and Verilog views
-# make views    copy the built views over the committed ones (after a
-#               look at the diff; [[rebuilt]] compares the two)
-# make test     the project's own tests
-# make signoff  the whole sign-off run; its last line is the verdict
-# make study    keeper sweep of the central cells into doc/study.rst
 
 MAGIC    ?= magic
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 CONFIG   := signoff/skelc.toml
-BUILT    := c2wf_1 c2cv_1
 
-.PHONY: lib views test signoff study clean
+# the same kit default as .ci/run
+ifeq ($(strip $(PDK_ROOT)),)
+PDK_ROOT := /opt/pdk
+endif
+export PDK_ROOT
+KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-lib:
-	$(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
-	@for cell in $(BUILT); do \
-	    for file in build/mag/$$cell.mag build/lef/$$cell.lef build/extracted/$$cell.spice \
-	                build/verilog/$$cell.v; do \
-	        test -s $$file || { echo "make lib: no $$file" >&2; exit 1; }; \
-	    done; \
-	done
-	@for file in build/lib/skelc_tt.lib build/lib/skelc_ss.lib; do \
-	    test -s $$file || { echo "make lib: no $$file" >&2; exit 1; }; \
-	done
+# the cells that have a circuit, from the circuit table
+BUILT     = $(shell $(TCLSH) scripts/cells.tcl)
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
 
+.PHONY: kit lib cell layout views test signoff study clean
+
+kit:
+	@test -f "$(KIT_RC)" || { \
+	    echo "make: the IHP SG13G2 kit is not found: no $(KIT_RC) (PDK_ROOT=$(PDK_ROOT))" >&2; \
+	    exit 1; }
+
+# every cell with a circuit: draw, extract, LEF, Liberty at each corner, Verilog
+lib: kit
+	$(MAGIC_RUN)
+
+# one cell and its views (make cell CELL=c2wf_1), or its layout and
+# extracted netlist alone (make layout CELL=c2wf_1)
+cell layout: kit
+	@test -n "$(CELL)" || { echo "make $@: name the cell, as in make $@ CELL=c2wf_1" >&2; exit 1; }
+	SKELC_CELLS="$(CELL)" SKELC_VIEWS=$(if $(filter layout,$@),no,yes) $(MAGIC_RUN)
+
+# copy the built views over the committed ones; [[rebuilt]] compares them
 views: lib
+	@test -n "$(BUILT)" || { echo "make views: no cell has a circuit" >&2; exit 1; }
 	mkdir -p lef lib verilog
-	@for cell in $(BUILT); do \
-	    cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/; \
+	for cell in $(BUILT); do \
+	    cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
 	cp build/lib/skelc_tt.lib build/lib/skelc_ss.lib lib/
 
-test:
+test: kit
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: kit
 	$(SIGNOFF) run $(CONFIG)
 
-STUDIED := c2wf_1 c2cv_1
-
-study:
-	$(TCLSH) scripts/keeper_sweep.tcl $(STUDIED)
-	$(TCLSH) scripts/study_doc.tcl $(STUDIED)
+# keeper sweep of every cell with a circuit, into doc/study.rst
+study: kit
+	@test -n "$(BUILT)" || { echo "make study: no cell has a circuit" >&2; exit 1; }
+	$(TCLSH) scripts/keeper_sweep.tcl $(BUILT)
+	$(TCLSH) scripts/study_doc.tcl $(BUILT)
 
 clean:
 	rm -rf build

@@ -1,24 +1,51 @@
 # ----------------------------------------------------------------------
-# lib.tcl    batch build of every cell that has a circuit
+# lib.tcl    batch build of the cells that have a circuit
 # ----------------------------------------------------------------------
-# Run by `make lib` inside magic -dnull -noconsole -rcfile skelc/magicrc.
-# Builds each cell, writes its LEF into build/lef/, and quits with
-# status 1 on the first error.
+# Run by `make lib`, `make cell` and `make layout` inside Magic.
+# SKELC_CELLS, when set, names the cells to build; otherwise every cell
+# with a circuit is built. SKELC_VIEWS=no stops after extraction, for a
+# planted fault whose cell can no longer be characterised.
+# Magic exits 0 after a script error unless told otherwise, so every
+# failure ends in "quit 1 -noprompt".
 
-set cells {
-    {c2wf 1 1}
-    {c2cv 1 1}
+proc built_since {path start} {
+    expr {[file exists $path] && [file size $path] > 0 && [file mtime $path] >= $start}
 }
+
 if {[catch {
-    foreach row $cells {
-        lassign $row function drive stack
+    set cells [skelc::circuits::built_cells]
+    set views [expr {!([info exists env(SKELC_VIEWS)] && $env(SKELC_VIEWS) eq "no")}]
+    if {[info exists env(SKELC_CELLS)]} {
+        set cells $env(SKELC_CELLS)
+        if {![llength $cells]} {
+            error "lib: SKELC_CELLS names no cell"
+        }
+    }
+    # Magic's Tcl has no clock command, so a stamp file dates the run
+    set stamp [file join $skelc::root build lib.stamp]
+    file mkdir [file dirname $stamp]
+    close [open $stamp w]
+    set start [file mtime $stamp]
+    foreach cell $cells {
+        skelc::check_cell $cell
+        lassign [skelc::cell_parts $cell] function stack drive
+        puts "skelc: $cell: drawing"
         set written [skelc::build $function -drive $drive -stack $stack]
-        set cell [file rootname [file tail [lindex $written 0]]]
-        puts "skelc: built $cell"
-        puts "skelc: wrote [skelc::views $cell]"
+        if {$views} {
+            set written [concat $written [skelc::views $cell]]
+        } else {
+            skelc::extracted $cell
+        }
+        lappend written [file join $skelc::root build extracted $cell.spice]
+        foreach path $written {
+            if {![built_since $path $start]} {
+                error "lib: $cell: $path was not written by this run"
+            }
+        }
+        puts "skelc: $cell: done"
     }
 } message]} {
     puts stderr $message
-    quit -noprompt 1
+    quit 1 -noprompt
 }
-quit -noprompt
+quit 0 -noprompt

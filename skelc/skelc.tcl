@@ -25,33 +25,49 @@ proc skelc::listed_cells {} {
     regexp -all -inline {[A-Za-z0-9_]+} $body
 }
 
+# parse_options USAGE ARGUMENTS DEFAULTS -> options dict
 proc skelc::parse_options {usage arguments defaults} {
     if {[llength $arguments] % 2} {
         error "skelc: wrong arguments, should be: $usage"
     }
     set options $defaults
+    set given {}
     foreach {key value} $arguments {
         set name [string range $key 1 end]
         if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
             error "skelc: unknown option '$key', should be: $usage"
         }
+        if {$name in $given} {
+            error "skelc: option '$key' is given twice, should be: $usage"
+        }
+        lappend given $name
         dict set options $name $value
     }
     return $options
 }
 
+# the leading word of a command's arguments, or the usage line
+proc skelc::first_word {usage arguments} {
+    if {![llength $arguments] || [string index [lindex $arguments 0] 0] eq "-"} {
+        error "skelc: wrong arguments, should be: $usage"
+    }
+    return [lindex $arguments 0]
+}
+
 # ----------------------------------------------------------------------
 # build
 # ----------------------------------------------------------------------
-proc skelc::build {function args} {
+proc skelc::build {args} {
     variable root
     set usage "skelc::build FUNCTION -drive 1|2 ?-stack 1|2?"
-    set options [parse_options $usage $args {drive 1 stack 1}]
+    set function [first_word $usage $args]
+    set options [parse_options $usage [lrange $args 1 end] {drive 1 stack 1}]
     set drive [dict get $options drive]
     set stack [dict get $options stack]
 
     if {![skelc::circuits::known $function]} {
-        error "skelc: unknown function '$function'"
+        error "skelc: unknown function '$function', should be one of\
+            [join $skelc::circuits::planned {, }]"
     }
     if {$drive ni {1 2}} {
         error "skelc: drive must be 1 or 2, not '$drive'"
@@ -60,10 +76,7 @@ proc skelc::build {function args} {
         error "skelc: stack must be 1 or 2, not '$stack'"
     }
     set cell [skelc::circuits::cell_name $function $drive $stack]
-    check_listed $cell
-    if {![skelc::circuits::is_built $cell]} {
-        error "skelc: cell '$cell' has no circuit yet"
-    }
+    check_cell $cell
 
     # everything is computed before anything is written
     set layout [skelc::place::layout $function $drive]
@@ -89,15 +102,20 @@ proc skelc::build {function args} {
 # LEF (in Magic), then a characterisation at every corner of the
 # specification, the libraries of all characterised cells, and the
 # Verilog model. Returns the files written.
-proc skelc::views {cell} {
+proc skelc::views {args} {
     variable root
-    check_listed $cell
+    set cell [first_word "skelc::views CELL" $args]
+    if {[llength $args] != 1} {
+        error "skelc: wrong arguments, should be: skelc::views CELL"
+    }
+    check_cell $cell
     set mag [file join $root build mag $cell.mag]
     if {![file exists $mag]} {
         error "skelc: no layout $mag; run skelc::build first"
     }
     set written {}
     if {[info commands ::magic::box] ne "" || [info commands ::box] ne ""} {
+        puts "skelc: $cell: LEF"
         lappend written [write_lef $cell]
     }
     lassign [cell_parts $cell] function stack drive
@@ -111,6 +129,7 @@ proc skelc::views {cell} {
 
     set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
     dict for {name corner} $corners {
+        puts "skelc: $cell: characterisation at $name"
         set data [skelc::charac::run_cell cell $cell behaviour $behaviour inputs $inputs \
             output $output netlist $netlist vdd [dict get $corner vdd] \
             header [skelc::spice::models [dict get $corner process] [dict get $corner temp]] \
@@ -123,6 +142,7 @@ proc skelc::views {cell} {
         lappend written $path
     }
     set written [concat $written [libraries]]
+    puts "skelc: $cell: Verilog model"
     lappend written [skelc::verilog::write $cell [file join $root build lib skelc_tt.lib] \
         [file join $root build verilog]]
     return $written
@@ -190,6 +210,15 @@ proc skelc::check_listed {cell} {
     }
 }
 
+# a listed cell that has a circuit
+proc skelc::check_cell {cell} {
+    check_listed $cell
+    if {![skelc::circuits::is_built $cell]} {
+        error "skelc: cell '$cell' has no circuit yet; the cells with a circuit are\
+            [join [skelc::circuits::built_cells] {, }]"
+    }
+}
+
 # The extracted netlist, extracted again when it is missing or older
 # than the layout or the schematic.
 proc skelc::extracted {cell} {
@@ -209,6 +238,7 @@ proc skelc::extracted {cell} {
     }
     set here [pwd]
     cd $root
+    puts "skelc: $cell: extraction"
     try {
         exec signoff extract signoff/skelc.toml $cell 2>@1
     } on error message {
@@ -225,13 +255,14 @@ proc skelc::extracted {cell} {
 # ----------------------------------------------------------------------
 # thresholds
 # ----------------------------------------------------------------------
-proc skelc::thresholds {cell args} {
+proc skelc::thresholds {args} {
     variable root
     set usage "skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? ?-corner tt?"
-    set options [parse_options $usage $args {vdd {1.2 1.0 0.8} corner tt}]
+    set cell [first_word $usage $args]
+    set options [parse_options $usage [lrange $args 1 end] {vdd {1.2 1.0 0.8} corner tt}]
     set supplies [dict get $options vdd]
     set corner [dict get $options corner]
-    check_listed $cell
+    check_cell $cell
     if {![llength $supplies]} {
         error "skelc: no supply given"
     }

@@ -45,7 +45,10 @@ proc skelc::spice::corner {name} {
 }
 
 proc skelc::spice::check_vdd {vdd} {
-    if {![string is double -strict $vdd] || $vdd < 0.6 || $vdd > 1.5} {
+    if {![string is double -strict $vdd]} {
+        error "skelc: supply '$vdd' is not a number"
+    }
+    if {$vdd < 0.6 || $vdd > 1.5} {
         error "skelc: supply '$vdd' is outside 0.6 to 1.5 V"
     }
     return $vdd

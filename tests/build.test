@@ -33,7 +33,7 @@ set untouched [list signoff/skelc.toml]
 
 test build-1.1 {an unknown function is refused} -body {
     refused c9xx -drive 1
-} -result [list 1 "skelc: unknown function 'c9xx'" $untouched]
+} -result [list 1 "skelc: unknown function 'c9xx', should be one of c2wf, c2cv, c2asp, c2wfr, c3wf, c2asn, c2wfs" $untouched]
 
 test build-1.2 {drive 3 is refused} -body {
     refused c2wf -drive 3
@@ -53,15 +53,15 @@ test build-1.5 {a name outside signoff/skelc.toml is refused} -body {
 
 test build-1.6 {a listed function not built yet is refused} -body {
     refused c2asp -drive 1
-} -result [list 1 "skelc: cell 'c2asp_1' has no circuit yet" $untouched]
+} -result [list 1 "skelc: cell 'c2asp_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1" $untouched]
 
 test build-1.7 {the stacked variant of a built function is refused until drawn} -body {
     refused c2wf -drive 1 -stack 2
-} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet" $untouched]
+} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1" $untouched]
 
 test build-1.8 {a second drive of a built function is refused until sized} -body {
     refused c2wf -drive 2
-} -result [list 1 "skelc: cell 'c2wf_2' has no circuit yet" $untouched]
+} -result [list 1 "skelc: cell 'c2wf_2' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1" $untouched]
 
 test build-1.9 {an unknown option is refused} -body {
     lassign [refused c2wf -drives 1] code message written
@@ -96,6 +96,47 @@ test build-1.13 {a signoff/skelc.toml without a cells list is refused} -setup {
     file delete [file join $tmp signoff skelc.toml]
     file rename [file join $tmp signoff skelc.toml.away] [file join $tmp signoff skelc.toml]
 } -result {1 1}
+
+test build-1.14 {a bare build gives the usage line} -body {
+    refused
+} -result [list 1 "skelc: wrong arguments, should be: skelc::build FUNCTION -drive 1|2 ?-stack 1|2?" $untouched]
+
+test build-1.15 {an option given twice is refused} -body {
+    lassign [refused c2wf -drive 1 -drive 2] code message written
+    list $code [string match "skelc: option '-drive' is given twice*" $message] $written
+} -result [list 1 1 $untouched]
+
+# the other public commands refuse a cell with no circuit as such
+proc refused_by {args} {
+    global tmp
+    set code [catch {{*}$args} message]
+    list $code $message [files_under $tmp]
+}
+
+test build-1.16 {views refuses a cell with no circuit} -body {
+    refused_by skelc::views c2asp_1
+} -result [list 1 "skelc: cell 'c2asp_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1" $untouched]
+
+test build-1.17 {thresholds refuses a cell with no circuit} -body {
+    refused_by skelc::thresholds c2asp_1
+} -result [list 1 "skelc: cell 'c2asp_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1" $untouched]
+
+test build-1.18 {a supply that is no number is named as such} -body {
+    refused_by skelc::thresholds c2wf_1 -vdd abc
+} -result [list 1 "skelc: supply 'abc' is not a number" $untouched]
+
+test build-1.19 {supplies just outside 0.6 to 1.5 V are refused} -body {
+    list [lindex [refused_by skelc::thresholds c2wf_1 -vdd 0.59] 1] \
+        [lindex [refused_by skelc::thresholds c2wf_1 -vdd 1.51] 1]
+} -result {{skelc: supply '0.59' is outside 0.6 to 1.5 V} {skelc: supply '1.51' is outside 0.6 to 1.5 V}}
+
+test build-1.20 {bare views and thresholds give their usage lines} -body {
+    list [lindex [refused_by skelc::views] 1] [lindex [refused_by skelc::thresholds] 1]
+} -result {{skelc: wrong arguments, should be: skelc::views CELL} {skelc: wrong arguments, should be: skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? ?-corner tt?}}
+
+test build-1.21 {an unknown corner is refused} -body {
+    lindex [refused_by skelc::thresholds c2wf_1 -corner hot] 1
+} -match glob -result {skelc: unknown corner 'hot', should be one of tt, ss, *}
 
 # ----------------------------------------------------------------------
 # schematic

@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 # Run: tclsh tests/all.tcl   (make test)
 #
-# Each tests/*.test runs in its own tclsh.  Its tcltest summary line
-# ("FILE: Total N Passed N Skipped N Failed N") gives the counts; a file
-# that ends without that line, or exits non-zero with no failure counted,
-# counts as one failed test.  Tests named in tests/misses are known misses:
-# they are run and reported, and do not fail the run.  The last line is
-# "N passed, N failed"; the exit status is 1 when anything not listed
-# as a miss failed.
+# Each tests/*.test runs in its own tclsh, and its tcltest summary line
+# ("FILE: Total N Passed N Skipped N Failed N") gives the counts.  A file
+# counts as one failed test when it ends without that line, when the line
+# does not add up, when it ran no test, or when it exits non-zero with no
+# failure counted.  A skipped test counts as failed.  Tests named in
+# tests/misses are known misses: they are run and reported, and do not
+# fail the run.  The last line is "N passed, N failed", and the exit
+# status is 1 when more tests failed than known misses account for.
 
 # SKELC_TEST_DIR points the runner at another folder, for its own test
 set here [file dirname [file normalize [info script]]]
@@ -18,29 +19,67 @@ if {[info exists ::env(SKELC_TEST_DIR)] && $::env(SKELC_TEST_DIR) ne ""} {
 }
 set tclsh  [info nameofexecutable]
 
-# known misses: one "TEST-NAME  reason" a line, # for comments
+set passed     0
+set failed     0
+set missed     {}
+set unexpected {}
+
+# ----------------------------------------------------------------------
+# known misses
+# ----------------------------------------------------------------------
+# One "TEST-NAME  reason" a line, # for comments.  A line is read as a
+# Tcl list, so a name that holds a space is written in braces.
 set misses [dict create]
 set missfile [file join $here misses]
 if {[file exists $missfile]} {
     set channel [open $missfile]
+    set number 0
     foreach line [split [read $channel] \n] {
+        incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count < 2} {
+            puts "all.tcl: tests/misses line $number is not a name and a reason"
+            incr failed
+            lappend unexpected "misses line $number"
+            continue
+        }
         dict set misses [lindex $line 0] [lrange $line 1 end]
     }
     close $channel
 }
 
-set passed 0
-set failed 0
-set missed {}
-set unexpected {}
+# ----------------------------------------------------------------------
+# failed tests named in a file's output
+# ----------------------------------------------------------------------
+# tcltest opens the report of a failure with "==== NAME DESCRIPTION
+# FAILED" and closes it with "==== NAME FAILED".  A name can hold spaces,
+# so the closing line is the one whose text begins the opening one.
+proc failed_names {out} {
+    set names {}
+    set opening ""
+    foreach line [split $out \n] {
+        if {![regexp {^==== (.*) FAILED$} $line -> text]} continue
+        if {$opening eq ""} {
+            set opening $text
+        } elseif {$text eq $opening || [string first "$text " $opening] == 0} {
+            lappend names $text
+            set opening ""
+        }
+    }
+    return $names
+}
+
+# ----------------------------------------------------------------------
+# test files
+# ----------------------------------------------------------------------
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {![llength $files]} {
     puts "all.tcl: no test files in $here"
     puts "0 passed, 1 failed"
     exit 1
 }
+
 foreach file $files {
     set name [file tail $file]
     set status 0
@@ -48,27 +87,53 @@ foreach file $files {
         set status 1
     }
     puts $out
-    if {![regexp -line "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \
+
+    regsub -all {[][{}()*+?.\\^$|]} $name {\\&} quoted
+    if {![regexp -line "^$quoted:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)\\s*$" \
             $out -> total pass skip fail]} {
         puts "all.tcl: $name ended without a tcltest summary"
         incr failed
         lappend unexpected $name
         continue
     }
+    if {$total != $pass + $skip + $fail} {
+        puts "all.tcl: $name counts $total tests but $pass passed, $skip skipped and $fail failed"
+        incr failed
+        lappend unexpected $name
+        continue
+    }
+    if {$total == 0} {
+        puts "all.tcl: $name ran no test"
+        incr failed
+        lappend unexpected $name
+        continue
+    }
+
     incr passed $pass
     if {$skip > 0} {
         puts "all.tcl: $name skipped $skip tests; a skipped test counts as failed"
         incr failed $skip
         lappend unexpected "$name (skipped)"
     }
-    foreach {line test} [regexp -all -inline -line {^==== (\S+) FAILED$} $out] {
-        if {[dict exists $misses $test]} {
+
+    # Only failures that the count holds can be excused, so a name
+    # printed twice or a count larger than the names still fails.
+    set excused 0
+    set named {}
+    foreach test [failed_names $out] {
+        if {[dict exists $misses $test] && $excused < $fail} {
             lappend missed $test
+            incr excused
         } else {
-            lappend unexpected $test
+            lappend named $test
         }
     }
     incr failed $fail
+    if {$fail - $excused > [llength $named]} {
+        puts "all.tcl: $name counts $fail failed tests but names [expr {$excused + [llength $named]}]"
+        lappend unexpected "$name ([expr {$fail - $excused - [llength $named]}] unnamed)"
+    }
+    lappend unexpected {*}$named
     if {$status && $fail == 0} {
         puts "all.tcl: $name exited non-zero with no failed test"
         incr failed
@@ -76,6 +141,9 @@ foreach file $files {
     }
 }
 
+# ----------------------------------------------------------------------
+# summary
+# ----------------------------------------------------------------------
 foreach test $missed {
     puts "all.tcl: known miss $test: [dict get $misses $test]"
 }
@@ -88,4 +156,4 @@ if {[llength $unexpected]} {
     puts "all.tcl: failed: [join $unexpected {, }]"
 }
 puts "$passed passed, $failed failed"
-exit [expr {[llength $unexpected] ? 1 : 0}]
+exit [expr {$failed > [llength $missed] ? 1 : 0}]

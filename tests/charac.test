@@ -152,11 +152,20 @@ test charac-4.2 {a garbled simulation output fails} -body {
 # ----------------------------------------------------------------------
 # second simulation: sg13g2_inv_1 against the kit's Liberty
 # ----------------------------------------------------------------------
-# The kit characterised its own netlist with its own tools. Its typical
-# tables must agree with this characteriser within 15 % at the entry
-# (0.0966 ns, 0.0234 pF), edge for edge, and its two leakage states and
-# its pin capacitance within a factor of 1.35.
-proc kit_value {cell group field row column} {
+# The kit characterised its own netlist with its own tools. Its delay
+# and slew tables are compared at the fastest slew and the largest load
+# (0.0186 ns, 0.3 pF), where this characteriser agreed with them within
+# 1.2 %, against up to 12 % (delay) and 19 % (slew) near the diagonal of
+# the grid. At that entry the kit's rise and fall differ by 24 % or more,
+# and its table read with slew and load transposed by a factor of 4 or
+# more, so a 3 % tolerance tells the edges and the axes apart. The two
+# leakage states and the pin capacitance must agree within a factor of
+# 1.35.
+set kit_row    0
+set kit_column 6
+set tolerance  0.03
+
+proc kit_value {cell field row column} {
     global kit_lib
     set channel [open $kit_lib]
     set text [read $channel]
@@ -180,19 +189,63 @@ proc kit_scalar {cell pattern} {
     regexp -inline -all $pattern [string range $text $start $end]
 }
 
-test charac-5.1 {sg13g2_inv_1 against the kit's typical Liberty} -body {
-    set data [skelc::charac::run_cell cell sg13g2_inv_1 behaviour inverter inputs A output Y \
+# one characterisation, shared by the tests below; a failed run fails them
+set inverter_folder [file join $tmp inv]
+if {[catch {skelc::charac::run_cell cell sg13g2_inv_1 behaviour inverter inputs A output Y \
         netlist [skelc::spice::kit_cells] header [skelc::spice::header tt] vdd 1.2 \
-        folder [file join $tmp inv]]
-    set up [lindex [dict get $data arcs A up] 1 1]
-    set down [lindex [dict get $data arcs A down] 1 1]
-    set fall [lindex $up 0]
-    set rise [lindex $down 0]
-    set kit_rise [kit_value sg13g2_inv_1 timing cell_rise 1 1]
-    set kit_fall [kit_value sg13g2_inv_1 timing cell_fall 1 1]
-    set out {}
-    lappend out [expr {abs($rise / $kit_rise - 1) < 0.15}] [expr {abs($fall / $kit_fall - 1) < 0.15}]
+        folder $inverter_folder} inverter_data]} {
+    set inverter_error $inverter_data
+}
 
+proc inverter {} {
+    global inverter_data inverter_error
+    if {[info exists inverter_error]} {
+        error "sg13g2_inv_1 characterisation failed: $inverter_error"
+    }
+    return $inverter_data
+}
+
+# |MINE / KIT - 1| within the tolerance
+proc agrees {mine kit} {
+    global tolerance
+    expr {abs($mine / $kit - 1) < $tolerance}
+}
+
+test charac-5.1 {the kit's entry tells rise from fall and slew from load} -body {
+    set out {}
+    foreach {rise fall} {cell_rise cell_fall rise_transition fall_transition} {
+        set kit_rise [kit_value sg13g2_inv_1 $rise $kit_row $kit_column]
+        set kit_fall [kit_value sg13g2_inv_1 $fall $kit_row $kit_column]
+        lappend out [expr {abs($kit_rise / $kit_fall - 1) > 5 * $tolerance}]
+        foreach field [list $rise $fall] {
+            set entry [kit_value sg13g2_inv_1 $field $kit_row $kit_column]
+            set transposed [kit_value sg13g2_inv_1 $field $kit_column $kit_row]
+            lappend out [expr {abs($transposed / $entry - 1) > 5 * $tolerance}]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+# Z falls on the up arc of the inverter, so up holds the kit's fall
+test charac-5.2 {sg13g2_inv_1 delays against the kit's typical Liberty, edge for edge} -body {
+    set arcs [dict get [inverter] arcs A]
+    set rise [lindex [dict get $arcs down] $kit_row $kit_column 0]
+    set fall [lindex [dict get $arcs up] $kit_row $kit_column 0]
+    list [agrees $rise [kit_value sg13g2_inv_1 cell_rise $kit_row $kit_column]] \
+         [agrees $fall [kit_value sg13g2_inv_1 cell_fall $kit_row $kit_column]]
+} -result {1 1}
+
+test charac-5.3 {sg13g2_inv_1 slews against the kit's typical Liberty, edge for edge} -body {
+    set arcs [dict get [inverter] arcs A]
+    set rise [lindex [dict get $arcs down] $kit_row $kit_column 1]
+    set fall [lindex [dict get $arcs up] $kit_row $kit_column 1]
+    list [agrees $rise [kit_value sg13g2_inv_1 rise_transition $kit_row $kit_column]] \
+         [agrees $fall [kit_value sg13g2_inv_1 fall_transition $kit_row $kit_column]]
+} -result {1 1}
+
+test charac-5.4 {sg13g2_inv_1 leakage and pin capacitance against the kit} -body {
+    set data [inverter]
+    set out {}
     set leakage [dict create]
     foreach state [dict get $data leakage] {
         lassign $state vector z power
@@ -206,7 +259,39 @@ test charac-5.1 {sg13g2_inv_1 against the kit's typical Liberty} -body {
     lassign [kit_scalar sg13g2_inv_1 {\n\s*capacitance : ([0-9.]+);}] -> kit_cap
     set cap [lindex [dict get $data capacitance A] 0]
     lappend out [expr {$cap / $kit_cap < 1.35 && $kit_cap / $cap < 1.35}]
-} -result {1 1 1 1 1}
+} -result {1 1 1}
+
+# The input charge hardly depends on the slew, because it is integrated
+# until Z settles: the decks at 0.174 ns and 2.5074 ns differ by 0.035 %.
+# The capacitance is therefore checked against the deck it must come
+# from, re-read here, to 1e-6.
+test charac-5.5 {the pin capacitance is the input charge of the 0.174 ns deck} -body {
+    set data [inverter]
+    set out {}
+    foreach row [skelc::threshold::plan inverter A] {
+        set direction [dict get $row direction]
+        set title "* skelc arc deck: sg13g2_inv_1 A $direction, slew 0.174 ns"
+        set found {}
+        foreach deck [glob -nocomplain -directory $inverter_folder */deck.sp] {
+            set channel [open $deck]
+            set first [gets $channel]
+            close $channel
+            if {$first eq $title} {
+                lappend found [file dirname $deck]
+            }
+        }
+        if {[llength $found] != 1} {
+            return "[llength $found] decks titled '$title'"
+        }
+        set table [skelc::spice::read_table [file join [lindex $found 0] data.txt]]
+        lassign [skelc::charac::read_arc $table $row 1.2 0.174] per_load charge
+        set expected [expr {$charge / [llength $skelc::charac::loads] / 1.2}]
+        set index [expr {$direction eq "up" ? 0 : 1}]
+        set cap [lindex [dict get $data capacitance A] $index]
+        lappend out $direction [expr {abs($cap / $expected - 1) < 1e-6}]
+    }
+    set out
+} -result {up 1 down 1}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

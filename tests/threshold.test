@@ -227,15 +227,19 @@ proc fake_jobs {decks} {
     return $jobs
 }
 
-proc fake_run {jobs} {
+proc fake_run {jobs {program fake_ngspice.sh} {keys {status attempts}}} {
     global cases
     set saved $skelc::spice::ngspice
-    set skelc::spice::ngspice [file join $cases fake_ngspice.sh]
+    set skelc::spice::ngspice [file join $cases $program]
     try {
         set out {}
         foreach job [skelc::spice::run $jobs] {
-            lappend out [dict get $job status] \
-                [expr {[dict exists $job attempts] ? [dict get $job attempts] : 1}]
+            if {![dict exists $job attempts]} {
+                dict set job attempts 1
+            }
+            foreach key $keys {
+                lappend out [dict get $job $key]
+            }
         }
         return $out
     } finally {
@@ -255,6 +259,10 @@ test threshold-4.7 {a collapsed time step with no fallback is an error} -body {
 test threshold-4.8 {a fallback that collapses too is an error} -body {
     fake_run [fake_jobs {".option method=gear" ".option method=gear"}]
 } -result {error 2}
+
+test threshold-4.9 {an ngspice that exits non-zero with a clean log is an error naming its deck} -body {
+    fake_run [fake_jobs {".option method=trap" ""}] exit_ngspice.sh {status message}
+} -match glob -result {error {deck */fake/1/deck.sp: ngspice exited with an error: *}}
 
 # ----------------------------------------------------------------------
 # simulations

@@ -6,10 +6,14 @@ rows (CoreSite, 0.48 um by 3.78 um), tie their wells under the rails as the
 kit's cells do, and abut the kit's cells on either side. They are sized for
 low standby leakage at reduced supply.
 
-Each cell is described once, as a transistor list in a circuit table. From
-that table the package writes the schematic and draws the layout with Tcl
-procs. The schematic is never read back from the layout. The layout is
-extracted by `signoff extract`, and Magic writes the LEF abstract.
+Each cell is described once, as a transistor list with its sizes in the
+circuit table (`skelc/circuits.tcl`). The package writes the schematic
+from that table and draws the layout with one Tcl proc per function,
+which takes the device sizes from the table and places them itself. One
+placer that reads the placement from the table too is planned
+(`plan:placer` in `signoff/pending`). The schematic is never read back
+from the layout. The layout is extracted by `signoff extract`, and Magic
+writes the LEF abstract.
 
 ## 1 Cells
 
@@ -21,21 +25,20 @@ are built.
 | c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
 | c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
 
-The areas are the figures `c2wf_1.area_um2 = 12.701` and
-`c2cv_1.area_um2 = 16.330` of `signoff run signoff/skelc.toml` of
-2026-12-22. The kit-built C-element of sg13g2_nand2_1, sg13g2_o21ai_1 and
+The areas are the figures `c2wf_1.area_um2` and `c2cv_1.area_um2` of
+`signoff run signoff/skelc.toml` of 2026-12-22. The kit-built C-element of sg13g2_nand2_1, sg13g2_o21ai_1 and
 sg13g2_nand2_1 takes 23.6 um2 (1.92, 2.40 and 1.92 um wide, from the kit's
 LEF), so c2wf_1 takes 54 % and c2cv_1 69 % of its area.
 
 Both cells hold two series input stacks on the storage node Y and an
 output inverter with the sizes of sg13g2_inv_1. c2wf_1 has an always-on
-keeper, a 0.42/0.44 um PMOS and two 0.21/0.13 um NMOS in series. In
-c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and reach their rails
-through two devices in parallel gated by A and B, so the half of the
-keeper that opposes the input stacks is off once the inputs agree. Its
-input stacks are 0.46 um PMOS and 0.36 um NMOS, and its keepers are three
-0.67/0.13 um PMOS and three 0.58/0.26 um NMOS. The keepers were sized by
-the keeper sweep of `make study`, whose tables are in `doc/study.rst`.
+keeper, a long PMOS and two minimum-length NMOS in series. In c2cv_1 the
+keeper PMOS and NMOS on Y are gated by Z and reach their rails through
+two devices in parallel gated by A and B, so the half of the keeper that
+opposes the input stacks is off once the inputs agree. The device sizes
+are those of the circuit table. The keepers were sized by the keeper
+sweep of `make study`, whose tables and choice are in the document
+"Keeper sweep" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
 VDD on every input, at tt and ss and at 1.2, 1.0 and 0.8 V. The following
@@ -69,12 +72,18 @@ The following tools are needed. They are on the machine image, and
 
 Two commands build and test the library.
 
-    make lib     # draw every built cell, write its LEF, extract it
+    make lib     # draw, extract and characterise every built cell, write its views
     make test    # the project's tests; the last line is "N passed, N failed"
 
-`make study` runs the keeper sweep of the central cells over seven
-corners and three supplies, and writes `doc/study.rst`. It is not part of
-CI.
+`make lib` prints one line for each cell and step, and exits non-zero when
+any step fails. The targets take the kit from `$PDK_ROOT`, and from
+`/opt/pdk` when it is unset, as `.ci/run` does. A kit that is not found
+stops the target with a message that names the file it looked for.
+
+`make cell CELL=c2wf_1` builds one cell and its views, and
+`make layout CELL=c2wf_1` only draws and extracts it. `make study` runs
+the keeper sweep of every built cell over seven corners and three
+supplies, and writes the document "Keeper sweep". It is not part of CI.
 
 One cell can also be built from an interactive Magic session.
 
@@ -86,9 +95,11 @@ One cell can also be built from an interactive Magic session.
 `skelc::thresholds c2wf_1 -vdd {1.2 1.0 0.8} -corner tt` prints VTL, VTH
 and their gap for each input and supply, and extracts the cell first when
 its netlist is missing or older than the layout or the schematic.
-It refuses an unknown function, a drive other than 1 or 2, a stack other
-than 1 or 2, a cell that `signoff/skelc.toml` does not list and a cell that
-has no circuit yet, and it writes nothing on a refusal. `skelc::views`
+The commands refuse an unknown function, a drive other than 1 or 2, a
+stack other than 1 or 2, an option given twice, a supply that is not a
+number or lies outside 0.6 to 1.5 V, an unknown corner, a cell that
+`signoff/skelc.toml` does not list and a cell that has no circuit yet.
+They write nothing on a refusal. `skelc::views`
 writes `build/lef/CELL.lef` (in Magic), characterises the cell at every
 corner, rebuilds the libraries in `build/lib/` and writes
 `build/verilog/CELL.v`. It extracts the cell first when its netlist is
@@ -140,12 +151,14 @@ and no release is cut while it holds a row.
 
 The specification is `signoff/skelc.limits.toml`, an exact copy of the
 locked file, and it is never edited here. The review of the design and the
-cover of each finding are in `doc/design_review.rst`.
+cover of each finding are in the document "Design review".
 
 A planted fault, keeper_widened, multiplies both keeper widths of c2wf_1
 by four (tests/faults/keeper_widened.patch). signoff builds it in a copy
-of the project and must see the row vt_order_c2wf_1 fail, which it does,
-because the widened cell no longer switches.
+of the project with `make layout CELL=c2wf_1` and must see the row
+vt_order_c2wf_1 fail, which it does, because the widened cell no longer
+switches. The build stops at extraction because a cell that does not
+switch cannot be characterised, and `make lib` would fail on it.
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.

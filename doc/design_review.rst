@@ -67,14 +67,13 @@ raised by a second review of the plan.
        keeper that makes its worst held state leak more than the kit
        latch.
      - high
-     - The conventional input stage is reduced to about 0.37/0.56 um,
-       and the keeper is bounded by the leakage row (section 2.3).
-     - The keeper sweep of c2cv_1 and the row vt_order_c2cv_1. Even at
-       0.46/0.36 um input stacks and 0.67/0.58 um keepers, the largest
-       that one finger holds, the gap is 3.2 % to 4.3 % of VDD on the
-       extracted netlist, so the row is pending
-       (``skelc:spec:vt_order_c2cv_1``). The leakage bound is not built
-       yet (``plan:leakage_bench``).
+     - The conventional input stage is made small, and the keeper is
+       bounded by the leakage row (section 2.3). The sizes are those of
+       the circuit table.
+     - The row vt_order_c2cv_1, which passes (least gap in skelc,
+       section 1), with the keeper sweep of c2cv_1 in the document
+       "Keeper sweep". The leakage bound is not built yet
+       (``plan:leakage_bench``).
    * - R5
      - A slow side-input edge flipped Z before the ramp, and the deck
        read 0 V for both ramp lengths, so the doubling test passed a
@@ -112,8 +111,10 @@ raised by a second review of the plan.
      - Reset and set devices are sized against the keeper at every
        sweep point, and the one-edge row covers RESET_B and SET
        (sections 2.3 and 7.2).
-     - The sweep and the one-edge figures exist. The reset and set
-       cells are not drawn yet (``plan:cell:c2wfr_1``,
+     - Not built yet. The one-edge figures of section 7.2 are computed
+       by ``skelc::threshold::figures`` (``tests/threshold.test``,
+       threshold-2.4), but nothing sizes the reset and set devices, which
+       wait for their cells (``plan:cell:c2wfr_1``,
        ``plan:cell:c2wfs_1``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale
@@ -179,13 +180,15 @@ raised by a second review of the plan.
      - low
      - Every signal pin covers a Via1 landing on both grids
        (section 3).
-     - Not built yet (``plan:block``).
+     - Not built yet (``plan:pin_access``).
    * - L5
      - A conventional keeper at the 5 % gap is about 0.7 of the input
        stage's W/L, which costs about 20 % in delay.
      - low
      - None needed. The delay cost is expected and is reported.
-     - Not built yet (``plan:characterisation``).
+     - The delays are in the Liberty files of both cells. The datasheet
+       that sets them side by side is not built yet
+       (``plan:datasheet``).
    * - L6
      - A keeper_widened patch that breaks the build could be taken for
        a caught fault.

@@ -107,8 +107,8 @@ proc skelc::draw::cell {cell layout folder} {
             select area label
             port make $index
             switch -- $name {
-                VDD     { port class bidirectional; port use power }
-                VSS     { port class bidirectional; port use ground }
+                VDD     { port class bidirectional; port use power; port shape abutment }
+                VSS     { port class bidirectional; port use ground; port shape abutment }
                 Z       { port class output; port use signal }
                 default { port class input; port use signal }
             }

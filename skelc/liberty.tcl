@@ -133,10 +133,20 @@ proc skelc::liberty::cell_group {args} {
         lappend lines "    \}"
     }
 
-    # output
+    # state and output
+    # IQ is an internal pin that Z reads through state_function, as in the
+    # kit's sg13g2_lgcp_1, because ABC stops on a plain function that names
+    # an undeclared node.
+    lappend lines "    statetable (\"[join $inputs]\", \"IQ\") \{"
+    lappend lines "      table : \"[join [statetable $behaviour $inputs] ", \\\n               "]\";"
+    lappend lines "    \}"
+    lappend lines "    pin (IQ) \{"
+    lappend lines "      direction : \"internal\";"
+    lappend lines "      internal_node : \"IQ\";"
+    lappend lines "    \}"
     lappend lines "    pin ($output) \{"
     lappend lines "      direction : \"output\";"
-    lappend lines "      function : \"IQ\";"
+    lappend lines "      state_function : \"IQ\";"
     lappend lines "      min_capacitance : [number [lindex $loads 0]];"
     lappend lines "      max_capacitance : [number $max_capacitance];"
     foreach input $inputs {
@@ -203,9 +213,6 @@ proc skelc::liberty::cell_group {args} {
         lappend lines "    \}"
     }
 
-    lappend lines "    statetable (\"[join $inputs]\", \"IQ\") \{"
-    lappend lines "      table : \"[join [statetable $behaviour $inputs] ", \\\n               "]\";"
-    lappend lines "    \}"
     lappend lines "  \}"
     return "[join $lines \n]\n"
 }

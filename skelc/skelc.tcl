@@ -157,13 +157,25 @@ proc skelc::write_lef {cell} {
     file mkdir $folder
     set here [pwd]
     cd [file dirname $mag]
+    set path [file join $folder $cell.lef]
     try {
         load $cell -silent
-        lef write [file join $folder $cell.lef]
+        # -nomaster leaves the GatPoly of the gates out of pins and OBS, as
+        # in the kit's LEF, so every pin is Metal1 only
+        lef write $path -nomaster
     } finally {
         cd $here
     }
-    return [file join $folder $cell.lef]
+
+    # Magic 8.3 writes NOWIREEXTENSIONATPIN into every header and has no
+    # option to leave it out, so the line is dropped here. LEF 5.6 made it
+    # obsolete, and OpenROAD warns on every file that carries it.
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\M}]
+    skelc::spice::write_file $path [join $kept \n]
+    return $path
 }
 
 # ----------------------------------------------------------------------

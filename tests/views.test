@@ -1,17 +1,16 @@
 # ----------------------------------------------------------------------
 # views.test    the committed libraries beside the kit's own
 # ----------------------------------------------------------------------
-# OpenSTA and Yosys read lib/skelc_tt.lib and lib/skelc_ss.lib after the
-# kit's typical library, and must print no warning or error.
 
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require skelc
 
-set kit_lib [file join [file dirname [file dirname [skelc::spice::kit_cells]]] lib \
-    sg13g2_stdcell_typ_1p20V_25C.lib]
+set kit_folder [file join [file dirname [file dirname [skelc::spice::kit_cells]]] lib]
+set kit_lib [file join $kit_folder sg13g2_stdcell_typ_1p20V_25C.lib]
 set libraries [list [file join $root lib skelc_tt.lib] [file join $root lib skelc_ss.lib]]
+set function_iq [file join $cases skelc_tt_function_iq.lib]
 file mkdir [file join $root build tests]
 set tmp [file join $root build tests views.[pid]]
 file mkdir $tmp
@@ -59,6 +58,132 @@ test views-1.3 {a garbled library makes OpenSTA complain} -body {
     lassign [run sta -no_init -exit $script] code out
     regexp -nocase {warning|error} $out
 } -result 1
+
+# ----------------------------------------------------------------------
+# mapping with ABC
+# ----------------------------------------------------------------------
+# abc_map KIT LIBRARY -> {exit-code kit-cells skelc-cells} of Yosys
+# mapping (a & b) | c with ABC on both libraries. ABC can hang when
+# TMPDIR is a long path, so Yosys runs with TMPDIR=/tmp.
+proc abc_map {kit library} {
+    global tmp
+    set design [file join $tmp and_or.v]
+    set channel [open $design w]
+    puts $channel "module and_or (input a, input b, input c, output y);"
+    puts $channel "  assign y = (a & b) | c;"
+    puts $channel "endmodule"
+    close $channel
+    set netlist [file join $tmp and_or_mapped.v]
+    file delete -force $netlist
+    set commands [join [list \
+        "read_liberty -lib $kit" "read_liberty -lib $library" \
+        "read_verilog $design" "synth -top and_or" \
+        "abc -liberty $kit -liberty $library" "write_verilog -noattr $netlist"] "; "]
+    lassign [run env TMPDIR=/tmp yosys -q -p $commands] code out
+    set kit_cells {}
+    set own_cells {}
+    if {[file exists $netlist]} {
+        set channel [open $netlist]
+        foreach {line name} [regexp -all -inline -line {^\s*(\w+)\s+\S+\s*\($} [read $channel]] {
+            if {[string match sg13g2_* $name]} {
+                lappend kit_cells $name
+            } else {
+                lappend own_cells $name
+            }
+        }
+        close $channel
+    }
+    list $code [llength $kit_cells] [llength $own_cells]
+}
+
+test views-2.1 {ABC maps a gate with the typical libraries of the kit and skelc} -body {
+    lassign [abc_map $kit_lib [file join $root lib skelc_tt.lib]] code kit_cells own_cells
+    list $code [expr {$kit_cells > 0}] $own_cells
+} -result {0 1 0}
+
+test views-2.2 {ABC maps a gate with the slow libraries of the kit and skelc} -body {
+    lassign [abc_map [file join $kit_folder sg13g2_stdcell_slow_1p08V_125C.lib] \
+        [file join $root lib skelc_ss.lib]] code kit_cells own_cells
+    list $code [expr {$kit_cells > 0}] $own_cells
+} -result {0 1 0}
+
+test views-2.3 {ABC stops on a library whose Z has a function on an undeclared IQ} -body {
+    lassign [abc_map $kit_lib $function_iq] code kit_cells own_cells
+    list [expr {$code != 0}] $kit_cells $own_cells
+} -result {1 0 0}
+
+# ----------------------------------------------------------------------
+# pin directions in OpenSTA
+# ----------------------------------------------------------------------
+# pin_directions LIBRARY -> {exit-code {CELL/PIN DIRECTION ...} unread}
+proc pin_directions {library} {
+    global tmp
+    set script [file join $tmp directions.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty $library"
+    puts $channel {foreach cell [get_lib_cells */*] {
+        foreach pin [get_lib_pins -of_objects $cell] {
+            puts "PIN [get_name $cell]/[get_name $pin] [get_property $pin direction]"
+        }
+    }}
+    puts $channel "exit"
+    close $channel
+    lassign [run sta -no_init -exit $script] code out
+    set pins {}
+    set unread 0
+    foreach line [split $out \n] {
+        if {[regexp {^PIN (\S+) (\S+)$} $line -> pin direction]} {
+            lappend pins $pin $direction
+        } elseif {[string match PIN* $line]} {
+            incr unread
+        }
+    }
+    list $code $pins $unread
+}
+
+test views-3.1 {OpenSTA knows the direction of every pin of both libraries} -body {
+    set found {}
+    foreach library $libraries {
+        lassign [pin_directions $library] code pins unread
+        set unknown {}
+        dict for {pin direction} $pins {
+            if {$direction ni {input output internal}} {
+                lappend unknown $pin
+            }
+        }
+        lappend found $code [dict size $pins] $unread $unknown
+    }
+    set found
+} -result {0 8 0 {} 0 8 0 {}}
+
+test views-3.2 {OpenSTA gives IQ no direction where it is undeclared} -body {
+    lassign [pin_directions $function_iq] code pins unread
+    list $code [dict get $pins c2wf_1/IQ] [dict get $pins c2cv_1/IQ]
+} -result {0 unknown unknown}
+
+# ----------------------------------------------------------------------
+# cell group
+# ----------------------------------------------------------------------
+test views-4.1 {a cell group declares IQ as an internal pin and Z reads it} -body {
+    set rows {}
+    foreach slew $skelc::charac::slews {
+        set row {}
+        foreach load $skelc::charac::loads {
+            lappend row {0.1 0.05 0.002}
+        }
+        lappend rows $row
+    }
+    set data [dict create \
+        leakage {{{0 0} 0 10.0} {{1 1} 1 20.0}} \
+        arcs [dict create A [dict create up $rows down $rows] B [dict create up $rows down $rows]] \
+        capacitance [dict create A {0.002 0.002} B {0.003 0.003}]]
+    set text [skelc::liberty::cell_group cell c2wf_1 behaviour symmetric inputs {A B} \
+        output Z area 12.7 data $data]
+    list [regexp {pin \(IQ\) \{\s*direction : "internal";\s*internal_node : "IQ";\s*\}} $text] \
+        [regexp {pin \(Z\) \{\s*direction : "output";\s*state_function : "IQ";} $text] \
+        [regexp {\mfunction :} $text] \
+        [expr {[string first "statetable (\"A B\", \"IQ\")" $text] < [string first "pin (Z)" $text]}]
+} -result {1 1 0 1}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

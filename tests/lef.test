@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------
+# lef.test    LEF abstracts in the kit's own style
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require skelc
+
+set kit_lef [file join [skelc::spice::pdk_root] ihp-sg13g2 libs.ref sg13g2_stdcell lef]
+file mkdir [file join $root build tests]
+set tmp [file join $root build tests lef.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+set built {}
+foreach cell [skelc::listed_cells] {
+    if {[skelc::circuits::is_built $cell]} {
+        lappend built $cell
+    }
+}
+
+# ----------------------------------------------------------------------
+# reader
+# ----------------------------------------------------------------------
+# lef_faults PATH CELL -> every fault of the abstract of CELL in PATH, or
+# an empty list. A line the reader does not know is a fault.
+proc lef_faults {path cell} {
+    if {![file readable $path]} {
+        return [list "cannot read $path"]
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    set rect "^RECT(?:\\s+$number){4}\\s*;$"
+    set faults {}
+    set macros {}
+    set pins [dict create]
+    set stack {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        regsub {#.*$} $line {} line
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        set where [lindex $stack end]
+        set known 1
+        switch -- [lindex $where 0] {
+            "" {
+                switch -- $keyword {
+                    VERSION - DIVIDERCHAR - BUSBITCHARS {}
+                    NOWIREEXTENSIONATPIN {
+                        lappend faults "line $index: NOWIREEXTENSIONATPIN is obsolete"
+                    }
+                    MACRO {
+                        lappend macros [lindex $words 1]
+                        lappend stack [list MACRO [lindex $words 1]]
+                    }
+                    END {
+                        if {$words ne {END LIBRARY}} { set known 0 } else { lappend stack LIBRARY }
+                    }
+                    default { set known 0 }
+                }
+            }
+            MACRO {
+                switch -- $keyword {
+                    CLASS - FOREIGN - ORIGIN - SIZE - SYMMETRY - SITE - PROPERTY {}
+                    PIN {
+                        set pin [lindex $words 1]
+                        dict set pins $pin {layers {} shape {}}
+                        lappend stack [list PIN $pin]
+                    }
+                    OBS { lappend stack OBS }
+                    END {
+                        if {[lindex $words 1] ne [lindex $where 1]} { set known 0 }
+                        set stack [lrange $stack 0 end-1]
+                    }
+                    default { set known 0 }
+                }
+            }
+            PIN {
+                set pin [lindex $where 1]
+                switch -glob -- $keyword {
+                    DIRECTION - USE - NETEXPR - ANTENNA* {}
+                    SHAPE { dict set pins $pin shape [lindex $words 1] }
+                    PORT { lappend stack [list PORT $pin] }
+                    END {
+                        if {[lindex $words 1] ne $pin} { set known 0 }
+                        set stack [lrange $stack 0 end-1]
+                    }
+                    default { set known 0 }
+                }
+            }
+            PORT - OBS {
+                switch -- $keyword {
+                    LAYER {
+                        if {[llength $words] != 3 || [lindex $words 2] ne ";"} {
+                            set known 0
+                        } elseif {[lindex $where 0] eq "PORT"} {
+                            dict with pins [lindex $where 1] { lappend layers [lindex $words 1] }
+                        }
+                    }
+                    RECT { set known [regexp $rect $line] }
+                    END {
+                        if {[llength $words] != 1} { set known 0 }
+                        set stack [lrange $stack 0 end-1]
+                    }
+                    default { set known 0 }
+                }
+            }
+            LIBRARY { set known 0 }
+        }
+        if {!$known} {
+            lappend faults "line $index: cannot read '$line'"
+        }
+    }
+    if {$stack ne "LIBRARY"} {
+        lappend faults "ends without END LIBRARY"
+    }
+    if {![llength $macros]} {
+        lappend faults "holds no MACRO"
+    } elseif {$macros ne [list $cell]} {
+        lappend faults "holds MACRO [join $macros {, }] instead of $cell alone"
+    }
+
+    dict for {pin entry} $pins {
+        foreach layer [lsort -unique [dict get $entry layers]] {
+            if {$layer ne "Metal1"} {
+                lappend faults "pin $pin has $layer"
+            }
+        }
+    }
+    foreach rail {VDD VSS} {
+        if {![dict exists $pins $rail]} {
+            lappend faults "no pin $rail"
+        } elseif {[dict get $pins $rail shape] ne "ABUTMENT"} {
+            lappend faults "pin $rail is not SHAPE ABUTMENT"
+        }
+    }
+    return $faults
+}
+
+# openroad_read LEF... -> {exit-code output} of OpenROAD reading the
+# kit's tech and cell LEF, then each LEF
+proc openroad_read {args} {
+    global kit_lef tmp
+    set script [file join $tmp read_lef.tcl]
+    set channel [open $script w]
+    puts $channel "read_lef [file join $kit_lef sg13g2_tech.lef]"
+    puts $channel "read_lef [file join $kit_lef sg13g2_stdcell.lef]"
+    foreach path $args {
+        puts $channel "read_lef $path"
+    }
+    puts $channel "exit"
+    close $channel
+    set code 0
+    if {[catch {exec openroad -no_init -exit $script 2>@1} out options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {$code eq ""} { set code -1 }
+    }
+    list $code $out
+}
+
+# ----------------------------------------------------------------------
+# committed and written abstracts
+# ----------------------------------------------------------------------
+test lef-1.1 {the built cells are c2wf_1 and c2cv_1} -body {
+    set built
+} -result {c2wf_1 c2cv_1}
+
+test lef-1.2 {every committed LEF is Metal1 only with ABUTMENT rails} -body {
+    set found {}
+    foreach cell $built {
+        lappend found $cell [lef_faults [file join $root lef $cell.lef] $cell]
+    }
+    set found
+} -result {c2wf_1 {} c2cv_1 {}}
+
+test lef-1.3 {skelc::write_lef in Magic writes an abstract with no fault} -body {
+    set folder [scratch_root [file join $tmp magic_lef]]
+    magic_run $folder {
+        skelc::build c2wf -drive 1
+        skelc::write_lef c2wf_1
+    }
+    lef_faults [file join $folder build lef c2wf_1.lef] c2wf_1
+} -result {}
+
+test lef-1.4 {OpenROAD reads every committed LEF after the kit's with no warning} -body {
+    set paths {}
+    foreach cell $built {
+        lappend paths [file join $root lef $cell.lef]
+    }
+    lassign [openroad_read {*}$paths] code out
+    list $code [regexp -nocase {warning|error} $out] \
+        [llength [regexp -all -inline {created 1 library cells} $out]]
+} -result {0 0 2}
+
+# ----------------------------------------------------------------------
+# broken abstracts
+# ----------------------------------------------------------------------
+test lef-2.1 {GatPoly under a pin is a fault} -body {
+    lef_faults [file join $cases lef_pin_gatpoly.lef] c2wf_1
+} -result {{pin A has GatPoly}}
+
+test lef-2.2 {VDD without SHAPE ABUTMENT is a fault} -body {
+    lef_faults [file join $cases lef_vdd_no_abutment.lef] c2wf_1
+} -result {{pin VDD is not SHAPE ABUTMENT}}
+
+test lef-2.3 {VSS without SHAPE ABUTMENT is a fault} -body {
+    lef_faults [file join $cases lef_vss_no_abutment.lef] c2wf_1
+} -result {{pin VSS is not SHAPE ABUTMENT}}
+
+test lef-2.4 {NOWIREEXTENSIONATPIN is a fault} -body {
+    lef_faults [file join $cases lef_wire_extension.lef] c2wf_1
+} -result {{line 7: NOWIREEXTENSIONATPIN is obsolete}}
+
+test lef-2.5 {a missing LEF is a fault} -body {
+    lef_faults [file join $tmp none.lef] c2wf_1
+} -result [list "cannot read [file join $tmp none.lef]"]
+
+test lef-2.6 {an empty LEF is a fault} -body {
+    close [open [file join $tmp empty.lef] w]
+    lef_faults [file join $tmp empty.lef] c2wf_1
+} -result {{ends without END LIBRARY} {holds no MACRO} {no pin VDD} {no pin VSS}}
+
+test lef-2.7 {a RECT short of a coordinate is a fault} -body {
+    lef_faults [file join $cases lef_garbled.lef] c2wf_1
+} -result {{line 42: cannot read 'RECT 1.620 1.770 2.920 ;'}}
+
+test lef-2.8 {a LEF that stops inside a pin is a fault} -body {
+    lef_faults [file join $cases lef_truncated.lef] c2wf_1
+} -result {{ends without END LIBRARY} {no pin VDD} {no pin VSS}}
+
+test lef-2.9 {the LEF of another cell is a fault} -body {
+    lef_faults [file join $root lef c2cv_1.lef] c2wf_1
+} -result {{holds MACRO c2cv_1 instead of c2wf_1 alone}}
+
+test lef-2.10 {OpenROAD warns on the obsolete header line} -body {
+    lassign [openroad_read [file join $cases lef_wire_extension.lef]] code out
+    regexp {WARNING[^\n]*NOWIREEXTENSIONATPIN} $out
+} -result 1
+
+file delete -force $tmp
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed == 0 ? 0 : 1}]

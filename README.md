@@ -64,6 +64,7 @@ The following tools are needed. They are on the machine image, and
 | KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS |
 | ngspice | thresholds, keeper sweep, characterisation |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
+| OpenROAD | test of the LEF views |
 | tclsh 8.6 with tcltest, GNU make | tests and targets |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules, device models, kit cells |
 
@@ -102,11 +103,21 @@ at 1.2 V and 25 C, `lib/skelc_ss.lib` at 1.08 V and 125 C) and a Verilog
 model (`verilog/CELL.v`). `make lib` writes them under `build/`, and
 `make views` copies them over the committed ones.
 
+The LEF follows the kit's own cells. Magic writes it with `lef write
+-nomaster`, which leaves the GatPoly out, so every pin and obstruction
+is Metal1 only. VDD and VSS are ABUTMENT pins (`port shape abutment` in
+the layout). Magic puts a NOWIREEXTENSIONATPIN line into every header,
+which LEF 5.6 made obsolete and OpenROAD warns on, so `skelc::write_lef`
+drops it.
+
 The Liberty files use the units, thresholds (50 % delay, 20 to 80 % slew)
 and 7 by 7 grid of the kit's own files, so they can be read beside them.
-Each cell has a statetable on IQ, with Z = IQ, delay, slew and internal
-power tables for every edge that each input causes, the capacitance of
-each input, and the leakage of every held state. The tables come from
+Each cell has a statetable on IQ, delay, slew and internal power tables
+for every edge that each input causes, the capacitance of each input,
+and the leakage of every held state. As in the kit's sg13g2_lgcp_1, IQ
+is an internal pin and Z has the state_function IQ, so ABC can read the
+libraries beside the kit's when it maps a design. Yosys reads them with
+`read_liberty -lib`, as it must read the kit's own. The tables come from
 ngspice runs on the netlist that `signoff extract` writes, one deck per
 edge and input slew, with one copy of the cell for each load. Where more
 than one state of the other inputs enables an edge, the slowest sets the

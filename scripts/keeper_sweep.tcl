@@ -1,17 +1,9 @@
 # ----------------------------------------------------------------------
 # keeper_sweep.tcl    threshold gap against keeper strength
 # ----------------------------------------------------------------------
-# Usage: tclsh scripts/keeper_sweep.tcl CELL ...   (make study)
-#
-# Writes build/study/keeper_CELL.csv: one line per scale, corner,
-# supply and keeper scale k, with the gap in % of VDD and the first
-# failed measurement's status (no_switch, flipped, late), if any. The
-# schematic netlist is used,
-# with the keeper widths multiplied by k (k >= 1) or the keeper lengths
-# divided by k (k < 1), since the keepers are drawn at minimum width.
-# The NMOS and PMOS keepers are scaled apart (scale n or p), the other
-# one held at its table size, and together (scale both, whose size
-# columns give the PMOS keeper).
+# Below k = 1 the keeper lengths are divided by k instead of the widths
+# multiplied, because the keepers are drawn near the minimum width. In
+# the rows of scale "both", the size columns give the PMOS keeper.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]

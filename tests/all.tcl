@@ -1,16 +1,11 @@
 # ----------------------------------------------------------------------
 # all.tcl    run every test file and print one summary line
 # ----------------------------------------------------------------------
-# Run: tclsh tests/all.tcl   (make test)
-#
-# Each tests/*.test runs in its own tclsh, and its tcltest summary line
-# ("FILE: Total N Passed N Skipped N Failed N") gives the counts.  A file
-# counts as one failed test when it ends without that line, when the line
-# does not add up, when it ran no test, or when it exits non-zero with no
-# failure counted.  A skipped test counts as failed.  Tests named in
-# tests/misses are known misses: they are run and reported, and do not
-# fail the run.  The last line is "N passed, N failed", and the exit
-# status is 1 when more tests failed than known misses account for.
+# A file counts as one failed test when it ends without its tcltest
+# summary, when the summary does not add up, when it ran no test, or when
+# it exits non-zero with no failure counted. A skipped test counts as
+# failed. The tests listed in tests/misses are run and reported, and do
+# not fail the run.
 
 # SKELC_TEST_DIR points the runner at another folder, for its own test
 set here [file dirname [file normalize [info script]]]

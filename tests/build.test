@@ -1,13 +1,7 @@
 # ----------------------------------------------------------------------
 # build.test    skelc::build: refusals, the schematic, and a real build
 # ----------------------------------------------------------------------
-# Run: tclsh tests/build.test
-#
-# The refusals run in plain tclsh against a scratch root under
-# build/tests/, holding only a copy of signoff/skelc.toml, and each test
-# checks that nothing else appeared there.  The build tests copy skelc/
-# and signoff/skelc.toml to a scratch root and run Magic on it; a missing
-# Magic fails them.  Exits 1 when a test fails.
+# A missing Magic fails the build tests, it does not skip them.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # charac.test    characteriser and Liberty writer
 # ----------------------------------------------------------------------
-# The simulations run the kit's sg13g2_inv_1 from its SPICE netlist at
-# tt, and compare with the kit's own typical Liberty file. Run folders
-# go under build/tests/. Exits 1 when a test fails.
 
 package require tcltest 2
 namespace import ::tcltest::*

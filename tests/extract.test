@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------
 # extract.test    extraction of a missing or stale netlist
 # ----------------------------------------------------------------------
-# Run: tclsh tests/extract.test
-#
-# Builds c2wf_1 in a scratch root under build/tests/ with Magic, and
-# extracts it there with signoff extract. Exits 1 when a test fails.
 
 package require tcltest 2
 namespace import ::tcltest::*

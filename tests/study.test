@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # study.test    zones and keeper choice of the keeper sweep
 # ----------------------------------------------------------------------
-# Run: tclsh tests/study.test
-#
-# Reads small sweep tables from tests/cases. Exits 1 when a test fails.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -1,15 +1,8 @@
 # ----------------------------------------------------------------------
 # template.test    the row template against the kit's own cells
 # ----------------------------------------------------------------------
-# Run: tclsh tests/template.test
-#
-# tests/template_values.tcl prints a template's values, and
-# tests/kit_template.py (run by $PYTHON_EXE, default /opt/eda/bin/python3,
-# with klayout.db) checks them against every cell of a GDS.  The kit GDS is
-# $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-# (PDK_ROOT default /opt/pdk); a missing kit fails the kit tests, it does not
-# skip them.  Everything written goes to a temporary folder under
-# build/tests/, removed at the end.  Exits 1 when a test fails.
+# A missing kit or KLayout module fails the kit tests, it does not skip
+# them.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -1,12 +1,7 @@
 # ----------------------------------------------------------------------
 # verilog.test    Verilog models, their UDPs and the Liberty reader
 # ----------------------------------------------------------------------
-# Run: tclsh tests/verilog.test
-#
-# The delays come from the hand-written Liberty files in tests/cases.
-# Icarus (iverilog, vvp) simulates the written models; a missing Icarus
-# fails those tests. Scratch files go under build/tests/. Exits 1 when a
-# test fails.
+# A missing Icarus fails the simulation tests, it does not skip them.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -97,11 +97,13 @@ raised by a second review of the plan.
      - The plan's own figures put CI at about 174 minutes on 2 cores,
        with the keeper sweep left out of the budget.
      - high
-     - The budget is kept in core-minutes. Ramps are 5 us at a 50 ns
-       step, holds use a 1 us step, decks and faults touch one cell,
-       and the sweep runs only in ``make study`` (section 12). The ramp
-       is stepped at 2 ns (row C1), which costs about 0.5 s of one core
-       for each deck.
+     - The budget is kept in core-minutes. Holds use a 1 us step,
+       decks and faults touch one cell, and the sweep runs only in
+       ``make study`` (section 12). The threshold ramp lasts 10 us at
+       1.2 V and doubles for every 0.2 V below, and it is cut into 2500
+       steps at every supply (row C1). One vt bench of a two-input cell,
+       24 decks over both corners and three supplies, took 21 to 23
+       core-seconds with two ngspice jobs.
      - The time of ``.ci/run``, printed by CI. The budget of the later
        benches is not measured yet (``plan:slope_bench``,
        ``plan:retention_bench``, ``plan:leakage_bench``).
@@ -199,9 +201,18 @@ raised by a second review of the plan.
      - The 50 us and 5 us ramps were checked for lying on the plateau,
        and 50 to 100 us moved the thresholds by less than 0.5 mV.
      - none
-     - None needed, no fault found. The ramp is stepped at 2 ns, not
-       50 ns, because a 50 ns step left 12 mV of doubt in the crossing.
-     - ``tests/threshold.test`` (threshold-5.1, 5 us against 10 us).
+     - A second, independent deck on the extracted netlist of c2cv_1
+       later found the 5 us ramp off the plateau at 0.8 V, where
+       doubling it moved VTH of A by 2.23 mV at tt and 2.07 mV at ss.
+       The bench itself gave 2.5 mV at tt with its 2 ns step. The ramp
+       now lasts 10 us at 1.2 V and doubles for every 0.2 V below, and
+       doubling it moves no threshold of c2wf_1 or c2cv_1 by more than
+       0.63 mV. Its maximum step is the ramp over 2500, because a step
+       of the ramp over 100 left 12 mV of doubt in the crossing.
+     - ``tests/threshold.test``: threshold-5.1 at every corner and
+       supply of every vt bench on the extracted netlists, threshold-5.4
+       on A of c2cv_1 at tt 0.8 V, and threshold-5.5 against a DC sweep
+       along the held state.
    * - C2
      - Without its keeper, Z moved 10 % within about 100 us at tt and
        12 us at ss, so a 1 ms hold catches keeper_removed.

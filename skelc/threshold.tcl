@@ -13,12 +13,28 @@ namespace eval skelc::threshold {
         settle     100e-9 \
         edge       1e-9   \
         ramp_start 300e-9 \
-        ramp       5e-6   \
         tail       200e-9 \
-        ramp_step  2e-9   \
     ]
-    # At a 50 ns step the flip of Z fell inside one step, which left
-    # 12 mV of doubt at 1.2 V. A 2 ns step keeps it under 0.5 mV.
+
+    # ramp of the measured input
+    variable ramp_rule [dict create \
+        reference_vdd  1.2   \
+        reference_ramp 10e-6 \
+        doubling_volts 0.2   \
+        steps          2500  \
+    ]
+    # Near a threshold the cell creeps over the edge of its held state,
+    # and more slowly at low supply, so the ramp doubles for every 0.2 V
+    # below 1.2 V (10, 20 and 40 us at 1.2, 1.0 and 0.8 V). With these
+    # ramps, doubling moved no threshold of c2wf_1 or c2cv_1 by more than
+    # 0.63 mV (extracted netlists, tt and ss), where 5 us at every supply
+    # moved VTH of c2cv_1 by 2.5 mV at tt 0.8 V.
+    #
+    # The maximum step is the ramp over 2500 at every supply, so a deck
+    # takes about 2600 time points against the 20000 of
+    # skelc::spice::max_steps. A step of the ramp over 100 (50 ns at 5 us)
+    # left 12 mV of doubt in the crossing, and against the ramp over
+    # 10000 no threshold moved by more than 0.4 mV.
 
     # Z must stay within this share of VDD of its stored level until
     # the ramp starts
@@ -135,15 +151,28 @@ proc skelc::threshold::forcing {behaviour inputs index from stored} {
 # ----------------------------------------------------------------------
 # deck
 # ----------------------------------------------------------------------
+# ramp_time VDD -> length of the measured input's ramp at VDD (s)
+proc skelc::threshold::ramp_time {vdd} {
+    variable ramp_rule
+    skelc::spice::check_vdd $vdd
+    set doublings [expr {([dict get $ramp_rule reference_vdd] - $vdd) /
+        [dict get $ramp_rule doubling_volts]}]
+    set ramp [expr {[dict get $ramp_rule reference_ramp] * pow(2.0, $doublings)}]
+    # whole nanoseconds keep the deck's times readable
+    expr {round($ramp * 1e9) * 1e-9}
+}
+
 # ARGS: cell, ports (the subcircuit's order), inputs, output, vdd,
 # header (model lines), netlist (path), row (a plan row), ramp (s)
 proc skelc::threshold::deck {args} {
     variable timing
+    variable ramp_rule
     set method gear
     dict with args {}
-    foreach name {settle edge ramp_start tail ramp_step} {
+    foreach name {settle edge ramp_start tail} {
         set $name [dict get $timing $name]
     }
+    set ramp_step [expr {$ramp / [dict get $ramp_rule steps]}]
     set ramp_end [expr {$ramp_start + $ramp}]
     set stop [expr {$ramp_end + $tail}]
 
@@ -366,20 +395,35 @@ proc skelc::threshold::greatest {values} {
 # one cell at one corner
 # ----------------------------------------------------------------------
 # ARGS: cell, behaviour, inputs, output, netlist, header, vdd_list,
-# folder, ramp (default 5 us). Returns a list of dicts per supply:
-# vdd, results (one per plan row), figures.
+# folder, and optionally ramp_scale (a factor on ramp_time, default 1)
+# and measured (the inputs to ramp, default all). Returns a list of
+# dicts per supply: vdd, ramp, results (one per plan row), figures.
 proc skelc::threshold::run_cell {args} {
-    variable timing
-    set ramp [dict get $timing ramp]
+    set known {cell behaviour inputs output netlist header vdd_list folder ramp_scale measured}
+    foreach key [dict keys $args] {
+        if {$key ni $known} {
+            error "skelc: run_cell: unknown setting '$key', should be one of [join $known {, }]"
+        }
+    }
+    set ramp_scale 1.0
     dict with args {}
+    if {![info exists measured]} {
+        set measured $inputs
+    }
     set ports [skelc::spice::subckt_ports $netlist $cell]
-    set rows [plan $behaviour $inputs]
+    set rows {}
+    foreach row [plan $behaviour $inputs] {
+        if {[dict get $row input] in $measured} {
+            lappend rows $row
+        }
+    }
     if {![llength $rows]} {
         error "skelc: $cell has nothing to measure"
     }
 
     set jobs {}
     foreach vdd $vdd_list {
+        set ramp [expr {$ramp_scale * [ramp_time $vdd]}]
         set index 0
         foreach row $rows {
             incr index
@@ -389,7 +433,7 @@ proc skelc::threshold::run_cell {args} {
                 ramp $ramp]
             lappend jobs [dict create name $name folder [file join $folder $name] \
                 deck [deck {*}$settings] fallback [deck {*}$settings method trap] \
-                vdd $vdd row $row]
+                vdd $vdd ramp $ramp row $row]
         }
     }
 
@@ -404,27 +448,24 @@ proc skelc::threshold::run_cell {args} {
             }
             set table [skelc::spice::read_table [file join [dict get $job folder] data.txt]]
             set row [dict get $job row]
+            set ramp [dict get $job ramp]
             set result [measure $table $row $inputs $output $vdd $ramp]
             dict set result input [dict get $row input]
             dict set result direction [dict get $row direction]
             dict set result enable [dict get $row enable]
+            dict set result stored [dict get $row stored]
             dict set result deck [file join [dict get $job folder] deck.sp]
             lappend results $result
         }
-        lappend out [dict create vdd $vdd results $results figures [figures $results $vdd]]
+        lappend out [dict create vdd $vdd ramp $ramp results $results \
+            figures [figures $results $vdd]]
     }
     return $out
 }
 
 # one line per measurement, for logs and bench output
 proc skelc::threshold::describe {inputs result} {
-    set others {}
-    foreach name $inputs level [dict get $result enable] {
-        if {$name ne [dict get $result input]} {
-            lappend others "$name=$level"
-        }
-    }
-    set text "[dict get $result input] [dict get $result direction] ([join $others {, }])"
+    set text [label $inputs $result]
     switch -- [dict get $result status] {
         ok        { append text ": threshold [format %.4f [dict get $result threshold]] V" }
         flipped   { append text ": Z left its stored value before the ramp" }
@@ -432,6 +473,64 @@ proc skelc::threshold::describe {inputs result} {
         late      { append text ": Z switched after the ramp ended" }
     }
     return $text
+}
+
+# the measured edge and the levels of the other inputs
+proc skelc::threshold::label {inputs result} {
+    set others {}
+    foreach name $inputs level [dict get $result enable] {
+        if {$name ne [dict get $result input]} {
+            lappend others "$name=$level"
+        }
+    }
+    return "[dict get $result input] [dict get $result direction] ([join $others {, }])"
+}
+
+# ----------------------------------------------------------------------
+# comparing two runs
+# ----------------------------------------------------------------------
+# FIRST and SECOND are run_cell results of one cell over the same
+# supplies and measurements, such as a ramp and twice that ramp. Returns
+# a dict: worst (the largest move of a threshold, V), at (where it was)
+# and misses, a line for every threshold that moved by LIMIT (V) or more
+# or that either run did not measure.
+proc skelc::threshold::compare {inputs first second limit} {
+    if {[llength $first] != [llength $second]} {
+        error "skelc: compare: [llength $first] supplies against [llength $second]"
+    }
+    set worst ""
+    set at ""
+    set misses {}
+    foreach run $first other $second {
+        set vdd [dict get $run vdd]
+        if {[dict get $other vdd] != $vdd} {
+            error "skelc: compare: $vdd V against [dict get $other vdd] V"
+        }
+        set results [dict get $run results]
+        set others [dict get $other results]
+        if {[llength $results] != [llength $others]} {
+            error "skelc: compare: [llength $results] measurements at $vdd V against [llength $others]"
+        }
+        foreach result $results twin $others {
+            set where "$vdd V [label $inputs $result]"
+            if {[label $inputs $twin] ne [label $inputs $result]} {
+                error "skelc: compare: $where against [label $inputs $twin]"
+            }
+            if {[dict get $result status] ne "ok" || [dict get $twin status] ne "ok"} {
+                lappend misses "$where: [dict get $result status] and [dict get $twin status]"
+                continue
+            }
+            set move [expr {abs([dict get $twin threshold] - [dict get $result threshold])}]
+            if {$worst eq "" || $move > $worst} {
+                set worst $move
+                set at $where
+            }
+            if {$move >= $limit} {
+                lappend misses [format "%s: moved %.2f mV" $where [expr {$move * 1e3}]]
+            }
+        }
+    }
+    dict create worst $worst at $at misses $misses
 }
 
 package provide skelc::threshold 0.1

@@ -4,8 +4,9 @@
 # Run: tclsh tests/threshold.test
 #
 # The simulations read the committed schematic of c2wf_1, cases from
-# tests/cases and the kit's sg13g2_inv_1, at tt, one ngspice thread
-# each. Run folders go under build/tests/. Exits 1 when a test fails.
+# tests/cases, the kit's sg13g2_inv_1 and the netlists that make lib
+# extracts into build/extracted/, which must be there. Run folders go
+# under build/tests/. Exits 1 when a test fails.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -21,6 +22,7 @@ file delete -force $tmp
 file mkdir $tmp
 
 set schematic [file join $root schematic c2wf_1.spice]
+set extracted_folder [file join $root build extracted]
 
 proc c2wf {vdd_list args} {
     global schematic tmp
@@ -29,14 +31,64 @@ proc c2wf {vdd_list args} {
         vdd_list $vdd_list folder [file join $tmp [incr ::run]] {*}$args
 }
 
-proc thresholds {runs} {
-    set out {}
-    foreach run $runs {
-        foreach result [dict get $run results] {
-            lappend out [dict get $result status] [dict get $result threshold]
+# the netlist that make lib extracted, which must be newer than the
+# cell's schematic and layout
+proc extracted {folder cell} {
+    global root
+    set path [file join $folder $cell.spice]
+    if {![file readable $path]} {
+        error "no extracted netlist $path; run make lib before the tests"
+    }
+    foreach source [list [file join $root schematic $cell.spice] \
+            [file join $root build mag $cell.mag]] {
+        if {![file exists $source] || [file mtime $source] > [file mtime $path]} {
+            error "extracted netlist $path is older than $source or it is missing;\
+                run make lib before the tests"
         }
     }
-    return $out
+    return $path
+}
+
+# every cell with a vt bench in CONFIG, with the corners and supplies
+# of its rows in LIMITS: a list of {cell corners supplies}
+proc bench_points {config limits} {
+    set channel [open $config]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach {line cell} [regexp -all -inline -line \
+            {^\s*command\s*=\s*"tclsh benches/vt\.tcl\s+(\w+)"} $text] {
+        lappend cells $cell
+    }
+    if {![llength $cells]} {
+        error "no vt bench in $config"
+    }
+
+    set corners [skelc::liberty::corners $limits]
+    set channel [open $limits]
+    set text [read $channel]
+    close $channel
+    set points {}
+    foreach cell $cells {
+        set supplies {}
+        foreach block [split [string map {"\[\[" "\x01"} $text] "\x01"] {
+            if {![string match "spec\]\]*" $block]} continue
+            if {![regexp -line "^\\s*figure\\s*=\\s*\"vt_$cell\\." $block]} continue
+            if {![regexp {at\s*=\s*\{\s*vdd\s*=\s*\[([^\]]*)\]} $block -> list]} {
+                error "a vt_$cell row of $limits has no supplies"
+            }
+            foreach vdd [regexp -all -inline {[0-9.]+} $list] {
+                if {$vdd ni $supplies} {
+                    lappend supplies $vdd
+                }
+            }
+        }
+        if {![llength $supplies]} {
+            error "no row of $limits reads vt_$cell"
+        }
+        lappend points [list $cell $corners $supplies]
+    }
+    return $points
 }
 
 # a synthetic table: Z at stored level until T_FLIP, then the other rail
@@ -259,31 +311,54 @@ test threshold-4.8 {a fallback that collapses too is an error} -body {
 # ----------------------------------------------------------------------
 # simulations
 # ----------------------------------------------------------------------
-test threshold-5.1 {doubling the ramp moves every threshold by less than 2 mV} -body {
-    set short [thresholds [c2wf {1.2 0.8}]]
-    set long [thresholds [c2wf {1.2 0.8} ramp 10e-6]]
-    set worst 0.0
-    foreach {status value} $short {other_status other} $long {
-        if {$status ne "ok" || $other_status ne "ok"} {
-            return "not ok: $short / $long"
+test threshold-5.1 {doubling the ramp moves no threshold of a vt bench by 2 mV} -body {
+    set points [bench_points [file join $root signoff skelc.toml] \
+        [file join $root signoff skelc.limits.toml]]
+    set count 0
+    set misses {}
+    foreach point $points {
+        lassign $point cell corners supplies
+        set netlist [extracted $extracted_folder $cell]
+        lassign [skelc::cell_parts $cell] function
+        set info [skelc::circuits::info_of $function]
+        set inputs [dict get $info inputs]
+        dict for {corner data} $corners {
+            set settings [list cell $cell inputs $inputs output [dict get $info output] \
+                behaviour [dict get $skelc::threshold::behaviours $function] \
+                netlist $netlist vdd_list $supplies \
+                header [skelc::spice::models [dict get $data process] [dict get $data temp]]]
+            set short [skelc::threshold::run_cell {*}$settings \
+                folder [file join $tmp plateau [incr ::run]]]
+            set long [skelc::threshold::run_cell {*}$settings ramp_scale 2 \
+                folder [file join $tmp plateau [incr ::run]]]
+            set check [skelc::threshold::compare $inputs $short $long 0.002]
+            foreach entry $short {
+                incr count [llength [dict get $entry results]]
+            }
+            foreach miss [dict get $check misses] {
+                lappend misses "$cell $corner $miss"
+            }
+            if {[dict get $check worst] ne ""} {
+                puts [format "threshold-5.1: %s %s: largest move %.2f mV, %s" $cell $corner \
+                    [expr {[dict get $check worst] * 1e3}] [dict get $check at]]
+            }
         }
-        set worst [expr {max($worst, abs($value - $other))}]
     }
-    list [llength $short] [expr {$worst < 0.002}]
-} -result {16 1}
+    list $count $misses
+} -result {48 {}}
 
 test threshold-5.2 {Z that flips before the ramp is a failure, not a threshold} -body {
     set runs [skelc::threshold::run_cell cell flip_early behaviour symmetric inputs {A B} \
         output Z netlist [file join $cases flip_early.spice] \
         header [skelc::spice::header tt] vdd_list 1.2 folder [file join $tmp flip]]
-    set run [lindex $runs 0]
+    set flip_run [lindex $runs 0]
     set falls {}
-    foreach result [dict get $run results] {
+    foreach result [dict get $flip_run results] {
         if {[dict get $result direction] eq "down"} {
             lappend falls [dict get $result status]
         }
     }
-    list $falls [dict get $run figures gap_pct]
+    list $falls [dict get $flip_run figures gap_pct]
 } -result {{flipped flipped} -100.0}
 
 # The threshold of an inverter equals the midpoint of its DC transfer
@@ -324,6 +399,254 @@ test threshold-5.3 {sg13g2_inv_1 thresholds match its DC midpoint within 10 mV} 
          [expr {abs([dict get $figures vtl] - $midpoint) < 0.010}] \
          [expr {$midpoint > 0.4 && $midpoint < 0.8}]
 } -result {1 1 1}
+
+# Kept on its own, because a 5 us ramp moved VTH of A by 2.5 mV when
+# doubled at this point.
+test threshold-5.4 {c2cv_1 at tt 0.8 V: doubling the ramp moves A by less than 2 mV} -body {
+    set settings [list cell c2cv_1 behaviour symmetric inputs {A B} output Z \
+        netlist [extracted $extracted_folder c2cv_1] header [skelc::spice::header tt] \
+        vdd_list 0.8 measured A]
+    set short [skelc::threshold::run_cell {*}$settings folder [file join $tmp cv [incr ::run]]]
+    set long [skelc::threshold::run_cell {*}$settings ramp_scale 2 \
+        folder [file join $tmp cv [incr ::run]]]
+    set check [skelc::threshold::compare {A B} $short $long 0.002]
+    puts [format "threshold-5.4: largest move %.2f mV, %s" \
+        [expr {[dict get $check worst] * 1e3}] [dict get $check at]]
+    list [llength [dict get [lindex $short 0] results]] [dict get $check misses]
+} -result {2 {}}
+
+# DC sweep of the measured input of ROW with the other inputs at their
+# enabling levels. A .nodeset on Z starts it in the held state, and the
+# sweep follows that state to its end, where Z jumps.
+proc dc_threshold {cell netlist header inputs output vdd row folder} {
+    set lines [list "* $cell DC sweep along the held state" $header \
+        ".include $netlist" ".include [skelc::spice::kit_cells]" \
+        "vdd vdd 0 $vdd" "vss vss 0 0"]
+    foreach name $inputs level [dict get $row enable] {
+        set net [string tolower $name]
+        set start [expr {$level * $vdd}]
+        lappend lines "v$net $net 0 $start"
+        if {$name eq [dict get $row input]} {
+            set swept $net
+            set from $start
+            set to [expr {(1 - $level) * $vdd}]
+        }
+    }
+    set nets {}
+    foreach port [skelc::spice::subckt_ports $netlist $cell] {
+        switch -- [string toupper $port] {
+            VDD     { lappend nets vdd }
+            VSS     { lappend nets vss }
+            default { lappend nets [string tolower $port] }
+        }
+    }
+    set out [string tolower $output]
+    set step [expr {$to > $from ? 0.0002 : -0.0002}]
+    lappend lines "xdut [join $nets] $cell" "xload load $out vdd vss sg13g2_inv_1" \
+        ".nodeset v($out)=[expr {[dict get $row stored] * $vdd}]" \
+        ".control" "dc v$swept $from $to $step" \
+        "meas dc threshold find v($swept) when v($out)=[expr {$vdd / 2.0}]" \
+        "echo threshold_value \$&threshold" "quit" ".endc" ".end"
+
+    set job [lindex [skelc::spice::run [list [dict create name dc folder $folder \
+        deck "[join $lines \n]\n"]]] 0]
+    if {[dict get $job status] ne "ok"} {
+        error [dict get $job message]
+    }
+    set channel [open [dict get $job log]]
+    set log [read $channel]
+    close $channel
+    if {![regexp {threshold_value\s+([-+0-9.eE]+)} $log -> value]} {
+        error "no DC threshold in [dict get $job log]"
+    }
+    return $value
+}
+
+test threshold-5.5 {c2cv_1 at tt 0.8 V: A lies within 2 mV of a DC sweep along the held state} -body {
+    set netlist [extracted $extracted_folder c2cv_1]
+    set header [skelc::spice::header tt]
+    set runs [skelc::threshold::run_cell cell c2cv_1 behaviour symmetric inputs {A B} \
+        output Z netlist $netlist header $header vdd_list 0.8 measured A \
+        folder [file join $tmp dc [incr ::run]]]
+    set swept {}
+    foreach result [dict get [lindex $runs 0] results] {
+        set value [dc_threshold c2cv_1 $netlist $header {A B} Z 0.8 $result \
+            [file join $tmp dc [incr ::run]]]
+        puts [format "threshold-5.5: %s: ramp %.4f V, DC sweep %.4f V" \
+            [skelc::threshold::label {A B} $result] [dict get $result threshold] $value]
+        lappend swept [dict replace $result threshold $value]
+    }
+    set check [skelc::threshold::compare {A B} $runs \
+        [list [dict replace [lindex $runs 0] results $swept]] 0.002]
+    list [llength $swept] [dict get $check misses]
+} -result {2 {}}
+
+# problems that stop a keeperless cell from showing a swapped edge: a
+# measurement without a threshold, or a gap of -20 % of VDD or more
+proc not_swapped {runs} {
+    set out {}
+    foreach run $runs {
+        foreach result [dict get $run results] {
+            if {[dict get $result status] ne "ok"} {
+                lappend out "[dict get $run vdd] V: [dict get $result status]"
+            }
+        }
+        set gap [dict get $run figures gap_pct]
+        if {$gap >= -20.0} {
+            lappend out [format "%s V: gap %.2f %%" [dict get $run vdd] $gap]
+        }
+    }
+    return $out
+}
+
+test threshold-5.6 {c2wf_1 without its keeper has a gap below -20 % at tt 1.2 V} -body {
+    set runs [skelc::threshold::run_cell cell c2wf_1_keeperless behaviour symmetric \
+        inputs {A B} output Z netlist [file join $cases c2wf_1_keeperless.spice] \
+        header [skelc::spice::header tt] vdd_list 1.2 folder [file join $tmp keeperless]]
+    puts [format "threshold-5.6: gap %.1f %% of VDD" [dict get [lindex $runs 0] figures gap_pct]]
+    not_swapped $runs
+} -result {}
+
+# ----------------------------------------------------------------------
+# ramp rule
+# ----------------------------------------------------------------------
+test threshold-6.1 {the ramp doubles for every 0.2 V below 1.2 V} -body {
+    lmap vdd {1.2 1.0 0.8} {
+        format %.2f [expr {[skelc::threshold::ramp_time $vdd] * 1e6}]
+    }
+} -result {10.00 20.00 40.00}
+
+test threshold-6.2 {a supply just below 0.6 V has no ramp} -body {
+    catch {skelc::threshold::ramp_time 0.599} message
+    set message
+} -result {skelc: supply '0.599' is outside 0.6 to 1.5 V}
+
+test threshold-6.3 {the deck steps the ramp in 2500 steps at every supply} -body {
+    set row [lindex [skelc::threshold::plan symmetric {A B}] 0]
+    lmap vdd {1.2 0.8} {
+        set ramp [skelc::threshold::ramp_time $vdd]
+        set deck [skelc::threshold::deck cell c2wf_1 ports {A B Z VDD VSS} inputs {A B} \
+            output Z vdd $vdd header "* models" netlist none.spice row $row ramp $ramp]
+        regexp -line {^tran \S+ \S+ 0 (\S+)$} $deck -> step
+        format %.1f [expr {$ramp / $step}]
+    }
+} -result {2500.0 2500.0}
+
+test threshold-6.4 {run_cell refuses a setting it does not know} -body {
+    catch {c2wf {1.2} ramp 10e-6} message
+    set message
+} -match glob -result {skelc: run_cell: unknown setting 'ramp', *}
+
+# ----------------------------------------------------------------------
+# comparing two runs: cases just past each limit
+# ----------------------------------------------------------------------
+proc measured {input direction threshold} {
+    set enable [expr {$input eq "A" ? {0 1} : {1 0}}]
+    if {$threshold eq ""} {
+        return [dict create input $input direction $direction enable $enable status no_switch]
+    }
+    dict create input $input direction $direction enable $enable status ok threshold $threshold
+}
+
+proc supply {vdd args} {
+    dict create vdd $vdd results $args
+}
+
+test threshold-7.1 {a threshold that moves by 1.99 mV passes} -body {
+    set check [skelc::threshold::compare {A B} [list [supply 0.8 [measured A up 0.40000]]] \
+        [list [supply 0.8 [measured A up 0.40199]]] 0.002]
+    list [format %.2f [expr {[dict get $check worst] * 1e3}]] [dict get $check misses]
+} -result {1.99 {}}
+
+test threshold-7.2 {a threshold that moves by 2.01 mV is a miss} -body {
+    set check [skelc::threshold::compare {A B} [list [supply 0.8 [measured A up 0.40000]]] \
+        [list [supply 0.8 [measured A up 0.39799]]] 0.002]
+    dict get $check misses
+} -result {{0.8 V A up (B=1): moved 2.01 mV}}
+
+test threshold-7.3 {the largest move is found in both orders} -body {
+    set first [list [supply 1.2 [measured A up 0.600] [measured B up 0.700]]]
+    set second [list [supply 1.2 [measured A up 0.601] [measured B up 0.7015]]]
+    set one [skelc::threshold::compare {A B} $first $second 0.002]
+    set first [list [supply 1.2 [measured B up 0.700] [measured A up 0.600]]]
+    set second [list [supply 1.2 [measured B up 0.7015] [measured A up 0.601]]]
+    set two [skelc::threshold::compare {A B} $first $second 0.002]
+    lmap check [list $one $two] {
+        list [format %.2f [expr {[dict get $check worst] * 1e3}]] [dict get $check at]
+    }
+} -result {{1.50 {1.2 V B up (A=1)}} {1.50 {1.2 V B up (A=1)}}}
+
+test threshold-7.4 {a measurement without a threshold in either run is a miss} -body {
+    set check [skelc::threshold::compare {A B} [list [supply 0.8 [measured A up 0.4]]] \
+        [list [supply 0.8 [measured A up ""]]] 0.002]
+    list [dict get $check worst] [dict get $check misses]
+} -result {{} {{0.8 V A up (B=1): ok and no_switch}}}
+
+test threshold-7.5 {runs of different supplies are refused} -body {
+    catch {skelc::threshold::compare {A B} [list [supply 0.8 [measured A up 0.4]]] \
+        [list [supply 1.0 [measured A up 0.4]]] 0.002} message
+    set message
+} -result {skelc: compare: 0.8 V against 1.0 V}
+
+test threshold-7.6 {runs of different measurements are refused} -body {
+    catch {skelc::threshold::compare {A B} [list [supply 0.8 [measured A up 0.4]]] \
+        [list [supply 0.8 [measured B up 0.4]]] 0.002} message
+    set message
+} -result {skelc: compare: 0.8 V A up (B=1) against B up (A=1)}
+
+# ----------------------------------------------------------------------
+# keeperless check and bench points: limits and missing input
+# ----------------------------------------------------------------------
+proc keeperless_run {vtl} {
+    set results [list [result A up 0.48] [result A down $vtl]]
+    list [dict create vdd 1.2 results $results \
+        figures [skelc::threshold::figures $results 1.2]]
+}
+
+test threshold-7.7 {a gap of -20.01 % shows the swapped edge} -body {
+    not_swapped [keeperless_run 0.72012]
+} -result {}
+
+test threshold-7.8 {a gap of -19.99 % does not} -body {
+    not_swapped [keeperless_run 0.71988]
+} -result {{1.2 V: gap -19.99 %}}
+
+test threshold-7.9 {a measurement without a threshold does not, whatever the gap} -body {
+    set results [list [result A up 0.48] [dict create input A direction down status no_switch]]
+    not_swapped [list [dict create vdd 1.2 results $results \
+        figures [skelc::threshold::figures $results 1.2]]]
+} -result {{1.2 V: no_switch}}
+
+test threshold-7.10 {a missing extracted netlist fails and names make lib} -body {
+    catch {extracted $tmp c2cv_1} message
+    set message
+} -match glob -result {no extracted netlist */c2cv_1.spice; run make lib before the tests}
+
+test threshold-7.11 {an extracted netlist older than its schematic fails} -body {
+    set folder [file join $tmp stale]
+    file mkdir $folder
+    set path [file join $folder c2cv_1.spice]
+    set channel [open $path w]
+    puts $channel "* stands in for an extracted netlist"
+    close $channel
+    file mtime $path [expr {[file mtime [file join $root schematic c2cv_1.spice]] - 1}]
+    catch {extracted $folder c2cv_1} message
+    set message
+} -match glob -result {extracted netlist */stale/c2cv_1.spice is older than */schematic/c2cv_1.spice *}
+
+test threshold-7.12 {a configuration without a vt bench fails} -body {
+    catch {bench_points [file join $cases skelc_no_cells.toml] \
+        [file join $root signoff skelc.limits.toml]} message
+    set message
+} -match glob -result {no vt bench in *skelc_no_cells.toml}
+
+test threshold-7.13 {the benches run at tt and ss and at 1.2, 1.0 and 0.8 V} -body {
+    lmap point [bench_points [file join $root signoff skelc.toml] \
+        [file join $root signoff skelc.limits.toml]] {
+        lassign $point cell corners supplies
+        list $cell [dict keys $corners] $supplies
+    }
+} -result {{c2wf_1 {tt ss} {1.2 1.0 0.8}} {c2cv_1 {tt ss} {1.2 1.0 0.8}}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

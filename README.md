@@ -38,14 +38,17 @@ input stacks are 0.46 um PMOS and 0.36 um NMOS, and its keepers are three
 the keeper sweep of `make study`, whose tables are in `doc/study.rst`.
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
-VDD on every input, at tt and ss and at 1.2, 1.0 and 0.8 V. The following
-table gives the least gap that the benches vt_c2wf_1 and vt_c2cv_1 of the
-signoff run of 2026-12-22 measured on the extracted netlists.
+VDD on every input, at tt and ss and at 1.2, 1.0 and 0.8 V. The bench
+ramps the measured input over 10 us at 1.2 V, and the ramp doubles for
+every 0.2 V below, so that doubling it moves no threshold by 2 mV or
+more. The following table gives the least gap that the benches
+vt_c2wf_1 and vt_c2cv_1 measured on the extracted netlists in
+`signoff run signoff/skelc.toml --only spec` of 2026-12-22.
 
 | cell | least gap (% of VDD) | where |
 |---|---|---|
-| c2wf_1 | 23.5 | ss, 1.2 V |
-| c2cv_1 | 8.1 | tt, 1.2 V |
+| c2wf_1 | 23.45 | ss, 1.2 V |
+| c2cv_1 | 8.06 | tt, 1.2 V |
 
 The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
 c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
@@ -71,6 +74,9 @@ Two commands build and test the library.
 
     make lib     # draw every built cell, write its LEF, extract it
     make test    # the project's tests; the last line is "N passed, N failed"
+
+The threshold tests read the netlists that `make lib` extracts, so
+`make test` must follow it. A missing or stale netlist fails them.
 
 `make study` runs the keeper sweep of the central cells over seven
 corners and three supplies, and writes `doc/study.rst`. It is not part of

@@ -18,8 +18,9 @@ it. Section numbers in the fix column refer to the skelc architecture.
 
 The findings are listed in the following table. Rows R1 to R12 are the
 findings of section 1 of the review, L1 to L6 its less serious points,
-C1 to C4 the points it checked with no fault found, and N1 a case
-raised by a second review of the plan.
+C1 to C4 the points it checked with no fault found (a later run found
+one in C1), N1 a case raised by a second review of the plan, and S1 to
+S5 the findings of the second round of the review.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,10 @@ raised by a second review of the plan.
        the ramp and the crossing inside it, and a test case that flips
        early must fail (section 7.1).
      - ``tests/threshold.test``: threshold-3.1 to 3.5 at each limit, and
-       threshold-5.2 on a cell that flips before the ramp.
+       threshold-5.2 on a cell that flips before the ramp. The deck caps
+       the time step at the ramp's step everywhere, not at 0.1 ns around
+       the side edges, and ngspice steps onto the corners of each 1 ns
+       edge as breakpoints of its PWL source.
    * - R6
      - The runner stopped with an error on a cell in zone 3, so the
        sweep and the study could not record kmax.
@@ -98,11 +102,10 @@ raised by a second review of the plan.
      - high
      - The budget is kept in core-minutes. Holds use a 1 us step,
        decks and faults touch one cell, and the sweep runs only in
-       ``make study`` (section 12). The threshold ramp lasts 10 us at
-       1.2 V and doubles for every 0.2 V below, and it is cut into 2500
-       steps at every supply (row C1). One vt bench of a two-input cell,
-       24 decks over both corners and three supplies, took 21 to 23
-       core-seconds with two ngspice jobs.
+       ``make study`` (section 12). The threshold ramp and its step are
+       set in row C1. One vt bench of a two-input cell, 24 decks over
+       both corners and three supplies, took 21 to 23 core-seconds with
+       two ngspice jobs in the runs of 2026-12-22.
      - The time of ``.ci/run``, printed by CI. The budget of the later
        benches is not measured yet (``plan:slope_bench``,
        ``plan:retention_bench``, ``plan:leakage_bench``).
@@ -247,3 +250,54 @@ raised by a second review of the plan.
      - ``tests/threshold.test`` (threshold-1.2, 1.3 and 2.3). The sweep
        calls the same measurement. The asymmetric cells are not drawn
        yet (``plan:cell:c2asp_1``, ``plan:cell:c2asn_1``).
+   * - S1
+     - RESET_B of c2wfr_1 is planned for both edges, because release
+       with A = B = 1 raises Z, so the gap row holds RESET_B and the
+       one-edge rows of c2wfr_1 can never pass.
+     - high
+     - The circuit table names the asserting edge of RESET_B and SET,
+       the one-edge rows judge that edge, the release threshold is
+       reported beside them, and the Liberty arcs follow the statetable
+       (sections 2.1 and 7.2).
+     - Not built yet (``plan:cell:c2wfr_1``, ``plan:cell:c2wfs_1``).
+   * - S2
+     - Yosys without ``-lib`` stops on the kit's own sg13g2_lgcp_1, and
+       ABC could not read skelc_tt.lib while IQ was not declared.
+     - high
+     - IQ is an internal pin, the libraries are read with ``-lib``, and
+       a small design is mapped with ABC beside the kit's library
+       (section 5.2).
+     - ``tests/views.test``: views-1.2 (Yosys with ``-lib``), views-2.1
+       and 2.2 (ABC at tt and ss), views-2.3 and 3.2 on a library with
+       the old form, and views-3.1 (OpenSTA pin directions).
+   * - S3
+     - The patch of keeper_widened relies on the hand-written placer to
+       split the widened keeper PMOS into two fingers, and stops the
+       build once one placer draws from the table.
+     - high
+     - The patch is derived again against the table entry, with the
+       keeper PMOS as two fingers in the placement data.
+     - Not built yet. The patch still widens the sizes only, and
+       ``skelc::place::c2wf`` draws the two fingers
+       (``plan:placer``).
+   * - S4
+     - keeper_widened was built with ``make lib``, which redraws and
+       characterises every cell, so two such faults at twelve cells
+       would take about 34 core-minutes against the 10 budgeted.
+     - high
+     - Each fault builds only the cell it patches (section 10).
+     - ``make layout CELL=c2wf_1``, the build of keeper_widened in
+       ``signoff/skelc.toml``, which draws and extracts c2wf_1 alone
+       (``tests/make.test``, make-1.7). The widened cell does not
+       switch, so it cannot be characterised, and the build stops at
+       extraction.
+   * - S5
+     - The only threshold cross-check ran on sg13g2_inv_1, whose VTL
+       equals VTH, so a deck that reversed the ramp or swapped VTL and
+       VTH would still pass it.
+     - high
+     - A second cross-check runs the bench on a copy of c2wf_1 without
+       its keeper, whose gap must be below -20 % of VDD (section 7.1).
+     - ``tests/threshold.test``, threshold-5.6 on the schematic of
+       c2wf_1 without its keeper at tt 1.2 V, with threshold-7.7 to 7.9
+       at the limit.

@@ -24,17 +24,9 @@ namespace eval skelc::threshold {
         steps          2500  \
     ]
     # Near a threshold the cell creeps over the edge of its held state,
-    # and more slowly at low supply, so the ramp doubles for every 0.2 V
-    # below 1.2 V (10, 20 and 40 us at 1.2, 1.0 and 0.8 V). With these
-    # ramps, doubling moved no threshold of c2wf_1 or c2cv_1 by more than
-    # 0.63 mV (extracted netlists, tt and ss), where 5 us at every supply
-    # moved VTH of c2cv_1 by 2.5 mV at tt 0.8 V.
-    #
-    # The maximum step is the ramp over 2500 at every supply, so a deck
-    # takes about 2600 time points against the 20000 of
-    # skelc::spice::max_steps. A step of the ramp over 100 (50 ns at 5 us)
-    # left 12 mV of doubt in the crossing, and against the ramp over
-    # 10000 no threshold moved by more than 0.4 mV.
+    # more slowly at low supply, so the ramp doubles for every 0.2 V
+    # below 1.2 V, and its maximum step is a fixed share of it. The runs
+    # that set these values are in the design review, row C1.
 
     # Z must stay within this share of VDD of its stored level until
     # the ramp starts
@@ -256,7 +248,8 @@ proc skelc::threshold::measure {table row inputs output vdd ramp} {
         error "skelc: simulation ended at [lindex $time end] s, before the ramp and its tail"
     }
 
-    # Z holds from the end of the settling time to the ramp
+    # Z holds its level from halfway through the settling time, before
+    # the side inputs move, until the ramp starts
     set watch [expr {[dict get $timing settle] / 2.0}]
     foreach t $time v $z {
         if {$t < $watch} continue

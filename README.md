@@ -41,7 +41,7 @@ sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
-VDD on every input, at tt and ss and at 1.2, 1.0 and 0.8 V. The bench
+VDD on every input that causes both output edges, at tt and ss and at 1.2, 1.0 and 0.8 V. The bench
 ramps the measured input over 10 us at 1.2 V, and the ramp doubles for
 every 0.2 V below, so that doubling it moves no threshold by 2 mV or
 more. The following table gives the least gap that the benches

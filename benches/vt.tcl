@@ -1,10 +1,8 @@
 # ----------------------------------------------------------------------
 # vt.tcl    threshold bench run by signoff for one cell
 # ----------------------------------------------------------------------
-# signoff runs this once per corner and supply, with the cell named in
-# the bench's cell key, and reads the figures gap_pct, single_min_pct
-# and single_max_pct (% of VDD) from its output. It exits 1 when a
-# simulation fails; a cell that does not switch prints failing figures.
+# A cell that does not switch prints failing figures, and a failed
+# simulation exits 1.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]

@@ -1,12 +1,8 @@
 # ----------------------------------------------------------------------
 # threshold.test    threshold measurement, runner and result reader
 # ----------------------------------------------------------------------
-# Run: tclsh tests/threshold.test
-#
-# The simulations read the committed schematic of c2wf_1, cases from
-# tests/cases, the kit's sg13g2_inv_1 and the netlists that make lib
-# extracts into build/extracted/, which must be there. Run folders go
-# under build/tests/. Exits 1 when a test fails.
+# The plateau tests read the netlists that make lib extracts, and fail
+# when they are missing or stale.
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -41,12 +41,13 @@ sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
-VDD on every input that causes both output edges, at tt and ss and at 1.2, 1.0 and 0.8 V. The bench
-ramps the measured input over 10 us at 1.2 V, and the ramp doubles for
-every 0.2 V below, so that doubling it moves no threshold by 2 mV or
-more. The following table gives the least gap that the benches
-vt_c2wf_1 and vt_c2cv_1 measured on the extracted netlists in
-`signoff run signoff/skelc.toml --only spec` of 2026-12-22.
+VDD on every input that causes both output edges, at tt and ss and at
+1.2, 1.0 and 0.8 V. The bench ramps the measured input slowly enough
+that doubling the ramp moves no threshold by 2 mV or more (the document
+"Design review", row C1, gives the ramp). The following table gives the
+least gap that the benches vt_c2wf_1 and vt_c2cv_1 measured on the
+extracted netlists in `signoff run signoff/skelc.toml --only spec` of
+2026-12-22.
 
 | cell | least gap (% of VDD) | where |
 |---|---|---|
@@ -124,7 +125,9 @@ The LEF follows the kit's own cells. Magic writes it with `lef write
 is Metal1 only. VDD and VSS are ABUTMENT pins (`port shape abutment` in
 the layout). Magic puts a NOWIREEXTENSIONATPIN line into every header,
 which LEF 5.6 made obsolete and OpenROAD warns on, so `skelc::write_lef`
-drops it.
+drops it. The cells name SITE CoreSite, which the kit defines in its
+cell LEF (`sg13g2_stdcell.lef`), not in its technology LEF
+(`sg13g2_tech.lef`), so a tool must read both kit files before skelc's.
 
 The Liberty files use the units, thresholds (50 % delay, 20 to 80 % slew)
 and 7 by 7 grid of the kit's own files, so they can be read beside them.
@@ -140,7 +143,8 @@ than one state of the other inputs enables an edge, the slowest sets the
 table. The Verilog model holds a level-sensitive primitive made from the
 same behaviour as the statetable and a specify block whose delays are
 those of the typical library at the second slew and the second load of
-the grid (0.0966 ns, 0.0234 pF).
+the grid (0.0966 ns, 0.0234 pF). Icarus applies the specify delays only
+when it compiles with `-gspecify`.
 
 The characteriser's cost was measured on 2026-12-22 with two ngspice jobs
 (`SKELC_JOBS=2`). The following table gives it against the budget of the

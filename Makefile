@@ -35,8 +35,8 @@ cell layout: kit
 	@test -n "$(CELL)" || { echo "make $@: name the cell, as in make $@ CELL=c2wf_1" >&2; exit 1; }
 	SKELC_CELLS="$(CELL)" SKELC_VIEWS=$(if $(filter layout,$@),no,yes) $(MAGIC_RUN)
 
-# copy the views of the last make lib over the committed ones; [[rebuilt]]
-# compares the two
+# copy the views of the last make lib over the committed ones, which
+# [[rebuilt]] compares
 views:
 	@test -n "$(BUILT)" || { echo "make views: no cell has a circuit" >&2; exit 1; }
 	mkdir -p lef lib verilog

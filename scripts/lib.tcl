@@ -2,8 +2,8 @@
 # lib.tcl    batch build of the cells that have a circuit
 # ----------------------------------------------------------------------
 # Run by `make lib`, `make cell` and `make layout` inside Magic.
-# SKELC_CELLS, when set, names the cells to build; otherwise every cell
-# with a circuit is built. SKELC_VIEWS=no stops after extraction, for a
+# SKELC_CELLS, when set, names the cells to build, and by default every
+# cell with a circuit is built. SKELC_VIEWS=no stops after extraction, for a
 # planted fault whose cell can no longer be characterised.
 # Magic exits 0 after a script error unless told otherwise, so every
 # failure ends in "quit 1 -noprompt".

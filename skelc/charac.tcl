@@ -19,7 +19,7 @@ namespace eval skelc::charac {
 
     # Largest time step. Against a 2 ps step, 5 ps moved no delay or slew
     # by more than 2 ps and no energy by more than 0.4 %, at less than
-    # half the cost; 10 ps moved delays by up to 2 %.
+    # half the cost. A 10 ps step moved delays by up to 2 %.
     variable step        0.005
 
     # input slew whose deck gives the pin capacitance
@@ -114,7 +114,7 @@ proc skelc::charac::copy_nets {ports index output} {
 # reading an arc deck
 # ----------------------------------------------------------------------
 # time at which COLUMN first crosses LEVEL after FROM, moving in
-# DIRECTION (up or down), linearly interpolated; "" if never
+# DIRECTION (up or down), linearly interpolated, or "" if never
 proc skelc::charac::crossing {time column level from direction} {
     set previous_t ""
     foreach t $time v $column {
@@ -334,7 +334,7 @@ proc skelc::charac::read_leak {table states vdd inputs} {
 }
 
 # The slowest side state sets each table entry. ENTRIES: {slew enable
-# per_load} per run; returns the table, rows by slew.
+# per_load} per run. Returns the table, rows by slew.
 proc skelc::charac::slowest {entries} {
     variable slews
     set table {}

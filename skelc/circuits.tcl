@@ -7,9 +7,8 @@
 namespace eval skelc::circuits {
     variable functions [dict create]
 
-    # every function of the library (architecture section 2.1); a cell
-    # is built when its function has a table entry with sizes for its
-    # drive
+    # every function of the library (architecture section 2.1), where a
+    # cell is built once its function has sizes for its drive
     variable planned {c2wf c2cv c2asp c2wfr c3wf c2asn c2wfs}
 }
 

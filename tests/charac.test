@@ -186,7 +186,8 @@ proc kit_scalar {cell pattern} {
     regexp -inline -all $pattern [string range $text $start $end]
 }
 
-# one characterisation, shared by the tests below; a failed run fails them
+# One characterisation is shared by the tests below, and a failed run
+# fails them all.
 set inverter_folder [file join $tmp inv]
 if {[catch {skelc::charac::run_cell cell sg13g2_inv_1 behaviour inverter inputs A output Y \
         netlist [skelc::spice::kit_cells] header [skelc::spice::header tt] vdd 1.2 \

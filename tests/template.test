@@ -29,7 +29,7 @@ proc values {template} {
     return $out
 }
 
-# check VALUES GDS ?ARGS? -> {exit-code output}; stderr is folded in
+# check VALUES GDS ?ARGS? -> {exit-code output}, stderr folded in
 proc check {valuesFile gds args} {
     global python checker
     set code 0
@@ -85,7 +85,7 @@ test template-3.2 {a garbled GDS fails} -body {
 } -result {1 1}
 
 file delete -force $tmp
-# cleanupTests resets the counts; keep them so a failure exits non-zero
+# cleanupTests resets the counts, so they are kept for the exit status
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed == 0 ? 0 : 1}]

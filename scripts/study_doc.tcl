@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # study_doc.tcl    keeper sweep tables and choice for doc/study.rst
 # ----------------------------------------------------------------------
-# Usage: tclsh scripts/study_doc.tcl CELL ...   (make study)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
@@ -130,6 +129,58 @@ proc gap_text {entry} {
     format %.1f $gap
 }
 
+# aligned csv-table block, numbers right-aligned
+proc csv_table {header rows} {
+    set widths {}
+    set numeric {}
+    foreach name $header {
+        lappend widths [expr {[string length $name] + 1}]
+        lappend numeric 1
+    }
+    foreach row $rows {
+        set index 0
+        foreach field $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $field] + 1)}]
+            if {![string is double -strict $field] && $field ni {stop none}} {
+                lset numeric $index 0
+            }
+            incr index
+        }
+    }
+    set out {}
+    lappend out ".. csv-table::"
+    lappend out "   :header: [join $header {, }]"
+    lappend out ""
+    foreach row $rows {
+        set line "  "
+        set index 0
+        foreach field $row width $widths right $numeric {
+            if {$index < [llength $row] - 1} {
+                set field "$field,"
+            }
+            if {$right} {
+                append line " " [format "%*s" $width $field]
+            } else {
+                append line " " [format "%-*s" $width $field]
+            }
+            incr index
+        }
+        lappend out [string trimright $line]
+    }
+    lappend out ""
+    return $out
+}
+
+# date of the newest sweep table of CELLS
+proc sweep_date {cells} {
+    global root
+    set newest 0
+    foreach cell $cells {
+        set newest [expr {max($newest, [file mtime [file join $root build study keeper_$cell.csv]])}]
+    }
+    clock format $newest -format %Y-%m-%d -gmt 1
+}
+
 proc write_doc {cells} {
     global root structures gap_min
     set out {}
@@ -158,8 +209,8 @@ proc write_doc {cells} {
     lappend out "takes 1.3 k5. The grid steps by a factor of about 1.4, so k5 and kmax"
     lappend out "are known to one step."
     lappend out ""
-    lappend out "The figures come from the run of [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-    lappend out "with the circuit table of that day."
+    lappend out "The figures come from the sweep of [sweep_date $cells] with the circuit"
+    lappend out "table of that day."
     lappend out ""
 
     set section 0
@@ -207,23 +258,20 @@ proc write_doc {cells} {
             lappend out "The following table gives the gap of $cell in % of VDD against"
             lappend out "the scale of $what."
             lappend out ""
-            lappend out ".. list-table::"
-            lappend out "   :header-rows: 1"
-            lappend out ""
-            lappend out "   * - corner"
-            lappend out "     - VDD"
+            set header [list corner VDD]
             foreach k $scales {
-                lappend out "     - k=$k"
+                lappend header k=$k
             }
+            set table {}
             dict for {point by_k} [dict get $zone points] {
                 lassign $point corner vdd
-                lappend out "   * - $corner"
-                lappend out "     - $vdd"
+                set row [list $corner $vdd]
                 foreach k $scales {
-                    lappend out "     - [gap_text [dict get $by_k $k]]"
+                    lappend row [gap_text [dict get $by_k $k]]
                 }
+                lappend table $row
             }
-            lappend out ""
+            lappend out {*}[csv_table $header $table]
             lassign [choose $structure [dict get $zone k5] [dict get $zone kmax]] k reason
             set k5 [expr {[dict get $zone k5] eq "" ? "none" : [dict get $zone k5]}]
             set kmax [expr {[dict get $zone kmax] eq "" ? "above [lindex $scales end]" : [dict get $zone kmax]}]
@@ -251,24 +299,12 @@ proc write_doc {cells} {
     lappend out "k below 1 for a conventional cell, the table keeps the shorter"
     lappend out "keeper, because a long NMOS leaks more in this kit."
     lappend out ""
-    lappend out ".. list-table::"
-    lappend out "   :header-rows: 1"
-    lappend out ""
-    lappend out "   * - cell"
-    lappend out "     - keeper"
-    lappend out "     - k5"
-    lappend out "     - kmax"
-    lappend out "     - k by the rule"
-    lappend out "     - reason"
+    set table {}
     foreach row $summary {
         lassign $row cell name k5 kmax chosen reason
-        lappend out "   * - $cell"
-        lappend out "     - $name"
-        lappend out "     - $k5"
-        lappend out "     - $kmax"
-        lappend out "     - $chosen"
-        lappend out "     - $reason"
+        lappend table [list $cell $name $k5 $kmax $chosen "\"$reason\""]
     }
+    lappend out {*}[csv_table {cell keeper k5 kmax {k by the rule} reason} $table]
     lappend out ""
     return [join $out \n]
 }

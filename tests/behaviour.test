@@ -10,11 +10,11 @@ package require skelc
 # ----------------------------------------------------------------------
 # expected tables
 # ----------------------------------------------------------------------
-# Written out by hand from the behaviour table of the architecture
-# (section 2.1, Circuits), never from next_state. Each row is an input
-# vector, then the next Z for a stored Z of 0 and for a stored Z of 1.
-# The inverter is not in that table; it is the kit's sg13g2_inv_1 of
-# the cross-checks, and Z = not A whatever Z held.
+# The rows are data taken from the behaviour table of the architecture
+# (section 2.1), not computed by next_state. Each row is an input vector,
+# then the next Z for a stored Z of 0 and for a stored Z of 1. The
+# inverter, which the cross-checks use as sg13g2_inv_1, is not in that
+# table, and its Z is not A whatever Z held.
 set tables {
     symmetric {A B} {
         {0 0}      0 0

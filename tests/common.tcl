@@ -44,3 +44,13 @@ proc magic_run {folder script} {
     exec $magic -dnull -noconsole -rcfile [file join $folder skelc magicrc] \
         $path < /dev/null 2>@1
 }
+
+# run a command, stderr folded in -> {exit-code output}
+proc run {args} {
+    set code 0
+    if {[catch {exec {*}$args 2>@1} out options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {$code eq ""} { set code -1 }
+    }
+    list $code $out
+}

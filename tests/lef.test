@@ -13,12 +13,7 @@ set tmp [file join $root build tests lef.[pid]]
 file delete -force $tmp
 file mkdir $tmp
 
-set built {}
-foreach cell [skelc::listed_cells] {
-    if {[skelc::circuits::is_built $cell]} {
-        lappend built $cell
-    }
-}
+set built [skelc::circuits::built_cells]
 
 # ----------------------------------------------------------------------
 # reader
@@ -157,12 +152,7 @@ proc openroad_read {args} {
     }
     puts $channel "exit"
     close $channel
-    set code 0
-    if {[catch {exec openroad -no_init -exit $script 2>@1} out options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-        if {$code eq ""} { set code -1 }
-    }
-    list $code $out
+    run openroad -no_init -exit $script
 }
 
 # ----------------------------------------------------------------------

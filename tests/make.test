@@ -31,12 +31,7 @@ proc project_copy {name} {
 
 # make in FOLDER with extra environment -> {exit-code output}
 proc make_in {folder environment args} {
-    set code 0
-    if {[catch {exec env {*}$environment make -C $folder {*}$args 2>@1} out options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-        if {$code eq ""} { set code -1 }
-    }
-    list $code $out
+    run env {*}$environment make -C $folder {*}$args
 }
 
 test make-1.1 {a failing ngspice makes make lib fail, with earlier views in place} -body {
@@ -58,12 +53,9 @@ test make-1.2 {make lib with an empty kit folder fails and says where it looked}
 
 test make-1.3 {Magic started on an empty kit folder exits 1 and says where it looked} -body {
     set folder [project_copy nokit_magic]
-    set code 0
-    if {[catch {exec env PDK_ROOT=[file join $tmp nokit_root] $magic -dnull -noconsole \
-            -rcfile [file join $folder skelc magicrc] [file join $folder scripts lib.tcl] \
-            < /dev/null 2>@1} out options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-    }
+    lassign [run env PDK_ROOT=[file join $tmp nokit_root] $magic -dnull -noconsole \
+        -rcfile [file join $folder skelc magicrc] [file join $folder scripts lib.tcl] \
+        < /dev/null] code out
     list $code [regexp {skelc: the IHP SG13G2 kit is not found: no \S+nokit_root/ihp-sg13g2/} $out]
 } -result {1 1}
 

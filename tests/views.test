@@ -15,16 +15,6 @@ file mkdir [file join $root build tests]
 set tmp [file join $root build tests views.[pid]]
 file mkdir $tmp
 
-# run a command, folding stderr in -> {exit-code output}
-proc run {args} {
-    set code 0
-    if {[catch {exec {*}$args 2>@1} out options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-        if {$code eq ""} { set code -1 }
-    }
-    list $code $out
-}
-
 test views-1.1 {OpenSTA reads both libraries beside the kit's with no warning} -body {
     set script [file join $tmp read.tcl]
     set channel [open $script w]

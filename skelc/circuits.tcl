@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------
 # circuits.tcl    circuit table of every C-element function
 # ----------------------------------------------------------------------
-# A device row is {name type drain gate source width length role}, in um.
+# Each function lists its devices as {name type drain gate source size},
+# where size names an entry of the drive's sizes, a width or a width and
+# a length in um. The role of a device is the first word of its size.
 # Bulks go to VDD for PMOS and VSS for NMOS.
 
 namespace eval skelc::circuits {
@@ -23,6 +25,17 @@ namespace eval skelc::circuits {
 dict set skelc::circuits::functions c2wf {
     inputs  {A B}
     output  Z
+    devices {
+        MPA   pmos  p1  A  VDD  input_p
+        MPB   pmos  Y   B  p1   input_p
+        MNB   nmos  Y   B  n1   input_n
+        MNA   nmos  n1  A  VSS  input_n
+        MPK   pmos  Y   Z  VDD  keeper_p
+        MNK1  nmos  Y   Z  nk   keeper_n
+        MNK2  nmos  nk  Z  VSS  keeper_n
+        MPO   pmos  Z   Y  VDD  output_p
+        MNO   nmos  Z   Y  VSS  output_n
+    }
     sizes {
         1 {
             input_p   0.84
@@ -49,6 +62,20 @@ dict set skelc::circuits::functions c2wf {
 dict set skelc::circuits::functions c2cv {
     inputs  {A B}
     output  Z
+    devices {
+        MPA   pmos  p1  A  VDD  input_p
+        MPB   pmos  Y   B  p1   input_p
+        MNB   nmos  Y   B  n1   input_n
+        MNA   nmos  n1  A  VSS  input_n
+        MPK   pmos  Y   Z  pk   keeper_p
+        MPKA  pmos  pk  A  VDD  keeper_p
+        MPKB  pmos  pk  B  VDD  keeper_p
+        MNK   nmos  Y   Z  nk   keeper_n
+        MNKA  nmos  nk  A  VSS  keeper_n
+        MNKB  nmos  nk  B  VSS  keeper_n
+        MPO   pmos  Z   Y  VDD  output_p
+        MNO   nmos  Z   Y  VSS  output_n
+    }
     sizes {
         1 {
             input_p   0.46
@@ -59,6 +86,27 @@ dict set skelc::circuits::functions c2cv {
             output_n  0.74
         }
     }
+}
+
+# ----------------------------------------------------------------------
+# c2asp: positive asymmetry on B, Weak-Feedback
+# ----------------------------------------------------------------------
+# B has no PMOS, so it takes part in the rising output only. The
+# keeper is the Weak-Feedback one of c2wf.
+dict set skelc::circuits::functions c2asp {
+    inputs  {A B}
+    output  Z
+    devices {
+        MPA   pmos  Y   A  VDD  input_p
+        MNB   nmos  Y   B  n1   input_n
+        MNA   nmos  n1  A  VSS  input_n
+        MPK   pmos  Y   Z  VDD  keeper_p
+        MNK1  nmos  Y   Z  nk   keeper_n
+        MNK2  nmos  nk  Z  VSS  keeper_n
+        MPO   pmos  Z   Y  VDD  output_p
+        MNO   nmos  Z   Y  VSS  output_n
+    }
+    sizes {}
 }
 
 proc skelc::circuits::known {function} {
@@ -110,47 +158,24 @@ proc skelc::circuits::cell_name {function drive stack} {
 # ----------------------------------------------------------------------
 # device list
 # ----------------------------------------------------------------------
+# rows of {name type drain gate source width length role}, in um
 proc skelc::circuits::devices {function drive} {
+    set info [info_of $function]
     set size [sizes $function $drive]
-    dict with size {}
     set lmin 0.13
-    lassign $keeper_p keeper_p_w keeper_p_l
-    lassign $keeper_n keeper_n_w keeper_n_l
-
-    switch -- $function {
-        c2wf {
-            return [list \
-                [list MPA  pmos p1 A VDD $input_p  $lmin      input] \
-                [list MPB  pmos Y  B p1  $input_p  $lmin      input] \
-                [list MNB  nmos Y  B n1  $input_n  $lmin      input] \
-                [list MNA  nmos n1 A VSS $input_n  $lmin      input] \
-                [list MPK  pmos Y  Z VDD $keeper_p_w $keeper_p_l keeper] \
-                [list MNK1 nmos Y  Z nk  $keeper_n_w $keeper_n_l keeper] \
-                [list MNK2 nmos nk Z VSS $keeper_n_w $keeper_n_l keeper] \
-                [list MPO  pmos Z  Y VDD $output_p $lmin      output] \
-                [list MNO  nmos Z  Y VSS $output_n $lmin      output] \
-            ]
+    set rows {}
+    foreach {name type drain gate source key} [dict get $info devices] {
+        if {![dict exists $size $key]} {
+            error "skelc: device $name of '$function' has no size '$key' at drive $drive"
         }
-        c2cv {
-            return [list \
-                [list MPA  pmos p1 A VDD $input_p  $lmin      input] \
-                [list MPB  pmos Y  B p1  $input_p  $lmin      input] \
-                [list MNB  nmos Y  B n1  $input_n  $lmin      input] \
-                [list MNA  nmos n1 A VSS $input_n  $lmin      input] \
-                [list MPK  pmos Y  Z pk  $keeper_p_w $keeper_p_l keeper] \
-                [list MPKA pmos pk A VDD $keeper_p_w $keeper_p_l keeper] \
-                [list MPKB pmos pk B VDD $keeper_p_w $keeper_p_l keeper] \
-                [list MNK  nmos Y  Z nk  $keeper_n_w $keeper_n_l keeper] \
-                [list MNKA nmos nk A VSS $keeper_n_w $keeper_n_l keeper] \
-                [list MNKB nmos nk B VSS $keeper_n_w $keeper_n_l keeper] \
-                [list MPO  pmos Z  Y VDD $output_p $lmin      output] \
-                [list MNO  nmos Z  Y VSS $output_n $lmin      output] \
-            ]
+        lassign [dict get $size $key] width length
+        if {$length eq ""} {
+            set length $lmin
         }
-        default {
-            error "skelc: function '$function' has no circuit yet"
-        }
+        set role [lindex [split $key _] 0]
+        lappend rows [list $name $type $drain $gate $source $width $length $role]
     }
+    return $rows
 }
 
 proc skelc::circuits::ports {function} {

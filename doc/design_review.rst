@@ -277,9 +277,9 @@ S5 the findings of the second round of the review.
      - high
      - The patch is derived again against the table entry, with the
        keeper PMOS as two fingers in the placement data.
-     - Not built yet. The patch still widens the sizes only, and
-       ``skelc::place::c2wf`` draws the two fingers
-       (``plan:placer``).
+     - ``tests/place.test`` (place-3.3) applies the patch to a copy
+       and draws the widened cell with two keeper PMOS fingers.
+       The fault itself runs in ``signoff run`` (faults).
    * - S4
      - keeper_widened was built with ``make lib``, which redraws and
        characterises every cell, so two such faults at twelve cells

@@ -14,7 +14,8 @@ MACRO c2cv_1
     ANTENNAGATEAREA 0.344500 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.165 1.540 3.895 2.340 ;
+        RECT 3.215 1.975 3.675 2.205 ;
+        RECT 3.215 1.815 3.725 1.975 ;
     END
   END A
   PIN B
@@ -23,7 +24,8 @@ MACRO c2cv_1
     ANTENNAGATEAREA 0.344500 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.415 1.540 2.985 2.340 ;
+        RECT 2.515 1.815 3.025 2.205 ;
+        RECT 2.515 1.765 2.675 1.815 ;
     END
   END B
   PIN Z
@@ -33,12 +35,13 @@ MACRO c2cv_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 2.370 0.585 3.160 ;
-        RECT 0.180 2.210 1.895 2.370 ;
-        RECT 0.180 2.100 0.585 2.210 ;
-        RECT 0.180 1.580 0.340 2.100 ;
-        RECT 0.180 1.420 1.895 1.580 ;
-        RECT 0.180 0.720 0.585 1.420 ;
+        RECT 0.180 3.085 0.340 3.160 ;
+        RECT 0.180 2.795 0.585 3.085 ;
+        RECT 0.180 2.370 0.340 2.795 ;
+        RECT 0.180 2.210 1.965 2.370 ;
+        RECT 0.180 1.580 0.340 2.210 ;
+        RECT 0.180 1.420 1.965 1.580 ;
+        RECT 0.180 0.720 0.340 1.420 ;
     END
   END Z
   PIN VDD
@@ -49,7 +52,7 @@ MACRO c2cv_1
       LAYER Metal1 ;
         RECT 0.000 3.560 4.320 4.000 ;
         RECT 0.765 2.550 0.925 3.560 ;
-        RECT 3.095 2.900 3.255 3.560 ;
+        RECT 3.195 2.900 3.355 3.560 ;
     END
   END VDD
   PIN VSS
@@ -59,25 +62,26 @@ MACRO c2cv_1
     PORT
       LAYER Metal1 ;
         RECT 0.765 0.220 0.925 1.240 ;
-        RECT 3.095 0.220 3.255 0.980 ;
+        RECT 3.195 0.220 3.355 0.980 ;
         RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.435 3.180 2.915 3.340 ;
-        RECT 1.435 2.900 1.595 3.180 ;
-        RECT 2.075 1.920 2.235 3.000 ;
-        RECT 2.755 2.720 2.915 3.180 ;
-        RECT 3.735 2.720 3.895 3.160 ;
-        RECT 2.755 2.560 3.895 2.720 ;
-        RECT 0.530 1.760 2.235 1.920 ;
-        RECT 1.435 0.600 1.595 0.980 ;
-        RECT 2.075 0.780 2.235 1.760 ;
-        RECT 2.755 1.160 3.895 1.320 ;
-        RECT 2.755 0.600 2.915 1.160 ;
-        RECT 3.735 0.720 3.895 1.160 ;
-        RECT 1.435 0.440 2.915 0.600 ;
+        RECT 1.435 3.180 3.015 3.340 ;
+        RECT 1.435 2.550 1.595 3.180 ;
+        RECT 2.145 1.920 2.305 3.000 ;
+        RECT 2.855 2.720 3.015 3.180 ;
+        RECT 3.835 2.720 3.995 3.160 ;
+        RECT 2.855 2.560 3.995 2.720 ;
+        RECT 3.835 2.530 3.995 2.560 ;
+        RECT 0.530 1.760 2.305 1.920 ;
+        RECT 1.435 0.600 1.595 1.240 ;
+        RECT 2.145 0.780 2.305 1.760 ;
+        RECT 2.855 1.160 3.995 1.320 ;
+        RECT 2.855 0.600 3.015 1.160 ;
+        RECT 3.835 0.720 3.995 1.160 ;
+        RECT 1.435 0.440 3.015 0.600 ;
   END
 END c2cv_1
 END LIBRARY

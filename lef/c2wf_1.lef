@@ -14,7 +14,9 @@ MACRO c2wf_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.220 1.330 0.570 2.200 ;
+        RECT 0.375 1.540 0.585 1.825 ;
+        RECT 0.300 1.535 0.585 1.540 ;
+        RECT 0.300 1.380 0.560 1.535 ;
     END
   END A
   PIN B
@@ -23,7 +25,9 @@ MACRO c2wf_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.770 1.330 1.050 2.200 ;
+        RECT 0.780 1.405 1.040 1.540 ;
+        RECT 0.780 1.380 1.065 1.405 ;
+        RECT 0.855 1.115 1.065 1.380 ;
     END
   END B
   PIN Z
@@ -33,9 +37,11 @@ MACRO c2wf_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.620 1.930 2.920 3.180 ;
-        RECT 1.620 1.770 2.920 1.930 ;
-        RECT 2.620 0.520 2.920 1.770 ;
+        RECT 2.710 1.930 2.870 3.180 ;
+        RECT 1.710 1.770 2.870 1.930 ;
+        RECT 2.710 1.365 2.870 1.770 ;
+        RECT 2.710 1.155 3.025 1.365 ;
+        RECT 2.710 0.520 2.870 1.155 ;
     END
   END Z
   PIN VDD
@@ -45,8 +51,8 @@ MACRO c2wf_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 3.360 4.000 ;
-        RECT 0.240 2.380 0.400 3.560 ;
-        RECT 2.110 2.110 2.270 3.560 ;
+        RECT 0.180 2.380 0.340 3.560 ;
+        RECT 2.200 2.110 2.360 3.560 ;
     END
   END VDD
   PIN VSS
@@ -55,16 +61,18 @@ MACRO c2wf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.240 0.220 0.400 1.120 ;
-        RECT 2.110 0.220 2.270 1.150 ;
+        RECT 0.180 0.220 0.340 1.120 ;
+        RECT 2.200 0.220 2.360 1.150 ;
         RECT 0.000 -0.220 3.360 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.230 1.590 1.390 3.180 ;
-        RECT 1.230 1.330 2.440 1.590 ;
-        RECT 1.230 0.520 1.390 1.330 ;
+        RECT 1.245 1.540 1.405 3.180 ;
+        RECT 2.370 1.540 2.530 1.590 ;
+        RECT 1.245 1.380 2.530 1.540 ;
+        RECT 1.245 0.520 1.405 1.380 ;
+        RECT 2.370 1.330 2.530 1.380 ;
   END
 END c2wf_1
 END LIBRARY

@@ -46,6 +46,19 @@ dict set skelc::circuits::functions c2wf {
             output_n  0.74
         }
     }
+    placement {
+        1 {
+            pmos   {VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
+            nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
+            metal  {
+                A  1.46   2   2
+                B  1.46   4   4
+                Y  1.46   5  10
+                Z  1.85   6  11
+            }
+            stretch {5 0.15}
+        }
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -86,6 +99,30 @@ dict set skelc::circuits::functions c2cv {
             output_n  0.74
         }
     }
+    placement {
+        1 {
+            pmos   {Z  MPO  VDD  MPKB  pk  MPK  Y  MPB  p1  MPA  VDD  MPKA  pk}
+            nmos   {Z  MNO  VSS  MNKB  nk  MNK  Y  MNB  n1  MNA  VSS  MNKA  nk}
+            nmos_bottom  0.70
+            pmos_top     3.18
+            metal  {
+                Z   1.50    1   6
+                Z   2.29    1   6
+                Y   1.84    2   7
+                B   1.895   8   8
+                A   1.895  12  12
+                pk  3.26    5  10
+                pk  2.64   10  13
+                nk  0.52    5  10
+                nk  1.24   10  13
+            }
+            stretch {3 {0.075 0}  7 {0.07 0.17}}
+            poly   {
+                B   1.895   4   8
+                A   1.895  10  12
+            }
+        }
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -107,6 +144,18 @@ dict set skelc::circuits::functions c2asp {
         MNO   nmos  Z   Y  VSS  output_n
     }
     sizes {}
+    placement {
+        1 {
+            pmos   {-    -    VDD  MPA  Y  MPK   .   .     VDD  MPO  Z}
+            nmos   {VSS  MNA  n1   MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
+            metal  {
+                A  1.94   2   4
+                B  1.46   4   4
+                Y  1.46   5  10
+                Z  1.85   6  11
+            }
+        }
+    }
 }
 
 proc skelc::circuits::known {function} {
@@ -147,6 +196,14 @@ proc skelc::circuits::sizes {function drive} {
         error "skelc: function '$function' has no sizes for drive $drive"
     }
     dict get $info sizes $drive
+}
+
+proc skelc::circuits::placement {function drive} {
+    set info [info_of $function]
+    if {![dict exists $info placement $drive]} {
+        error "skelc: function '$function' has no placement for drive $drive"
+    }
+    dict get $info placement $drive
 }
 
 proc skelc::circuits::cell_name {function drive stack} {

@@ -29,10 +29,15 @@ namespace eval skelc::place {
         diff_side             0.17   -
         diff_edge             0.11   -
     }
+    # rows unless a placement moves them
     variable nmos_bottom 0.50
     variable pmos_top    3.20
-    # Metal1 and Metal2 track pitches of the tech LEF and of the flow
-    variable track_pitches {0.42 0.48}
+
+    # Via1 cut, side and end enclosure in Metal1
+    variable landing {0.19 0.01 0.05}
+
+    # limit of the gate contact search
+    variable contact_tries 20000
 }
 
 proc skelc::place::rule {name} {
@@ -102,631 +107,1441 @@ proc skelc::place::cell_width {right_edge {side diff_side}} {
 }
 
 # ----------------------------------------------------------------------
-# c2wf placement in one diffusion row
+# placement data
 # ----------------------------------------------------------------------
-# Columns from the left, the same in both rows:
-#   rail | A | B | Y | keeper | rail | output gate | Z
-# The NMOS keeper is two minimum fingers under the one long PMOS keeper
-# gate, and the cross-coupled Y and Z wires pass each other in the gap
-# between the rows (Y low, Z high).
+# A function's placement is a stick diagram per row, read column by
+# column from the left, with the wires of each net:
 #
-# A keeper PMOS too wide for one finger is drawn as two fingers of half
-# its width, and the PMOS row then reads
-#   rail | A | B | Y | keeper | VDD | keeper | Y | break | rail | output gate | Z
-# The second Y contact drops to the Y wire across the path of the Z wire,
-# so the two keeper gates are joined by a poly bridge in the gap and take
-# Z from a contact right of that drop. The NMOS keeper stays under the
-# first finger, and its VSS diffusion runs on under the second.
-proc skelc::place::c2wf {size} {
-    dict with size {}
-    lassign $keeper_p keeper_p_w keeper_p_l
-    lassign $keeper_n keeper_n_w keeper_n_l
+#   pmos   {VDD MPA p1 MPB Y MPK  .  .    VDD MPO Z}
+#   nmos   {VSS MNA n1 MNB Y MNK1 nk MNK2 VSS MNO Z}
+#   metal  {Y 1.46 5 10   Z 1.85 6 11}
+#   poly   {}
+#
+# In a row, a device name is its gate, a net name is the diffusion
+# between two gates, "." carries the gate on its left over one more
+# column and "-" leaves the column without diffusion. A device named
+# more than once is drawn as that many fingers of equal width. A metal
+# entry is a Metal1 wire of NET centred on y = LEVEL from column FROM to
+# column TO, counted from 1, and a poly entry a GatPoly strap in the gap.
+# Every diffusion of a net that has more than its two devices is
+# contacted and strapped to the rail or to the wires of its net over
+# that column, and every gate gets a contact on each wire of its net over
+# it. Optional entries nmos_bottom and pmos_top move the rows.
+
+proc skelc::place::refuse {cell message} {
+    error "skelc: $cell placement: $message"
+}
+
+proc skelc::place::distance {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+    if {$ax1 < $bx2 - 1e-9 && $bx1 < $ax2 - 1e-9 && $ay1 < $by2 - 1e-9 && $by1 < $ay2 - 1e-9} {
+        return -1.0
+    }
+    expr {hypot($dx, $dy)}
+}
+
+# length over which two boxes run side by side
+proc skelc::place::run_length {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {max(min($ax2, $bx2) - max($ax1, $bx1), min($ay2, $by2) - max($ay1, $by1))}
+}
+
+# Metal1 space between two boxes, M1.e where a wide box runs long
+proc skelc::place::metal_space {a b} {
+    foreach box [list $a $b] {
+        lassign $box x1 y1 x2 y2
+        if {min($x2 - $x1, $y2 - $y1) > 0.3 + 1e-9 && [run_length $a $b] > [rule metal1_wide_run] + 1e-9} {
+            return [rule metal1_wide_space]
+        }
+    }
+    rule metal1_space
+}
+
+proc skelc::place::grow {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# ----------------------------------------------------------------------
+# rows and columns
+# ----------------------------------------------------------------------
+proc skelc::place::read_rows {cell devices placement} {
+    variable state
+    foreach key {pmos nmos metal} {
+        if {![dict exists $placement $key]} {
+            refuse $cell "no '$key' entry"
+        }
+    }
+    set pmos [dict get $placement pmos]
+    set nmos [dict get $placement nmos]
+    if {[llength $pmos] != [llength $nmos]} {
+        refuse $cell "the pmos row has [llength $pmos] columns and the nmos row [llength $nmos]"
+    }
+    set columns [llength $pmos]
+    dict set state columns $columns
+
+    # devices and their fingers
+    foreach row $devices {
+        lassign $row name type drain gate source width length
+        dict set state device $name [dict create type $type drain $drain gate $gate \
+            source $source width $width length $length fingers 0]
+    }
+    foreach row {p n} tokens [list $pmos $nmos] type {pmos nmos} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set token [lindex $tokens $c]
+            if {[dict exists $state device $token]} {
+                if {[dict get $state device $token type] ne $type} {
+                    refuse $cell "device $token is not $type but sits in the $type row"
+                }
+                dict set state device $token fingers [expr {[dict get $state device $token fingers] + 1}]
+                set kind gate
+            } elseif {$token eq "."} {
+                set kind carry
+            } elseif {$token eq "-"} {
+                set kind empty
+            } else {
+                set kind node
+            }
+            dict set state cell $row $c [dict create token $token kind $kind]
+        }
+    }
+    dict for {name device} [dict get $state device] {
+        if {[dict get $device fingers] == 0} {
+            refuse $cell "device $name has no place in the [dict get $device type] row"
+        }
+    }
+
+    # gate spans, and the diffusion on each side of them
+    foreach row {p n} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {[dict get $state cell $row $c kind] eq "carry"} {
+                if {$c == 0 || [dict get $state cell $row [expr {$c - 1}] kind] ni {gate carry}} {
+                    refuse $cell "column [expr {$c + 1}] of the [row_name $row] row carries no gate"
+                }
+                continue
+            }
+            if {[dict get $state cell $row $c kind] ne "gate"} {
+                continue
+            }
+            set last $c
+            while {$last + 1 < $columns && [dict get $state cell $row [expr {$last + 1}] kind] eq "carry"} {
+                incr last
+            }
+            set name [dict get $state cell $row $c token]
+            set device [dict get $state device $name]
+            set sides {}
+            foreach neighbour [list [expr {$c - 1}] [expr {$last + 1}]] {
+                if {$neighbour < 0 || $neighbour >= $columns \
+                        || [dict get $state cell $row $neighbour kind] ne "node"} {
+                    refuse $cell "device $name in column [expr {$c + 1}] has no diffusion on both sides"
+                }
+                lappend sides [dict get $state cell $row $neighbour token]
+            }
+            set terminals [list [dict get $device drain] [dict get $device source]]
+            if {[lsort $sides] ne [lsort $terminals]} {
+                refuse $cell "device $name in column [expr {$c + 1}] sits between [join $sides { and }] but connects [join $terminals { and }]"
+            }
+            set width [expr {[dict get $device width] / [dict get $device fingers]}]
+            dict set state span $row $c [dict create device $name first $c last $last \
+                net [dict get $device gate] width $width length [dict get $device length]]
+        }
+    }
+
+    # diffusion that meets diffusion of another net is a short
+    foreach row {p n} {
+        for {set c 1} {$c < $columns} {incr c} {
+            if {[dict get $state cell $row $c kind] eq "node" \
+                    && [dict get $state cell $row [expr {$c - 1}] kind] eq "node"} {
+                refuse $cell "columns $c and [expr {$c + 1}] of the [row_name $row] row are diffusion with no gate between"
+            }
+        }
+    }
+}
+
+proc skelc::place::row_name {row} {
+    expr {$row eq "p" ? "pmos" : "nmos"}
+}
+
+# the gate width of the device beside column C of ROW, or 0
+proc skelc::place::gate_width_at {row c} {
+    variable state
+    if {$c < 0 || $c >= [dict get $state columns]} {
+        return 0
+    }
+    set kind [dict get $state cell $row $c kind]
+    if {$kind ni {gate carry}} {
+        return 0
+    }
+    while {[dict get $state cell $row $c kind] eq "carry"} {
+        incr c -1
+    }
+    dict get $state span $row $c width
+}
+
+proc skelc::place::gate_net {row c} {
+    variable state
+    while {[dict get $state cell $row $c kind] eq "carry"} {
+        incr c -1
+    }
+    dict get $state span $row $c net
+}
+
+# whether the gate over column C of ROW has a wire of its net over it
+proc skelc::place::gate_has_wire {row c} {
+    variable state
+    while {[dict get $state cell $row $c kind] eq "carry"} {
+        incr c -1
+    }
+    set span [dict get $state span $row $c]
+    foreach wire [dict get $state wires] {
+        lassign $wire net level from to
+        if {$net eq [dict get $span net] && $from <= [dict get $span last] && $to >= $c} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A net is contacted where it is a rail, a port, a gate, or diffusion in
+# more than one column.
+proc skelc::place::contacted {net ports} {
+    variable state
+    if {$net in {VDD VSS} || $net in $ports} {
+        return 1
+    }
+    set count 0
+    foreach row {p n} {
+        for {set c 0} {$c < [dict get $state columns]} {incr c} {
+            set entry [dict get $state cell $row $c]
+            if {[dict get $entry kind] eq "node" && [dict get $entry token] eq $net} {
+                incr count
+            }
+        }
+    }
+    dict for {name device} [dict get $state device] {
+        if {[dict get $device gate] eq $net} {
+            incr count 2
+        }
+    }
+    expr {$count > 1}
+}
+
+proc skelc::place::size_columns {cell ports} {
+    variable state
+    set columns [dict get $state columns]
+    set cut [rule cut_size]
+    set enclosure [rule diff_cut_enclosure]
+    set contact_height [expr {$cut + 2 * $enclosure}]
+
+    for {set c 0} {$c < $columns} {incr c} {
+        set need 0.0
+        foreach row {p n} {
+            set entry [dict get $state cell $row $c]
+            switch -- [dict get $entry kind] {
+                gate {
+                    set span [dict get $state span $row $c]
+                    if {[dict get $span first] == [dict get $span last]} {
+                        set need [expr {max($need, [dict get $span length])}]
+                    }
+                }
+                empty {
+                    set need [expr {max($need, [rule diff_space])}]
+                }
+                node {
+                    set net [dict get $entry token]
+                    set left [gate_width_at $row [expr {$c - 1}]]
+                    set right [gate_width_at $row [expr {$c + 1}]]
+                    set contact [contacted $net $ports]
+                    set height [expr {max($left, $right, $contact ? $contact_height : 0)}]
+                    dict set state cell $row $c contact $contact
+                    dict set state cell $row $c height $height
+                    if {$contact} {
+                        set sides {}
+                        foreach gate [list $left $right] {
+                            if {$gate == 0} {
+                                lappend sides $enclosure
+                            } elseif {$gate < $height - 1e-9} {
+                                lappend sides [expr {$enclosure + [rule poly_diff_space]}]
+                            } else {
+                                lappend sides [rule diff_cut_gate_space]
+                            }
+                        }
+                        dict set state cell $row $c sides $sides
+                        set need [expr {max($need, [lindex $sides 0] + $cut + [lindex $sides 1])}]
+                    } else {
+                        if {$left == 0 || $right == 0} {
+                            refuse $cell "net $net in column [expr {$c + 1}] of the [row_name $row] row ends the diffusion without a contact"
+                        }
+                        # a step between unequal gates keeps Gat.d to the narrow
+                        # one and Act.c to the wide one
+                        set space [rule poly_space]
+                        if {abs($left - $right) > 1e-9} {
+                            set space [expr {max($space, [rule poly_diff_space] + [rule sd_extension])}]
+                        }
+                        # two gates that both take a contact have room for
+                        # pads facing the same way
+                        if {[gate_has_wire $row [expr {$c - 1}]] && [gate_has_wire $row [expr {$c + 1}]]
+                                && [gate_net $row [expr {$c - 1}]] ne [gate_net $row [expr {$c + 1}]]} {
+                            set pad [expr {[rule cut_size] + 2 * [rule poly_cut_enclosure]}]
+                            set space [expr {max($space, $pad - [rule gate_length] + [rule poly_space])}]
+                        }
+                        set need [expr {max($need, $space)}]
+                    }
+                }
+            }
+        }
+        if {[dict exists $state stretch $c]} {
+            set need [expr {$need + [tcl::mathop::+ {*}[dict get $state stretch $c]]}]
+        }
+        dict set state width $c $need
+    }
+
+    # a gate carried over several columns is as long as they are
+    foreach row {p n} {
+        dict for {first span} [dict get $state span $row] {
+            set last [dict get $span last]
+            if {$first == $last} {
+                continue
+            }
+            set sum 0.0
+            set stretch {}
+            set other [expr {$row eq "p" ? "n" : "p"}]
+            for {set c $first} {$c <= $last} {incr c} {
+                set sum [expr {$sum + [dict get $state width $c]}]
+                if {[dict get $state cell $other $c kind] eq "node"} {
+                    lappend stretch $c
+                }
+            }
+            set short [expr {[dict get $span length] - $sum}]
+            if {$short > 1e-9} {
+                if {$stretch eq ""} {
+                    set stretch $first
+                }
+                foreach c $stretch {
+                    dict set state width $c [expr {[dict get $state width $c] + $short / [llength $stretch]}]
+                }
+            }
+        }
+    }
+
+    # column edges, with the cell's first diffusion Act.b/2 from its side
+    set x [rule diff_edge]
+    set first_node [expr {[dict get $state cell p 0 kind] eq "node" || [dict get $state cell n 0 kind] eq "node"}]
+    if {!$first_node} {
+        refuse $cell "column 1 holds no diffusion"
+    }
+    for {set c 0} {$c < $columns} {incr c} {
+        set left $x
+        set x [snap [expr {$x + [dict get $state width $c]}]]
+        dict set state left $c [snap $left]
+        dict set state right $c $x
+    }
+}
+
+# ----------------------------------------------------------------------
+# diffusion
+# ----------------------------------------------------------------------
+# Activ of row ROW reaching HEIGHT from the row edge, between X1 and X2
+proc skelc::place::activ_box {row x1 x2 height} {
+    variable state
+    if {$row eq "n"} {
+        set bottom [dict get $state nmos_bottom]
+        return [list $x1 $bottom $x2 [expr {$bottom + $height}]]
+    }
+    set top [dict get $state pmos_top]
+    list $x1 [expr {$top - $height}] $x2 $top
+}
+
+proc skelc::place::draw_diffusion {cell} {
+    variable state
+    set cut [rule cut_size]
+    set enclosure [rule diff_cut_enclosure]
+
+    foreach row {p n} {
+        set tallest 0.0
+        for {set c 0} {$c < [dict get $state columns]} {incr c} {
+            set entry [dict get $state cell $row $c]
+            set left [dict get $state left $c]
+            set right [dict get $state right $c]
+            switch -- [dict get $entry kind] {
+                gate {
+                    set span [dict get $state span $row $c]
+                    set width [dict get $span width]
+                    set last [dict get $span last]
+                    lappend_activ $row [activ_box $row $left [dict get $state right $last] $width]
+                    set tallest [expr {max($tallest, $width)}]
+                }
+                node {
+                    set height [dict get $entry height]
+                    set tallest [expr {max($tallest, $height)}]
+                    set left_gate [gate_width_at $row [expr {$c - 1}]]
+                    set right_gate [gate_width_at $row [expr {$c + 1}]]
+                    if {[dict get $entry contact]} {
+                        lassign [dict get $entry sides] left_side right_side
+                        # a stretch of two widths sets the contact's place
+                        set spare [expr {($right - $left) - $left_side - $cut - $right_side}]
+                        set shift [expr {$spare / 2.0}]
+                        if {[dict exists $state stretch $c] && [llength [dict get $state stretch $c]] == 2} {
+                            set shift [lindex [dict get $state stretch $c] 0]
+                        }
+                        set cut_left [snap [expr {$left + $left_side + $shift}]]
+                        dict set state cell $row $c cut [list $cut_left [expr {$cut_left + $cut}]]
+                        set x1 [expr {$left_gate == 0 ? $cut_left - $enclosure : $left}]
+                        set x2 [expr {$right_gate == 0 ? $cut_left + $cut + $enclosure : $right}]
+                    } else {
+                        set x1 $left
+                        set x2 $right
+                    }
+                    # steps down to a narrower gate keep Gat.d from it
+                    set step [rule poly_diff_space]
+                    set tall_x1 $x1
+                    set tall_x2 $x2
+                    if {$left_gate > 0 && $left_gate < $height - 1e-9} {
+                        set tall_x1 [expr {$x1 + $step}]
+                        lappend_activ $row [activ_box $row $x1 $tall_x1 $left_gate]
+                    }
+                    if {$right_gate > 0 && $right_gate < $height - 1e-9} {
+                        set tall_x2 [expr {$x2 - $step}]
+                        lappend_activ $row [activ_box $row $tall_x2 $x2 $right_gate]
+                    }
+                    lappend_activ $row [activ_box $row $tall_x1 $tall_x2 $height]
+                }
+            }
+        }
+
+        # widths that leave the row
+        if {$row eq "n"} {
+            set top [expr {[dict get $state nmos_bottom] + $tallest}]
+            if {$top > [skelc::template::value ndiff_top_max] + 1e-9} {
+                refuse $cell "the nmos row is $tallest um tall, which does not fit: its top at [snap $top] um is above the well limit of [skelc::template::value ndiff_top_max] um"
+            }
+        } else {
+            set bottom [expr {[dict get $state pmos_top] - $tallest}]
+            if {$bottom < [skelc::template::value pdiff_bottom_min] - 1e-9} {
+                refuse $cell "the pmos row is $tallest um tall, which does not fit: its bottom at [snap $bottom] um is below the well limit of [skelc::template::value pdiff_bottom_min] um"
+            }
+        }
+    }
+}
+
+proc skelc::place::lappend_activ {row box} {
+    variable state
+    dict lappend state activ [list $row {*}$box]
+}
+
+# Activ boxes near BOX, without their row
+proc skelc::place::activ_boxes {} {
+    variable state
+    set boxes {}
+    foreach item [dict get $state activ] {
+        lappend boxes [lrange $item 1 end]
+    }
+    return $boxes
+}
+
+# ----------------------------------------------------------------------
+# gates
+# ----------------------------------------------------------------------
+# x extent of the gate that starts at column FIRST of ROW
+proc skelc::place::gate_x {row first} {
+    variable state
+    set span [dict get $state span $row $first]
+    set x1 [dict get $state left $first]
+    set x2 [dict get $state right [dict get $span last]]
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set half [expr {[dict get $span length] / 2.0}]
+    list [snap [expr {$centre - $half}]] [snap [expr {$centre + $half}]]
+}
+
+# Edges of each row's Activ under columns FIRST to LAST
+proc skelc::place::row_edges {first last} {
+    variable state
+    set n_top [dict get $state nmos_bottom]
+    set p_bottom [dict get $state pmos_top]
+    set x1 [dict get $state left $first]
+    set x2 [dict get $state right $last]
+    foreach item [dict get $state activ] {
+        lassign $item row bx1 by1 bx2 by2
+        if {$bx2 <= $x1 + 1e-9 || $bx1 >= $x2 - 1e-9} {
+            continue
+        }
+        if {$row eq "n"} {
+            set n_top [expr {max($n_top, $by2)}]
+        } else {
+            set p_bottom [expr {min($p_bottom, $by1)}]
+        }
+    }
+    list $n_top $p_bottom
+}
+
+# Gates are grouped into poly units: the gates of one net that face each
+# other across the gap, unless a strap of another net passes between
+# them, and the gates that a strap of their net joins.
+proc skelc::place::build_units {cell} {
+    variable state
+    set units {}
+    set straps [dict get $state poly_straps]
+
+    # spans of each row
+    set spans {}
+    foreach row {p n} {
+        dict for {first span} [dict get $state span $row] {
+            lappend spans [list $row $first]
+        }
+    }
+    reset_units
+
+    foreach a $spans {
+        foreach b $spans {
+            if {[lindex $a 0] ne "p" || [lindex $b 0] ne "n"} {
+                continue
+            }
+            set span_a [dict get $state span {*}$a]
+            set span_b [dict get $state span {*}$b]
+            if {[dict get $span_a net] ne [dict get $span_b net]} {
+                continue
+            }
+            set first [expr {max([dict get $span_a first], [dict get $span_b first])}]
+            set last [expr {min([dict get $span_a last], [dict get $span_b last])}]
+            if {$first > $last} {
+                continue
+            }
+            set crossed 0
+            foreach strap $straps {
+                lassign $strap net level from to
+                if {$net ne [dict get $span_a net] && $from <= $last && $to >= $first} {
+                    set crossed 1
+                }
+            }
+            if {!$crossed} {
+                union_spans $a $b
+            }
+        }
+    }
+    foreach strap $straps {
+        lassign $strap net level from to
+        set joined {}
+        foreach item $spans {
+            set span [dict get $state span {*}$item]
+            if {[dict get $span net] eq $net && [dict get $span first] <= $to && [dict get $span last] >= $from} {
+                lappend joined $item
+            }
+        }
+        if {[llength $joined] < 2} {
+            refuse $cell "the poly strap of $net over columns [expr {$from + 1}] to [expr {$to + 1}] joins fewer than two gates of $net"
+        }
+        foreach item [lrange $joined 1 end] {
+            union_spans [lindex $joined 0] $item
+        }
+    }
+    set found {}
+    foreach item $spans {
+        dict lappend found [find_span $item] $item
+    }
+    dict set state units $found
+}
+
+proc skelc::place::reset_units {} {
+    variable parent
+    array unset parent
+}
+
+proc skelc::place::find_span {item} {
+    variable parent
+    while {[info exists parent($item)] && $parent($item) ne $item} {
+        set item $parent($item)
+    }
+    return $item
+}
+
+proc skelc::place::union_spans {a b} {
+    variable parent
+    set root_a [find_span $a]
+    set root_b [find_span $b]
+    if {$root_a ne $root_b} {
+        set parent($root_b) $root_a
+    }
+}
+
+# ----------------------------------------------------------------------
+# contacts and wires
+# ----------------------------------------------------------------------
+proc skelc::place::add_metal {net box} {
+    variable state
+    dict lappend state metal [list $net {*}$box]
+}
+
+proc skelc::place::add_poly {net box} {
+    variable state
+    dict lappend state poly [list $net {*}$box]
+}
+
+# first metal or poly box of another net closer than its space to BOX
+proc skelc::place::clash {layer net box {space {}}} {
+    variable state
+    foreach item [dict get $state $layer] {
+        set other [lrange $item 1 end]
+        if {[lindex $item 0] eq $net} {
+            continue
+        }
+        set need [expr {$space ne "" ? $space : ($layer eq "metal" ? [metal_space $box $other] : [rule poly_space])}]
+        if {[distance $box $other] < $need - 1e-9} {
+            return $item
+        }
+    }
+    return ""
+}
+
+proc skelc::place::activ_clash {box} {
+    foreach other [activ_boxes] {
+        if {[distance $box $other] < [rule poly_diff_space] - 1e-9} {
+            return $other
+        }
+    }
+    return ""
+}
+
+# The metal of each wire over each column, before its contacts: straps
+# of diffusion contacts and the rails, so that the gate contacts can
+# keep clear of them.
+proc skelc::place::wire_levels {net c} {
+    variable state
+    set levels {}
+    foreach wire [dict get $state wires] {
+        lassign $wire wire_net level from to
+        if {$wire_net eq $net && $from <= $c && $to >= $c} {
+            lappend levels $level
+        }
+    }
+    return $levels
+}
+
+proc skelc::place::draw_straps {cell} {
+    variable state
+    set cut [rule cut_size]
+    set end_cap [rule metal1_end_cap]
+    set half [expr {$cut / 2.0}]
+    set height [dict get $skelc::template::row row_height]
+    set rail [dict get $skelc::template::row rail_half_height]
+    set enclosure [rule diff_cut_enclosure]
+
+    # rails
+    add_metal VSS [list -1e3 -$rail 1e3 $rail]
+    add_metal VDD [list -1e3 [expr {$height - $rail}] 1e3 [expr {$height + $rail}]]
+
+    for {set c 0} {$c < [dict get $state columns]} {incr c} {
+        foreach row {p n} {
+            set entry [dict get $state cell $row $c]
+            if {[dict get $entry kind] ne "node" || ![dict get $entry contact]} {
+                continue
+            }
+            set net [dict get $entry token]
+            lassign [dict get $entry cut] x1 x2
+            set box [activ_box $row $x1 $x2 [dict get $entry height]]
+            set strip_bottom [expr {[lindex $box 1] + $enclosure}]
+            set strip_top [expr {[lindex $box 3] - $enclosure}]
+            if {$net eq "VDD" || $net eq "VSS"} {
+                if {($net eq "VDD") != ($row eq "p")} {
+                    refuse $cell "$net diffusion in column [expr {$c + 1}] of the [row_name $row] row"
+                }
+                set targets [expr {$net eq "VDD" ? $height - $rail : $rail}]
+            } else {
+                set targets [wire_levels $net $c]
+                if {$targets eq ""} {
+                    refuse $cell "net $net has no metal wire over column [expr {$c + 1}]"
+                }
+            }
+            # the contact starts as one cut at the end nearest its goal
+            set goal [expr {$row eq "p" ? [tcl::mathfunc::min {*}$targets] : [tcl::mathfunc::max {*}$targets]}]
+            if {$goal <= $strip_bottom + $cut} {
+                set seed [list $strip_bottom [expr {$strip_bottom + $cut}]]
+            } elseif {$goal >= $strip_top - $cut} {
+                set seed [list [expr {$strip_top - $cut}] $strip_top]
+            } else {
+                set seed [list [expr {$goal - $half}] [expr {$goal + $half}]]
+            }
+            if {$strip_top - $strip_bottom < $cut - 1e-9} {
+                refuse $cell "no room for the contact of $net in column [expr {$c + 1}] of the [row_name $row] row"
+            }
+            dict set state cell $row $c strip [list $strip_bottom $strip_top]
+            dict set state cell $row $c seed $seed
+            dict set state cell $row $c goal $goal
+            set low [expr {min([lindex $seed 0] - $end_cap, $goal)}]
+            set high [expr {max([lindex $seed 1] + $end_cap, $goal)}]
+            foreach target $targets {
+                set low [expr {min($low, $target - $half)}]
+                set high [expr {max($high, $target + $half)}]
+            }
+            add_metal $net [list $x1 $low $x2 $high]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# gate contacts
+# ----------------------------------------------------------------------
+# Every unit under a wire of its net takes one contact on that wire. Each
+# contact tries its pad centred on a gate, flush with either gate edge and
+# just past either edge, with the Metal1 end caps along or across the
+# wire. The contacts are placed together, backing up when a later one
+# finds no room, and the search gives up after a fixed number of tries.
+proc skelc::place::gate_contacts {cell} {
+    variable state
+    variable contact_tries
+    set cut [rule cut_size]
+    set half [expr {$cut / 2.0}]
+    set poly_enclosure [rule poly_cut_enclosure]
+    set pad_half [expr {$half + $poly_enclosure}]
+    set end_cap [rule metal1_end_cap]
+
+    # wires as bands of metal before their contacts exist
+    set bands {}
+    foreach wire [dict get $state wires] {
+        lassign $wire net level from to
+        set xs {}
+        for {set c $from} {$c <= $to} {incr c} {
+            foreach row {p n} {
+                set entry [dict get $state cell $row $c]
+                if {[dict get $entry kind] eq "node" && [dict get $entry token] eq $net && [dict get $entry contact]} {
+                    lappend xs {*}[dict get $entry cut]
+                }
+            }
+        }
+        dict for {root unit} [dict get $state units] {
+            foreach item $unit {
+                set span [dict get $state span {*}$item]
+                if {[dict get $span net] eq $net && [dict get $span first] <= $to && [dict get $span last] >= $from} {
+                    lappend xs {*}[gate_x {*}$item]
+                }
+            }
+        }
+        if {$xs ne ""} {
+            lappend bands [list $net [tcl::mathfunc::min {*}$xs] [expr {$level - $half}] \
+                [tcl::mathfunc::max {*}$xs] [expr {$level + $half}]]
+        }
+    }
+
+    # contacts wanted, with the candidates that clear what is fixed
+    set wanted {}
+    set index 0
+    foreach wire [dict get $state wires] {
+        lassign $wire net level from to
+        dict for {root unit} [dict get $state units] {
+            set span [dict get $state span {*}[lindex $unit 0]]
+            if {[dict get $span net] ne $net || ![unit_reaches $unit $level]} {
+                continue
+            }
+            set candidates {}
+            set reasons {}
+            set over 0
+            foreach item $unit {
+                set item_span [dict get $state span {*}$item]
+                if {[dict get $item_span first] > $to || [dict get $item_span last] < $from} {
+                    continue
+                }
+                set over 1
+                lassign [gate_x {*}$item] gate_left gate_right
+                set centre [expr {($gate_left + $gate_right) / 2.0}]
+                foreach x [list $centre \
+                        [expr {$gate_right - $pad_half}] [expr {$gate_left + $pad_half}] \
+                        [expr {$gate_right + $half}] [expr {$gate_left - $half}]] {
+                    set x [snap $x]
+                    set cut_box [list [expr {$x - $half}] [expr {$level - $half}] [expr {$x + $half}] [expr {$level + $half}]]
+                    set pad [grow $cut_box $poly_enclosure $poly_enclosure]
+                    if {[activ_clash $pad] ne ""} {
+                        lappend reasons "pad at x $x meets diffusion"
+                        continue
+                    }
+                    if {[core_clash $net $pad] ne ""} {
+                        lappend reasons "pad at x $x meets the gate of [core_clash $net $pad]"
+                        continue
+                    }
+                    foreach caps [list [list $end_cap 0] [list 0 $end_cap]] {
+                        set metal [grow $cut_box {*}$caps]
+                        set other [clash metal $net $metal]
+                        if {$other eq ""} {
+                            foreach band $bands {
+                                if {[lindex $band 0] ne $net && [distance $metal [lrange $band 1 end]] < [rule metal1_space] - 1e-9} {
+                                    set other $band
+                                    break
+                                }
+                            }
+                        }
+                        if {$other ne ""} {
+                            lappend reasons "metal at x $x meets [lindex $other 0]"
+                            continue
+                        }
+                        lappend candidates [list $item $x $cut_box $pad $metal]
+                    }
+                }
+            }
+            if {$over} {
+                lappend wanted [list $index $net $level $unit $candidates $reasons]
+            }
+        }
+        incr index
+    }
+    if {$wanted eq ""} {
+        return {}
+    }
+
+    # search
+    set count [llength $wanted]
+    set pick [lrepeat $count -1]
+    set depth 0
+    set tries 0
+    set deepest 0
+    while {$depth >= 0 && $depth < $count} {
+        if {[incr tries] > $contact_tries} {
+            refuse $cell "no arrangement of the gate contacts within $contact_tries tries"
+        }
+        lassign [lindex $wanted $depth] index net level unit candidates
+        set next -1
+        for {set k [expr {[lindex $pick $depth] + 1}]} {$k < [llength $candidates]} {incr k} {
+            lassign [lindex $candidates $k] item x cut_box pad metal
+            set fits 1
+            for {set d 0} {$d < $depth && $fits} {incr d} {
+                set other_net [lindex $wanted $d 1]
+                if {$other_net eq $net} {
+                    continue
+                }
+                lassign [lindex $wanted $d 4 [lindex $pick $d]] other_item other_x other_cut other_pad other_metal
+                if {[distance $pad $other_pad] < [rule poly_space] - 1e-9
+                        || [distance $metal $other_metal] < [metal_space $metal $other_metal] - 1e-9} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                set next $k
+                break
+            }
+        }
+        lset pick $depth $next
+        if {$next < 0} {
+            incr depth -1
+        } else {
+            incr depth
+            set deepest [expr {max($deepest, $depth)}]
+        }
+    }
+    if {$depth < 0} {
+        lassign [lindex $wanted [expr {min($deepest, $count - 1)}]] index net level unit candidates reasons
+        set why [expr {$candidates eq "" ? [join [lsort -unique $reasons] {, }] : "every place meets another contact"}]
+        refuse $cell "no room for a contact of $net on its wire at y $level: $why"
+    }
+
+    set placed {}
+    foreach want $wanted choice $pick {
+        lassign $want index net level unit candidates
+        lassign [lindex $candidates $choice] item x cut_box pad metal
+        add_poly $net $pad
+        add_metal $net $metal
+        dict lappend state poly_cuts $cut_box
+        dict lappend state unit_contacts [list $item $level]
+        lappend placed [list $index $x]
+    }
+    return $placed
+}
+
+# the net of the first gate core of another net closer than Gat.b to BOX
+proc skelc::place::core_clash {net box} {
+    variable state
+    foreach core [dict get $state cores] {
+        if {[lindex $core 0] ne $net && [distance $box [lrange $core 1 end]] < [rule poly_space] - 1e-9} {
+            return [lindex $core 0]
+        }
+    }
+    return ""
+}
+
+proc skelc::place::draw_wires {cell} {
+    variable state
+    set half [expr {[rule cut_size] / 2.0}]
+
+    # gate contacts, then the diffusion contacts under each wire
+    set wires [dict get $state wires]
+    set placed [gate_contacts $cell]
+    set index 0
+    foreach wire $wires {
+        lassign $wire net level from to
+        set xs {}
+        foreach contact $placed {
+            lassign $contact wire_index x
+            if {$wire_index == $index} {
+                lappend xs [expr {$x - $half}] [expr {$x + $half}]
+            }
+        }
+        for {set c $from} {$c <= $to} {incr c} {
+            foreach row {p n} {
+                set entry [dict get $state cell $row $c]
+                if {[dict get $entry kind] eq "node" && [dict get $entry token] eq $net && [dict get $entry contact]} {
+                    lappend xs {*}[dict get $entry cut]
+                }
+            }
+        }
+        set reach($index) $xs
+        incr index
+    }
+
+    # joints between wires of one net that meet in a column
+    set joints {}
+    set count [llength $wires]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $wires $i] net_a level_a from_a to_a
+            lassign [lindex $wires $j] net_b level_b from_b to_b
+            if {$net_a ne $net_b || abs($level_a - $level_b) < 1e-9} {
+                continue
+            }
+            if {$to_a == $from_b} {
+                set shared $to_a
+            } elseif {$to_b == $from_a} {
+                set shared $to_b
+            } else {
+                continue
+            }
+            set box [place_joint $cell $net_a $level_a $level_b $shared $reach($i) $reach($j)]
+            lappend reach($i) [lindex $box 1] [lindex $box 3]
+            lappend reach($j) [lindex $box 1] [lindex $box 3]
+            lappend joints $box
+        }
+    }
+
+    set index 0
+    foreach wire $wires {
+        lassign $wire net level from to
+        if {$reach($index) eq ""} {
+            refuse $cell "the wire of $net at y $level over columns [expr {$from + 1}] to [expr {$to + 1}] meets no gate or diffusion of $net"
+        }
+        set box [list [tcl::mathfunc::min {*}$reach($index)] [expr {$level - $half}] \
+            [tcl::mathfunc::max {*}$reach($index)] [expr {$level + $half}]]
+        set other [clash metal $net $box]
+        if {$other ne ""} {
+            refuse $cell "the wire of $net at y $level overlaps or comes too close to [lindex $other 0]"
+        }
+        add_metal $net $box
+        incr index
+    }
+    foreach box $joints {
+        add_metal [lindex $box 0] [lrange $box 1 end]
+    }
+}
+
+# The joint of two wires of NET sits in column SHARED or one beside it,
+# where a vertical piece and both wires run clear of other nets.
+proc skelc::place::place_joint {cell net level_a level_b shared reach_a reach_b} {
+    variable state
+    set cut [rule cut_size]
+    set half [expr {$cut / 2.0}]
+    set low [expr {min($level_a, $level_b) - $half}]
+    set high [expr {max($level_a, $level_b) + $half}]
+    set first [expr {max(0, $shared - 1)}]
+    set last [expr {min([dict get $state columns] - 1, $shared + 1)}]
+    set x1 [dict get $state left $first]
+    set x2 [expr {[dict get $state right $last] - $cut}]
+    set centre [expr {([dict get $state left $shared] + [dict get $state right $shared] - $cut) / 2.0}]
+    set candidates {}
+    for {set x $x1} {$x <= $x2 + 1e-9} {set x [expr {$x + [rule grid]}]} {
+        lappend candidates [list [expr {abs($x - $centre)}] [snap $x]]
+    }
+    foreach candidate [lsort -real -index 0 $candidates] {
+        set x [lindex $candidate 1]
+        set box [list $x $low [expr {$x + $cut}] $high]
+        set fits [expr {[clash metal $net $box] eq ""}]
+        foreach level [list $level_a $level_b] reach [list $reach_a $reach_b] {
+            set xs [concat $reach [list $x [expr {$x + $cut}]]]
+            set wire [list [tcl::mathfunc::min {*}$xs] [expr {$level - $half}] \
+                [tcl::mathfunc::max {*}$xs] [expr {$level + $half}]]
+            if {[clash metal $net $wire] ne ""} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return [list $net {*}$box]
+        }
+    }
+    refuse $cell "no room near column [expr {$shared + 1}] to join the wires of $net at y $level_a and $level_b"
+}
+
+# whether a unit's poly can reach LEVEL: a unit cut by a strap of another
+# net stays on its own side of the strap
+proc skelc::place::unit_reaches {unit level} {
+    variable state
+    set rows {}
+    foreach item $unit {
+        lappend rows [lindex $item 0]
+    }
+    set rows [lsort -unique $rows]
+    if {[llength $rows] == 2} {
+        return 1
+    }
+    set first [tcl::mathfunc::min {*}[lmap item $unit {dict get $state span {*}$item first}]]
+    set last [tcl::mathfunc::max {*}[lmap item $unit {dict get $state span {*}$item last}]]
+    set net [dict get $state span {*}[lindex $unit 0] net]
+    foreach strap [dict get $state poly_straps] {
+        lassign $strap strap_net strap_level from to
+        if {$strap_net ne $net && $from <= $last && $to >= $first} {
+            if {$rows eq "p" && $level < $strap_level} {
+                return 0
+            }
+            if {$rows eq "n" && $level > $strap_level} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Each diffusion contact grows from its first cut along the strip as far
+# as the metal of other nets allows.
+proc skelc::place::draw_contacts {cell} {
+    variable state
+    set end_cap [rule metal1_end_cap]
+    set layers {p pdc n ndc}
+    for {set c 0} {$c < [dict get $state columns]} {incr c} {
+        foreach row {p n} {
+            set entry [dict get $state cell $row $c]
+            if {[dict get $entry kind] ne "node" || ![dict get $entry contact]} {
+                continue
+            }
+            set net [dict get $entry token]
+            lassign [dict get $entry cut] x1 x2
+            lassign [dict get $entry strip] bottom top
+            lassign [dict get $entry seed] seed_bottom seed_top
+            set goal [dict get $entry goal]
+            set space [rule metal1_space]
+            foreach item [dict get $state metal] {
+                lassign $item other ox1 oy1 ox2 oy2
+                if {$other eq $net || [distance [list $ox1 0 $ox2 0] [list $x1 0 $x2 0]] >= $space - 1e-9} {
+                    continue
+                }
+                if {$oy2 <= $seed_bottom + 1e-9} {
+                    set bottom [expr {max($bottom, $oy2 + $space + $end_cap)}]
+                } elseif {$oy1 >= $seed_top - 1e-9} {
+                    set top [expr {min($top, $oy1 - $space - $end_cap)}]
+                } else {
+                    refuse $cell "the contact of $net in column [expr {$c + 1}] of the [row_name $row] row lies under [lindex $item 0]"
+                }
+            }
+            set bottom [snap $bottom]
+            set top [snap $top]
+            if {$top - $bottom < [rule cut_size] - 1e-9} {
+                refuse $cell "no room for the contact of $net in column [expr {$c + 1}] of the [row_name $row] row"
+            }
+            dict lappend state contacts [list [dict get $layers $row] $x1 $bottom $x2 $top]
+            set box [list $x1 [expr {min($bottom - $end_cap, $goal)}] $x2 [expr {max($top + $end_cap, $goal)}]]
+            add_metal $net $box
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# gate poly
+# ----------------------------------------------------------------------
+proc skelc::place::draw_gates {cell} {
+    variable state
+    set end_cap [rule poly_end_cap]
+    set lmin [rule gate_length]
+    set straps [dict get $state poly_straps]
+
+    # straps in the gap
+    foreach strap $straps {
+        lassign $strap net level from to
+        set xs {}
+        dict for {root unit} [dict get $state units] {
+            foreach item $unit {
+                set span [dict get $state span {*}$item]
+                if {[dict get $span net] eq $net && [dict get $span first] <= $to && [dict get $span last] >= $from} {
+                    lappend xs {*}[gate_x {*}$item]
+                }
+            }
+        }
+        set box [list [tcl::mathfunc::min {*}$xs] [expr {$level - $lmin / 2.0}] \
+            [tcl::mathfunc::max {*}$xs] [expr {$level + $lmin / 2.0}]]
+        if {[activ_clash $box] ne ""} {
+            refuse $cell "the poly strap of $net at y $level crosses or comes too close to diffusion"
+        }
+        add_poly $net $box
+    }
+
+    dict for {item box} [dict get $state core_of] {
+        lassign $item row first
+        set span [dict get $state span $row $first]
+        set net [dict get $span net]
+        set last [dict get $span last]
+        lassign $box x1 y1 x2 y2
+        if {$row eq "p"} {
+            set outer $y2
+            set inner $y1
+        } else {
+            set outer $y1
+            set inner $y2
+        }
+
+        # reach the contacts and straps of the net
+        foreach contact [dict get $state unit_contacts] {
+            lassign $contact owner level
+            if {$owner eq $item} {
+                set pad [expr {[rule cut_size] / 2.0 + [rule poly_cut_enclosure]}]
+                set inner [expr {$row eq "p" ? min($inner, $level - $pad) : max($inner, $level + $pad)}]
+            }
+        }
+        foreach strap $straps {
+            lassign $strap strap_net level from to
+            if {$strap_net eq $net && $from <= $last && $to >= $first} {
+                set half [expr {$lmin / 2.0}]
+                set inner [expr {$row eq "p" ? min($inner, $level - $half) : max($inner, $level + $half)}]
+            }
+        }
+        add_poly $net [list $x1 [expr {min($outer, $inner)}] $x2 [expr {max($outer, $inner)}]]
+    }
+}
+
+# Each gate's poly over its row, its end cap, and down or up to the
+# facing gate of its unit, before contacts and straps extend it.
+proc skelc::place::gate_cores {} {
+    variable state
+    set end_cap [rule poly_end_cap]
+    dict set state cores {}
+    dict set state core_of {}
+    dict for {root unit} [dict get $state units] {
+        foreach item $unit {
+            lassign $item row first
+            set span [dict get $state span $row $first]
+            set net [dict get $span net]
+            set last [dict get $span last]
+            lassign [gate_x $row $first] x1 x2
+            lassign [row_edges $first $last] n_top p_bottom
+            if {$row eq "p"} {
+                set outer [expr {[dict get $state pmos_top] + $end_cap}]
+                set inner [expr {$p_bottom - $end_cap}]
+            } else {
+                set outer [expr {[dict get $state nmos_bottom] - $end_cap}]
+                set inner [expr {$n_top + $end_cap}]
+            }
+
+            # meet the facing gates of the unit in the gap
+            foreach other $unit {
+                lassign $other other_row other_first
+                if {$other_row eq $row} {
+                    continue
+                }
+                set other_span [dict get $state span $other_row $other_first]
+                if {[dict get $other_span first] > $last || [dict get $other_span last] < $first} {
+                    continue
+                }
+                set join [join_level $row $first $other_row $other_first]
+                set inner [expr {$row eq "p" ? min($inner, $join) : max($inner, $join)}]
+            }
+
+            set box [list $x1 [expr {min($outer, $inner)}] $x2 [expr {max($outer, $inner)}]]
+            dict lappend state cores [list $net {*}$box]
+            dict set state core_of $item $box
+        }
+    }
+}
+
+# level where a pmos gate and the nmos gate facing it meet
+proc skelc::place::join_level {row first other_row other_first} {
+    variable state
+    set p_first [expr {$row eq "p" ? $first : $other_first}]
+    set n_first [expr {$row eq "n" ? $first : $other_first}]
+    set p_span [dict get $state span p $p_first]
+    set n_span [dict get $state span n $n_first]
+    set from [expr {min([dict get $p_span first], [dict get $n_span first])}]
+    set to [expr {max([dict get $p_span last], [dict get $n_span last])}]
+    lassign [row_edges $from $to] n_top p_bottom
+    set level [expr {($n_top + $p_bottom) / 2.0}]
+    set end_cap [rule poly_end_cap]
+    # a wide gate over narrow fingers stays clear of their diffusion
+    if {[dict get $p_span length] > [dict get $n_span length] + 1e-9} {
+        set level [expr {max($level, $n_top + $end_cap)}]
+    } elseif {[dict get $n_span length] > [dict get $p_span length] + 1e-9} {
+        set level [expr {min($level, $p_bottom - $end_cap)}]
+    }
+    snap $level
+}
+
+# ----------------------------------------------------------------------
+# pins
+# ----------------------------------------------------------------------
+# Each signal pin is widened to cover a Via1 landing centred on a track
+# crossing, x on the 0.48 um Metal2 pitch and y on the 0.42 um Metal1
+# pitch of the kit's technology LEF, as the kit's own pins do. The
+# landing is the 0.19 um cut with 0.01 um of Metal1 on two sides and
+# 0.05 um on the other two (V1.c, V1.c1).
+proc skelc::place::draw_pins {cell ports width} {
+    variable state
+    variable landing
+    lassign $landing cut side end
+    set long [expr {$cut / 2.0 + $end}]
+    set short [expr {$cut / 2.0 + $side}]
+    set height [dict get $skelc::template::row row_height]
+    set margin [expr {[rule metal1_space] / 2.0}]
+    foreach pin $ports {
+        set own {}
+        foreach item [dict get $state metal] {
+            if {[lindex $item 0] eq $pin} {
+                lappend own [lrange $item 1 end]
+            }
+        }
+        if {$own eq ""} {
+            refuse $cell "pin $pin has no metal"
+        }
+        set best ""
+        for {set n 1} {$n * 0.48 < $width} {incr n} {
+            for {set m 1} {$m * 0.42 < $height} {incr m} {
+                set x [expr {$n * 0.48}]
+                set y [expr {$m * 0.42}]
+                foreach half [list [list $long $short] [list $short $long]] {
+                    lassign $half hx hy
+                    set box [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
+                    if {[lindex $box 0] < $margin - 1e-9 || [lindex $box 2] > $width - $margin + 1e-9} {
+                        continue
+                    }
+                    foreach piece $own {
+                        set pad [bridge $box $piece]
+                        set area [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
+                        if {$best ne "" && $area >= $best_area - 1e-9} {
+                            continue
+                        }
+                        if {[clash metal $pin $pad] ne "" || [clash metal $pin $box] ne ""
+                                || [notch $pin $pad] || (![inside $box $pad] && [notch $pin $box])} {
+                            continue
+                        }
+                        set best [list $pad $box]
+                        set best_area $area
+                    }
+                }
+            }
+        }
+        if {$best eq ""} {
+            refuse $cell "pin $pin has no room for a Via1 landing on the track grid"
+        }
+        lassign $best pad box
+        add_metal $pin $pad
+        add_metal $pin $box
+        dict lappend state labels [list $pin {*}$box]
+    }
+}
+
+# whether BOX leaves a gap narrower than M1.b to metal of its own net
+proc skelc::place::notch {net box} {
+    variable state
+    foreach item [dict get $state metal] {
+        if {[lindex $item 0] ne $net} {
+            continue
+        }
+        set gap [distance $box [lrange $item 1 end]]
+        if {$gap > 1e-9 && $gap < [rule metal1_space] - 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc skelc::place::inside {box outer} {
+    lassign $box x1 y1 x2 y2
+    lassign $outer ox1 oy1 ox2 oy2
+    expr {$x1 >= $ox1 - 1e-9 && $y1 >= $oy1 - 1e-9 && $x2 <= $ox2 + 1e-9 && $y2 <= $oy2 + 1e-9}
+}
+
+# the box that joins a landing to a piece of the pin's metal, straight
+# across where they face each other over a wire's width
+proc skelc::place::bridge {box piece} {
+    lassign $box bx1 by1 bx2 by2
+    lassign $piece px1 py1 px2 py2
+    set width [rule cut_size]
+    if {min($by2, $py2) - max($by1, $py1) >= $width - 1e-9} {
+        return [list [expr {min($bx1, $px1)}] [expr {max($by1, $py1)}] [expr {max($bx2, $px2)}] [expr {min($by2, $py2)}]]
+    }
+    if {min($bx2, $px2) - max($bx1, $px1) >= $width - 1e-9} {
+        return [list [expr {max($bx1, $px1)}] [expr {min($by1, $py1)}] [expr {min($bx2, $px2)}] [expr {max($by2, $py2)}]]
+    }
+    list [expr {min($bx1, $px1)}] [expr {min($by1, $py1)}] [expr {max($bx2, $px2)}] [expr {max($by2, $py2)}]
+}
+
+# ----------------------------------------------------------------------
+# checks on the finished drawing
+# ----------------------------------------------------------------------
+proc skelc::place::check_spacing {cell width} {
+    variable state
+    foreach layer {metal poly} {
+        set items [dict get $state $layer]
+        set count [llength $items]
+        for {set i 0} {$i < $count} {incr i} {
+            set a [lindex $items $i]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set b [lindex $items $j]
+                if {[lindex $a 0] eq [lindex $b 0]} {
+                    continue
+                }
+                set box_a [lrange $a 1 end]
+                set box_b [lrange $b 1 end]
+                set need [expr {$layer eq "metal" ? [metal_space $box_a $box_b] : [rule poly_space]}]
+                if {[distance $box_a $box_b] < $need - 1e-9} {
+                    refuse $cell "$layer of [lindex $a 0] at [lmap v $box_a {snap $v}] and of [lindex $b 0] at [lmap v $box_b {snap $v}] overlap or are closer than $need um"
+                }
+            }
+        }
+    }
+    # no signal metal ends on a cell side
+    foreach item [dict get $state metal] {
+        lassign $item net x1 y1 x2 y2
+        if {$net in {VDD VSS}} {
+            continue
+        }
+        if {$x1 < [rule metal1_space] / 2.0 - 1e-9 || $x2 > $width - [rule metal1_space] / 2.0 + 1e-9} {
+            refuse $cell "metal of $net at x [snap $x1] to [snap $x2] comes closer than [expr {[rule metal1_space] / 2.0}] um to a cell side"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# one cell
+# ----------------------------------------------------------------------
+# Draws the function whose circuit table ENTRY holds inputs, output and
+# devices, with DEVICES (rows of skelc::circuits::devices) and PLACEMENT.
+proc skelc::place::plan {cell entry devices placement} {
+    variable state
     variable nmos_bottom
     variable pmos_top
-    set lmin           [rule gate_length]
-    set cut            [rule cut_size]
-    set diff_enclosure [rule diff_cut_enclosure]
-    set poly_enclosure [rule poly_cut_enclosure]
-    set end_cap        [rule metal1_end_cap]
-    set shapes {}
+    set state [dict create activ {} metal {} poly {} poly_cuts {} contacts {} \
+        unit_contacts {} labels {} span {p {} n {}}]
+    dict set state nmos_bottom [expr {[dict exists $placement nmos_bottom] ? [dict get $placement nmos_bottom] : $nmos_bottom}]
+    dict set state pmos_top [expr {[dict exists $placement pmos_top] ? [dict get $placement pmos_top] : $pmos_top}]
+    set ports [concat [dict get $entry inputs] [dict get $entry output]]
 
-    if {$keeper_p_l < 2 * $keeper_n_l + [rule poly_space]} {
-        error "skelc: keeper PMOS length $keeper_p_l cannot cover two NMOS fingers"
-    }
-
-    # rows
-    set n_input_top     [expr {$nmos_bottom + $input_n}]
-    set n_keeper_top    [expr {$nmos_bottom + $keeper_n_w}]
-    set n_output_top    [expr {$nmos_bottom + $output_n}]
-    set p_input_bottom  [expr {$pmos_top - $input_p}]
-    set p_output_bottom [expr {$pmos_top - $output_p}]
-
-    # gap between the rows, Y wire below Z wire
-    set gate_cut_bottom [expr {max($n_input_top, $n_output_top) + [rule poly_cut_diff_space]}]
-    set y_wire_bottom [expr {$gate_cut_bottom - $end_cap}]
-    set y_wire_top [expr {$gate_cut_bottom + $cut + $end_cap}]
-    set z_cut_bottom [expr {$y_wire_top + [rule metal1_space]}]
-
-    # keeper fingers, each clear of the keeper gate contact on the Z wire
-    set keeper_n_top_max [expr {min([skelc::template::value ndiff_top_max], \
-        $z_cut_bottom - [rule poly_cut_diff_space], \
-        $z_cut_bottom - $poly_enclosure - [rule poly_end_cap])}]
-    set keeper_p_bottom_min [expr {max([skelc::template::value pdiff_bottom_min], \
-        $z_cut_bottom + $cut + [rule poly_cut_diff_space], \
-        $z_cut_bottom + $cut + $poly_enclosure + [rule poly_diff_space])}]
-    set finger_n_max [snap [expr {$keeper_n_top_max - $nmos_bottom}]]
-    set finger_p_max [snap [expr {$pmos_top - $keeper_p_bottom_min}]]
-    foreach {name value} [list keeper_p $keeper_p_w keeper_n $keeper_n_w] {
-        if {$value < [rule diff_width] - 1e-9} {
-            error "skelc: c2wf $name width $value is below the [rule diff_width] um Activ minimum"
+    read_rows $cell $devices $placement
+    set columns [dict get $state columns]
+    foreach {key size} {metal 4 poly 4} {
+        set rows {}
+        set list [expr {[dict exists $placement $key] ? [dict get $placement $key] : {}}]
+        if {[llength $list] % $size} {
+            refuse $cell "the $key entry is not a list of net, level, first and last column"
         }
-    }
-    if {$keeper_n_w > $finger_n_max + 1e-9} {
-        error "skelc: c2wf keeper_n width $keeper_n_w is too wide for one finger, which holds at most $finger_n_max um"
-    }
-    if {$keeper_p_w <= $finger_p_max + 1e-9} {
-        set fingers 1
-        set finger_p_w $keeper_p_w
-    } elseif {$keeper_p_w <= 2 * $finger_p_max + 1e-9} {
-        set fingers 2
-        set finger_p_w [expr {$keeper_p_w / 2.0}]
-    } else {
-        error "skelc: c2wf keeper_p width $keeper_p_w is too wide for two fingers of at most $finger_p_max um"
-    }
-    set p_keeper_bottom [expr {$pmos_top - $finger_p_w}]
-
-    # columns
-    set diff_left [rule diff_side]
-    set rail_cut_left [expr {$diff_left + $diff_enclosure}]
-    set gate_a [expr {$rail_cut_left + $cut + [rule diff_cut_gate_space]}]
-    # pads of A and B face left, so B sits one pad plus a space from A
-    set gate_b [expr {$gate_a + [rule poly_space] + $cut + 2 * $poly_enclosure}]
-    set y_cut [expr {$gate_b + $lmin + [rule diff_cut_gate_space]}]
-    set y_jog [expr {$y_cut + $cut + $diff_enclosure}]
-    set keeper [expr {$y_jog + [rule poly_diff_space]}]
-    set keeper_end [expr {$keeper + $keeper_p_l}]
-    if {$fingers == 1} {
-        set rail_jog [expr {$keeper_end + [rule poly_diff_space]}]
-        set rail_cut [expr {$rail_jog + $diff_enclosure}]
-        set gate_output [expr {$rail_cut + $cut + [rule diff_cut_gate_space]}]
-        # a keeper NMOS taller than the output NMOS ends a full extension
-        # past its gate, and the output gate pad keeps clear of that end
-        if {$keeper_n_w > $output_n + 1e-9} {
-            set gate_output [expr {max($gate_output, $keeper_end + [rule sd_extension] + [rule poly_diff_space] \
-                + $cut + 2 * $poly_enclosure - $lmin)}]
-        }
-    } else {
-        set vdd_cut [expr {$keeper_end + [rule diff_cut_gate_space]}]
-        set keeper_2 [expr {$vdd_cut + $cut + [rule diff_cut_gate_space]}]
-        set keeper_2_end [expr {$keeper_2 + $keeper_p_l}]
-        set drop_cut [expr {$keeper_2_end + [rule diff_cut_gate_space]}]
-        set keeper_right [expr {$drop_cut + $cut + $diff_enclosure}]
-        set keeper_cut_left [expr {$drop_cut + $cut + [rule metal1_space] + $end_cap}]
-        set bridge_right [expr {$keeper_cut_left + $cut + $poly_enclosure}]
-        # the bridge pad clears the output gate pad, which faces left
-        set gate_output [expr {max( \
-            $keeper_right + [rule diff_space] + $diff_enclosure + $cut + [rule diff_cut_gate_space], \
-            $bridge_right + [rule poly_space] + $cut + 2 * $poly_enclosure - $lmin)}]
-        set rail_cut [expr {$gate_output - [rule diff_cut_gate_space] - $cut}]
-        set rail_jog [expr {$rail_cut - $diff_enclosure}]
-    }
-    set z_cut [expr {$gate_output + $lmin + [rule diff_cut_gate_space]}]
-    set diff_right [expr {$z_cut + $cut + $diff_enclosure}]
-    set width [cell_width $diff_right]
-
-    # diffusion
-    # A keeper narrower than its neighbour steps down at the Gat.d space
-    # from its gate. A wider one steps down a full source/drain extension
-    # away (Act.c), still clear of the neighbouring gate.
-    set extension [rule sd_extension]
-    set n_left [expr {$keeper_n_w > $input_n + 1e-9 ? $keeper - $extension : $y_jog}]
-    set p_left [expr {$finger_p_w > $input_p + 1e-9 ? $keeper - $extension : $y_jog}]
-    set n_right $rail_jog
-    set p_right $rail_jog
-    if {$fingers == 1 && $keeper_n_w > $output_n + 1e-9} {
-        set n_right [expr {$keeper_end + $extension}]
-    }
-    if {$fingers == 1 && $keeper_p_w > $output_p + 1e-9} {
-        set p_right [expr {$keeper_end + $extension}]
-    }
-    lappend shapes [rect ndiff $diff_left $nmos_bottom $n_left $n_input_top]
-    lappend shapes [rect ndiff $n_left $nmos_bottom $n_right $n_keeper_top]
-    lappend shapes [rect ndiff $n_right $nmos_bottom $diff_right $n_output_top]
-    lappend shapes [rect pdiff $diff_left $p_input_bottom $p_left $pmos_top]
-    if {$fingers == 1} {
-        lappend shapes [rect pdiff $p_left $p_keeper_bottom $p_right $pmos_top]
-    } else {
-        lappend shapes [rect pdiff $p_left $p_keeper_bottom $keeper_right $pmos_top]
-    }
-    lappend shapes [rect pdiff $p_right $p_output_bottom $diff_right $pmos_top]
-
-    # gates
-    set poly_bottom [expr {$nmos_bottom - [rule poly_end_cap]}]
-    set poly_top [expr {$pmos_top + [rule poly_end_cap]}]
-    foreach x [list $gate_a $gate_b $gate_output] {
-        lappend shapes [rect poly $x $poly_bottom [expr {$x + $lmin}] $poly_top]
-    }
-    set finger_join [expr {$n_keeper_top + [rule poly_end_cap]}]
-    lappend shapes [rect poly $keeper $finger_join $keeper_end $poly_top]
-    lappend shapes [rect poly $keeper $poly_bottom [expr {$keeper + $keeper_n_l}] $finger_join]
-    lappend shapes [rect poly [expr {$keeper_end - $keeper_n_l}] $poly_bottom $keeper_end $finger_join]
-    if {$fingers == 2} {
-        set bridge_bottom [expr {$z_cut_bottom - $poly_enclosure}]
-        set bridge_top [expr {$z_cut_bottom + $cut + $poly_enclosure}]
-        lappend shapes [rect poly $keeper_2 $bridge_bottom $keeper_2_end $poly_top]
-        lappend shapes [rect poly $keeper $bridge_bottom $bridge_right $bridge_top]
-    }
-
-    # diffusion contacts
-    set n_cut_bottom        [expr {$nmos_bottom + $diff_enclosure}]
-    set p_cut_top           [expr {$pmos_top - $diff_enclosure}]
-    set n_input_cut_top     [expr {$n_input_top - $diff_enclosure}]
-    set n_output_cut_top    [expr {$n_output_top - $diff_enclosure}]
-    set p_input_cut_bottom  [expr {$p_input_bottom + $diff_enclosure}]
-    set p_output_cut_bottom [expr {$p_output_bottom + $diff_enclosure}]
-    lappend shapes [rect ndc $rail_cut_left $n_cut_bottom [expr {$rail_cut_left + $cut}] $n_input_cut_top]
-    lappend shapes [rect ndc $y_cut $n_cut_bottom [expr {$y_cut + $cut}] $n_input_cut_top]
-    lappend shapes [rect ndc $z_cut $n_cut_bottom [expr {$z_cut + $cut}] $n_output_cut_top]
-    lappend shapes [rect pdc $rail_cut_left $p_input_cut_bottom [expr {$rail_cut_left + $cut}] $p_cut_top]
-    lappend shapes [rect pdc $y_cut $p_input_cut_bottom [expr {$y_cut + $cut}] $p_cut_top]
-    lappend shapes [rect pdc $z_cut $p_output_cut_bottom [expr {$z_cut + $cut}] $p_cut_top]
-    if {$fingers == 2} {
-        set p_keeper_cut_bottom [expr {$p_keeper_bottom + $diff_enclosure}]
-        lappend shapes [rect pdc $vdd_cut $p_keeper_cut_bottom [expr {$vdd_cut + $cut}] $p_cut_top]
-        lappend shapes [rect pdc $drop_cut $p_keeper_cut_bottom [expr {$drop_cut + $cut}] $p_cut_top]
-    }
-
-    # the VDD contact beside the output gate stays clear of the Z wire
-    set rail_p_cut_bottom [expr {max($p_output_cut_bottom, \
-        $z_cut_bottom + $cut + [rule metal1_space] + $end_cap)}]
-    # the VSS contact beside the output gate stays clear of the Y wire
-    set rail_n_cut_top [expr {min($n_output_cut_top, \
-        $y_wire_bottom - [rule metal1_space] - $end_cap)}]
-    lappend shapes [rect pdc $rail_cut $rail_p_cut_bottom [expr {$rail_cut + $cut}] $p_cut_top]
-    lappend shapes [rect ndc $rail_cut $n_cut_bottom [expr {$rail_cut + $cut}] $rail_n_cut_top]
-
-    # gate contacts of the inputs, pads facing left
-    set input_cut_bottom $gate_cut_bottom
-    set input_cut_top [expr {$input_cut_bottom + $cut}]
-    foreach x [list $gate_a $gate_b] {
-        set cut_right [expr {$x + $lmin - $poly_enclosure}]
-        lappend shapes [rect poly [expr {$cut_right - $cut - $poly_enclosure}] \
-            [expr {$input_cut_bottom - $poly_enclosure}] [expr {$x + $lmin}] \
-            [expr {$input_cut_top + $poly_enclosure}]]
-        lappend shapes [rect pc [expr {$cut_right - $cut}] $input_cut_bottom $cut_right $input_cut_top]
-    }
-
-    # output gate contact, pad facing left, on the Y wire
-    set output_cut_right [expr {$gate_output + $lmin - $poly_enclosure}]
-    lappend shapes [rect poly [expr {$output_cut_right - $cut - $poly_enclosure}] \
-        [expr {$gate_cut_bottom - $poly_enclosure}] [expr {$gate_output + $lmin}] \
-        [expr {$gate_cut_bottom + $cut + $poly_enclosure}]]
-    lappend shapes [rect pc [expr {$output_cut_right - $cut}] $gate_cut_bottom $output_cut_right \
-        [expr {$gate_cut_bottom + $cut}]]
-
-    # keeper gate contact, on the Z wire
-    if {$fingers == 1} {
-        set keeper_centre [expr {($keeper + $keeper_end) / 2.0}]
-        set keeper_cut_left [expr {$keeper_centre - $cut / 2.0}]
-    }
-    lappend shapes [rect pc $keeper_cut_left $z_cut_bottom [expr {$keeper_cut_left + $cut}] \
-        [expr {$z_cut_bottom + $cut}]]
-
-    # supply stubs, each ending M1.c1 past its cut
-    set rail [dict get $skelc::template::row rail_half_height]
-    set height [dict get $skelc::template::row row_height]
-    lappend shapes [rect metal1 $rail_cut_left $rail [expr {$rail_cut_left + $cut}] \
-        [expr {$n_input_cut_top + $end_cap}]]
-    lappend shapes [rect metal1 $rail_cut $rail [expr {$rail_cut + $cut}] \
-        [expr {$rail_n_cut_top + $end_cap}]]
-    lappend shapes [rect metal1 $rail_cut_left [expr {$p_input_cut_bottom - $end_cap}] \
-        [expr {$rail_cut_left + $cut}] [expr {$height - $rail}]]
-    lappend shapes [rect metal1 $rail_cut [expr {$rail_p_cut_bottom - $end_cap}] \
-        [expr {$rail_cut + $cut}] [expr {$height - $rail}]]
-    if {$fingers == 2} {
-        lappend shapes [rect metal1 $vdd_cut [expr {$p_keeper_cut_bottom - $end_cap}] \
-            [expr {$vdd_cut + $cut}] [expr {$height - $rail}]]
-    }
-
-    # Y from the drains to the output gate
-    lappend shapes [rect metal1 $y_cut [expr {$n_cut_bottom - $end_cap}] [expr {$y_cut + $cut}] \
-        [expr {$p_cut_top + $end_cap}]]
-    lappend shapes [rect metal1 $y_cut $y_wire_bottom $output_cut_right $y_wire_top]
-    if {$fingers == 2} {
-        lappend shapes [rect metal1 $drop_cut $y_wire_bottom [expr {$drop_cut + $cut}] \
-            [expr {$p_cut_top + $end_cap}]]
-    }
-
-    # Z from the output drains to the keeper gate
-    set z_widening 0.14
-    set z_right [expr {$z_cut + $cut + $z_widening}]
-    lappend shapes [rect metal1 $z_cut [expr {$n_cut_bottom - $end_cap}] $z_right \
-        [expr {$p_cut_top + $end_cap}]]
-    lappend shapes [rect metal1 [expr {$keeper_cut_left - $end_cap}] $z_cut_bottom $z_cut \
-        [expr {$z_cut_bottom + $cut}]]
-
-    # input pins, widened to the left
-    set pin_margin 0.02
-    set pin_bottom [expr {$input_cut_bottom - $end_cap}]
-    set pin_top [expr {$p_input_cut_bottom - $end_cap - [rule metal1_space]}]
-    set a_cut_right [expr {$gate_a + $lmin - $poly_enclosure}]
-    set b_cut_right [expr {$gate_b + $lmin - $poly_enclosure}]
-    set a_pin [list [expr {$rail_cut_left - $pin_margin}] $pin_bottom $a_cut_right $pin_top]
-    set b_pin [list [expr {$a_cut_right + [rule metal1_space] + $pin_margin}] $pin_bottom $b_cut_right $pin_top]
-    lappend shapes [rect metal1 {*}$a_pin]
-    lappend shapes [rect metal1 {*}$b_pin]
-
-    set label_inset 0.4
-    set labels [list \
-        [list A {*}$a_pin] \
-        [list B {*}$b_pin] \
-        [list Z $z_cut [expr {$n_cut_bottom + $label_inset}] $z_right [expr {$p_cut_top - $label_inset}]] \
-    ]
-    return [dict create width $width shapes $shapes labels $labels]
-}
-
-# ----------------------------------------------------------------------
-# c2cv placement in one diffusion row
-# ----------------------------------------------------------------------
-# Columns from the left, the same in both rows:
-#   Z | output gate | rail | KB | pk | K | Y | B | p1 | A | rail | KA | pk
-# The two pk nodes are joined over the PMOS row as far as p1 and in the
-# gap between the rows from there on, so the strap clears the Y contact
-# and the rail contact beside A. The nk strap mirrors it under the NMOS
-# row. The keeper gate is cut in the gap, B reaches KB through the
-# opening under the Y wire, and Z reaches the two halves of the keeper
-# gate with one wire above Y and one below.
-
-# Space from a diffusion contact to the next gate. Where the diffusion
-# steps down to a narrower gate, the step sits Cnt.c past the contact and
-# the gate Gat.d past the step, which is more than Cnt.f.
-proc skelc::place::side_gap {gate node} {
-    foreach width $gate height $node {
-        if {$width < $height - 1e-9} {
-            return [expr {[rule diff_cut_enclosure] + [rule poly_diff_space]}]
-        }
-    }
-    rule diff_cut_gate_space
-}
-
-# smallest right edge past LEFT that holds a Via1 landing on every pitch
-proc skelc::place::landing_right {left} {
-    variable track_pitches
-    set half [expr {[rule via1_landing] / 2.0}]
-    set right $left
-    foreach pitch $track_pitches {
-        set track [expr {$pitch * ceil(($left + $half) / $pitch - 1e-6)}]
-        set right [expr {max($right, $track + $half)}]
-    }
-    snap $right
-}
-
-proc skelc::place::c2cv {size} {
-    dict with size {}
-    lassign $keeper_p keeper_p_w keeper_p_l
-    lassign $keeper_n keeper_n_w keeper_n_l
-    set lmin           [rule gate_length]
-    set cut            [rule cut_size]
-    set diff_enclosure [rule diff_cut_enclosure]
-    set poly_enclosure [rule poly_cut_enclosure]
-    set metal_space    [rule metal1_space]
-    set end_cap        [rule metal1_end_cap]
-    set poly_end_cap   [rule poly_end_cap]
-    set row $skelc::template::row
-    set height [dict get $row row_height]
-    set rail [dict get $row rail_half_height]
-    set shapes {}
-
-    # sizes
-    set widths [list input_p $input_p input_n $input_n keeper_p $keeper_p_w \
-        keeper_n $keeper_n_w output_p $output_p output_n $output_n]
-    foreach {name value} $widths {
-        if {$value < [rule diff_width] - 1e-9} {
-            error "skelc: c2cv $name width $value is below the [rule diff_width] um Activ minimum"
-        }
-    }
-    foreach {name value} [list keeper_p $keeper_p_l keeper_n $keeper_n_l] {
-        if {$value < $lmin - 1e-9} {
-            error "skelc: c2cv $name length $value is below the $lmin um minimum"
-        }
-    }
-    set keeper_l [expr {max($keeper_p_l, $keeper_n_l)}]
-    set output [list $output_p $output_n]
-    set keeper [list $keeper_p_w $keeper_n_w]
-    set input  [list $input_p $input_n]
-
-    # contact region heights {PMOS NMOS}, one contact or the widest gate beside
-    set contact [expr {$cut + 2 * $diff_enclosure}]
-    foreach {node gates} [list z {output} rail_right {output keeper} pk {keeper} \
-            y {keeper input} rail_left {input keeper}] {
-        set pair {}
-        foreach side {0 1} {
-            set value $contact
-            foreach gate $gates {
-                set value [expr {max($value, [lindex [set $gate] $side])}]
+        foreach {net level from to} $list {
+            foreach value [list $level $from $to] {
+                if {![string is double -strict $value]} {
+                    refuse $cell "the $key wire of $net has '$value' where a number belongs"
+                }
             }
-            lappend pair $value
+            if {$from < 1 || $to > $columns || $from > $to} {
+                refuse $cell "the $key wire of $net runs over columns $from to $to of 1 to $columns"
+            }
+            lappend rows [list $net $level [expr {$from - 1}] [expr {$to - 1}]]
         }
-        set region($node) $pair
+        dict set state [expr {$key eq "metal" ? "wires" : "poly_straps"}] $rows
     }
-    set widest_p input_p
-    set widest_n input_n
-    foreach name {keeper_p output_p} {
-        if {[dict get $widths $name] > [dict get $widths $widest_p]} {
-            set widest_p $name
+
+    # extra width the placement gives to columns
+    dict set state stretch {}
+    if {[dict exists $placement stretch]} {
+        foreach {column extra} [dict get $placement stretch] {
+            set valid [expr {[string is integer -strict $column] && $column >= 1 && $column <= $columns
+                && [llength $extra] in {1 2}}]
+            foreach value $extra {
+                if {![string is double -strict $value] || $value < 0} {
+                    set valid 0
+                }
+            }
+            if {!$valid} {
+                refuse $cell "the stretch entry '$column $extra' is not a column of 1 to $columns and one or two widths"
+            }
+            dict set state stretch [expr {$column - 1}] $extra
         }
     }
-    foreach name {keeper_n output_n} {
-        if {[dict get $widths $name] > [dict get $widths $widest_n]} {
-            set widest_n $name
+
+    # every net that needs metal has a wire
+    foreach net $ports {
+        if {[wire_levels_any $net] eq ""} {
+            refuse $cell "net $net has no metal wire"
         }
     }
-    set tallest_p [expr {max($contact, [dict get $widths $widest_p])}]
-    set tallest_n [expr {max($contact, [dict get $widths $widest_n])}]
 
-    # pk track over the PMOS row, nk track under the NMOS row
-    # The rails are wide lines that run the full length of these tracks,
-    # so the tracks keep the M1.e space from them instead of M1.b.
-    set over_top [expr {$height - $rail - [rule metal1_wide_space]}]
-    set over_bottom [expr {$over_top - $cut}]
-    set under_bottom [expr {$rail + [rule metal1_wide_space]}]
-    set under_top [expr {$under_bottom + $cut}]
-
-    # rows as close to the gap as the widest devices allow
-    set y_p_top [expr {$over_bottom - $metal_space - $end_cap}]
-    set y_n_bottom [expr {$under_top + $metal_space + $end_cap}]
-    set p_top [snap [expr {max($y_p_top + $diff_enclosure, [skelc::template::value pdiff_bottom_min] + $tallest_p)}]]
-    set n_bottom [snap [expr {min($y_n_bottom - $diff_enclosure, [skelc::template::value ndiff_top_max] - $tallest_n)}]]
-    # pSD.i and pSD.j count from the implant edges of the ties
-    if {$p_top > [dict get $row psd_pmos_top] - [skelc::template::value pfet_to_ntap] + 1e-9} {
-        error "skelc: c2cv $widest_p [dict get $widths $widest_p] does not fit between the well edge and the well tie"
-    }
-    if {$n_bottom < [dict get $row psd_tie_half_height] + [skelc::template::value nfet_to_ptap] - 1e-9} {
-        error "skelc: c2cv $widest_n [dict get $widths $widest_n] does not fit between the well edge and the substrate tie"
-    }
-    lassign $region(y) y_region_p y_region_n
-    set y_p_bottom [expr {$p_top - $y_region_p + $diff_enclosure}]
-    set y_n_top [expr {$n_bottom + $y_region_n - $diff_enclosure}]
-    if {$y_p_top - $y_p_bottom < $cut - 1e-9} {
-        set need [snap [expr {$p_top - $y_p_top + $cut + $diff_enclosure}]]
-        error "skelc: c2cv input_p $input_p is too narrow for the Y contact under the pk track, which needs $need um"
-    }
-    if {$y_n_top - $y_n_bottom < $cut - 1e-9} {
-        set need [snap [expr {$y_n_bottom + $cut + $diff_enclosure - $n_bottom}]]
-        error "skelc: c2cv input_n $input_n is too narrow for the Y contact over the nk track, which needs $need um"
+    # wires of one net on one level must not overlap another's
+    set wires [dict get $state wires]
+    foreach a $wires {
+        foreach b $wires {
+            lassign $a net_a level_a from_a to_a
+            lassign $b net_b level_b from_b to_b
+            if {$net_a ne $net_b && abs($level_a - $level_b) < [rule cut_size] + [rule metal1_space] - 1e-9 \
+                    && $from_a <= $to_b && $from_b <= $to_a} {
+                refuse $cell "the wires of $net_a and $net_b overlap on one track at y $level_a over column [expr {max($from_a, $from_b) + 1}]"
+            }
+        }
     }
 
-    # rail contacts beside A, one cut each, with the straps past them
-    set rail_p_top [expr {$p_top - $diff_enclosure}]
-    set rail_p_bottom [expr {$rail_p_top - $cut}]
-    set rail_n_bottom [expr {$n_bottom + $diff_enclosure}]
-    set rail_n_top [expr {$rail_n_bottom + $cut}]
-    set pk_top [expr {$rail_p_bottom - $end_cap - $metal_space}]
-    set pk_bottom [expr {$pk_top - $cut}]
-    set nk_bottom [expr {$rail_n_top + $end_cap + $metal_space}]
-    set nk_top [expr {$nk_bottom + $cut}]
-    # Input pins are no taller than the M1.e parallel run, so the Y wire
-    # beside them needs only the M1.b space.
-    set pin_top [expr {$pk_bottom - [rule metal1_wide_space]}]
-    set pin_bottom [expr {max($nk_top + [rule metal1_wide_space], $pin_top - [rule metal1_wide_run])}]
+    size_columns $cell $ports
+    draw_diffusion $cell
+    set width [cell_width [dict get $state right [expr {$columns - 1}]] diff_edge]
+    build_units $cell
+    gate_cores
+    draw_straps $cell
+    draw_wires $cell
+    draw_contacts $cell
+    draw_gates $cell
+    draw_pins $cell $ports $width
+    check_spacing $cell $width
 
-    # gap at the output gate, from below: Z, Y, B poly, Z
-    set output_p_bottom [expr {$p_top - max([lindex $region(z) 0], [lindex $region(rail_right) 0])}]
-    set output_n_top [expr {$n_bottom + max([lindex $region(z) 1], [lindex $region(rail_right) 1])}]
-    set output_cut_top [expr {$output_p_bottom - [rule poly_cut_diff_space]}]
-    set output_cut_bottom [expr {$output_cut_top - $cut}]
-    if {$output_cut_bottom < $output_n_top + [rule poly_cut_diff_space] - 1e-9} {
-        error "skelc: c2cv output_p $output_p and output_n $output_n leave no room for the output gate contact"
+    # shapes for Magic
+    set shapes {}
+    foreach item [dict get $state activ] {
+        lassign $item row x1 y1 x2 y2
+        lappend shapes [rect [expr {$row eq "p" ? "pdiff" : "ndiff"}] $x1 $y1 $x2 $y2]
     }
-    set z_low_top [expr {$output_cut_bottom - $metal_space}]
-    set z_low_bottom [expr {$z_low_top - $cut}]
-    set jog_bottom [expr {$z_low_top + $poly_enclosure + [rule poly_space]}]
-    set jog_top [expr {$jog_bottom + $lmin}]
-    set z_up_bottom [expr {$jog_top + [rule poly_space] + $poly_enclosure}]
-    set z_up_top [expr {$z_up_bottom + $cut}]
-    set input_cut_bottom [snap [expr {$jog_bottom + ($lmin - $cut) / 2.0}]]
-    set input_cut_top [expr {$input_cut_bottom + $cut}]
-
-    # gate contacts keep Cnt.e to the diffusion above and below
-    set clearance [rule poly_cut_diff_space]
-    if {$p_top - [lindex $region(pk) 0] < $z_up_top + $clearance - 1e-9} {
-        error "skelc: c2cv keeper_p width $keeper_p_w leaves no room for the keeper gate contact"
+    foreach item [dict get $state poly] {
+        lappend shapes [rect poly {*}[lrange $item 1 end]]
     }
-    if {$n_bottom + [lindex $region(pk) 1] > $z_low_bottom - $clearance + 1e-9} {
-        error "skelc: c2cv keeper_n width $keeper_n_w leaves no room for the keeper gate contact"
+    foreach item [dict get $state contacts] {
+        lappend shapes [rect {*}$item]
     }
-    set inputs_p [expr {max([lindex $region(y) 0], [lindex $region(rail_left) 0], [lindex $region(pk) 0])}]
-    set inputs_n [expr {max([lindex $region(y) 1], [lindex $region(rail_left) 1], [lindex $region(pk) 1])}]
-    if {$p_top - $inputs_p < $input_cut_top + $clearance - 1e-9} {
-        error "skelc: c2cv input_p $input_p leaves no room for the A and B gate contacts"
+    foreach box [dict get $state poly_cuts] {
+        lappend shapes [rect pc {*}$box]
     }
-    if {$n_bottom + $inputs_n > $input_cut_bottom - $clearance + 1e-9} {
-        error "skelc: c2cv input_n $input_n leaves no room for the A and B gate contacts"
+    foreach item [dict get $state metal] {
+        if {[lindex $item 0] in {VDD VSS}} {
+            lassign $item net x1 y1 x2 y2
+            if {$x1 < -1 } {
+                continue
+            }
+        }
+        lappend shapes [rect metal1 {*}[lrange $item 1 end]]
     }
-    if {$input_cut_bottom - $end_cap < $pin_bottom - 1e-9 || $input_cut_top + $end_cap > $pin_top + 1e-9} {
-        error "skelc: c2cv input pins have no room between the pk and nk straps"
+    set labels {}
+    foreach label [dict get $state labels] {
+        lappend labels [list [lindex $label 0] {*}[lmap value [lrange $label 1 end] {snap $value}]]
     }
-
-    # rail contacts beside the output gate, clear of the Z wires
-    set rail_right_p_bottom [expr {max($z_up_top + $metal_space + $end_cap, \
-        $p_top - [lindex $region(rail_right) 0] + $diff_enclosure)}]
-    set rail_right_n_top [expr {min($z_low_bottom - $metal_space - $end_cap, \
-        $n_bottom + [lindex $region(rail_right) 1] - $diff_enclosure)}]
-    if {$rail_p_top - $rail_right_p_bottom < $cut - 1e-9 || $rail_right_n_top - $rail_n_bottom < $cut - 1e-9} {
-        error "skelc: c2cv output devices leave no room for the rail contacts beside the output gate"
-    }
-
-    # columns
-    set diff_left [rule diff_edge]
-    set z_cut [expr {$diff_left + $diff_enclosure}]
-    set output_gate [expr {$z_cut + $cut + [side_gap $output $region(z)]}]
-    set output_cut [expr {$output_gate + $lmin}]
-    # the Z pin reaches a Via1 landing on the first track of each pitch
-    set z_pin_right [landing_right $z_cut]
-    set rail_right_cut [expr {max($output_gate + $lmin + [side_gap $output $region(rail_right)], \
-        $z_pin_right + $metal_space)}]
-    set keeper_b_gate [expr {max($rail_right_cut + $cut + [side_gap $keeper $region(rail_right)], \
-        $output_cut + $cut + $poly_enclosure + [rule poly_space])}]
-    set pk_cut [expr {$keeper_b_gate + $keeper_l + [side_gap $keeper $region(pk)]}]
-    set keeper_gate [expr {$pk_cut + $cut + [side_gap $keeper $region(pk)]}]
-    # the keeper gate contacts sit left of Y, and the Z wires end M1.c1 past them
-    set y_cut [expr {max($keeper_gate + $keeper_l + [side_gap $keeper $region(y)], \
-        $keeper_b_gate + $keeper_l + [rule poly_space] + 2 * $poly_enclosure + $cut + $end_cap + $metal_space)}]
-    set keeper_cut [expr {$y_cut - $metal_space - $end_cap - $cut}]
-    # the B contact faces left and stays clear of the Y wire
-    set b_gate [expr {max($y_cut + $cut + [side_gap $input $region(y)], \
-        $y_cut + 2 * $cut + $metal_space + $poly_enclosure - $lmin)}]
-    set b_cut [expr {$b_gate + $lmin - $poly_enclosure - $cut}]
-    set a_gate [expr {$b_gate + $lmin + [rule poly_space]}]
-    set rail_left_cut [expr {$a_gate + $lmin + [side_gap $input $region(rail_left)]}]
-    set keeper_a_gate [expr {$rail_left_cut + $cut + [side_gap $keeper $region(rail_left)]}]
-    set a_cut [expr {$keeper_a_gate + $keeper_l - $poly_enclosure - $cut}]
-    set pk_end_cut [expr {$keeper_a_gate + $keeper_l + [side_gap $keeper $region(pk)]}]
-    set diff_right [expr {$pk_end_cut + $cut + $diff_enclosure}]
-    set width [cell_width $diff_right diff_edge]
-    set rise [expr {$rail_left_cut - $metal_space - $cut}]
-
-    # diffusion of the contact regions, then of each gate between their centres
-    foreach {node x} [list z $z_cut rail_right $rail_right_cut pk $pk_cut y $y_cut \
-            rail_left $rail_left_cut pk $pk_end_cut] {
-        lassign $region($node) p_height n_height
-        set x1 [expr {$x - $diff_enclosure}]
-        set x2 [expr {$x + $cut + $diff_enclosure}]
-        lappend shapes [rect pdiff $x1 [expr {$p_top - $p_height}] $x2 $p_top]
-        lappend shapes [rect ndiff $x1 $n_bottom $x2 [expr {$n_bottom + $n_height}]]
-    }
-    foreach {from to gate} [list $z_cut $rail_right_cut $output $rail_right_cut $pk_cut $keeper \
-            $pk_cut $y_cut $keeper $y_cut $rail_left_cut $input $rail_left_cut $pk_end_cut $keeper] {
-        lassign $gate p_width n_width
-        set x1 [expr {$from + $cut / 2.0}]
-        set x2 [expr {$to + $cut / 2.0}]
-        lappend shapes [rect pdiff $x1 [expr {$p_top - $p_width}] $x2 $p_top]
-        lappend shapes [rect ndiff $x1 $n_bottom $x2 [expr {$n_bottom + $n_width}]]
-    }
-
-    # gates through both rows
-    set poly_bottom [expr {$n_bottom - $poly_end_cap}]
-    set poly_top [expr {$p_top + $poly_end_cap}]
-    foreach x [list $output_gate $b_gate $a_gate] {
-        lappend shapes [rect poly $x $poly_bottom [expr {$x + $lmin}] $poly_top]
-    }
-
-    # keeper gates, each row's gate centred in its column
-    set shift_p [expr {($keeper_l - $keeper_p_l) / 2.0}]
-    set shift_n [expr {($keeper_l - $keeper_n_l) / 2.0}]
-    set input_pad_bottom [expr {$input_cut_bottom - $poly_enclosure}]
-    set input_pad_top [expr {$input_cut_top + $poly_enclosure}]
-    foreach {x join_p join_n} [list \
-            $keeper_b_gate $jog_bottom $jog_top \
-            $keeper_a_gate $input_pad_bottom $input_pad_top \
-            $keeper_gate [expr {$z_up_bottom - $poly_enclosure}] [expr {$z_low_top + $poly_enclosure}]] {
-        set pmos_x [expr {$x + $shift_p}]
-        set nmos_x [expr {$x + $shift_n}]
-        lappend shapes [rect poly $pmos_x $join_p [expr {$pmos_x + $keeper_p_l}] $poly_top]
-        lappend shapes [rect poly $nmos_x $poly_bottom [expr {$nmos_x + $keeper_n_l}] $join_n]
-    }
-
-    # gate contacts, Y on the output gate and Z on both keeper halves
-    lappend shapes [rect poly [expr {$output_cut - $poly_enclosure}] [expr {$output_cut_bottom - $poly_enclosure}] \
-        [expr {$output_cut + $cut + $poly_enclosure}] [expr {$output_cut_top + $poly_enclosure}]]
-    lappend shapes [rect pc $output_cut $output_cut_bottom [expr {$output_cut + $cut}] $output_cut_top]
-    foreach {bottom top} [list $z_up_bottom $z_up_top $z_low_bottom $z_low_top] {
-        lappend shapes [rect poly [expr {$keeper_cut - $poly_enclosure}] [expr {$bottom - $poly_enclosure}] \
-            [expr {$keeper_cut + $cut + $poly_enclosure}] [expr {$top + $poly_enclosure}]]
-        lappend shapes [rect pc $keeper_cut $bottom [expr {$keeper_cut + $cut}] $top]
-    }
-
-    # B contact beside Y, poly under Y to KB
-    lappend shapes [rect poly [expr {$b_cut - $poly_enclosure}] $input_pad_bottom \
-        [expr {$b_gate + $lmin}] $input_pad_top]
-    lappend shapes [rect pc $b_cut $input_cut_bottom [expr {$b_cut + $cut}] $input_cut_top]
-    lappend shapes [rect poly $keeper_b_gate $jog_bottom [expr {$b_gate + $lmin}] $jog_top]
-
-    # A poly to KA, contact on KA
-    lappend shapes [rect poly $a_gate $input_pad_bottom [expr {$keeper_a_gate + $keeper_l}] $input_pad_top]
-    lappend shapes [rect pc $a_cut $input_cut_bottom [expr {$a_cut + $cut}] $input_cut_top]
-
-    # diffusion contacts
-    lassign $region(z) z_high_p z_high_n
-    lappend shapes [rect pdc $z_cut [expr {$p_top - $z_high_p + $diff_enclosure}] \
-        [expr {$z_cut + $cut}] $rail_p_top]
-    lappend shapes [rect ndc $z_cut $rail_n_bottom \
-        [expr {$z_cut + $cut}] [expr {$n_bottom + $z_high_n - $diff_enclosure}]]
-    lappend shapes [rect pdc $rail_right_cut $rail_right_p_bottom [expr {$rail_right_cut + $cut}] $rail_p_top]
-    lappend shapes [rect ndc $rail_right_cut $rail_n_bottom [expr {$rail_right_cut + $cut}] $rail_right_n_top]
-    foreach x [list $pk_cut $rail_left_cut $pk_end_cut] {
-        lappend shapes [rect pdc $x $rail_p_bottom [expr {$x + $cut}] $rail_p_top]
-        lappend shapes [rect ndc $x $rail_n_bottom [expr {$x + $cut}] $rail_n_top]
-    }
-    lappend shapes [rect pdc $y_cut $y_p_bottom [expr {$y_cut + $cut}] $y_p_top]
-    lappend shapes [rect ndc $y_cut $y_n_bottom [expr {$y_cut + $cut}] $y_n_top]
-
-    # supply stubs, each ending M1.c1 past its cut
-    set vdd_rail_bottom [expr {$height - $rail}]
-    lappend shapes [rect metal1 $rail_right_cut [expr {$rail_right_p_bottom - $end_cap}] \
-        [expr {$rail_right_cut + $cut}] $vdd_rail_bottom]
-    lappend shapes [rect metal1 $rail_right_cut $rail \
-        [expr {$rail_right_cut + $cut}] [expr {$rail_right_n_top + $end_cap}]]
-    lappend shapes [rect metal1 $rail_left_cut [expr {$rail_p_bottom - $end_cap}] \
-        [expr {$rail_left_cut + $cut}] $vdd_rail_bottom]
-    lappend shapes [rect metal1 $rail_left_cut $rail \
-        [expr {$rail_left_cut + $cut}] [expr {$rail_n_top + $end_cap}]]
-
-    # pk strap over the PMOS row to p1, then in the gap
-    lappend shapes [rect metal1 $pk_cut [expr {$rail_p_bottom - $end_cap}] [expr {$pk_cut + $cut}] $over_top]
-    lappend shapes [rect metal1 $pk_cut $over_bottom [expr {$rise + $cut}] $over_top]
-    lappend shapes [rect metal1 $rise $pk_bottom [expr {$rise + $cut}] $over_top]
-    lappend shapes [rect metal1 $rise $pk_bottom [expr {$pk_end_cut + $cut}] $pk_top]
-    lappend shapes [rect metal1 $pk_end_cut $pk_bottom [expr {$pk_end_cut + $cut}] [expr {$rail_p_top + $end_cap}]]
-
-    # nk strap, mirrored under the NMOS row
-    lappend shapes [rect metal1 $pk_cut $under_bottom [expr {$pk_cut + $cut}] [expr {$rail_n_top + $end_cap}]]
-    lappend shapes [rect metal1 $pk_cut $under_bottom [expr {$rise + $cut}] $under_top]
-    lappend shapes [rect metal1 $rise $under_bottom [expr {$rise + $cut}] $nk_top]
-    lappend shapes [rect metal1 $rise $nk_bottom [expr {$pk_end_cut + $cut}] $nk_top]
-    lappend shapes [rect metal1 $pk_end_cut [expr {$rail_n_bottom - $end_cap}] [expr {$pk_end_cut + $cut}] $nk_top]
-
-    # Y from the drains to the output gate
-    lappend shapes [rect metal1 $y_cut [expr {$y_n_bottom - $end_cap}] \
-        [expr {$y_cut + $cut}] [expr {$y_p_top + $end_cap}]]
-    lappend shapes [rect metal1 [expr {$output_cut - $end_cap}] $output_cut_bottom \
-        [expr {$y_cut + $cut}] $output_cut_top]
-
-    # Z over the output drains and to both keeper halves
-    set z_top [expr {$rail_p_top + $end_cap}]
-    set z_bottom [expr {$rail_n_bottom - $end_cap}]
-    set wire_end [expr {$keeper_cut + $cut + $end_cap}]
-    lappend shapes [rect metal1 $z_cut $z_bottom [expr {$z_cut + $cut}] $z_top]
-    lappend shapes [rect metal1 $z_cut [expr {$output_cut_top + $metal_space}] $z_pin_right $z_top]
-    lappend shapes [rect metal1 $z_cut $z_bottom $z_pin_right [expr {$output_cut_bottom - $metal_space}]]
-    lappend shapes [rect metal1 $z_cut $z_up_bottom $wire_end $z_up_top]
-    lappend shapes [rect metal1 $z_cut $z_low_bottom $wire_end $z_low_top]
-
-    # input pins between the straps, B widened towards A for track landings
-    set b_pin_left [expr {$y_cut + $cut + $metal_space}]
-    set b_pin_right [expr {max($b_cut + $cut, min([landing_right $b_pin_left], $a_cut - $metal_space))}]
-    set a_pin_left [expr {$b_pin_right + $metal_space}]
-    set a_pin_right [expr {$pk_end_cut + $cut}]
-    set a_pin [list $a_pin_left $pin_bottom $a_pin_right $pin_top]
-    set b_pin [list $b_pin_left $pin_bottom $b_pin_right $pin_top]
-    lappend shapes [rect metal1 {*}$a_pin]
-    lappend shapes [rect metal1 {*}$b_pin]
-
-    set labels [list \
-        [list A {*}$a_pin] \
-        [list B {*}$b_pin] \
-        [list Z $z_cut [expr {$output_cut_top + $metal_space}] $z_pin_right $z_top] \
-    ]
-    return [dict create width $width shapes $shapes labels $labels]
+    dict create width $width shapes $shapes labels $labels
 }
 
-proc skelc::place::layout {function drive} {
-    set size [skelc::circuits::sizes $function $drive]
-    switch -- $function {
-        c2wf    { set body [c2wf $size] }
-        c2cv    { set body [c2cv $size] }
-        default { error "skelc: function '$function' has no placement yet" }
+proc skelc::place::wire_levels_any {net} {
+    variable state
+    set levels {}
+    foreach wire [dict get $state wires] {
+        if {[lindex $wire 0] eq $net} {
+            lappend levels [lindex $wire 1]
+        }
     }
+    return $levels
+}
+# ----------------------------------------------------------------------
+# layout of a cell
+# ----------------------------------------------------------------------
+proc skelc::place::layout {function drive} {
+    set cell [skelc::circuits::cell_name $function $drive 1]
+    layout_of $cell [skelc::circuits::info_of $function] [skelc::circuits::devices $function $drive] \
+        [skelc::circuits::placement $function $drive]
+}
+
+# layout of CELL in the row template, from a circuit table ENTRY, its
+# device rows and its placement
+proc skelc::place::layout_of {cell entry devices placement} {
+    set body [plan $cell $entry $devices $placement]
     set width [dict get $body width]
     set rail [dict get $skelc::template::row rail_half_height]
     set height [dict get $skelc::template::row row_height]

@@ -166,119 +166,6 @@ test build-2.4 {the committed c2cv_1 schematic is what the circuit table writes}
 } -result 1
 
 # ----------------------------------------------------------------------
-# placement
-# ----------------------------------------------------------------------
-test build-3.1 {every c2wf_1 edge is on the 5 nm grid and the width on the site grid} -body {
-    set layout [skelc::place::layout c2wf 1]
-    set off {}
-    foreach shape [dict get $layout shapes] {
-        foreach value [lrange $shape 1 end] {
-            if {abs($value * 200 - round($value * 200)) > 1e-6} {
-                lappend off $shape
-            }
-        }
-    }
-    set sites [expr {[dict get $layout width] / 0.48}]
-    list $off [expr {abs($sites - round($sites)) < 1e-6}] [dict get $layout width]
-} -result {{} 1 3.36}
-
-test build-3.2 {a keeper PMOS too short for two NMOS fingers is refused} -body {
-    set size [skelc::circuits::sizes c2wf 1]
-    dict set size keeper_p {0.15 0.40}
-    catch {skelc::place::c2wf $size} message
-    set message
-} -result {skelc: keeper PMOS length 0.40 cannot cover two NMOS fingers}
-
-test build-3.3 {every c2cv_1 edge is on the 5 nm grid and the width on the site grid} -body {
-    set layout [skelc::place::layout c2cv 1]
-    set off {}
-    foreach shape [dict get $layout shapes] {
-        foreach value [lrange $shape 1 end] {
-            if {abs($value * 200 - round($value * 200)) > 1e-6} {
-                lappend off $shape
-            }
-        }
-    }
-    set sites [expr {[dict get $layout width] / 0.48}]
-    list $off [expr {abs($sites - round($sites)) < 1e-6}] [dict get $layout width]
-} -result {{} 1 4.32}
-
-# The limit moves with the keeper track, so these cases fix the sizes
-# they were written at, the first sizes of c2cv_1.
-set c2cv_first {input_p 0.56 input_n 0.37 keeper_p {0.15 0.30} keeper_n {0.15 0.13}
-                output_p 1.12 output_n 0.74}
-
-test build-3.4 {an input PMOS too narrow for the c2cv Y contact is refused} -body {
-    set size $c2cv_first
-    dict set size input_p 0.40
-    catch {skelc::place::c2cv $size} message
-    set message
-} -result {skelc: c2cv input_p 0.40 is too narrow for the Y contact under the pk track, which needs 0.46 um}
-
-test build-3.5 {a keeper NMOS too wide for the c2cv keeper gate contact is refused} -body {
-    set size $c2cv_first
-    dict set size keeper_n {0.70 0.13}
-    catch {skelc::place::c2cv $size} message
-    set message
-} -result {skelc: c2cv keeper_n width 0.70 leaves no room for the keeper gate contact}
-
-# shapes off the 5 nm grid
-proc off_grid {shapes} {
-    set off {}
-    foreach shape $shapes {
-        foreach value [lrange $shape 1 end] {
-            if {abs($value * 200 - round($value * 200)) > 1e-6} {
-                lappend off $shape
-            }
-        }
-    }
-    return $off
-}
-
-# poly shapes of LENGTH that cross a pdiff shape
-proc pmos_gates {shapes length} {
-    set count 0
-    foreach gate $shapes {
-        lassign $gate layer x1 y1 x2 y2
-        if {$layer ne "poly" || abs($x2 - $x1 - $length) > 1e-6} {
-            continue
-        }
-        foreach diff $shapes {
-            lassign $diff diff_layer dx1 dy1 dx2 dy2
-            if {$diff_layer eq "pdiff" && $x1 > $dx1 && $x2 < $dx2 && $y1 < $dy1 && $y2 > $dy2} {
-                incr count
-                break
-            }
-        }
-    }
-    return $count
-}
-
-test build-3.6 {a 1.68 um keeper PMOS is drawn as two fingers on the 5 nm and site grids} -body {
-    set size [skelc::circuits::sizes c2wf 1]
-    dict set size keeper_p {1.68 0.44}
-    set layout [skelc::place::c2wf $size]
-    set shapes [dict get $layout shapes]
-    set sites [expr {[dict get $layout width] / 0.48}]
-    list [off_grid $shapes] [expr {abs($sites - round($sites)) < 1e-6}] \
-        [dict get $layout width] [pmos_gates $shapes 0.44]
-} -result {{} 1 4.8 2}
-
-test build-3.7 {a keeper PMOS too wide for two fingers is refused} -body {
-    set size [skelc::circuits::sizes c2wf 1]
-    dict set size keeper_p {2.40 0.44}
-    catch {skelc::place::c2wf $size} message
-    set message
-} -result {skelc: c2wf keeper_p width 2.40 is too wide for two fingers of at most 1.13 um}
-
-test build-3.8 {a keeper NMOS too wide for one finger is refused} -body {
-    set size [skelc::circuits::sizes c2wf 1]
-    dict set size keeper_n {1.00 0.13}
-    catch {skelc::place::c2wf $size} message
-    set message
-} -result {skelc: c2wf keeper_n width 1.00 is too wide for one finger, which holds at most 0.94 um}
-
-# ----------------------------------------------------------------------
 # build in Magic
 # ----------------------------------------------------------------------
 test build-4.1 {skelc::build c2wf -drive 1 writes the cell and its schematic} -body {
@@ -298,9 +185,9 @@ test build-4.2 {a refused build in Magic writes nothing} -body {
     set folder [scratch_root [file join $tmp magic_refused]]
     set before [files_under $folder]
     set out [magic_run $folder {
-        if {[catch {skelc::build c2asp -drive 1} message]} { puts "REFUSED $message" }
+        if {[catch {skelc::build c2wfr -drive 1} message]} { puts "REFUSED $message" }
     }]
-    list [regexp {REFUSED skelc: cell 'c2asp_1' has no circuit yet} $out] \
+    list [regexp {REFUSED skelc: cell 'c2wfr_1' has no circuit yet} $out] \
         [expr {[lsort [concat $before run.tcl]] eq [files_under $folder]}]
 } -result {1 1}
 

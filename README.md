@@ -6,14 +6,12 @@ rows (CoreSite, 0.48 um by 3.78 um), tie their wells under the rails as the
 kit's cells do, and abut the kit's cells on either side. They are sized for
 low standby leakage at reduced supply.
 
-Each cell is described once, as a transistor list with its sizes in the
-circuit table (`skelc/circuits.tcl`). The package writes the schematic
-from that table and draws the layout with one Tcl proc per function,
-which takes the device sizes from the table and places them itself. One
-placer that reads the placement from the table too is planned
-(`plan:placer` in `signoff/pending`). The schematic is never read back
-from the layout. The layout is extracted by `signoff extract`, and Magic
-writes the LEF abstract.
+Each cell is described once in the circuit table (`skelc/circuits.tcl`),
+as its transistors with their nets, the sizes of each drive and its
+placement. The package writes the schematic from that table, and one
+placer (`skelc/place.tcl`) draws the layout of any function from it. The
+schematic is never read back from the layout. The layout is extracted by
+`signoff extract`, and Magic writes the LEF abstract.
 
 ## 1 Cells
 
@@ -51,8 +49,34 @@ extracted netlists in `signoff run signoff/skelc.toml --only spec` of
 
 | cell | least gap (% of VDD) | where |
 |---|---|---|
-| c2wf_1 | 23.45 | ss, 1.2 V |
+| c2wf_1 | 23.44 | ss, 1.2 V |
 | c2cv_1 | 8.06 | tt, 1.2 V |
+
+The placement of a function is a stick diagram of its two rows, read
+column by column, with the Metal1 wire of each net. The entry of c2wf_1
+is shown below. A device name is its gate, a net name is diffusion
+between gates, `.` carries the gate on its left over one more column
+(the long keeper PMOS over the two keeper NMOS fingers), and `-` leaves
+a column without diffusion. A device named twice is drawn as two fingers
+of half its width. A metal row gives the net, the level of the wire's
+centre in um and its first and last column, and a poly row joins gates
+of one net by a GatPoly strap in the gap. A stretch widens a column,
+and with two widths it also sets how far the contact moves right.
+
+    pmos   {VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
+    nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
+    metal  {A 1.46 2 2   B 1.46 4 4   Y 1.46 5 10   Z 1.85 6 11}
+    stretch {5 0.15}
+
+The placer sizes each column from the kit's rules, contacts every
+diffusion of a net that reaches more than its two devices, straps it to
+its rail or wire, and gives every gate a contact on each wire of its net
+above it. It chooses where each gate contact and pin landing sits, and
+refuses, naming the part, a device without a place, a net without a
+wire, two wires on one track, a row too tall for the well and anything
+that leaves no room. Every signal pin covers a Via1 landing at a
+crossing of the kit's 0.48 um vertical and 0.42 um horizontal track
+grids.
 
 The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
 c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in

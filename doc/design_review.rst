@@ -185,7 +185,11 @@ S5 the findings of the second round of the review.
      - low
      - Every signal pin covers a Via1 landing on both grids
        (section 3).
-     - Not built yet (``plan:pin_access``).
+     - ``skelc::lef::landings`` on the grid of the tech LEF, tested in
+       ``tests/lef.test`` (lef-1.5 on every built cell, lef-3.1 to
+       3.13 on the check). c2wf_1 fails lef-1.5 and is listed in
+       ``tests/misses``. The flow's grid is not checked yet
+       (``plan:pin_access``).
    * - L5
      - A conventional keeper at the 5 % gap is about 0.7 of the input
        stage's W/L, which costs about 20 % in delay.

@@ -2,9 +2,10 @@
 # common.tcl    scratch roots and Magic runs for the tests
 # ----------------------------------------------------------------------
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set magic [expr {[info exists ::env(MAGIC)] ? $::env(MAGIC) : "magic"}]
+set root     [file dirname [file dirname [file normalize [info script]]]]
+set cases    [file join $root tests cases]
+set fixtures [file join $root tests fixtures]
+set magic    [expr {[info exists ::env(MAGIC)] ? $::env(MAGIC) : "magic"}]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
 
 # every file under a folder, relative to it

@@ -139,6 +139,18 @@ proc lef_faults {path cell} {
     return $faults
 }
 
+# bare_pins PATH -> each MACRO of PATH and its pins with no Via1 landing
+proc bare_pins {path} {
+    set found {}
+    dict for {macro pins} [skelc::lef::landings $path] {
+        lappend found $macro [lmap {pin points} $pins {
+            if {[llength $points]} continue
+            set pin
+        }]
+    }
+    return $found
+}
+
 # openroad_read LEF... -> {exit-code output} of OpenROAD reading the
 # kit's tech and cell LEF, then each LEF
 proc openroad_read {args} {
@@ -189,6 +201,15 @@ test lef-1.4 {OpenROAD reads every committed LEF after the kit's with no warning
         [llength [regexp -all -inline {created 1 library cells} $out]]
 } -result {0 0 2}
 
+foreach cell $built {
+    set info [skelc::circuits::info_of [lindex [skelc::cell_parts $cell] 0]]
+    set pins [lsort [concat [dict get $info inputs] [dict get $info output]]]
+    test lef-1.5.$cell "every signal pin of $cell covers a Via1 landing on the track grid" -body {
+        set path [file join $root lef $cell.lef]
+        list [lsort [dict keys [dict get [skelc::lef::landings $path] $cell]]] [bare_pins $path]
+    } -result [list $pins [list $cell {}]]
+}
+
 # ----------------------------------------------------------------------
 # broken abstracts
 # ----------------------------------------------------------------------
@@ -233,6 +254,61 @@ test lef-2.10 {OpenROAD warns on the obsolete header line} -body {
     lassign [openroad_read [file join $cases lef_wire_extension.lef]] code out
     regexp {WARNING[^\n]*NOWIREEXTENSIONATPIN} $out
 } -result 1
+
+# ----------------------------------------------------------------------
+# Via1 landings
+# ----------------------------------------------------------------------
+test lef-3.1 {a rectangle that holds a landing exactly, in either orientation} -body {
+    skelc::lef::landings [file join $cases lef_landing_exact.lef]
+} -result {landing_exact {A {{0.480 1.680}} B {{1.440 1.680}} C {{0.960 2.520}} D {{1.440 2.520}}}}
+
+test lef-3.2 {a rectangle 5 nm short of a landing in x or y holds none} -body {
+    skelc::lef::landings [file join $cases lef_landing_short.lef]
+} -result {landing_short {A {} B {} C {} D {}}}
+
+test lef-3.3 {a landing across two abutting rectangles, none across a 5 nm gap} -body {
+    skelc::lef::landings [file join $cases lef_landing_abutting.lef]
+} -result {landing_abutting {A {{0.480 1.680}} B {{1.920 1.680}} C {}}}
+
+test lef-3.4 {power and ground pins are left out, clock and untyped pins are not} -body {
+    skelc::lef::landings [file join $cases lef_landing_power.lef]
+} -result {landing_power {A {{0.480 1.680}} CLK {{0.960 1.680}} B {{1.440 1.680}}}}
+
+test lef-3.5 {a pin with no Metal1 rectangle holds no landing} -body {
+    bare_pins [file join $cases lef_landing_no_metal1.lef]
+} -result {landing_no_metal1 {A B}}
+
+test lef-3.6 {a garbled LEF is an error} -body {
+    skelc::lef::landings [file join $cases lef_garbled.lef]
+} -returnCodes error -result "skelc: [file join $cases lef_garbled.lef] line 42: cannot read 'RECT 1.620 1.770 2.920 ;'"
+
+test lef-3.7 {a LEF that stops inside a pin is an error} -body {
+    skelc::lef::landings [file join $cases lef_truncated.lef]
+} -returnCodes error -result "skelc: [file join $cases lef_truncated.lef] ends without END LIBRARY"
+
+test lef-3.8 {a missing LEF is an error} -body {
+    skelc::lef::landings [file join $tmp none.lef]
+} -returnCodes error -result "skelc: cannot read [file join $tmp none.lef]"
+
+test lef-3.9 {a LEF with no MACRO is an error} -body {
+    skelc::lef::landings [file join $cases lef_landing_no_macro.lef]
+} -returnCodes error -result "skelc: [file join $cases lef_landing_no_macro.lef] holds no MACRO"
+
+test lef-3.10 {an ORIGIN 1 nm off 0 0 is an error} -body {
+    skelc::lef::landings [file join $cases lef_landing_origin.lef]
+} -returnCodes error -result "skelc: [file join $cases lef_landing_origin.lef] line 10: ORIGIN other than 0 0 is not read"
+
+test lef-3.11 {a coordinate finer than 1 nm is an error} -body {
+    skelc::lef::landings [file join $cases lef_landing_fine.lef]
+} -returnCodes error -result "skelc: [file join $cases lef_landing_fine.lef] line 19: finer than 1 nm: '0.3351'"
+
+test lef-3.12 {every signal pin of the kit's sg13g2_nand2_1 covers a landing} -body {
+    skelc::lef::landings [file join $fixtures sg13g2_nand2_1.lef]
+} -result {sg13g2_nand2_1 {Y {{0.960 1.260} {0.960 1.680} {0.960 2.100} {0.960 2.520} {0.960 2.940}} A {{1.440 1.680}} B {{0.480 1.680}}}}
+
+test lef-3.13 {A, B, C and D of the kit's sg13g2_nand4_1 cover no landing} -body {
+    bare_pins [file join $fixtures sg13g2_nand4_1.lef]
+} -result {sg13g2_nand4_1 {B C A D}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

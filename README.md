@@ -129,6 +129,19 @@ drops it. The cells name SITE CoreSite, which the kit defines in its
 cell LEF (`sg13g2_stdcell.lef`), not in its technology LEF
 (`sg13g2_tech.lef`), so a tool must read both kit files before skelc's.
 
+Every pin but VDD and VSS must cover a Via1 landing at a crossing of the
+tracks of the kit's technology LEF, at x = 0.48 n um and y = 0.42 m um.
+The landing is the 0.19 um cut with its Metal1 enclosure of 0.01 um on
+two opposite sides and 0.05 um on the other two (V1.c and V1.c1), so a
+0.29 by 0.21 um box in either orientation, and it may lie across several
+rectangles of the pin. `skelc::lef::landings` lists the landings of every
+pin of a LEF, and `tests/lef.test` requires one on every pin of each
+committed abstract. c2cv_1 meets this. A, B and Z of c2wf_1 cover no
+landing yet, so its test is listed in `tests/misses` until the placer is
+rewritten. The second grid of the design, with the pitches of the flow's
+`make_tracks.tcl` (x = 0.42 n um, y = 0.48 m um), is not checked yet
+(`plan:pin_access` in `signoff/pending`).
+
 The Liberty files use the units, thresholds (50 % delay, 20 to 80 % slew)
 and 7 by 7 grid of the kit's own files, so they can be read beside them.
 Each cell has a statetable on IQ, delay, slew and internal power tables

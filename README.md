@@ -74,9 +74,8 @@ its rail or wire, and gives every gate a contact on each wire of its net
 above it. It chooses where each gate contact and pin landing sits, and
 refuses, naming the part, a device without a place, a net without a
 wire, two wires on one track, a row too tall for the well and anything
-that leaves no room. Every signal pin covers a Via1 landing at a
-crossing of the kit's 0.48 um vertical and 0.42 um horizontal track
-grids.
+that leaves no room. It widens every signal pin over a Via1 landing on
+the track grid (section 3).
 
 The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
 c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
@@ -152,6 +151,18 @@ which LEF 5.6 made obsolete and OpenROAD warns on, so `skelc::write_lef`
 drops it. The cells name SITE CoreSite, which the kit defines in its
 cell LEF (`sg13g2_stdcell.lef`), not in its technology LEF
 (`sg13g2_tech.lef`), so a tool must read both kit files before skelc's.
+
+Every pin but VDD and VSS must cover a Via1 landing at a crossing of the
+tracks of the kit's technology LEF, at x = 0.48 n um and y = 0.42 m um.
+The landing is the 0.19 um cut with its Metal1 enclosure of 0.01 um on
+two opposite sides and 0.05 um on the other two (V1.c and V1.c1), so a
+0.29 by 0.21 um box in either orientation, and it may lie across several
+rectangles of the pin. `skelc::lef::landings` lists the landings of every
+pin of a LEF, and `tests/lef.test` requires one on every pin of each
+committed abstract. The placer places a landing on every signal pin, so
+every built cell meets this. The second grid of the design, with the pitches of the flow's
+`make_tracks.tcl` (x = 0.42 n um, y = 0.48 m um), is not checked yet
+(`plan:pin_access` in `signoff/pending`).
 
 The Liberty files use the units, thresholds (50 % delay, 20 to 80 % slew)
 and 7 by 7 grid of the kit's own files, so they can be read beside them.

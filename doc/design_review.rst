@@ -185,12 +185,11 @@ S5 the findings of the second round of the review.
      - low
      - Every signal pin covers a Via1 landing on both grids
        (section 3).
-     - The placer widens each signal pin over a landing on the grid
-       of the tech LEF (``tests/place.test``, place-1.4 and 2.15).
+     - The placer widens each signal pin over a landing on each grid
+       (``tests/place.test``, place-1.4 and 2.15).
        ``skelc::lef::landings`` checks the written LEF, tested in
-       ``tests/lef.test`` (lef-1.5 on every built cell, lef-3.1 to
-       3.13 on the check). The flow's grid is not checked yet
-       (``plan:pin_access``).
+       ``tests/lef.test`` (lef-1.5 and, on the flow's grid, lef-1.6
+       on every built cell, lef-3.1 to 3.15 on the check).
    * - L5
      - A conventional keeper at the 5 % gap is about 0.7 of the input
        stage's W/L, which costs about 20 % in delay.

@@ -14,8 +14,9 @@ MACRO c2cv_1
     ANTENNAGATEAREA 0.344500 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.975 3.675 2.205 ;
-        RECT 3.215 1.815 3.725 1.975 ;
+        RECT 3.565 1.975 3.945 2.245 ;
+        RECT 3.515 1.815 3.945 1.975 ;
+        RECT 3.675 1.775 3.885 1.815 ;
     END
   END A
   PIN B
@@ -24,7 +25,8 @@ MACRO c2cv_1
     ANTENNAGATEAREA 0.344500 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.515 1.815 3.025 2.205 ;
+        RECT 2.515 2.025 3.025 2.205 ;
+        RECT 2.515 1.815 3.085 2.025 ;
         RECT 2.515 1.765 2.675 1.815 ;
     END
   END B
@@ -37,7 +39,8 @@ MACRO c2cv_1
       LAYER Metal1 ;
         RECT 0.180 3.085 0.340 3.160 ;
         RECT 0.180 2.795 0.585 3.085 ;
-        RECT 0.180 2.370 0.340 2.795 ;
+        RECT 0.180 2.775 0.565 2.795 ;
+        RECT 0.180 2.370 0.340 2.775 ;
         RECT 0.180 2.210 1.965 2.370 ;
         RECT 0.180 1.580 0.340 2.210 ;
         RECT 0.180 1.420 1.965 1.580 ;
@@ -52,7 +55,7 @@ MACRO c2cv_1
       LAYER Metal1 ;
         RECT 0.000 3.560 4.320 4.000 ;
         RECT 0.765 2.550 0.925 3.560 ;
-        RECT 3.195 2.900 3.355 3.560 ;
+        RECT 3.245 2.900 3.405 3.560 ;
     END
   END VDD
   PIN VSS
@@ -62,26 +65,26 @@ MACRO c2cv_1
     PORT
       LAYER Metal1 ;
         RECT 0.765 0.220 0.925 1.240 ;
-        RECT 3.195 0.220 3.355 0.980 ;
+        RECT 3.245 0.220 3.405 0.980 ;
         RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.435 3.180 3.015 3.340 ;
+        RECT 1.435 3.180 3.065 3.340 ;
         RECT 1.435 2.550 1.595 3.180 ;
         RECT 2.145 1.920 2.305 3.000 ;
-        RECT 2.855 2.720 3.015 3.180 ;
-        RECT 3.835 2.720 3.995 3.160 ;
-        RECT 2.855 2.560 3.995 2.720 ;
-        RECT 3.835 2.530 3.995 2.560 ;
+        RECT 2.905 2.720 3.065 3.180 ;
+        RECT 3.885 2.720 4.045 3.160 ;
+        RECT 2.905 2.560 4.045 2.720 ;
+        RECT 3.885 2.530 4.045 2.560 ;
         RECT 0.530 1.760 2.305 1.920 ;
         RECT 1.435 0.600 1.595 1.240 ;
         RECT 2.145 0.780 2.305 1.760 ;
-        RECT 2.855 1.160 3.995 1.320 ;
-        RECT 2.855 0.600 3.015 1.160 ;
-        RECT 3.835 0.720 3.995 1.160 ;
-        RECT 1.435 0.440 3.015 0.600 ;
+        RECT 2.905 1.160 4.045 1.320 ;
+        RECT 2.905 0.600 3.065 1.160 ;
+        RECT 3.885 0.720 4.045 1.160 ;
+        RECT 1.435 0.440 3.065 0.600 ;
   END
 END c2cv_1
 END LIBRARY

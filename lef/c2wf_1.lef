@@ -14,9 +14,9 @@ MACRO c2wf_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.540 0.585 1.825 ;
-        RECT 0.300 1.535 0.585 1.540 ;
-        RECT 0.300 1.380 0.560 1.535 ;
+        RECT 0.375 1.545 0.585 1.825 ;
+        RECT 0.275 1.535 0.585 1.545 ;
+        RECT 0.275 1.335 0.565 1.535 ;
     END
   END A
   PIN B
@@ -25,6 +25,8 @@ MACRO c2wf_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
+        RECT 0.735 2.255 0.945 2.545 ;
+        RECT 0.780 1.540 0.945 2.255 ;
         RECT 0.780 1.405 1.040 1.540 ;
         RECT 0.780 1.380 1.065 1.405 ;
         RECT 0.855 1.115 1.065 1.380 ;
@@ -37,8 +39,10 @@ MACRO c2wf_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.710 1.930 2.870 3.180 ;
-        RECT 1.710 1.770 2.870 1.930 ;
+        RECT 2.710 2.025 2.870 3.180 ;
+        RECT 2.710 1.930 3.085 2.025 ;
+        RECT 1.710 1.815 3.085 1.930 ;
+        RECT 1.710 1.770 2.870 1.815 ;
         RECT 2.710 1.365 2.870 1.770 ;
         RECT 2.710 1.155 3.025 1.365 ;
         RECT 2.710 0.520 2.870 1.155 ;

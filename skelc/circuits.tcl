@@ -116,7 +116,7 @@ dict set skelc::circuits::functions c2cv {
                 nk  0.52    5  10
                 nk  1.24   10  13
             }
-            stretch {3 {0.075 0}  7 {0.07 0.17}}
+            stretch {3 {0.075 0}  7 {0.07 0.17}  9 0.05}
             poly   {
                 B   1.895   4   8
                 A   1.895  10  12

@@ -245,11 +245,10 @@ proc skelc::lef::covers {rects box} {
     return 1
 }
 
-# points RECTS -> every track crossing where a Via1 and its Metal1
-# enclosure, in either orientation, lie under RECTS, as {x y} in nm
-proc skelc::lef::points {rects} {
-    variable pitch_x
-    variable pitch_y
+# points RECTS PITCH_X PITCH_Y -> every track crossing where a Via1 and
+# its Metal1 enclosure, in either orientation, lie under RECTS, as {x y}
+# in nm
+proc skelc::lef::points {rects pitch_x pitch_y} {
     variable cut
     variable enclosure
     if {![llength $rects]} {
@@ -292,18 +291,28 @@ proc skelc::lef::points {rects} {
 # ----------------------------------------------------------------------
 # landings
 # ----------------------------------------------------------------------
-# landings PATH -> dict MACRO -> dict PIN -> {{x y}...} in um, for every
-# pin but the POWER and GROUND ones, which the rails reach by abutment.
+# landings PATH ?GRID? -> dict MACRO -> dict PIN -> {{x y}...} in um, for
+# every pin but the POWER and GROUND ones, which the rails reach by
+# abutment. GRID is {x-pitch y-pitch} in um, the tech LEF's by default.
 # A pin with no landing has an empty list. A pin with no USE line is a
 # SIGNAL pin, as LEF defines.
-proc skelc::lef::landings {path} {
+proc skelc::lef::landings {path {grid {}}} {
+    variable pitch_x
+    variable pitch_y
+    set pitches [list $pitch_x $pitch_y]
+    if {$grid ne ""} {
+        if {[llength $grid] != 2 || [catch {lmap pitch $grid {nm $pitch}} pitches]
+                || [lindex [lsort -integer $pitches] 0] <= 0} {
+            error "skelc: track grid '$grid' is not an x and a y pitch"
+        }
+    }
     set result [dict create]
     dict for {macro pins} [parse $path] {
         dict set result $macro [dict create]
         dict for {pin entry} $pins {
             if {[dict get $entry use] in {POWER GROUND}} continue
             set points {}
-            foreach point [points [dict get $entry rects]] {
+            foreach point [points [dict get $entry rects] {*}$pitches] {
                 lassign $point x y
                 lappend points [list [format %.3f [expr {$x / 1000.0}]] \
                     [format %.3f [expr {$y / 1000.0}]]]

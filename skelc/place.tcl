@@ -36,6 +36,12 @@ namespace eval skelc::place {
     # Via1 cut, side and end enclosure in Metal1
     variable landing {0.19 0.01 0.05}
 
+    # Metal2 and Metal1 pitches {x y} of the pin landings
+    variable track_grids {
+        technology  {0.48 0.42}
+        flow        {0.42 0.48}
+    }
+
     # limit of the gate contact search
     variable contact_tries 20000
 }
@@ -126,7 +132,9 @@ proc skelc::place::cell_width {right_edge {side diff_side}} {
 # Every diffusion of a net that has more than its two devices is
 # contacted and strapped to the rail or to the wires of its net over
 # that column, and every gate gets a contact on each wire of its net over
-# it. Optional entries nmos_bottom and pmos_top move the rows.
+# it. A stretch entry {COLUMN WIDTH} widens a column, and with two widths
+# {COLUMN {LEFT RIGHT}} also sets where its contact sits. Optional entries
+# nmos_bottom and pmos_top move the rows.
 
 proc skelc::place::refuse {cell message} {
     error "skelc: $cell placement: $message"
@@ -533,7 +541,7 @@ proc skelc::place::lappend_activ {row box} {
     dict lappend state activ [list $row {*}$box]
 }
 
-# Activ boxes near BOX, without their row
+# every Activ box, without its row
 proc skelc::place::activ_boxes {} {
     variable state
     set boxes {}
@@ -705,9 +713,7 @@ proc skelc::place::activ_clash {box} {
     return ""
 }
 
-# The metal of each wire over each column, before its contacts: straps
-# of diffusion contacts and the rails, so that the gate contacts can
-# keep clear of them.
+# levels of the wires of NET over column C
 proc skelc::place::wire_levels {net c} {
     variable state
     set levels {}
@@ -720,6 +726,9 @@ proc skelc::place::wire_levels {net c} {
     return $levels
 }
 
+# Rails, and the first cut of every diffusion contact with its strap to
+# the rail or to each wire of its net over it, so that the gate contacts
+# can keep clear of them. The contacts grow later.
 proc skelc::place::draw_straps {cell} {
     variable state
     set cut [rule cut_size]
@@ -1270,62 +1279,74 @@ proc skelc::place::join_level {row first other_row other_first} {
 # pins
 # ----------------------------------------------------------------------
 # Each signal pin is widened to cover a Via1 landing centred on a track
-# crossing, x on the 0.48 um Metal2 pitch and y on the 0.42 um Metal1
-# pitch of the kit's technology LEF, as the kit's own pins do. The
+# crossing of each grid, the kit's technology LEF first (x on its 0.48 um
+# Metal2 pitch, y on its 0.42 um Metal1 pitch, as the kit's own pins do)
+# and then the flow's, whose make_tracks.tcl swaps the two pitches. The
 # landing is the 0.19 um cut with 0.01 um of Metal1 on two sides and
-# 0.05 um on the other two (V1.c, V1.c1).
+# 0.05 um on the other two (V1.c, V1.c1). The label sits on the first.
+# A pin without room on the flow's grid keeps only the first landing,
+# as most of the kit's own pins do, and the LEF test reports it.
 proc skelc::place::draw_pins {cell ports width} {
     variable state
     variable landing
+    variable track_grids
     lassign $landing cut side end
     set long [expr {$cut / 2.0 + $end}]
     set short [expr {$cut / 2.0 + $side}]
     set height [dict get $skelc::template::row row_height]
     set margin [expr {[rule metal1_space] / 2.0}]
     foreach pin $ports {
-        set own {}
-        foreach item [dict get $state metal] {
-            if {[lindex $item 0] eq $pin} {
-                lappend own [lrange $item 1 end]
+        foreach {grid pitches} $track_grids {
+            lassign $pitches pitch_x pitch_y
+            set own {}
+            foreach item [dict get $state metal] {
+                if {[lindex $item 0] eq $pin} {
+                    lappend own [lrange $item 1 end]
+                }
             }
-        }
-        if {$own eq ""} {
-            refuse $cell "pin $pin has no metal"
-        }
-        set best ""
-        for {set n 1} {$n * 0.48 < $width} {incr n} {
-            for {set m 1} {$m * 0.42 < $height} {incr m} {
-                set x [expr {$n * 0.48}]
-                set y [expr {$m * 0.42}]
-                foreach half [list [list $long $short] [list $short $long]] {
-                    lassign $half hx hy
-                    set box [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
-                    if {[lindex $box 0] < $margin - 1e-9 || [lindex $box 2] > $width - $margin + 1e-9} {
-                        continue
-                    }
-                    foreach piece $own {
-                        set pad [bridge $box $piece]
-                        set area [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
-                        if {$best ne "" && $area >= $best_area - 1e-9} {
+            if {$own eq ""} {
+                refuse $cell "pin $pin has no metal"
+            }
+            set best ""
+            for {set n 1} {$n * $pitch_x < $width} {incr n} {
+                for {set m 1} {$m * $pitch_y < $height} {incr m} {
+                    set x [expr {$n * $pitch_x}]
+                    set y [expr {$m * $pitch_y}]
+                    foreach half [list [list $long $short] [list $short $long]] {
+                        lassign $half hx hy
+                        set box [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
+                        if {[lindex $box 0] < $margin - 1e-9 || [lindex $box 2] > $width - $margin + 1e-9} {
                             continue
                         }
-                        if {[clash metal $pin $pad] ne "" || [clash metal $pin $box] ne ""
-                                || [notch $pin $pad] || (![inside $box $pad] && [notch $pin $box])} {
-                            continue
+                        foreach piece $own {
+                            set pad [bridge $box $piece]
+                            set area [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
+                            if {$best ne "" && $area >= $best_area - 1e-9} {
+                                continue
+                            }
+                            if {[clash metal $pin $pad] ne "" || [clash metal $pin $box] ne ""
+                                    || [notch $pin $pad] || (![inside $box $pad] && [notch $pin $box])} {
+                                continue
+                            }
+                            set best [list $pad $box]
+                            set best_area $area
                         }
-                        set best [list $pad $box]
-                        set best_area $area
                     }
                 }
             }
+            if {$best eq "" && $grid eq [lindex $track_grids 0]} {
+                refuse $cell "pin $pin has no room for a Via1 landing on the $grid track grid"
+            }
+            if {$best eq ""} {
+                continue
+            }
+            lassign $best pad box
+            add_metal $pin $pad
+            add_metal $pin $box
+            if {$grid eq [lindex $track_grids 0]} {
+                dict lappend state labels [list $pin {*}$box]
+            }
         }
-        if {$best eq ""} {
-            refuse $cell "pin $pin has no room for a Via1 landing on the track grid"
-        }
-        lassign $best pad box
-        add_metal $pin $pad
-        add_metal $pin $box
-        dict lappend state labels [list $pin {*}$box]
     }
 }
 

@@ -208,6 +208,15 @@ foreach cell $built {
         set path [file join $root lef $cell.lef]
         list [lsort [dict keys [dict get [skelc::lef::landings $path] $cell]]] [bare_pins $path]
     } -result [list $pins [list $cell {}]]
+
+    test lef-1.6.$cell "every signal pin of $cell covers a Via1 landing on the flow's track grid" -body {
+        set path [file join $root lef $cell.lef]
+        set found [dict get [skelc::lef::landings $path {0.42 0.48}] $cell]
+        list [lsort [dict keys $found]] [lmap {pin points} $found {
+            if {[llength $points]} continue
+            set pin
+        }]
+    } -result [list $pins {}]
 }
 
 # ----------------------------------------------------------------------
@@ -261,6 +270,15 @@ test lef-2.10 {OpenROAD warns on the obsolete header line} -body {
 test lef-3.1 {a rectangle that holds a landing exactly, in either orientation} -body {
     skelc::lef::landings [file join $cases lef_landing_exact.lef]
 } -result {landing_exact {A {{0.480 1.680}} B {{1.440 1.680}} C {{0.960 2.520}} D {{1.440 2.520}}}}
+
+test lef-3.14 {the landings of one grid are not those of the flow's} -body {
+    skelc::lef::landings [file join $cases lef_landing_exact.lef] {0.42 0.48}
+} -result {landing_exact {A {} B {} C {} D {}}}
+
+test lef-3.15 {a garbled track grid is refused} -body {
+    list [catch {skelc::lef::landings [file join $cases lef_landing_exact.lef] {0.42 x}} message] $message \
+        [catch {skelc::lef::landings [file join $cases lef_landing_exact.lef] {0.42 0}} message] $message
+} -result {1 {skelc: track grid '0.42 x' is not an x and a y pitch} 1 {skelc: track grid '0.42 0' is not an x and a y pitch}}
 
 test lef-3.2 {a rectangle 5 nm short of a landing in x or y holds none} -body {
     skelc::lef::landings [file join $cases lef_landing_short.lef]

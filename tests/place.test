@@ -192,7 +192,7 @@ test place-2.14 {a garbled stretch is refused} -body {
 
 test place-2.15 {a pin with no Via1 landing on the track grid is refused} -body {
     refusal {*}[c2wf_parts stretch {5 0.14}]
-} -result {skelc: c2wf_1 placement: pin B has no room for a Via1 landing on the track grid}
+} -result {skelc: c2wf_1 placement: pin B has no room for a Via1 landing on the technology track grid}
 
 test place-2.16 {the same pin lands once its Y contact is 5 nm further away} -body {
     lassign [c2wf_parts stretch {5 0.15}] entry devices placement
@@ -204,6 +204,16 @@ test place-2.17 {a placement without rows is refused} -body {
     lassign [c2wf_parts] entry devices placement
     refusal $entry $devices [dict remove $placement nmos]
 } -result {skelc: c2wf_1 placement: no 'nmos' entry}
+
+test place-2.18 {a pin with no room on the flow's grid keeps its first landing} -body {
+    source [file join $cases place_stack3_x2.tcl]
+    skelc::place::layout_of stack3_x2 $stack3_x2_entry $stack3_x2_devices $stack3_x2_placement
+    set rects [lmap item [dict get $skelc::place::state metal] {
+        if {[lindex $item 0] ne "C"} continue
+        lmap value [lrange $item 1 end] {expr {round($value * 1000)}}
+    }]
+    list [skelc::lef::points $rects 480 420] [skelc::lef::points $rects 420 480]
+} -result {{{1440 1260}} {}}
 
 # ----------------------------------------------------------------------
 # fingers and stacks, drawn and extracted in Magic

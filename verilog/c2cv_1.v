@@ -39,8 +39,8 @@ module c2cv_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.232834, 0.305326);
-        (B => Z) = (0.236355, 0.311621);
+        (A => Z) = (0.23306, 0.305684);
+        (B => Z) = (0.236424, 0.311761);
     endspecify
 endmodule
 `endcelldefine

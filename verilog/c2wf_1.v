@@ -39,8 +39,8 @@ module c2wf_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.189059, 0.259322);
-        (B => Z) = (0.192843, 0.264772);
+        (A => Z) = (0.189701, 0.260813);
+        (B => Z) = (0.194312, 0.267227);
     endspecify
 endmodule
 `endcelldefine

@@ -159,10 +159,12 @@ two opposite sides and 0.05 um on the other two (V1.c and V1.c1), so a
 0.29 by 0.21 um box in either orientation, and it may lie across several
 rectangles of the pin. `skelc::lef::landings` lists the landings of every
 pin of a LEF, and `tests/lef.test` requires one on every pin of each
-committed abstract. The placer places a landing on every signal pin, so
-every built cell meets this. The second grid of the design, with the pitches of the flow's
-`make_tracks.tcl` (x = 0.42 n um, y = 0.48 m um), is not checked yet
-(`plan:pin_access` in `signoff/pending`).
+committed abstract. The flow's `make_tracks.tcl` swaps the two pitches
+(x = 0.42 n um, y = 0.48 m um), and `tests/lef.test` requires a landing
+on that grid too. The placer adds a landing on each grid, and refuses a
+pin without one on the first. Where a pin has no room on the flow's
+grid it keeps the first alone, as most of the kit's pins do, and the
+test fails for that cell. Every built cell has both.
 
 The Liberty files use the units, thresholds (50 % delay, 20 to 80 % slew)
 and 7 by 7 grid of the kit's own files, so they can be read beside them.

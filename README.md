@@ -49,8 +49,8 @@ extracted netlists in `signoff run signoff/skelc.toml --only spec` of
 
 | cell | least gap (% of VDD) | where |
 |---|---|---|
-| c2wf_1 | 23.44 | ss, 1.2 V |
-| c2cv_1 | 8.06 | tt, 1.2 V |
+| c2wf_1 | 23.47 | ss, 1.2 V |
+| c2cv_1 | 8.02 | ss, 1.2 V |
 
 The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1

@@ -259,8 +259,23 @@ proc skelc::place::read_rows {cell devices placement} {
         }
     }
 
-    # diffusion that meets diffusion of another net is a short
+    # diffusion touches a gate, and never other diffusion
     foreach row {p n} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {[dict get $state cell $row $c kind] ne "node"} {
+                continue
+            }
+            set touches 0
+            foreach neighbour [list [expr {$c - 1}] [expr {$c + 1}]] {
+                if {$neighbour >= 0 && $neighbour < $columns
+                        && [dict get $state cell $row $neighbour kind] in {gate carry}} {
+                    set touches 1
+                }
+            }
+            if {!$touches} {
+                refuse $cell "net [dict get $state cell $row $c token] in column [expr {$c + 1}] of the [row_name $row] row touches no gate"
+            }
+        }
         for {set c 1} {$c < $columns} {incr c} {
             if {[dict get $state cell $row $c kind] eq "node" \
                     && [dict get $state cell $row [expr {$c - 1}] kind] eq "node"} {

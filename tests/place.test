@@ -186,6 +186,11 @@ test place-2.13 {two diffusions of different nets side by side are refused} -bod
     refusal {*}[c2wf_parts pmos {VDD MPA p1 MPB Y Y MPK . VDD MPO Z}]
 } -result {skelc: c2wf_1 placement: columns 5 and 6 of the pmos row are diffusion with no gate between}
 
+test place-2.19 {diffusion that touches no gate is refused} -body {
+    refusal {*}[c2wf_parts pmos {VDD MPA p1 MPB Y MPK . . VDD MPO Z - VDD} \
+        nmos {VSS MNA n1 MNB Y MNK1 nk MNK2 VSS MNO Z - -}]
+} -result {skelc: c2wf_1 placement: net VDD in column 13 of the pmos row touches no gate}
+
 test place-2.14 {a garbled stretch is refused} -body {
     refusal {*}[c2wf_parts stretch {5 wide}]
 } -result {skelc: c2wf_1 placement: the stretch entry '5 wide' is not a column of 1 to 11 and one or two widths}

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # charac.tcl    delay, slew, power and leakage tables of one cell
 # ----------------------------------------------------------------------
-# One deck per measured edge and input slew, holding one copy of the
-# cell for each load of the grid, each copy on its own supply source.
-# The edges and their side states are those of skelc::threshold::plan.
 
 namespace eval skelc::charac {
     # the kit's 7 by 7 grid: 20-80 % input slew (ns) and load (pF)
@@ -11,10 +8,7 @@ namespace eval skelc::charac {
     variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
     # times in ns
-    variable side_edge   0.1
-    variable side_start  0.5
-    variable edge_start  2.0
-    variable settle      8.0
+    variable edge_start  0.2
     variable steps       60000
 
     # Largest time step. Against a 2 ps step, 5 ps moved no delay or slew
@@ -22,8 +16,28 @@ namespace eval skelc::charac {
     # half the cost. A 10 ps step moved delays by up to 2 %.
     variable step        0.005
 
-    # input slew whose deck gives the pin capacitance
+    # From the fourth slew and the fourth load of the grid on, where the
+    # input and the output are both slow, a 10 ps step moved no delay,
+    # slew or energy of c2wf_1 by more than 0.13 % against 5 ps.
+    variable coarse_step 0.01
+    variable coarse_slew 0.3294
+    variable coarse_load 0.0648
+
+    # A transient stops once every output lies within settle_limit times
+    # VDD of its rail, but not before settle_min after the ramp, and at
+    # settle_max after it at the latest. Internal nodes still draw some
+    # current once Z has settled, and settle_min kept the energy and
+    # input charge of c2wf_1 within 0.61 % of runs 8 ns long.
+    variable settle_limit 1e-3
+    variable settle_min   1.0
+    variable settle_max   40.0
+
+    # input slew whose transients give the pin capacitance
     variable capacitance_slew 2
+
+    # side edges of the leakage deck
+    variable side_edge   0.1
+    variable side_start  0.5
 
     # Held states settle this long, and the last part is averaged (ns).
     # A stack node beside an on device charges through it in weak
@@ -36,78 +50,113 @@ namespace eval skelc::charac {
 # ----------------------------------------------------------------------
 # decks
 # ----------------------------------------------------------------------
-# ARGS: cell ports inputs output vdd header netlist row slew (ns)
-proc skelc::charac::arc_deck {args} {
-    variable loads
-    variable side_edge
-    variable side_start
+# pwl points of the measured input of ROW at input SLEW (ns)
+proc skelc::charac::edge_wave {inputs row vdd slew} {
     variable edge_start
-    variable settle
+    set position [lsearch -exact $inputs [dict get $row input]]
+    set from [expr {[lindex [dict get $row enable] $position] * $vdd}]
+    set to [expr {$vdd - $from}]
+    list 0 $from ${edge_start}n $from [format %.6g [expr {$edge_start + $slew / 0.6}]]n $to
+}
+
+# ARGS: cell ports inputs output vdd header netlist rows load.
+# One copy of the cell for each plan row, all with the same load, and
+# one transient for each input slew, written to data_N.txt.
+proc skelc::charac::arc_deck {args} {
+    variable slews
+    variable edge_start
     variable step
     variable steps
+    variable coarse_step
+    variable coarse_slew
+    variable coarse_load
+    variable settle_limit
+    variable settle_min
+    variable settle_max
     dict with args {}
-    set ramp [expr {$slew / 0.6}]
-    set stop [expr {$edge_start + $ramp + $settle}]
 
     set lines {}
-    lappend lines "* skelc arc deck: $cell [dict get $row input] [dict get $row direction], slew $slew ns"
+    lappend lines "* skelc arc deck: $cell, load $load pF"
     lappend lines $header
     lappend lines ".option method=gear"
     lappend lines ".include $netlist"
     lappend lines "vss vss 0 0"
-    foreach name $inputs first [dict get $row start] enabled [dict get $row enable] {
-        set net [string tolower $name]
-        set from [expr {$first * $vdd}]
-        if {$name eq [dict get $row input]} {
-            set to [expr {(1 - $first) * $vdd}]
-            set wave "0 $from ${edge_start}n $from [expr {$edge_start + $ramp}]n $to"
-        } else {
-            set to [expr {$enabled * $vdd}]
-            set wave "0 $from ${side_start}n $from [expr {$side_start + $side_edge}]n $to"
-        }
-        lappend lines "v$net $net 0 pwl($wave)"
-    }
+    lappend lines "vhigh high 0 $vdd"
+
+    # The side inputs hold their levels from the start, and the operating
+    # point is solved with Z forced to its stored level, so every node of
+    # a copy starts settled. With a side edge 1.4 ns before the measured
+    # one, a stack node was still charging in weak inversion, its current
+    # was taken for leakage, and fast delays moved by up to 0.9 %.
+    set probes {}
+    set settled {}
     set index 0
-    foreach load $loads {
+    foreach row $rows {
         incr index
+        set measured [dict get $row input]
+        set stored [dict get $row stored]
+        set nets {}
+        foreach port $ports {
+            set name [string toupper $port]
+            set position [lsearch -exact $inputs $name]
+            if {$name eq "VDD"} {
+                lappend nets vdd$index
+            } elseif {$name eq "VSS"} {
+                lappend nets vss
+            } elseif {$name eq [string toupper $output]} {
+                lappend nets z$index
+            } elseif {$position < 0} {
+                error "skelc: port $port of $cell is no input, output or supply"
+            } elseif {$name eq $measured} {
+                lappend nets in$index
+            } else {
+                lappend nets [expr {[lindex [dict get $row enable] $position] ? "high" : "vss"}]
+            }
+        }
+        set levels {}
+        foreach name $inputs value [dict get $row enable] {
+            lappend levels $name=$value
+        }
+        lappend lines "* copy $index: $measured [dict get $row direction] from [join $levels]\
+            and $output=$stored"
         lappend lines "vdd$index vdd$index 0 $vdd"
-        lappend lines "xdut$index [copy_nets $ports $index $output] $cell"
+        lappend lines "vin$index in$index 0 pwl([edge_wave $inputs $row $vdd [lindex $slews 0]])"
+        lappend lines "xdut$index [join $nets] $cell"
         lappend lines "cload$index z$index 0 ${load}p"
+        lappend lines ".ic v(z$index)=[expr {$stored * $vdd}]"
+        lappend probes "v(in$index)" "i(vin$index)" "v(z$index)" "i(vdd$index)"
+        if {$stored} {
+            lappend settled "when v(z$index) < [format %.6g [expr {$settle_limit * $vdd}]]"
+        } else {
+            lappend settled "when v(z$index) > [format %.6g [expr {(1 - $settle_limit) * $vdd}]]"
+        }
     }
 
-    set probes [list "v([string tolower [dict get $row input]])" \
-        "i(v[string tolower [dict get $row input]])"]
-    for {set i 1} {$i <= [llength $loads]} {incr i} {
-        lappend probes "v(z$i)" "i(vdd$i)"
-    }
+    # one transient per slew
     lappend lines ".control"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
-    lappend lines "stop after $steps"
-    lappend lines "tran ${step}n ${stop}n 0 ${step}n"
-    lappend lines "wrdata data.txt [join $probes]"
+    set number 0
+    foreach slew $slews {
+        incr number
+        set ramp_end [expr {$edge_start + $slew / 0.6}]
+        set stop [format %.6g [expr {$ramp_end + $settle_max}]]
+        set largest [expr {$slew >= $coarse_slew && $load >= $coarse_load ? $coarse_step : $step}]
+        lappend lines "delete all"
+        set index 0
+        foreach row $rows {
+            incr index
+            lappend lines "alter @vin$index\[pwl\] = \[ [edge_wave $inputs $row $vdd $slew] \]"
+        }
+        lappend lines "stop after $steps"
+        lappend lines "stop [join $settled] when time > [format %.6g [expr {$ramp_end + $settle_min}]]n"
+        lappend lines "tran ${largest}n ${stop}n 0 ${largest}n"
+        lappend lines "wrdata data_$number.txt [join $probes]"
+    }
     lappend lines "quit"
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
-}
-
-# nets of copy INDEX: its own output and supply, shared inputs
-proc skelc::charac::copy_nets {ports index output} {
-    set nets {}
-    foreach port $ports {
-        set name [string toupper $port]
-        if {$name eq "VDD"} {
-            lappend nets vdd$index
-        } elseif {$name eq "VSS"} {
-            lappend nets vss
-        } elseif {$name eq [string toupper $output]} {
-            lappend nets z$index
-        } else {
-            lappend nets [string tolower $port]
-        }
-    }
-    return $nets
 }
 
 # ----------------------------------------------------------------------
@@ -163,60 +212,72 @@ proc skelc::charac::value_at {time column at} {
     error "skelc: no simulation data at $at s"
 }
 
-# Returns a list per load of {delay slew energy} (ns, ns, pJ) and the
-# input charge (pC) over the edge, for one arc deck's table.
-proc skelc::charac::read_arc {table row vdd slew} {
-    variable loads
+# column NAME of a simulation table
+proc skelc::charac::column {table name} {
+    if {![dict exists $table $name]} {
+        error "skelc: the simulation output has no column $name"
+    }
+    dict get $table $name
+}
+
+# Reads the table of one transient of an arc deck, whose copies measure
+# ROWS with LOAD. Returns a list per row of delay (ns), slew (ns),
+# energy (pJ) and input charge (pC).
+proc skelc::charac::read_arc {table rows vdd load} {
     variable edge_start
-    variable settle
-    set ramp [expr {$slew / 0.6}]
+    variable settle_limit
     set start [expr {$edge_start * 1e-9}]
-    set end [expr {($edge_start + $ramp + $settle) * 1e-9}]
-    set time [dict get $table time]
-    set net [string tolower [dict get $row input]]
-    set input [dict get $table "v($net)"]
-    if {[lindex $time end] < $end * 0.999} {
-        error "skelc: simulation ended at [lindex $time end] s, before the edge settled"
-    }
-    set input_direction [dict get $row direction]
-    set output_direction [expr {[dict get $row stored] ? "down" : "up"}]
+    set before [expr {$start - 0.1e-9}]
+    set time [column $table time]
+    set end [lindex $time end]
     set half [expr {$vdd / 2.0}]
-    set t_in [crossing $time $input $half $start $input_direction]
-    if {$t_in eq ""} {
-        error "skelc: input $net never crossed VDD/2"
-    }
 
     set out {}
     set index 0
-    foreach load $loads {
+    foreach row $rows {
         incr index
-        set z [dict get $table "v(z$index)"]
-        set supply [dict get $table "i(vdd$index)"]
+        set input [column $table "v(in$index)"]
+        set z [column $table "v(z$index)"]
+        set supply [column $table "i(vdd$index)"]
+        set stored [dict get $row stored]
+        set output_direction [expr {$stored ? "down" : "up"}]
+
+        # held level, crossings and the level reached
+        set held [value_at $time $z $start]
+        if {abs($held - $stored * $vdd) > 0.1 * $vdd} {
+            error "skelc: the output of copy $index stood at $held V before its edge, not at Z=$stored"
+        }
+        set t_in [crossing $time $input $half $start [dict get $row direction]]
+        if {$t_in eq ""} {
+            error "skelc: the input of copy $index never crossed VDD/2"
+        }
         set t_out [crossing $time $z $half $start $output_direction]
         set t_20 [crossing $time $z [expr {0.2 * $vdd}] $start $output_direction]
         set t_80 [crossing $time $z [expr {0.8 * $vdd}] $start $output_direction]
         if {$t_out eq "" || $t_20 eq "" || $t_80 eq ""} {
-            return -code error "skelc: the output of copy $index (load $load pF) did not switch"
+            error "skelc: the output of copy $index (load $load pF) did not switch"
         }
         set final [lindex $z end]
         set target [expr {$output_direction eq "up" ? $vdd : 0.0}]
-        if {abs($final - $target) > 0.1 * $vdd} {
-            return -code error "skelc: the output of copy $index (load $load pF) settled at $final V"
+        if {abs($final - $target) > $settle_limit * $vdd} {
+            error "skelc: the output of copy $index (load $load pF) ended at $final V,\
+                not within [expr {$settle_limit * 100}] % of VDD of its rail"
         }
 
-        # energy drawn from this copy's supply, less its leakage and the
-        # load's C VDD^2 where the supply charges it
-        set leak [expr {-[value_at $time $supply [expr {$start - 0.1e-9}]]}]
+        # Energy drawn from this copy's supply, less its leakage and the
+        # charge it put on the load. The load term takes the swing reached,
+        # so the charge still to come is left out on both sides.
+        set leak [expr {-[value_at $time $supply $before]}]
         set drawn [expr {-$vdd * [integral $time $supply $start $end]}]
         set energy [expr {$drawn - $vdd * $leak * ($end - $start)}]
         if {$output_direction eq "up"} {
-            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            set energy [expr {$energy - $load * 1e-12 * $vdd * ($final - $held)}]
         }
-        lappend out [list [expr {($t_out - $t_in) * 1e9}] \
-            [expr {abs($t_80 - $t_20) * 1e9}] [expr {$energy * 1e12}]]
+        set charge [expr {abs([integral $time [column $table "i(vin$index)"] $start $end]) * 1e12}]
+        lappend out [list [expr {($t_out - $t_in) * 1e9}] [expr {abs($t_80 - $t_20) * 1e9}] \
+            [expr {$energy * 1e12}] $charge]
     }
-    set charge [expr {abs([integral $time [dict get $table "i(v$net)"] $start $end]) * 1e12}]
-    return [list $out $charge]
+    return $out
 }
 
 # ----------------------------------------------------------------------
@@ -364,63 +425,118 @@ proc skelc::charac::slowest {entries} {
 # ----------------------------------------------------------------------
 # one cell at one corner
 # ----------------------------------------------------------------------
+# ARGS: cell ports inputs output vdd header netlist rows folder. One
+# job per load, the heaviest first, since it runs longest.
+proc skelc::charac::arc_jobs {args} {
+    variable loads
+    dict with args {}
+    set jobs {}
+    set number [llength $loads]
+    foreach load [lreverse $loads] {
+        set name "${cell}_arc_$number"
+        set deck [arc_deck cell $cell ports $ports inputs $inputs output $output vdd $vdd \
+            header $header netlist $netlist rows $rows load $load]
+        lappend jobs [dict create name $name folder [file join $folder $name] deck $deck \
+            load $load stops 1]
+        incr number -1
+    }
+    return $jobs
+}
+
+# Results of finished arc jobs: a dict from {row number, slew, load} to
+# {delay slew energy charge}, rows numbered from 1.
+proc skelc::charac::read_arcs {jobs rows vdd} {
+    variable slews
+    set results [dict create]
+    foreach job $jobs {
+        if {[dict get $job status] ne "ok"} {
+            error "skelc: [dict get $job message]"
+        }
+        set load [dict get $job load]
+        set number 0
+        foreach slew $slews {
+            incr number
+            set path [file join [dict get $job folder] data_$number.txt]
+            set table [skelc::spice::read_table $path]
+            if {[catch {read_arc $table $rows $vdd $load} measured]} {
+                error "$measured, in $path"
+            }
+            set index 0
+            foreach result $measured {
+                dict set results [list [incr index] $slew $load] $result
+            }
+        }
+    }
+    return $results
+}
+
+# Tables of the plan ROWS from the results of read_arcs. Returns a dict:
+# arcs ({input direction} -> {slew enable per_load} entries) and
+# charges ({input direction} -> input charge of each row at the
+# capacitance slew, the mean over the loads, pC).
+proc skelc::charac::collect {rows results} {
+    variable slews
+    variable loads
+    variable capacitance_slew
+    set arcs [dict create]
+    set charges [dict create]
+    set number 0
+    foreach row $rows {
+        incr number
+        set key [list [dict get $row input] [dict get $row direction]]
+        foreach slew $slews {
+            set per_load {}
+            set charge 0.0
+            foreach load $loads {
+                set point [list $number $slew $load]
+                if {![dict exists $results $point]} {
+                    error "skelc: no result for [dict get $row input] [dict get $row direction]\
+                        from [dict get $row enable] at slew $slew ns and load $load pF"
+                }
+                lassign [dict get $results $point] delay transition energy copy_charge
+                lappend per_load [list $delay $transition $energy]
+                set charge [expr {$charge + $copy_charge}]
+            }
+            dict lappend arcs $key [list $slew [dict get $row enable] $per_load]
+            if {$slew == [lindex $slews $capacitance_slew]} {
+                dict lappend charges $key [expr {$charge / [llength $loads]}]
+            }
+        }
+    }
+    dict create arcs $arcs charges $charges
+}
+
 # ARGS: cell behaviour inputs output netlist header vdd folder.
 # Returns a dict: arcs (input -> direction -> {delay slew energy}
 # tables, rows by slew, columns by load), capacitance (input ->
 # {rise fall} in pF), leakage (list of {vector z power}).
 proc skelc::charac::run_cell {args} {
-    variable slews
-    variable capacitance_slew
     dict with args {}
     set ports [skelc::spice::subckt_ports $netlist $cell]
     set netlist [file normalize $netlist]
     set rows [skelc::threshold::plan $behaviour $inputs]
     set states [held_states $behaviour $inputs]
 
-    set jobs {}
-    set number 0
-    foreach row $rows {
-        foreach slew $slews {
-            incr number
-            set name "${cell}_arc_$number"
-            set deck [arc_deck cell $cell ports $ports inputs $inputs output $output \
-                vdd $vdd header $header netlist $netlist row $row slew $slew]
-            lappend jobs [dict create name $name folder [file join $folder $name] \
-                deck $deck row $row slew $slew]
-        }
-    }
+    set jobs [arc_jobs cell $cell ports $ports inputs $inputs output $output vdd $vdd \
+        header $header netlist $netlist rows $rows folder $folder]
     set deck [leak_deck cell $cell ports $ports inputs $inputs vdd $vdd header $header \
         netlist $netlist states $states]
     lappend jobs [dict create name ${cell}_leak folder [file join $folder ${cell}_leak] deck $deck]
+    set finished [skelc::spice::run $jobs]
+    set collected [collect $rows [read_arcs [lrange $finished 0 end-1] $rows $vdd]]
 
-    set arcs [dict create]
-    set charges [dict create]
+    set leak_job [lindex $finished end]
+    if {[dict get $leak_job status] ne "ok"} {
+        error "skelc: [dict get $leak_job message]"
+    }
+    set table [skelc::spice::read_table [file join [dict get $leak_job folder] data.txt]]
     set leakage {}
-    foreach job [skelc::spice::run $jobs] {
-        if {[dict get $job status] ne "ok"} {
-            error "skelc: [dict get $job message]"
-        }
-        set table [skelc::spice::read_table [file join [dict get $job folder] data.txt]]
-        if {![dict exists $job row]} {
-            foreach state $states power [read_leak $table $states $vdd $inputs] {
-                lappend leakage [list [dict get $state vector] [dict get $state z] $power]
-            }
-            continue
-        }
-        set row [dict get $job row]
-        if {[catch {read_arc $table $row $vdd [dict get $job slew]} result]} {
-            error "$result, in [file join [dict get $job folder] deck.sp]"
-        }
-        lassign $result per_load charge
-        set key [list [dict get $row input] [dict get $row direction]]
-        dict lappend arcs $key [list [dict get $job slew] [dict get $row enable] $per_load]
-        if {[dict get $job slew] == [lindex $slews $capacitance_slew]} {
-            dict lappend charges $key $charge
-        }
+    foreach state $states power [read_leak $table $states $vdd $inputs] {
+        lappend leakage [list [dict get $state vector] [dict get $state z] $power]
     }
 
     set tables [dict create]
-    dict for {key entries} $arcs {
+    dict for {key entries} [dict get $collected arcs] {
         lassign $key input direction
         dict set tables $input $direction [slowest $entries]
     }
@@ -430,12 +546,12 @@ proc skelc::charac::run_cell {args} {
         set values {}
         foreach direction {up down} {
             set key [list $input $direction]
-            if {![dict exists $charges $key]} {
+            if {![dict exists $collected charges $key]} {
                 lappend values ""
                 continue
             }
-            set charge [skelc::threshold::greatest [dict get $charges $key]]
-            lappend values [expr {$charge / [llength [set ::skelc::charac::loads]] / $vdd}]
+            set charge [skelc::threshold::greatest [dict get $collected charges $key]]
+            lappend values [expr {$charge / $vdd}]
         }
         dict set capacitance $input $values
     }

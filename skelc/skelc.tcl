@@ -118,6 +118,27 @@ proc skelc::views {args} {
         puts "skelc: $cell: LEF"
         lappend written [write_lef $cell]
     }
+    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
+    foreach name [dict keys $corners] {
+        lappend written [characterise $cell $name]
+    }
+    set written [concat $written [libraries]]
+    puts "skelc: $cell: Verilog model"
+    lappend written [skelc::verilog::write $cell [file join $root build lib skelc_tt.lib] \
+        [file join $root build verilog]]
+    return $written
+}
+
+# Characterises CELL at one corner of the specification and writes its
+# Liberty group. Returns the path written.
+proc skelc::characterise {cell name} {
+    variable root
+    check_cell $cell
+    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
+    if {![dict exists $corners $name]} {
+        error "skelc: the specification has no corner '$name', only [join [dict keys $corners] {, }]"
+    }
+    set corner [dict get $corners $name]
     lassign [cell_parts $cell] function stack drive
     set info [skelc::circuits::info_of $function]
     set behaviour [dict get $skelc::threshold::behaviours $function]
@@ -127,25 +148,17 @@ proc skelc::views {args} {
     set layout [skelc::place::layout $function $drive]
     set area [expr {[dict get $layout width] * [dict get $skelc::template::row row_height]}]
 
-    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
-    dict for {name corner} $corners {
-        puts "skelc: $cell: characterisation at $name"
-        set data [skelc::charac::run_cell cell $cell behaviour $behaviour inputs $inputs \
-            output $output netlist $netlist vdd [dict get $corner vdd] \
-            header [skelc::spice::models [dict get $corner process] [dict get $corner temp]] \
-            folder [file join $root build runs charac $cell $name]]
-        set text [skelc::liberty::cell_group cell $cell behaviour $behaviour inputs $inputs \
-            output $output area $area data $data]
-        set path [file join $root build lib cells $name $cell.lib]
-        file mkdir [file dirname $path]
-        skelc::spice::write_file $path $text
-        lappend written $path
-    }
-    set written [concat $written [libraries]]
-    puts "skelc: $cell: Verilog model"
-    lappend written [skelc::verilog::write $cell [file join $root build lib skelc_tt.lib] \
-        [file join $root build verilog]]
-    return $written
+    puts "skelc: $cell: characterisation at $name"
+    set data [skelc::charac::run_cell cell $cell behaviour $behaviour inputs $inputs \
+        output $output netlist $netlist vdd [dict get $corner vdd] \
+        header [skelc::spice::models [dict get $corner process] [dict get $corner temp]] \
+        folder [file join $root build runs charac $cell $name]]
+    set text [skelc::liberty::cell_group cell $cell behaviour $behaviour inputs $inputs \
+        output $output area $area data $data]
+    set path [file join $root build lib cells $name $cell.lib]
+    file mkdir [file dirname $path]
+    skelc::spice::write_file $path $text
+    return $path
 }
 
 # every corner's library, from the cells characterised so far

@@ -110,9 +110,10 @@ proc skelc::spice::subckt_ports {path cell} {
 # ----------------------------------------------------------------------
 # A job is a dict with name, folder and deck, and optionally fallback:
 # a second deck, run in the same folder when the time step of the first
-# collapses. Every job gets its own folder, deck.sp and .spiceinit. The
-# result of a job is a dict with status (ok or error), message, log and
-# the job's own keys.
+# collapses, and stops: 1 when the deck ends its transients with a stop
+# when condition. Every job gets its own folder, deck.sp and .spiceinit.
+# The result of a job is a dict with status (ok or error), message, log
+# and the job's own keys.
 proc skelc::spice::cores {} {
     if {[info exists ::env(SKELC_JOBS)] && [string is integer -strict $::env(SKELC_JOBS)]
         && $::env(SKELC_JOBS) > 0} {
@@ -219,7 +220,7 @@ proc skelc::spice::collect {channel job text} {
     dict set job log [file join $folder run.log]
     dict set job status ok
     dict set job message ""
-    set problem [log_problem $text]
+    set problem [log_problem $text [expr {[dict exists $job stops] && [dict get $job stops]}]]
     if {$code} {
         set problem "ngspice exited with an error: [lindex [split $message \n] 0]"
     }
@@ -231,12 +232,21 @@ proc skelc::spice::collect {channel job text} {
     incr running -1
 }
 
-# the first line of an ngspice log that voids a run, or ""
-proc skelc::spice::log_problem {text} {
-    variable max_steps
+# The first line of an ngspice log that voids a run, or "". With STOPS,
+# a transient interrupted by a stop when condition is not a problem.
+proc skelc::spice::log_problem {text {stops 0}} {
+    set expected 0
     foreach line [split $text \n] {
-        if {[regexp {condition met: stop\s+after} $line]} {
-            return "stopped after $max_steps steps"
+        if {[regexp {condition met: stop\s+after\s+(\d+)} $line -> count]} {
+            return "stopped after $count steps"
+        }
+        if {$stops && [regexp {condition met: stop\s+when} $line]} {
+            incr expected
+            continue
+        }
+        if {$expected && [string match "*simulation interrupted*" $line]} {
+            incr expected -1
+            continue
         }
         if {[regexp -nocase {^\s*error\y} $line] ||
             [string match "*no simulations run*" $line] ||
@@ -286,7 +296,8 @@ proc skelc::spice::read_table {path} {
             error "skelc: simulation output $path, line $number: expected $width numbers"
         }
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
+            # string is double takes nan and inf, which no figure may hold
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "skelc: simulation output $path, line $number: '$value' is not a number"
             }
             dict lappend columns $name $value

@@ -91,60 +91,150 @@ test charac-3.5 {a missing limits file fails} -body {
 # ----------------------------------------------------------------------
 # reading an arc deck
 # ----------------------------------------------------------------------
-test charac-4.1 {an output that never switches fails} -body {
+# A table of one copy measuring A up from A=0 B=1: the input ramps at
+# 0.2 ns, and Z starts at HELD, rises linearly from 0.3 ns to 1.1 ns
+# and stays at FINAL. A FINAL of "" leaves Z flat.
+set rising_row [dict create input A direction up stored 0 start {0 0} enable {0 1}]
+
+proc rising_table {held final} {
     set time {}
     set flat {}
+    set input {}
+    set out {}
     for {set i 0} {$i <= 200} {incr i} {
-        lappend time [expr {$i * 0.1e-9}]
+        set t [expr {$i * 0.02e-9}]
+        lappend time $t
         lappend flat 0.0
+        lappend input [expr {$t > 0.23e-9 ? 1.2 : ($t > 0.2e-9 ? 1.2 * ($t - 0.2e-9) / 0.03e-9 : 0.0)}]
+        if {$final eq ""} {
+            lappend out $held
+        } elseif {$t <= 0.3e-9} {
+            lappend out $held
+        } elseif {$t < 1.1e-9} {
+            lappend out [expr {$held + ($final - $held) * ($t - 0.3e-9) / 0.8e-9}]
+        } else {
+            lappend out $final
+        }
     }
-    set table [dict create time $time v(a) [lmap t $time {expr {$t > 2.1e-9 ? 1.2 : 0.0}}] \
-        i(va) $flat]
-    for {set k 1} {$k <= 7} {incr k} {
-        dict set table v(z$k) $flat
-        dict set table i(vdd$k) $flat
-    }
-    set row [dict create input A direction up stored 0 start {0 0} enable {0 1}]
-    catch {skelc::charac::read_arc $table $row 1.2 0.0186} message
+    dict create time $time v(in1) $input i(vin1) $flat v(z1) $out i(vdd1) $flat
+}
+
+test charac-4.1 {an output that never switches fails} -body {
+    catch {skelc::charac::read_arc [rising_table 0.0 ""] [list $rising_row] 1.2 0.001} message
     set message
 } -result {skelc: the output of copy 1 (load 0.001 pF) did not switch}
 
-# an arc table whose outputs rise to FINAL volts
-proc rising_table {final} {
-    set time {}
-    set flat {}
-    set out {}
-    for {set i 0} {$i <= 200} {incr i} {
-        set t [expr {$i * 0.1e-9}]
-        lappend time $t
-        lappend flat 0.0
-        lappend out [expr {$t > 3e-9 ? $final : ($t > 2.2e-9 ? $final * ($t - 2.2e-9) / 0.8e-9 : 0.0)}]
-    }
-    set table [dict create time $time v(a) [lmap t $time {expr {$t > 2.1e-9 ? 1.2 : 0.0}}] \
-        i(va) $flat]
-    for {set k 1} {$k <= 7} {incr k} {
-        dict set table v(z$k) $out
-        dict set table i(vdd$k) $flat
-    }
-    return $table
-}
+test charac-4.3 {an output 0.09 % of VDD short of its rail is read} -body {
+    llength [skelc::charac::read_arc [rising_table 0.0 1.19892] [list $rising_row] 1.2 0.001]
+} -result 1
 
-test charac-4.3 {an output settled 9 % short of its rail is read} -body {
-    set row [dict create input A direction up stored 0 start {0 0} enable {0 1}]
-    lassign [skelc::charac::read_arc [rising_table 1.092] $row 1.2 0.0186] per_load
-    llength $per_load
-} -result 7
-
-test charac-4.4 {an output settled 11 % short of its rail fails} -body {
-    set row [dict create input A direction up stored 0 start {0 0} enable {0 1}]
-    catch {skelc::charac::read_arc [rising_table 1.068] $row 1.2 0.0186} message
+test charac-4.4 {an output 0.11 % of VDD short of its rail fails} -body {
+    catch {skelc::charac::read_arc [rising_table 0.0 1.19868] [list $rising_row] 1.2 0.001} message
     set message
-} -result {skelc: the output of copy 1 (load 0.001 pF) settled at 1.068 V}
+} -result {skelc: the output of copy 1 (load 0.001 pF) ended at 1.19868 V, not within 0.1 % of VDD of its rail}
+
+test charac-4.5 {an output 9 % of VDD off its stored level before the edge is read} -body {
+    llength [skelc::charac::read_arc [rising_table 0.108 1.2] [list $rising_row] 1.2 0.001]
+} -result 1
+
+test charac-4.6 {an output 11 % of VDD off its stored level before the edge fails} -body {
+    catch {skelc::charac::read_arc [rising_table 0.132 1.2] [list $rising_row] 1.2 0.001} message
+    set message
+} -result {skelc: the output of copy 1 stood at 0.132 V before its edge, not at Z=0}
+
+test charac-4.7 {a table that lacks a copy fails} -body {
+    set rows [list $rising_row $rising_row]
+    catch {skelc::charac::read_arc [rising_table 0.0 1.2] $rows 1.2 0.001} message
+    set message
+} -result {skelc: the simulation output has no column v(in2)}
+
+# With no supply current, the energy is minus the load's share, taken
+# over the swing reached and not over VDD.
+test charac-4.8 {the energy leaves out the charge put on the load} -body {
+    set table [rising_table 0.0 1.19892]
+    lassign [lindex [skelc::charac::read_arc $table [list $rising_row] 1.2 0.001] 0] delay slew energy
+    format %.5g $energy
+} -result -0.0014387
 
 test charac-4.2 {a garbled simulation output fails} -body {
     catch {skelc::spice::read_table [file join $cases garbled_data.txt]} message
     string match "skelc: simulation output *garbled_data.txt, line 3: *" $message
 } -result 1
+
+# The outputs below come from a folded deck of sg13g2_inv_1 at 0.0234 pF
+# (A up and A down, 0.0186 ns), cut short as a run that died would leave
+# them. The early one ends 0.86 % of VDD short of the rail.
+set inverter_rows [skelc::threshold::plan inverter A]
+
+test charac-4.9 {the output of a folded deck that ends before it settles fails} -body {
+    set table [skelc::spice::read_table [file join $cases arc_early.txt]]
+    catch {skelc::charac::read_arc $table $inverter_rows 1.2 0.0234} message
+    set message
+} -result {skelc: the output of copy 2 (load 0.0234 pF) ended at 1.18968798e+00 V, not within 0.1 % of VDD of its rail}
+
+test charac-4.10 {the output of a folded deck cut inside a line fails} -body {
+    catch {skelc::spice::read_table [file join $cases arc_cut.txt]} message
+    string match "skelc: simulation output *arc_cut.txt, line 66: expected 9 numbers" $message
+} -result 1
+
+test charac-4.11 {the output of a folded deck holding nan fails} -body {
+    catch {skelc::spice::read_table [file join $cases arc_nan.txt]} message
+    string match "skelc: simulation output *arc_nan.txt, line 64: 'nan' is not a number" $message
+} -result 1
+
+# ----------------------------------------------------------------------
+# ngspice logs of decks that stop on a condition
+# ----------------------------------------------------------------------
+set settled_log [join {
+    {2 : condition met: stop  when v(z1) > 1.1988 when time > 1.731e-09}
+    {doAnalyses: pause requested}
+    {tran simulation interrupted}
+    {ngspice-45 done}
+} \n]
+
+test charac-6.1 {a transient ended by its settling condition is no problem} -body {
+    skelc::spice::log_problem $settled_log 1
+} -result {}
+
+test charac-6.2 {the same interruption in a deck without conditions fails} -body {
+    skelc::spice::log_problem $settled_log 0
+} -result {tran simulation interrupted}
+
+test charac-6.3 {an interruption beyond the conditions met fails} -body {
+    skelc::spice::log_problem "$settled_log\ntran simulation interrupted" 1
+} -result {tran simulation interrupted}
+
+test charac-6.4 {the step limit fails in a deck with conditions} -body {
+    skelc::spice::log_problem "5 : condition met: stop after 60000\ntran simulation interrupted" 1
+} -result {stopped after 60000 steps}
+
+# ----------------------------------------------------------------------
+# tables from the results of the arc decks
+# ----------------------------------------------------------------------
+# results of one plan row at every grid point but MISSING, with the
+# input charge CHARGE(load) at every point
+proc grid_results {missing charge} {
+    set results [dict create]
+    foreach slew $skelc::charac::slews {
+        foreach load $skelc::charac::loads {
+            if {[list $slew $load] eq $missing} continue
+            dict set results [list 1 $slew $load] [list 0.1 0.05 0.002 [apply $charge $load]]
+        }
+    }
+    return $results
+}
+
+test charac-7.1 {a missing grid point fails} -body {
+    set rows [list $rising_row]
+    catch {skelc::charac::collect $rows [grid_results {0.3294 0.108} {load {expr 0.001}}]} message
+    set message
+} -result {skelc: no result for A up from 0 1 at slew 0.3294 ns and load 0.108 pF}
+
+test charac-7.2 {the input charge of a row is the mean over the loads} -body {
+    set collected [skelc::charac::collect [list $rising_row] \
+        [grid_results {} {load {expr {$load * 0.01}}}]]
+    format %.6g [lindex [dict get $collected charges {A up}] 0]
+} -result 0.00102314
 
 # ----------------------------------------------------------------------
 # second simulation: sg13g2_inv_1 against the kit's Liberty
@@ -260,29 +350,26 @@ test charac-5.4 {sg13g2_inv_1 leakage and pin capacitance against the kit} -body
 } -result {1 1 1}
 
 # The input charge hardly depends on the slew, because it is integrated
-# until Z settles: the decks at 0.174 ns and 2.5074 ns differ by 0.035 %.
-# The capacitance is therefore checked against the deck it must come
-# from, re-read here, to 1e-6.
-test charac-5.5 {the pin capacitance is the input charge of the 0.174 ns deck} -body {
+# until Z settles: the transients at 0.174 ns and 2.5074 ns differ by
+# 0.03 %. The capacitance is therefore checked against the transients
+# it must come from, the third of every load's deck, re-read here, to
+# 1e-6.
+test charac-5.5 {the pin capacitance is the input charge of the 0.174 ns transients} -body {
     set data [inverter]
     set out {}
-    foreach row [skelc::threshold::plan inverter A] {
+    set number 0
+    foreach row $inverter_rows {
+        incr number
         set direction [dict get $row direction]
-        set title "* skelc arc deck: sg13g2_inv_1 A $direction, slew 0.174 ns"
-        set found {}
-        foreach deck [glob -nocomplain -directory $inverter_folder */deck.sp] {
-            set channel [open $deck]
-            set first [gets $channel]
+        set charge 0.0
+        foreach deck [glob -nocomplain -directory $inverter_folder sg13g2_inv_1_arc_*] {
+            set channel [open [file join $deck deck.sp]]
+            regexp {load (\S+) pF} [gets $channel] -> load
             close $channel
-            if {$first eq $title} {
-                lappend found [file dirname $deck]
-            }
+            set table [skelc::spice::read_table [file join $deck data_3.txt]]
+            set charge [expr {$charge + [lindex [skelc::charac::read_arc $table $inverter_rows \
+                1.2 $load] [expr {$number - 1}] 3]}]
         }
-        if {[llength $found] != 1} {
-            return "[llength $found] decks titled '$title'"
-        }
-        set table [skelc::spice::read_table [file join [lindex $found 0] data.txt]]
-        lassign [skelc::charac::read_arc $table $row 1.2 0.174] per_load charge
         set expected [expr {$charge / [llength $skelc::charac::loads] / 1.2}]
         set index [expr {$direction eq "up" ? 0 : 1}]
         set cap [lindex [dict get $data capacitance A] $index]
@@ -290,6 +377,129 @@ test charac-5.5 {the pin capacitance is the input charge of the 0.174 ns deck} -
     }
     set out
 } -result {up 1 down 1}
+
+test charac-5.6 {a deck whose ngspice writes no output fails} -body {
+    set saved $skelc::spice::ngspice
+    set skelc::spice::ngspice [file join $cases silent_ngspice.sh]
+    try {
+        catch {skelc::charac::run_cell cell sg13g2_inv_1 behaviour inverter inputs A output Y \
+            netlist [skelc::spice::kit_cells] header [skelc::spice::header tt] vdd 1.2 \
+            folder [file join $tmp silent]} message
+    } finally {
+        set skelc::spice::ngspice $saved
+    }
+    set message
+} -match glob -result {skelc: no simulation output */sg13g2_inv_1_arc_7/data_1.txt}
+
+# ----------------------------------------------------------------------
+# folded and settled runs against longer ones, on c2wf_1
+# ----------------------------------------------------------------------
+# These read the netlist that make lib extracts, as the threshold tests
+# do, and fail without it.
+set c2wf_netlist [file join $root build extracted c2wf_1.spice]
+set c2wf_rows [skelc::threshold::plan symmetric {A B}]
+
+# Runs an arc deck of c2wf_1 at tt, 1.2 V, with ROWS, LOAD and SLEWS and
+# the characteriser's variables set as in OVERRIDES. Returns the results
+# of read_arc per slew.
+proc arc_run {name rows load slews {overrides {}}} {
+    global c2wf_netlist tmp
+    set saved {}
+    foreach {name_of value} [concat [list slews $slews] $overrides] {
+        lappend saved $name_of [set ::skelc::charac::$name_of]
+        set ::skelc::charac::$name_of $value
+    }
+    try {
+        set ports [skelc::spice::subckt_ports $c2wf_netlist c2wf_1]
+        set deck [skelc::charac::arc_deck cell c2wf_1 ports $ports inputs {A B} output Z \
+            vdd 1.2 header [skelc::spice::header tt] netlist [file normalize $c2wf_netlist] \
+            rows $rows load $load]
+        set folder [file join $tmp $name]
+        set job [lindex [skelc::spice::run [list [dict create name $name folder $folder \
+            deck $deck stops 1]]] 0]
+        if {[dict get $job status] ne "ok"} {
+            error [dict get $job message]
+        }
+        set out {}
+        for {set number 1} {$number <= [llength $slews]} {incr number} {
+            set table [skelc::spice::read_table [file join $folder data_$number.txt]]
+            lappend out [skelc::charac::read_arc $table $rows 1.2 $load]
+        }
+    } finally {
+        foreach {name_of value} $saved {
+            set ::skelc::charac::$name_of $value
+        }
+    }
+    return $out
+}
+
+# largest |B / A - 1| over the fields FIELDS of two lists of results
+proc largest_change {first second fields} {
+    set worst 0.0
+    foreach mine $first theirs $second {
+        foreach field $fields {
+            set change [expr {abs([lindex $theirs $field] / [lindex $mine $field] - 1)}]
+            set worst [expr {max($worst, $change)}]
+        }
+    }
+    return $worst
+}
+
+# The fourth transient of a deck at 0.0234 pF against four decks of one
+# copy and one transient each. They share no time step, and differed by
+# less than 0.01 %.
+test charac-8.1 {the folded deck gives the figures of single-point decks} -body {
+    set folded [lindex [arc_run folded $c2wf_rows 0.0234 $skelc::charac::slews] 3]
+    set single {}
+    set number 0
+    foreach row $c2wf_rows {
+        lappend single [lindex [arc_run single_[incr number] [list $row] 0.0234 0.3294] 0 0]
+    }
+    expr {[largest_change $single $folded {0 1 2 3}] < 0.0005}
+} -result 1
+
+# The shortest runs of the grid, at 0.0186 ns and 0.001 pF, against runs
+# that go on to 8 ns after the ramp, as the decks did before. Delays and
+# slews agreed within 0.001 %, and energy and input charge within 0.61 %.
+test charac-8.2 {the settled run gives the figures of an 8 ns run} -body {
+    set short [lindex [arc_run short $c2wf_rows 0.001 0.0186] 0]
+    set long [lindex [arc_run long $c2wf_rows 0.001 0.0186 {settle_min 8.0}] 0]
+    list [expr {[largest_change $long $short {0 1}] < 0.0001}] \
+         [expr {[largest_change $long $short {2 3}] < 0.0075}]
+} -result {1 1}
+
+# The corner of the region of the coarse step, at 0.3294 ns and
+# 0.0648 pF, against a 5 ps step. They differed by at most 0.11 %.
+test charac-8.4 {the coarse step gives the figures of the fine one} -body {
+    set coarse [lindex [arc_run coarse $c2wf_rows 0.0648 0.3294] 0]
+    set fine [lindex [arc_run fine $c2wf_rows 0.0648 0.3294 {coarse_step 0.005}] 0]
+    expr {[largest_change $fine $coarse {0 1 2 3}] < 0.002}
+} -result 1
+
+test charac-8.3 {a run stopped before its outputs settle fails} -body {
+    catch {arc_run early $c2wf_rows 0.001 0.0186 {settle_max 0.15}} message
+    set message
+} -match glob -result {skelc: the output of copy * (load 0.001 pF) ended at * V, not within 0.1 % of VDD of its rail}
+
+# ----------------------------------------------------------------------
+# one cell at one corner from the shell
+# ----------------------------------------------------------------------
+set charac_script [file join $root scripts charac.tcl]
+
+test charac-9.1 {the script refuses a corner the specification does not list} -body {
+    lassign [run [info nameofexecutable] $charac_script c2wf_1 ff] code out
+    list $code [lindex [split $out \n] 0]
+} -result {1 {skelc: the specification has no corner 'ff', only tt, ss}}
+
+test charac-9.2 {the script refuses a cell with no circuit} -body {
+    lassign [run [info nameofexecutable] $charac_script c2asp_1 tt] code out
+    list $code [string match "skelc: cell 'c2asp_1' has no circuit yet*" $out]
+} -result {1 1}
+
+test charac-9.3 {the script refuses a missing corner} -body {
+    lassign [run [info nameofexecutable] $charac_script c2wf_1] code out
+    list $code [lindex [split $out \n] 0]
+} -result {1 {charac.tcl: wrong arguments, should be: tclsh scripts/charac.tcl CELL CORNER}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

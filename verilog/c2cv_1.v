@@ -39,8 +39,8 @@ module c2cv_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.232375, 0.30484);
-        (B => Z) = (0.236442, 0.311788);
+        (A => Z) = (0.233269, 0.305975);
+        (B => Z) = (0.236442, 0.311787);
     endspecify
 endmodule
 `endcelldefine

@@ -39,7 +39,7 @@ module c2wf_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.189422, 0.259851);
+        (A => Z) = (0.190275, 0.260673);
         (B => Z) = (0.19392, 0.266115);
     endspecify
 endmodule

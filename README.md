@@ -137,28 +137,47 @@ and the leakage of every held state. As in the kit's sg13g2_lgcp_1, IQ
 is an internal pin and Z has the state_function IQ, so ABC can read the
 libraries beside the kit's when it maps a design. Yosys reads them with
 `read_liberty -lib`, as it must read the kit's own. The tables come from
-ngspice runs on the netlist that `signoff extract` writes, one deck per
-edge and input slew, with one copy of the cell for each load. Where more
-than one state of the other inputs enables an edge, the slowest sets the
-table. The Verilog model holds a level-sensitive primitive made from the
-same behaviour as the statetable and a specify block whose delays are
-those of the typical library at the second slew and the second load of
-the grid (0.0966 ns, 0.0234 pF). Icarus applies the specify delays only
-when it compiles with `-gspecify`.
+ngspice runs on the netlist that `signoff extract` writes. Each load of
+the grid has one deck, which holds one copy of the cell for each edge
+and state of the other inputs and runs one transient for each input
+slew. The other inputs hold their levels from the start, and the
+operating point is solved with Z at its stored level. A transient ends
+once every output has settled at its rail, and where the input and the
+output are both slow it takes a coarser time step. Where more than one
+state of the other inputs enables an edge, the slowest sets the table.
+The Verilog model holds a level-sensitive primitive made from the same
+behaviour as the statetable and a specify block whose delays are those
+of the typical library at the second slew and the second load of the
+grid (0.0966 ns, 0.0234 pF). Icarus applies the specify delays only when
+it compiles with `-gspecify`.
 
-The characteriser's cost was measured on 2026-12-22 with two ngspice jobs
-(`SKELC_JOBS=2`). The following table gives it against the budget of the
-architecture, which allows 14 core-minutes for 12 cells at 2 corners.
+The characteriser's cost was measured on 2026-12-22 with two ngspice
+jobs (`SKELC_JOBS=2`) on a machine shared with other work. One cell at
+one corner was timed with `/usr/bin/time tclsh scripts/charac.tcl CELL
+CORNER`, whose core time is the user and system time of tclsh and its
+ngspice runs, and the whole build with `/usr/bin/time make lib`. The
+characteriser of commit 89c01c1, before the decks of one load each, was
+timed on the same netlist in the same session. The following table
+gives the figures against the budget of the architecture, which allows
+14 core-minutes for 12 cells at 2 corners.
 
 | run | wall time | core time |
 |---|---|---|
-| c2wf_1 at tt, characterisation alone | 27 s | 52 s |
-| `make lib`, c2wf_1 and c2cv_1 at tt and ss, with drawing and extraction | 142 s | 269 s |
+| c2wf_1 at tt, characteriser of commit 89c01c1, median of 3 runs | 43 s | 82 s |
+| c2wf_1 at tt, median of 3 runs | 13 s | 23 s |
+| c2wf_1 at ss | 16 s | 29 s |
+| c2cv_1 at tt | 17 s | 29 s |
+| c2cv_1 at ss, mean of 2 runs | 21 s | 37 s |
+| `make lib`, c2wf_1 and c2cv_1 at tt and ss, with drawing and extraction | 68 s | 118 s |
 | budget for one cell at one corner | | 35 s |
 
-One cell at one corner costs about 1.5 times its share of the budget, so
-the runs must be cut further before the other ten cells are added
-(`plan:charac_budget` in `signoff/pending`).
+The characteriser of commit 89c01c1 took 52 s for c2wf_1 at tt in the
+run that the earlier edition of this table gave, and 75 to 91 s in this
+session, so only figures of one session compare. In this session c2wf_1
+at tt takes 28 % of its former time and two thirds of its share of the
+budget, and the four cells and corners take 29.5 s on average. c2cv_1
+at ss is still 6 % over its share, so `plan:charac_budget` stays in
+`signoff/pending`.
 
 ## 4 Sign-off
 

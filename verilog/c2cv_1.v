@@ -39,7 +39,7 @@ module c2cv_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.23306, 0.305684);
+        (A => Z) = (0.234006, 0.306901);
         (B => Z) = (0.236424, 0.311761);
     endspecify
 endmodule

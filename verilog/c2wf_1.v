@@ -39,7 +39,7 @@ module c2wf_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.189701, 0.260813);
+        (A => Z) = (0.190551, 0.261643);
         (B => Z) = (0.194312, 0.267227);
     endspecify
 endmodule

@@ -16,11 +16,12 @@ namespace eval skelc::charac {
     # half the cost. A 10 ps step moved delays by up to 2 %.
     variable step        0.005
 
-    # From the fourth slew and the fourth load of the grid on, where the
-    # input and the output are both slow, a 10 ps step moved no delay,
-    # slew or energy of c2wf_1 by more than 0.13 % against 5 ps.
+    # From the fourth load of the grid on, the output is slow enough for a
+    # 10 ps step at every input slew, since the simulator takes short steps
+    # at the corners of the input ramp anyway. Against 5 ps it moved no
+    # delay or slew by more than 1.6 ps and no energy by more than 0.63 %
+    # over the grids of c2wf_1 at tt and c2cv_1 at ss.
     variable coarse_step 0.01
-    variable coarse_slew 0.3294
     variable coarse_load 0.0648
 
     # A transient stops once every output lies within settle_limit times
@@ -68,7 +69,6 @@ proc skelc::charac::arc_deck {args} {
     variable step
     variable steps
     variable coarse_step
-    variable coarse_slew
     variable coarse_load
     variable settle_limit
     variable settle_min
@@ -141,7 +141,7 @@ proc skelc::charac::arc_deck {args} {
         incr number
         set ramp_end [expr {$edge_start + $slew / 0.6}]
         set stop [format %.6g [expr {$ramp_end + $settle_max}]]
-        set largest [expr {$slew >= $coarse_slew && $load >= $coarse_load ? $coarse_step : $step}]
+        set largest [expr {$load >= $coarse_load ? $coarse_step : $step}]
         lappend lines "delete all"
         set index 0
         foreach row $rows {

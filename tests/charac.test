@@ -433,6 +433,17 @@ proc arc_run {name rows load slews {overrides {}}} {
     return $out
 }
 
+# largest |B - A| over the fields FIELDS of two lists of results
+proc largest_difference {first second fields} {
+    set worst 0.0
+    foreach mine $first theirs $second {
+        foreach field $fields {
+            set worst [expr {max($worst, abs([lindex $theirs $field] - [lindex $mine $field]))}]
+        }
+    }
+    return $worst
+}
+
 # largest |B / A - 1| over the fields FIELDS of two lists of results
 proc largest_change {first second fields} {
     set worst 0.0
@@ -468,13 +479,28 @@ test charac-8.2 {the settled run gives the figures of an 8 ns run} -body {
          [expr {[largest_change $long $short {2 3}] < 0.0075}]
 } -result {1 1}
 
-# The corner of the region of the coarse step, at 0.3294 ns and
-# 0.0648 pF, against a 5 ps step. They differed by at most 0.11 %.
+# The corner of the region of the coarse step, at 0.0186 ns and
+# 0.0648 pF, where the grid of c2wf_1 at tt moved most, against a 5 ps
+# step. Delays and slews moved by at most 1.6 ps and energies by 0.6 %.
 test charac-8.4 {the coarse step gives the figures of the fine one} -body {
-    set coarse [lindex [arc_run coarse $c2wf_rows 0.0648 0.3294] 0]
-    set fine [lindex [arc_run fine $c2wf_rows 0.0648 0.3294 {coarse_step 0.005}] 0]
-    expr {[largest_change $fine $coarse {0 1 2 3}] < 0.002}
-} -result 1
+    set coarse [lindex [arc_run coarse $c2wf_rows 0.0648 0.0186] 0]
+    set fine [lindex [arc_run fine $c2wf_rows 0.0648 0.0186 {coarse_step 0.005}] 0]
+    list [expr {[largest_difference $fine $coarse {0 1}] < 0.002}] \
+         [expr {[largest_change $fine $coarse {2 3}] < 0.01}]
+} -result {1 1}
+
+# The same point one load lower takes the fine step.
+test charac-8.5 {the load below the coarse region keeps the fine step} -body {
+    set ports [skelc::spice::subckt_ports $c2wf_netlist c2wf_1]
+    set found {}
+    foreach load {0.039 0.0648} {
+        set deck [skelc::charac::arc_deck cell c2wf_1 ports $ports inputs {A B} output Z \
+            vdd 1.2 header [skelc::spice::header tt] netlist [file normalize $c2wf_netlist] \
+            rows $c2wf_rows load $load]
+        lappend found [regexp -all {tran 0.005n} $deck] [regexp -all {tran 0.01n} $deck]
+    }
+    set found
+} -result {7 0 0 7}
 
 test charac-8.3 {a run stopped before its outputs settle fails} -body {
     catch {arc_run early $c2wf_rows 0.001 0.0186 {settle_max 0.15}} message

@@ -179,8 +179,8 @@ the grid has one deck, which holds one copy of the cell for each edge
 and state of the other inputs and runs one transient for each input
 slew. The other inputs hold their levels from the start, and the
 operating point is solved with Z at its stored level. A transient ends
-once every output has settled at its rail, and where the input and the
-output are both slow it takes a coarser time step. Where more than one
+once every output has settled at its rail, and from the fourth load of
+the grid on it takes a coarser time step. Where more than one
 state of the other inputs enables an edge, the slowest sets the table.
 The Verilog model holds a level-sensitive primitive made from the same
 behaviour as the statetable and a specify block whose delays are those
@@ -188,33 +188,25 @@ of the typical library at the second slew and the second load of the
 grid (0.0966 ns, 0.0234 pF). Icarus applies the specify delays only when
 it compiles with `-gspecify`.
 
-The characteriser's cost was measured on 2026-12-22 with two ngspice
-jobs (`SKELC_JOBS=2`) on a machine shared with other work. One cell at
-one corner was timed with `/usr/bin/time tclsh scripts/charac.tcl CELL
-CORNER`, whose core time is the user and system time of tclsh and its
-ngspice runs, and the whole build with `/usr/bin/time make lib`. The
-characteriser of commit 89c01c1, before the decks of one load each, was
-timed on the same netlist in the same session. The following table
-gives the figures against the budget of the architecture, which allows
-14 core-minutes for 12 cells at 2 corners.
+The characteriser's cost was measured on 2026-12-23 with two ngspice
+jobs (`SKELC_JOBS=2`) on a machine shared with other work, three runs of
+`/usr/bin/time tclsh scripts/charac.tcl CELL CORNER` for each cell and
+corner. The core time is the user and system time of tclsh and its
+ngspice runs. The following table gives the medians against the budget
+of the architecture, which allows 14 core-minutes for 12 cells at 2
+corners.
 
-| run | wall time | core time |
+| cell and corner | wall time | core time |
 |---|---|---|
-| c2wf_1 at tt, characteriser of commit 89c01c1, median of 3 runs | 43 s | 82 s |
-| c2wf_1 at tt, median of 3 runs | 13 s | 23 s |
-| c2wf_1 at ss | 16 s | 29 s |
-| c2cv_1 at tt | 17 s | 29 s |
-| c2cv_1 at ss, mean of 2 runs | 21 s | 37 s |
-| `make lib`, c2wf_1 and c2cv_1 at tt and ss, with drawing and extraction | 68 s | 118 s |
+| c2wf_1 at tt | 11.4 s | 19.2 s |
+| c2wf_1 at ss | 11.6 s | 19.7 s |
+| c2cv_1 at tt | 13.7 s | 22.5 s |
+| c2cv_1 at ss | 16.7 s | 28.2 s |
 | budget for one cell at one corner | | 35 s |
 
-The characteriser of commit 89c01c1 took 52 s for c2wf_1 at tt in the
-run that the earlier edition of this table gave, and 75 to 91 s in this
-session, so only figures of one session compare. In this session c2wf_1
-at tt takes 28 % of its former time and two thirds of its share of the
-budget, and the four cells and corners take 29.5 s on average. c2cv_1
-at ss is still 6 % over its share, so `plan:charac_budget` stays in
-`signoff/pending`.
+Every built cell and corner is within its share. On 2026-12-22 the
+characteriser of commit 89c01c1, with a deck for each edge and input
+slew, took 82 core-seconds for c2wf_1 at tt on the same machine.
 
 ## 4 Sign-off
 

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------
 # Below k = 1 the keeper lengths are divided by k instead of the widths
 # multiplied, because the keepers are drawn near the minimum width. In
-# the rows of scale "both", the size columns give the PMOS keeper.
+# the rows of scale "both", the size columns give the PMOS keeper. The
+# one-edge columns hold the least and greatest threshold of the inputs
+# that cause one edge, and are empty for a cell without such an input.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
@@ -35,7 +37,7 @@ proc sweep_cell {cell} {
     set folder [file join $root build study $cell]
     file mkdir $folder
 
-    set lines [list "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,status"]
+    set lines [list "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,single_min_pct,single_max_pct,status"]
     foreach side {n p both} {
         set keepers [expr {$side eq "both" ? {n p} : $side}]
         foreach k $scales {
@@ -62,10 +64,19 @@ proc sweep_cell {cell} {
                             break
                         }
                     }
+                    set figures [dict get $run figures]
+                    set single {}
+                    foreach name {single_min_pct single_max_pct} {
+                        if {[dict exists $figures $name]} {
+                            lappend single [format %.3f [dict get $figures $name]]
+                        } else {
+                            lappend single ""
+                        }
+                    }
                     lassign [dict get $sizes keeper_[lindex $keepers end]] width length
-                    lappend lines [format "%s,%s,%.2f,%s,%s,%s,%.3f,%s" $side $corner \
+                    lappend lines [format "%s,%s,%.2f,%s,%s,%s,%.3f,%s,%s,%s" $side $corner \
                         [dict get $run vdd] $k $width $length \
-                        [dict get $run figures gap_pct] $status]
+                        [dict get $figures gap_pct] {*}$single $status]
                 }
             }
             puts "keeper_sweep: $cell $side k=$k done"

@@ -7,11 +7,13 @@ set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
 package require skelc
 
 # the structure of each function, for the choice of k
-set structures {c2wf weak_feedback c2cv conventional}
-# the least gap of the vt_order rows of the specification, and the
-# margin of the sizing rule
-set gap_min 5.0
-set margin 1.3
+set structures {c2wf weak_feedback c2cv conventional c2asp weak_feedback}
+# the least gap of the vt_order rows of the specification, the window
+# of its vt_single rows, and the margin of the sizing rule
+set gap_min     5.0
+set single_low  20.0
+set single_high 80.0
+set margin      1.3
 
 proc read_sweep {cell {path ""}} {
     global root
@@ -24,23 +26,30 @@ proc read_sweep {cell {path ""}} {
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    if {[lindex $lines 0] ne "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,status"} {
+    set header "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,single_min_pct,single_max_pct,status"
+    if {[lindex $lines 0] ne $header} {
         error "study_doc: $path has an unknown header"
     }
     set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 8} {
+        if {[llength $fields] != 10} {
             error "study_doc: $path: cannot read '$line'"
         }
-        lassign $fields side corner vdd k width length gap status
-        foreach value [list $vdd $k $width $length $gap] {
+        lassign $fields side corner vdd k width length gap low high status
+        set numbers [list $vdd $k $width $length $gap]
+        # the one-edge columns are empty together, for a cell with no
+        # one-edge input
+        if {$low ne "" || $high ne ""} {
+            lappend numbers $low $high
+        }
+        foreach value $numbers {
             if {![string is double -strict $value]} {
                 error "study_doc: $path: '$value' is not a number in '$line'"
             }
         }
         lappend rows [dict create side $side corner $corner vdd $vdd k $k \
-            width $width length $length gap $gap status $status]
+            width $width length $length gap $gap low $low high $high status $status]
     }
     if {![llength $rows]} {
         error "study_doc: $path holds no sweep point"
@@ -51,41 +60,58 @@ proc read_sweep {cell {path ""}} {
 # ----------------------------------------------------------------------
 # zones of one scale
 # ----------------------------------------------------------------------
-# Returns a dict: points (corner/vdd -> k -> {gap status}), k5, kmax,
-# empty (points whose zone 2 is empty), dips (points whose gap falls
-# under the bar again at a larger k) and scales (sorted k values).
+# A point meets the rows at k when it switches, its gap reaches gap_min
+# and its one-edge thresholds lie in the window. Returns a dict: points
+# (corner/vdd -> k -> {gap status low high}), k5, kmax, kwin (the least
+# k at which a point that met the rows has a one-edge threshold outside
+# the window, or ""), empty (points whose zone 2 is empty), dips (points
+# whose gap falls under the bar again at a larger k) and scales (sorted
+# k values). A stronger keeper moves a one-edge threshold towards the
+# end of its input's swing, which is 80 % for a rising input and 20 %
+# for a falling one, so leaving the window bounds zone 2 from above.
 proc zones {rows side} {
-    global gap_min
+    global gap_min single_low single_high
     set points [dict create]
     set scales {}
     foreach row $rows {
         if {[dict get $row side] ne $side} continue
         set point "[dict get $row corner] [dict get $row vdd]"
-        dict set points $point [dict get $row k] [list [dict get $row gap] [dict get $row status]]
+        dict set points $point [dict get $row k] [list [dict get $row gap] \
+            [dict get $row status] [dict get $row low] [dict get $row high]]
         lappend scales [dict get $row k]
     }
     set scales [lsort -real -unique $scales]
 
     set k5 ""
     set kmax ""
+    set kwin ""
     set empty {}
     set dips {}
     dict for {point by_k} $points {
         set first_ok ""
         set first_stop ""
+        set first_out ""
         foreach k $scales {
             if {![dict exists $by_k $k]} {
                 error "study_doc: point $point has no run at k=$k"
             }
-            lassign [dict get $by_k $k] gap status
+            lassign [dict get $by_k $k] gap status low high
             if {$status ne "ok"} {
                 if {$first_stop eq ""} { set first_stop $k }
                 continue
             }
-            if {$first_ok eq "" && $first_stop eq "" && $gap >= $gap_min} {
-                set first_ok $k
-            } elseif {$first_ok ne "" && $first_stop eq "" && $gap < $gap_min &&
-                      $point ni $dips} {
+            set outside [expr {$low ne "" && ($low < $single_low || $high > $single_high)}]
+            set under [expr {$gap < $gap_min}]
+            if {$first_ok eq ""} {
+                if {$first_stop eq "" && !$outside && !$under} {
+                    set first_ok $k
+                }
+                continue
+            }
+            if {$outside && $first_out eq ""} {
+                set first_out $k
+            }
+            if {$under && $first_stop eq "" && $point ni $dips} {
                 lappend dips $point
             }
         }
@@ -97,27 +123,43 @@ proc zones {rows side} {
         if {$first_stop ne "" && ($kmax eq "" || $first_stop < $kmax)} {
             set kmax $first_stop
         }
+        if {$first_out ne "" && ($kwin eq "" || $first_out < $kwin)} {
+            set kwin $first_out
+        }
     }
-    dict create points $points k5 $k5 kmax $kmax empty $empty dips $dips scales $scales
+    dict create points $points k5 $k5 kmax $kmax kwin $kwin empty $empty dips $dips \
+        scales $scales
 }
 
-# chosen k by the rule of the structure, or "" with the reason
-proc choose {structure k5 kmax} {
+# Chosen k by the rule of the structure, or "" with the reason. KWIN,
+# where given, bounds zone 2 from above like kmax, and the lesser of the
+# two is taken.
+proc choose {structure k5 kmax {kwin ""}} {
     global margin
     if {$k5 eq ""} {
-        return [list "" "no k reaches the gap at every point"]
+        return [list "" "no k meets the rows at every point"]
     }
     if {$structure eq "conventional"} {
-        return [list [expr {$margin * $k5}] "1.3 k5, no zone 3 being expected"]
+        set k [expr {$margin * $k5}]
+        if {$kwin ne "" && $kwin / $k < $margin} {
+            return [list "" "1.3 k5 lies within a factor of 1.3 of kwin"]
+        }
+        return [list $k "1.3 k5, no zone 3 being expected"]
     }
-    if {$kmax eq ""} {
+    set upper $kmax
+    set bound kmax
+    if {$kwin ne "" && ($upper eq "" || $kwin < $upper)} {
+        set upper $kwin
+        set bound kwin
+    }
+    if {$upper eq ""} {
         return [list "" "no zone 3 was found, so the geometric mean is undefined"]
     }
-    set k [expr {sqrt($k5 * $kmax)}]
-    if {$k / $k5 < $margin || $kmax / $k < $margin} {
+    set k [expr {sqrt($k5 * $upper)}]
+    if {$k / $k5 < $margin || $upper / $k < $margin} {
         return [list "" "zone 2 is narrower than a factor of [expr {$margin * $margin}]"]
     }
-    return [list $k "geometric mean of k5 and kmax"]
+    return [list $k "geometric mean of k5 and $bound"]
 }
 
 # ----------------------------------------------------------------------
@@ -127,6 +169,34 @@ proc gap_text {entry} {
     lassign $entry gap status
     if {$status ne "ok"} { return "stop" }
     format %.1f $gap
+}
+
+# the one-edge thresholds of a point, one figure where they agree
+proc single_text {entry} {
+    lassign $entry gap status low high
+    if {$status ne "ok"} { return "stop" }
+    set low [format %.1f $low]
+    set high [format %.1f $high]
+    if {$low eq $high} { return $low }
+    return "$low to $high"
+}
+
+# inputs of FUNCTION that cause one output edge
+proc one_edge_inputs {function} {
+    set info [skelc::circuits::info_of $function]
+    set behaviour [dict get $skelc::threshold::behaviours $function]
+    set inputs [dict get $info inputs]
+    set edges [dict create]
+    foreach row [skelc::threshold::plan $behaviour $inputs] {
+        dict lappend edges [dict get $row input] [dict get $row stored]
+    }
+    set out {}
+    foreach input $inputs {
+        if {[llength [lsort -unique [dict get $edges $input]]] == 1} {
+            lappend out $input
+        }
+    }
+    return $out
 }
 
 # aligned csv-table block, numbers right-aligned
@@ -182,7 +252,7 @@ proc sweep_date {cells} {
 }
 
 proc write_doc {cells} {
-    global root structures gap_min
+    global root structures gap_min single_low single_high
     set out {}
     lappend out ".. generated by scripts/study_doc.tcl (make study) from the keeper sweep"
     lappend out ".. of scripts/keeper_sweep.tcl; do not edit"
@@ -190,6 +260,9 @@ proc write_doc {cells} {
     lappend out "================"
     lappend out "Keeper sweep"
     lappend out "================"
+    lappend out ""
+    lappend out "1  Method"
+    lappend out "========="
     lappend out ""
     lappend out "The keeper of each central cell is sized by the method of \"Robustness"
     lappend out "analysis and improvement of QDI self-timed circuits\", section 5.4.1. A"
@@ -209,10 +282,22 @@ proc write_doc {cells} {
     lappend out "takes 1.3 k5. The grid steps by a factor of about 1.4, so k5 and kmax"
     lappend out "are known to one step."
     lappend out ""
+    lappend out "An input that causes one output edge has no gap. Its threshold must"
+    lappend out "lie between [format %.0f $single_low] % and [format %.0f $single_high] % of VDD, and a stronger keeper moves"
+    lappend out "it towards the end of the input's swing. For a cell with such an"
+    lappend out "input, a point meets the rows only where that threshold is also in"
+    lappend out "this window. kwin is the smallest k at which a point that has met"
+    lappend out "the rows leaves the window again, and the rule takes the lesser of"
+    lappend out "kmax and kwin in place of kmax."
+    lappend out ""
     lappend out "The figures come from the sweep of [sweep_date $cells] with the circuit"
     lappend out "table of that day."
     lappend out ""
+    lappend out "2  Sweeps"
+    lappend out "========="
+    lappend out ""
 
+    # cells are 2.N, so that the choice stays section 3
     set section 0
     set summary {}
     foreach cell $cells {
@@ -221,20 +306,38 @@ proc write_doc {cells} {
         set structure [dict get $structures $function]
         set rows [read_sweep $cell]
         set sizes [skelc::circuits::sizes $function $drive]
-        lappend out "$section  $cell"
-        lappend out [string repeat = [string length "$section  $cell"]]
+        lappend out "2.$section  $cell"
+        lappend out [string repeat - [string length "2.$section  $cell"]]
         lappend out ""
+        set singles [one_edge_inputs $function]
         set least ""
+        set low ""
+        set high ""
         foreach row $rows {
-            if {[dict get $row k] == 1 && ($least eq "" || [dict get $row gap] < $least)} {
+            if {[dict get $row k] != 1} continue
+            if {$least eq "" || [dict get $row gap] < $least} {
                 set least [dict get $row gap]
+            }
+            if {[dict get $row low] ne "" && ($low eq "" || [dict get $row low] < $low)} {
+                set low [dict get $row low]
+            }
+            if {[dict get $row high] ne "" && ($high eq "" || [dict get $row high] > $high)} {
+                set high [dict get $row high]
             }
         }
         if {$least eq ""} {
             error "study_doc: the sweep of $cell has no run at k=1"
         }
+        if {[llength $singles] && $low eq ""} {
+            error "study_doc: the sweep of $cell holds no threshold of [join $singles {, }]"
+        }
         lappend out "At k = 1, the sizes of the circuit table, the least gap over all"
-        lappend out "points is [format %.1f $least] % of VDD."
+        if {$low eq ""} {
+            lappend out "points is [format %.1f $least] % of VDD."
+        } else {
+            lappend out "points is [format %.1f $least] % of VDD, and the threshold of [join $singles { and }]"
+            lappend out "lies between [format %.1f $low] % and [format %.1f $high] % of VDD."
+        }
         lappend out ""
         set sub 0
         foreach side {n p both} {
@@ -251,9 +354,9 @@ proc write_doc {cells} {
                 both { set name "both keepers"
                        set what "both keepers together, from $n_width/$n_length um NMOS and $p_width/$p_length um PMOS" }
             }
-            set title "$section.$sub  [string toupper $name 0 0]"
+            set title "2.$section.$sub  [string toupper $name 0 0]"
             lappend out $title
-            lappend out [string repeat - [string length $title]]
+            lappend out [string repeat ~ [string length $title]]
             lappend out ""
             lappend out "The following table gives the gap of $cell in % of VDD against"
             lappend out "the scale of $what."
@@ -272,11 +375,38 @@ proc write_doc {cells} {
                 lappend table $row
             }
             lappend out {*}[csv_table $header $table]
-            lassign [choose $structure [dict get $zone k5] [dict get $zone kmax]] k reason
+            if {[llength $singles]} {
+                lappend out "The following table gives the threshold of [join $singles { and }], which"
+                lappend out "causes one edge, in % of VDD against the same scale."
+                lappend out ""
+                set table {}
+                dict for {point by_k} [dict get $zone points] {
+                    lassign $point corner vdd
+                    set row [list $corner $vdd]
+                    foreach k $scales {
+                        lappend row [single_text [dict get $by_k $k]]
+                    }
+                    lappend table $row
+                }
+                lappend out {*}[csv_table $header $table]
+            }
+            lassign [choose $structure [dict get $zone k5] [dict get $zone kmax] \
+                [dict get $zone kwin]] k reason
             set k5 [expr {[dict get $zone k5] eq "" ? "none" : [dict get $zone k5]}]
             set kmax [expr {[dict get $zone kmax] eq "" ? "above [lindex $scales end]" : [dict get $zone kmax]}]
+            if {![llength $singles]} {
+                set kwin "none"
+            } else {
+                set kwin [expr {[dict get $zone kwin] eq "" ? "above [lindex $scales end]" : [dict get $zone kwin]}]
+            }
             set chosen [expr {$k eq "" ? "none" : [format %.2f $k]}]
-            lappend summary [list $cell $name $k5 $kmax $chosen $reason]
+            lappend summary [list $cell $name $k5 $kmax $kwin $chosen $reason]
+            if {[dict get $zone k5] ne "" && [dict get $zone k5] == [lindex $scales 0]} {
+                lappend out "Every point meets the rows at the least k of the grid, so k5 lies"
+                lappend out "at or below [lindex $scales 0]. The rule takes [lindex $scales 0], which moves the"
+                lappend out "choice towards the stronger keeper."
+                lappend out ""
+            }
             foreach point [dict get $zone empty] {
                 lappend out "Zone 2 is empty at $point V: no k of the grid reaches $gap_min % there."
                 lappend out ""
@@ -290,21 +420,20 @@ proc write_doc {cells} {
         }
     }
 
-    incr section
-    lappend out "$section  Choice"
-    lappend out [string repeat = [string length "$section  Choice"]]
+    lappend out "3  Choice"
+    lappend out "========="
     lappend out ""
-    lappend out "The following table gives k5, kmax and the k that the rule gives for"
-    lappend out "each keeper. The circuit table holds k = 1. Where the rule gives a"
-    lappend out "k below 1 for a conventional cell, the table keeps the shorter"
-    lappend out "keeper, because a long NMOS leaks more in this kit."
+    lappend out "The following table gives k5, kmax, kwin and the k that the rule"
+    lappend out "gives for each keeper. The circuit table holds k = 1. Where the rule"
+    lappend out "gives a k below 1 for a conventional cell, the table keeps the"
+    lappend out "shorter keeper, because a long NMOS leaks more in this kit."
     lappend out ""
     set table {}
     foreach row $summary {
-        lassign $row cell name k5 kmax chosen reason
-        lappend table [list $cell $name $k5 $kmax $chosen "\"$reason\""]
+        lassign $row cell name k5 kmax kwin chosen reason
+        lappend table [list $cell $name $k5 $kmax $kwin $chosen "\"$reason\""]
     }
-    lappend out {*}[csv_table {cell keeper k5 kmax {k by the rule} reason} $table]
+    lappend out {*}[csv_table {cell keeper k5 kmax kwin {k by the rule} reason} $table]
     lappend out ""
     return [join $out \n]
 }

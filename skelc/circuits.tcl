@@ -92,7 +92,15 @@ dict set skelc::circuits::functions c2cv {
 # c2asp: positive asymmetry on B, Weak-Feedback
 # ----------------------------------------------------------------------
 # B has no PMOS, so it takes part in the rising output only. The
-# keeper is the Weak-Feedback one of c2wf.
+# keepers are sized by the keeper sweep (keeper sweep document, section
+# 3) against the gap of A and against the 20 % to 80 % window of B's
+# threshold. The one input PMOS pulls Y up harder than the stack of
+# c2wf, so the NMOS keeper is wider than c2wf's. The keeper PMOS opposes
+# B's rising edge, and with c2wf's keeper B switched at 87 % of VDD at
+# sf, -40 C and 0.8 V, so it is made narrow and long. The gap hardly
+# depends on it, so the sweep finds no lower bound for it on its grid
+# and the window alone bounds it. The output stage has the sizes of the
+# kit's sg13g2_inv_1.
 dict set skelc::circuits::functions c2asp {
     inputs  {A B}
     output  Z
@@ -106,7 +114,16 @@ dict set skelc::circuits::functions c2asp {
         MPO   pmos  Z   Y  VDD  output_p
         MNO   nmos  Z   Y  VSS  output_n
     }
-    sizes {}
+    sizes {
+        1 {
+            input_p   0.84
+            input_n   0.64
+            keeper_p  {0.15 1.0}
+            keeper_n  {0.30 0.13}
+            output_p  1.12
+            output_n  0.74
+        }
+    }
 }
 
 proc skelc::circuits::known {function} {

@@ -499,7 +499,7 @@ proc skelc::verilog::write {cell liberty {folder ""}} {
     if {$folder eq ""} {
         set folder [file join $skelc::root verilog]
     }
-    skelc::check_listed $cell
+    skelc::check_cell $cell
     lassign [skelc::cell_parts $cell] function
     set info [skelc::circuits::info_of $function]
     if {![dict exists $skelc::threshold::behaviours $function]} {

@@ -158,17 +158,15 @@ proc openroad_read {args} {
 # ----------------------------------------------------------------------
 # committed and written abstracts
 # ----------------------------------------------------------------------
-test lef-1.1 {the built cells are c2wf_1 and c2cv_1} -body {
+test lef-1.1 {the built cells are c2wf_1, c2cv_1 and c2asp_1} -body {
     set built
-} -result {c2wf_1 c2cv_1}
+} -result {c2wf_1 c2cv_1 c2asp_1}
 
-test lef-1.2 {every committed LEF is Metal1 only with ABUTMENT rails} -body {
-    set found {}
-    foreach cell $built {
-        lappend found $cell [lef_faults [file join $root lef $cell.lef] $cell]
-    }
-    set found
-} -result {c2wf_1 {} c2cv_1 {}}
+foreach cell $built {
+    test lef-1.2.$cell "the committed LEF of $cell is Metal1 only with ABUTMENT rails" -body {
+        lef_faults [file join $root lef $cell.lef] $cell
+    } -result {}
+}
 
 test lef-1.3 {skelc::write_lef in Magic writes an abstract with no fault} -body {
     set folder [scratch_root [file join $tmp magic_lef]]
@@ -179,15 +177,13 @@ test lef-1.3 {skelc::write_lef in Magic writes an abstract with no fault} -body 
     lef_faults [file join $folder build lef c2wf_1.lef] c2wf_1
 } -result {}
 
-test lef-1.4 {OpenROAD reads every committed LEF after the kit's with no warning} -body {
-    set paths {}
-    foreach cell $built {
-        lappend paths [file join $root lef $cell.lef]
-    }
-    lassign [openroad_read {*}$paths] code out
-    list $code [regexp -nocase {warning|error} $out] \
-        [llength [regexp -all -inline {created 1 library cells} $out]]
-} -result {0 0 2}
+foreach cell $built {
+    test lef-1.4.$cell "OpenROAD reads the committed LEF of $cell after the kit's with no warning" -body {
+        lassign [openroad_read [file join $root lef $cell.lef]] code out
+        list $code [regexp -nocase {warning|error} $out] \
+            [llength [regexp -all -inline {created 1 library cells} $out]]
+    } -result {0 0 1}
+}
 
 # ----------------------------------------------------------------------
 # broken abstracts

@@ -32,6 +32,27 @@ test study-1.4 {a gap that falls under 5 % again is listed as a dip} -body {
     list [dict get $zone k5] [dict get $zone dips]
 } -result {0.5 {{tt 1.20}}}
 
+test study-1.5 {kwin is the least k past 80 % above k5, and 19.9 % delays k5, one order} -body {
+    set zone [zones_of sweep_window.csv p]
+    list [dict get $zone k5] [dict get $zone kmax] [dict get $zone kwin] \
+        [dict get $zone empty] [dict get $zone dips]
+} -result {1 4 2 {} {}}
+
+test study-1.6 {the same with the points in the other order} -body {
+    set zone [zones_of sweep_window_reversed.csv p]
+    list [dict get $zone k5] [dict get $zone kmax] [dict get $zone kwin] \
+        [dict get $zone empty] [dict get $zone dips]
+} -result {1 4 2 {} {}}
+
+test study-1.7 {a falling input's threshold just under 20 % above k5 sets kwin} -body {
+    set zone [zones_of sweep_window_falling.csv p]
+    list [dict get $zone k5] [dict get $zone kwin] [dict get $zone dips]
+} -result {0.5 1 {}}
+
+test study-1.8 {a cell with no one-edge input has no kwin} -body {
+    dict get [zones_of sweep_two_points.csv n] kwin
+} -result {}
+
 test study-2.1 {a Weak-Feedback keeper takes the geometric mean} -body {
     lassign [choose weak_feedback 1 4] k reason
     format %.3f $k
@@ -53,6 +74,29 @@ test study-2.5 {a Weak-Feedback keeper with no zone 3 found gives no choice} -bo
     lindex [choose weak_feedback 1 ""] 0
 } -result {}
 
+test study-2.6 {kwin under kmax bounds zone 2 in its place} -body {
+    lassign [choose weak_feedback 0.25 8 4] k reason
+    list [format %.3f $k] $reason
+} -result {1.000 {geometric mean of k5 and kwin}}
+
+test study-2.7 {kmax under kwin keeps its place} -body {
+    lassign [choose weak_feedback 1 4 8] k reason
+    list [format %.3f $k] $reason
+} -result {2.000 {geometric mean of k5 and kmax}}
+
+test study-2.8 {a zone 2 up to kwin narrower than 1.69 gives no choice} -body {
+    lindex [choose weak_feedback 1 8 1.6] 0
+} -result {}
+
+test study-2.9 {a conventional keeper needs 1.3 k5 a factor of 1.3 under kwin} -body {
+    list [lindex [choose conventional 2 "" 3.37] 0] [format %.2f [lindex [choose conventional 2 "" 3.39] 0]]
+} -result {{} 2.60}
+
+test study-2.10 {single_text gives one figure where the thresholds agree} -body {
+    list [single_text {9.0 ok 72.04 72.01}] [single_text {9.0 ok 40.0 72.0}] \
+        [single_text {-100.0 no_switch -100.0 200.0}]
+} -result {72.0 {40.0 to 72.0} stop}
+
 test study-3.1 {a missing sweep table fails} -body {
     catch {read_sweep c2wf_1 [file join $cases none.csv]} message
     set message
@@ -67,6 +111,24 @@ test study-3.3 {a table with another header fails} -body {
     catch {read_sweep none [file join $cases flip_early.spice]} message
     set message
 } -match glob -result {study_doc: *flip_early.spice has an unknown header}
+
+test study-3.4 {a one-edge column left empty beside a full one fails} -body {
+    catch {read_sweep none [file join $cases sweep_half_single.csv]} message
+    set message
+} -match glob -result {study_doc: *sweep_half_single.csv: '' is not a number in *}
+
+test study-3.5 {the old header without one-edge columns fails} -body {
+    set path [file join $root build tests study_old_header.csv]
+    file mkdir [file dirname $path]
+    skelc::spice::write_file $path "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,status\nn,tt,1.20,1,0.15,0.13,6.000,ok\n"
+    catch {read_sweep none $path} message
+    file delete $path
+    set message
+} -match glob -result {study_doc: *study_old_header.csv has an unknown header}
+
+test study-3.6 {the one-edge inputs of c2asp are B, and c2wf has none} -body {
+    list [one_edge_inputs c2asp] [one_edge_inputs c2wf]
+} -result {B {}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -315,17 +315,24 @@ test threshold-4.9 {an ngspice that exits non-zero with a clean log is an error 
 # ----------------------------------------------------------------------
 # simulations
 # ----------------------------------------------------------------------
-test threshold-5.1 {doubling the ramp moves no threshold of a vt bench by 2 mV} -body {
-    set points [bench_points [file join $root signoff skelc.toml] \
-        [file join $root signoff skelc.limits.toml]]
-    set count 0
-    set misses {}
-    foreach point $points {
-        lassign $point cell corners supplies
+# one case per cell with a vt bench, so that a cell not drawn yet fails
+# its own case only
+if {[catch {bench_points [file join $root signoff skelc.toml] \
+        [file join $root signoff skelc.limits.toml]} points]} {
+    test threshold-5.1 {the vt benches and their rows are read} -body {
+        error $points
+    }
+    set points {}
+}
+foreach point $points {
+    lassign $point cell corners supplies
+    test threshold-5.1.$cell "doubling the ramp moves no threshold of $cell by 2 mV" -body {
         set netlist [extracted $extracted_folder $cell]
         lassign [skelc::cell_parts $cell] function
         set info [skelc::circuits::info_of $function]
         set inputs [dict get $info inputs]
+        set count 0
+        set misses {}
         dict for {corner data} $corners {
             set settings [list cell $cell inputs $inputs output [dict get $info output] \
                 behaviour [dict get $skelc::threshold::behaviours $function] \
@@ -340,16 +347,16 @@ test threshold-5.1 {doubling the ramp moves no threshold of a vt bench by 2 mV} 
                 incr count [llength [dict get $entry results]]
             }
             foreach miss [dict get $check misses] {
-                lappend misses "$cell $corner $miss"
+                lappend misses "$corner $miss"
             }
             if {[dict get $check worst] ne ""} {
                 puts [format "threshold-5.1: %s %s: largest move %.2f mV, %s" $cell $corner \
                     [expr {[dict get $check worst] * 1e3}] [dict get $check at]]
             }
         }
-    }
-    list $count $misses
-} -result {48 {}}
+        list $count $misses
+    } -result {24 {}}
+}
 
 test threshold-5.2 {Z that flips before the ramp is a failure, not a threshold} -body {
     set runs [skelc::threshold::run_cell cell flip_early behaviour symmetric inputs {A B} \

@@ -405,9 +405,26 @@ proc skelc::verilog::udp_text {name behaviour inputs output} {
 # ----------------------------------------------------------------------
 # model
 # ----------------------------------------------------------------------
+# caused_edges BEHAVIOUR INPUTS INPUT -> dict: each output edge (rise,
+# fall) that INPUT causes, with the input edge (posedge, negedge) that
+# causes it, from the measurement plan
+proc skelc::verilog::caused_edges {behaviour inputs input} {
+    set edges [dict create]
+    foreach row [skelc::threshold::plan $behaviour $inputs] {
+        if {[dict get $row input] ne $input} continue
+        set output_edge [expr {[dict get $row stored] ? "fall" : "rise"}]
+        dict set edges $output_edge [expr {[dict get $row direction] eq "up" ? "posedge" : "negedge"}]
+    }
+    if {![dict size $edges]} {
+        error "skelc: $input causes no output edge"
+    }
+    return $edges
+}
+
 # delays of every input from LIBRARY: dict input -> {rise fall} in ns,
-# and the grid point, as a dict slew_ns load_pf
-proc skelc::verilog::delays {library cell inputs output} {
+# with "" for an edge that the input does not cause, and the grid point,
+# as a dict slew_ns load_pf
+proc skelc::verilog::delays {library cell behaviour inputs output} {
     variable slew_index
     variable load_index
     variable precision_ns
@@ -415,8 +432,13 @@ proc skelc::verilog::delays {library cell inputs output} {
     set delays [dict create]
     set point ""
     foreach input $inputs {
+        set edges [caused_edges $behaviour $inputs $input]
         set pair {}
-        foreach kind {cell_rise cell_fall} {
+        foreach kind {cell_rise cell_fall} edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                lappend pair ""
+                continue
+            }
             set grid [liberty_point $library $cell $output $input $kind $slew_index $load_index]
             if {[lsort [dict keys $grid]] ne {input_net_transition total_output_net_capacitance}} {
                 error "skelc: Liberty [dict get $library path]: cell $cell $kind of $input is not\
@@ -473,7 +495,20 @@ proc skelc::verilog::model_text {cell behaviour inputs output liberty delays poi
     set width [expr {max(1, [tcl::mathfunc::max {*}[lmap input $inputs {string length $input}]])}]
     foreach input $inputs {
         lassign [dict get $delays $input] rise fall
-        lappend lines [format "        (%-*s => %s) = (%.6g, %.6g);" $width $input $output $rise $fall]
+        if {$rise ne "" && $fall ne ""} {
+            lappend lines [format "        (%-*s => %s) = (%.6g, %.6g);" $width $input $output $rise $fall]
+            continue
+        }
+
+        # one output edge: an edge-sensitive path, so that no delay is
+        # stated for the edge that the input never causes
+        set edges [caused_edges $behaviour $inputs $input]
+        set output_edge [lindex [dict keys $edges] 0]
+        set input_edge [dict get $edges $output_edge]
+        set polarity [expr {($input_edge eq "posedge") == ($output_edge eq "rise") ? "+" : "-"}]
+        set value [expr {$output_edge eq "rise" ? $rise : $fall}]
+        lappend lines [format "        (%s %s => (%s %s: %s)) = %.6g;" \
+            $input_edge $input $output $polarity $input $value]
     }
     lappend lines "    endspecify"
     lappend lines "endmodule"
@@ -510,7 +545,7 @@ proc skelc::verilog::write {cell liberty {folder ""}} {
     set output [dict get $info output]
 
     set library [liberty_read $liberty]
-    lassign [delays $library $cell $inputs $output] delays point
+    lassign [delays $library $cell $behaviour $inputs $output] delays point
     set text [model_text $cell $behaviour $inputs $output $liberty $delays $point]
 
     file mkdir $folder

@@ -147,6 +147,56 @@ test charac-4.2 {a garbled simulation output fails} -body {
 } -result 1
 
 # ----------------------------------------------------------------------
+# plan of an asymmetric cell
+# ----------------------------------------------------------------------
+# run_cell writes every deck before it runs any, so a stand-in ngspice
+# that fails leaves the plan on disk and must make the run fail.
+proc asp_decks {} {
+    global tmp cases
+    set netlist [file join $tmp c2asp_1.spice]
+    skelc::spice::write_file $netlist [skelc::netlist::text c2asp_1 c2asp 1]
+    set folder [file join $tmp asp_plan]
+    set saved $skelc::spice::ngspice
+    set skelc::spice::ngspice [file join $cases exit_ngspice.sh]
+    try {
+        set code [catch {skelc::charac::run_cell cell c2asp_1 behaviour asp inputs {A B} \
+            output Z netlist $netlist header [skelc::spice::header tt] vdd 1.2 \
+            folder $folder} message]
+    } finally {
+        set skelc::spice::ngspice $saved
+    }
+
+    set arcs {}
+    set held {}
+    foreach deck [glob -nocomplain -directory $folder */deck.sp] {
+        set channel [open $deck]
+        set text [read $channel]
+        close $channel
+        if {[regexp {^\* skelc leakage deck: c2asp_1\n} $text]} {
+            lappend held [regexp -all -line {^xdut\d+ } $text]
+            continue
+        }
+        if {![regexp {^\* skelc arc deck: c2asp_1 (\w+) (up|down), slew} $text -> input direction]} {
+            lappend arcs "unread deck $deck"
+            continue
+        }
+        set side [expr {$input eq "A" ? "B" : "A"}]
+        set net [string tolower $side]
+        regexp -line "^v$net $net 0 pwl\\((.*)\\)$" $text -> wave
+        lappend arcs "$input $direction $side=[expr {round([lindex $wave end] / 1.2)}]"
+    }
+    set counts [dict create]
+    foreach arc [lsort $arcs] {
+        dict incr counts $arc
+    }
+    list $code [string match "*ngspice exited with an error*" $message] $counts $held
+}
+
+test charac-6.1 {c2asp_1 is characterised on its real arcs, in every enabling side state} -body {
+    asp_decks
+} -result {1 1 {{A down B=0} 7 {A down B=1} 7 {A up B=1} 7 {B up A=1} 7} 5}
+
+# ----------------------------------------------------------------------
 # second simulation: sg13g2_inv_1 against the kit's Liberty
 # ----------------------------------------------------------------------
 # The kit characterised its own netlist with its own tools. Its delay

@@ -23,8 +23,9 @@ set kit_lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
 
 # delays at (1, 1) of the test case: cell input -> {rise fall}
 set case_delays {
-    c2wf_1 {A {0.1375 0.1160} B {0.1468 0.1233}}
-    c2cv_1 {A {0.1551 0.1326} B {0.1604 0.1389}}
+    c2wf_1  {A {0.1375 0.1160} B {0.1468 0.1233}}
+    c2cv_1  {A {0.1551 0.1326} B {0.1604 0.1389}}
+    c2asp_1 {A {0.1513 0.1044} B {0.1762 {}}}
 }
 
 proc slurp {path} {
@@ -175,7 +176,7 @@ proc undecided_x {behaviour inputs rows} {
 }
 
 set models [file join $tmp models]
-foreach cell {c2wf_1 c2cv_1} {
+foreach cell {c2wf_1 c2cv_1 c2asp_1} {
     skelc::verilog::write $cell $case_lib $models
 }
 
@@ -214,6 +215,12 @@ test verilog-1.6 {an unknown behaviour has no UDP} -body {
     catch {skelc::verilog::udp_name toggle {A B}} message
     set message
 } -result {skelc: no UDP name for behaviour 'toggle'}
+
+test verilog-1.8 {the c2asp_1 UDP falls on A alone and rises on A and B} -body {
+    set path [file join $models c2asp_1.v]
+    list [udp_table $path] [wrong_rows asp {A B} [udp_table $path]] \
+        [coverage_misses asp {A B} [udp_table $path]] [undecided_x asp {A B} [udp_table $path]]
+} -result {{{{0 0} ? 0} {{0 1} ? 0} {{1 0} 0 0} {{1 0} 1 1} {{1 1} ? 1} {{0 x} ? 0} {{1 x} 1 1} {{x 0} 0 0}} {} {} {}}
 
 test verilog-1.7 {the model has no initial statement and a guarded primitive} -body {
     set text [slurp [file join $models c2wf_1.v]]
@@ -327,6 +334,92 @@ test verilog-2.2 {c2cv_1 holds, rises, falls with each input's delay and leaves 
     simulate c2cv_1
 } -result {20 0 {}}
 
+# B of c2asp_1 causes the rising edge only, so its fall must leave Z
+proc asp_testbench {rise_a fall_a rise_b} {
+    set checks {
+        A = 0; B = 1;
+        #5 check(1'b0, "A=0 clears Z from power-up");
+        A = 1;
+        #(RISE_A - 0.005) check(1'b0, "Z before A's rise delay");
+        #0.01 check(1'b1, "Z after A's rise delay");
+        #5 B = 0;
+        #5 check(1'b1, "B falling leaves a stored 1");
+        A = 0;
+        #(FALL_A - 0.005) check(1'b1, "Z before A's fall delay with B=0");
+        #0.01 check(1'b0, "Z after A's fall delay with B=0");
+        #5 A = 1;
+        #5 check(1'b0, "A=1 B=0 holds 0");
+        B = 1;
+        #(RISE_B - 0.005) check(1'b0, "Z before B's rise delay");
+        #0.01 check(1'b1, "Z after B's rise delay");
+        #5 A = 0;
+        #(FALL_A - 0.005) check(1'b1, "Z before A's fall delay with B=1");
+        #0.01 check(1'b0, "Z after A's fall delay with B=1");
+        #5 B = 0;
+        #5 check(1'b0, "A=0 B=0 holds 0");
+        B = 1'bx;
+        #5 check(1'b0, "A=0 B=x is 0");
+        A = 1;
+        #5 check(1'bx, "A=1 B=x with a stored 0 is X");
+        B = 1;
+        #5 check(1'b1, "A=1 B=1 sets the X");
+        B = 1'bx;
+        #5 check(1'b1, "A=1 B=x keeps a stored 1");
+        A = 1'bx;
+        #5 check(1'bx, "A=x B=x is X");
+        B = 0;
+        #5 check(1'bx, "A=x B=0 with an X stored stays X");
+        A = 0;
+        #5 check(1'b0, "A=0 clears the X");
+    }
+    string map [list CHECKS $checks RISE_A_VALUE $rise_a FALL_A_VALUE $fall_a \
+        RISE_B_VALUE $rise_b] {`timescale 1ns/1ps
+module testbench;
+    localparam real RISE_A = RISE_A_VALUE;
+    localparam real FALL_A = FALL_A_VALUE;
+    localparam real RISE_B = RISE_B_VALUE;
+    reg A, B;
+    wire Z;
+    integer checks = 0;
+    integer failures = 0;
+
+    c2asp_1 dut (Z, A, B);
+
+    task check(input expected, input [8*48:1] what);
+        begin
+            checks = checks + 1;
+            if (Z !== expected) begin
+                failures = failures + 1;
+                $display("FAIL %0s: Z is %b, expected %b at %t", what, Z, expected, $realtime);
+            end
+        end
+    endtask
+
+    initial begin
+CHECKS
+        $display("checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+endmodule
+}
+}
+
+test verilog-2.3 {c2asp_1 rises with A's and B's delays, falls with A's and ignores B falling} -body {
+    set delays [dict get $case_delays c2asp_1]
+    set folder [file join $models sim_c2asp_1]
+    file mkdir $folder
+    set bench [spill [file join $folder testbench.v] [asp_testbench \
+        {*}[dict get $delays A] [lindex [dict get $delays B] 0]]]
+    set compiled [file join $folder testbench.vvp]
+    exec iverilog -gspecify -o $compiled $bench [file join $models c2asp_1.v] \
+        [file join $models c2wf_1.v] 2>@1
+    set out [exec vvp -n $compiled 2>@1]
+    if {![regexp -line {^checks (\d+) failures (\d+)$} $out -> checks failed]} {
+        return "no summary from vvp: $out"
+    }
+    list $checks $failed [regexp -all -inline -line {^FAIL .*$} $out]
+} -result {19 0 {}}
+
 # ----------------------------------------------------------------------
 # Liberty reader
 # ----------------------------------------------------------------------
@@ -435,6 +528,24 @@ test verilog-4.1 {the c2wf_1 file names its generator, grid point and delays} -b
 test verilog-4.2 {c2cv_1, with B's arc first in the Liberty, keeps each input's delays} -body {
     string trim [join [specify_lines [file join $models c2cv_1.v]] |]
 } -result {(A => Z) = (0.1551, 0.1326);|        (B => Z) = (0.1604, 0.1389);}
+
+test verilog-4.16 {c2asp_1 has a full path for A and a rising edge path for B} -body {
+    string trim [join [specify_lines [file join $models c2asp_1.v]] |]
+} -result {(A => Z) = (0.1513, 0.1044);|        (posedge B => (Z +: B)) = 0.1762;}
+
+test verilog-4.17 {c2asp_1 without a cell_rise for B is refused and nothing is written} -body {
+    written c2asp_1 [case_variant asp_no_b_rise \
+        {(cell \(c2asp_1\).*?related_pin : "B";.*?)cell_rise} {\1cell_fall}]
+} -match glob -result {1 {skelc: Liberty *asp_no_b_rise.lib: cell c2asp_1 pin Z related_pin B has no cell_rise table} {}}
+
+test verilog-4.18 {the edges each input of c2asp_1 causes, and of c2asn_1} -body {
+    list [skelc::verilog::caused_edges asp {A B} A] [skelc::verilog::caused_edges asp {A B} B] \
+        [skelc::verilog::caused_edges asn {A B} B]
+} -result {{rise posedge fall negedge} {rise posedge} {fall negedge}}
+
+test verilog-4.19 {an input that causes no output edge is refused} -body {
+    refusal {skelc::verilog::caused_edges asp {A B} C}
+} -result {skelc: C causes no output edge}
 
 test verilog-4.3 {the default folder is verilog/ under the project root} -setup {
     set saved $skelc::root

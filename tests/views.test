@@ -175,6 +175,88 @@ test views-4.1 {a cell group declares IQ as an internal pin and Z reads it} -bod
         [expr {[string first "statetable (\"A B\", \"IQ\")" $text] < [string first "pin (Z)" $text]}]
 } -result {1 1 0 1}
 
+# ----------------------------------------------------------------------
+# an input that causes one edge
+# ----------------------------------------------------------------------
+# written data of the shape skelc::charac::run_cell gives for c2asp_1:
+# B has an up arc only, and no falling capacitance
+proc asp_data {} {
+    set rows {}
+    foreach slew $skelc::charac::slews {
+        set row {}
+        foreach load $skelc::charac::loads {
+            lappend row {0.1 0.05 0.002}
+        }
+        lappend rows $row
+    }
+    dict create \
+        leakage {{{0 0} 0 10.0} {{0 1} 0 11.0} {{1 0} 0 12.0} {{1 0} 1 13.0} {{1 1} 1 14.0}} \
+        arcs [dict create A [dict create up $rows down $rows] B [dict create up $rows]] \
+        capacitance [dict create A {0.002 0.002} B {0.003 {}}]
+}
+
+set asp_group [skelc::liberty::cell_group cell c2asp_1 behaviour asp inputs {A B} \
+    output Z area 11.8 data [asp_data]]
+set asp_library [file join $tmp skelc_asp_tt.lib]
+skelc::spice::write_file $asp_library [skelc::liberty::library skelc_asp_tt \
+    [dict create name tt process tt vdd 1.2 temp 25] [list $asp_group]]
+
+# the body of the timing or internal_power group of RELATED in GROUP
+# The first quantifier is lazy, so the whole match is the shortest.
+proc pin_group {group type related} {
+    set pattern "$type \\(\\) \\{\\s*?related_pin : \"$related\";(.*?)\\n      \\}"
+    if {![regexp $pattern $group -> body]} {
+        return "no $type group for $related"
+    }
+    set tables {}
+    foreach {whole name} [regexp -all -inline {\m([a-z_]+) \((?:TIMING|POWER)_} $body] {
+        lappend tables $name
+    }
+    lsort $tables
+}
+
+test views-5.1 {the c2asp_1 statetable falls on A alone and holds on A=1 B=0} -body {
+    list [skelc::liberty::statetable asp {A B}] \
+        [regexp {pin \(IQ\) \{\s*direction : "internal";\s*internal_node : "IQ";\s*\}} $asp_group] \
+        [regexp {pin \(Z\) \{\s*direction : "output";\s*state_function : "IQ";} $asp_group]
+} -result {{{L L : - : L} {L H : - : L} {H L : - : N} {H H : - : H}} 1 1}
+
+test views-5.2 {B of c2asp_1 has rising tables only, A has both} -body {
+    list [pin_group $asp_group timing A] [pin_group $asp_group timing B] \
+        [pin_group $asp_group internal_power A] [pin_group $asp_group internal_power B] \
+        [regexp -all {timing_sense : positive_unate;} $asp_group]
+} -result {{cell_fall cell_rise fall_transition rise_transition} {cell_rise rise_transition} {fall_power rise_power} rise_power 2}
+
+test views-5.3 {B of c2asp_1 gives its rising capacitance alone} -body {
+    regexp {pin \(B\) \{[^\}]*\}} $asp_group block
+    list [regexp {rise_capacitance : 0.003;} $block] [regexp {fall_capacitance} $block] \
+        [regexp {\n\s*capacitance : 0.003;} $block]
+} -result {1 0 1}
+
+test views-5.4 {OpenSTA reads c2asp_1 beside the kit with no warning and only its real arcs} -body {
+    set script [file join $tmp read_asp.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty $kit_lib"
+    puts $channel "read_liberty $asp_library"
+    puts $channel "report_lib_cell skelc_asp_tt/c2asp_1"
+    puts $channel "exit"
+    close $channel
+    lassign [run sta -no_init -exit $script] code out
+    set arcs [string range $out [string first "Timing arcs" $out] end]
+    list $code [regexp -nocase {warning|error} $out] \
+        [regsub -all {\s+} [string trim $arcs] " "]
+} -result {0 0 {Timing arcs A -> Z combinational ^ -> ^ v -> v B -> Z combinational ^ -> ^}}
+
+test views-5.5 {Yosys reads c2asp_1 beside the kit with no warning} -body {
+    lassign [run yosys -q -p "read_liberty -lib $kit_lib; read_liberty -lib $asp_library"] code out
+    list $code [regexp -nocase {warning|error} $out]
+} -result {0 0}
+
+test views-5.6 {ABC maps a gate with the kit's library and one holding c2asp_1} -body {
+    lassign [abc_map $kit_lib $asp_library] code kit_cells own_cells
+    list $code [expr {$kit_cells > 0}] $own_cells
+} -result {0 1 0}
+
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)
 cleanupTests

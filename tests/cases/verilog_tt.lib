@@ -7,7 +7,9 @@
    the template. c2cv_1 lists B's first and gives the index in each table.
    two_arcs and two_arcs_reversed hold two groups for A, with the
    greater cell_rise in one and the greater cell_fall in the other.
-   only_a has no group for B and no cell_fall for A. */
+   only_a has no group for B and no cell_fall for A. c2asp_1 has no
+   cell_fall for B, which causes only the rising edge of Z, and lists
+   B's group first. */
 
 library (verilog_tt) {
   delay_model : table_lookup;
@@ -347,6 +349,75 @@ library (verilog_tt) {
             "0.2353, 0.3046, 0.3528, 0.4326, 0.5662, 0.7888, 1.1599", \
             "0.4222, 0.4956, 0.5468, 0.6314, 0.7730, 1.0091, 1.4026", \
             "0.7959, 0.8777, 0.9347, 1.0289, 1.1867, 1.4496, 1.8879" \
+          );
+        }
+      }
+    }
+  }
+  cell (c2asp_1) {
+    area : 11.794;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0019;
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          values ( \
+            "0.0648, 0.1456, 0.2018, 0.2948, 0.4507, 0.7104, 1.1431", \
+            "0.0947, 0.1762, 0.2328, 0.3266, 0.4836, 0.7453, 1.1815", \
+            "0.1244, 0.2065, 0.2636, 0.3582, 0.5164, 0.7801, 1.2196", \
+            "0.1842, 0.2675, 0.3256, 0.4214, 0.5821, 0.8498, 1.2961", \
+            "0.3038, 0.3898, 0.4495, 0.5483, 0.7138, 0.9896, 1.4492", \
+            "0.5430, 0.6338, 0.6971, 0.8017, 0.9769, 1.2689, 1.7554", \
+            "1.0213, 1.1222, 1.1924, 1.3086, 1.5031, 1.8274, 2.3676" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          values ( \
+            "0.0457, 0.1830, 0.2785, 0.4367, 0.7013, 1.1424, 1.8776", \
+            "0.1112, 0.2491, 0.3452, 0.5040, 0.7698, 1.2130, 1.9516", \
+            "0.1764, 0.3149, 0.4112, 0.5708, 0.8378, 1.2830, 2.0250", \
+            "0.3070, 0.4466, 0.5440, 0.7050, 0.9745, 1.4237, 2.1722", \
+            "0.5687, 0.7109, 0.8100, 0.9738, 1.2481, 1.7054, 2.4674", \
+            "1.0915, 1.2388, 1.3414, 1.5109, 1.7950, 2.2684, 3.0574", \
+            "2.1372, 2.2945, 2.4041, 2.5853, 2.8886, 3.3943, 4.2370" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          values ( \
+            "0.0534, 0.1250, 0.1748, 0.2573, 0.3953, 0.6255, 1.0090", \
+            "0.0791, 0.1513, 0.2015, 0.2847, 0.4238, 0.6558, 1.0425", \
+            "0.1047, 0.1774, 0.2280, 0.3119, 0.4521, 0.6860, 1.0757", \
+            "0.1560, 0.2299, 0.2814, 0.3664, 0.5090, 0.7465, 1.1423", \
+            "0.2588, 0.3351, 0.3881, 0.4759, 0.6228, 0.8677, 1.2759", \
+            "0.4644, 0.5452, 0.6015, 0.6945, 0.8503, 1.1100, 1.5429", \
+            "0.8755, 0.9655, 1.0282, 1.1318, 1.3054, 1.5946, 2.0767" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          values ( \
+            "0.0379, 0.0863, 0.1202, 0.1760, 0.2696, 0.4254, 0.6852", \
+            "0.0554, 0.1044, 0.1385, 0.1948, 0.2893, 0.4468, 0.7090", \
+            "0.0729, 0.1223, 0.1567, 0.2137, 0.3090, 0.4679, 0.7328", \
+            "0.1078, 0.1582, 0.1933, 0.2514, 0.3485, 0.5104, 0.7803", \
+            "0.1780, 0.2303, 0.2667, 0.3269, 0.4277, 0.5956, 0.8756", \
+            "0.3181, 0.3742, 0.4132, 0.4777, 0.5858, 0.7659, 1.0660", \
+            "0.5985, 0.6620, 0.7063, 0.7795, 0.9021, 1.1063, 1.4467" \
           );
         }
       }

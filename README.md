@@ -150,8 +150,11 @@ than one state of the other inputs enables an edge, the slowest sets the
 table. The Verilog model holds a level-sensitive primitive made from the
 same behaviour as the statetable and a specify block whose delays are
 those of the typical library at the second slew and the second load of
-the grid (0.0966 ns, 0.0234 pF). Icarus applies the specify delays only
-when it compiles with `-gspecify`.
+the grid (0.0966 ns, 0.0234 pF). An input that causes one edge, such as
+B of c2asp_1, has an edge-sensitive path for that edge alone,
+`(posedge B => (Z +: B))`, so no delay is stated for an edge it never
+causes. Icarus applies the specify delays only when it compiles with
+`-gspecify`.
 
 The characteriser's cost was measured on 2026-12-22 with two ngspice jobs
 (`SKELC_JOBS=2`). The following table gives it against the budget of the

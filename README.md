@@ -190,5 +190,12 @@ vt_order_c2wf_1 fail, which it does, because the widened cell no longer
 switches. The build stops at extraction because a cell that does not
 switch cannot be characterised, and `make lib` would fail on it.
 
+A second fault, c2asp_swapped, swaps A and B at the gates of the input
+stage of c2asp_1 (tests/faults/c2asp_swapped.patch), so the cell falls
+when B is 0 instead of when A is 0. It is built with
+`make layout CELL=c2asp_1` and must fail the logic check. It cannot be
+built before c2asp_1 is drawn, and it stands in `signoff/pending` until
+then.
+
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.

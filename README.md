@@ -82,6 +82,13 @@ c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
 `signoff/skelc.toml` and not drawn yet. Each has its rows in
 `signoff/pending`.
 
+c2asp_1 has its devices and sizes in the circuit table, and its keepers
+were sized by the keeper sweep against the gap of A and against the
+window of B's threshold, which must lie between 20 % and 80 % of VDD
+because B causes the rising edge only. It has no placement yet, so
+`make lib` stops when it reaches c2asp_1, and
+`SKELC_CELLS="c2wf_1 c2cv_1" make lib` builds the two drawn cells.
+
 ## 2 Set-up
 
 The following tools are needed. They are on the machine image, and
@@ -185,8 +192,11 @@ state of the other inputs enables an edge, the slowest sets the table.
 The Verilog model holds a level-sensitive primitive made from the same
 behaviour as the statetable and a specify block whose delays are those
 of the typical library at the second slew and the second load of the
-grid (0.0966 ns, 0.0234 pF). Icarus applies the specify delays only when
-it compiles with `-gspecify`.
+grid (0.0966 ns, 0.0234 pF). An input that causes one edge, such as
+B of c2asp_1, has an edge-sensitive path for that edge alone,
+`(posedge B => (Z +: B))`, so no delay is stated for an edge it never
+causes. Icarus applies the specify delays only when it compiles with
+`-gspecify`.
 
 The characteriser's cost was measured on 2026-12-23 with two ngspice
 jobs (`SKELC_JOBS=2`) on a machine shared with other work, three runs of
@@ -227,6 +237,13 @@ of the project with `make layout CELL=c2wf_1` and must see the row
 vt_order_c2wf_1 fail, which it does, because the widened cell no longer
 switches. The build stops at extraction because a cell that does not
 switch cannot be characterised, and `make lib` would fail on it.
+
+A second fault, c2asp_swapped, swaps A and B at the gates of the input
+stage of c2asp_1 (tests/faults/c2asp_swapped.patch), so the cell falls
+when B is 0 instead of when A is 0. It is built with
+`make layout CELL=c2asp_1` and must fail the logic check. It cannot be
+built before c2asp_1 is drawn, and it stands in `signoff/pending` until
+then.
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.

@@ -40,9 +40,10 @@ S5 the findings of the second round of the review.
        their threshold between 20 % and 80 % of VDD (sections 2.1
        and 7.2).
      - ``skelc::threshold::plan`` and ``figures``, tested in
-       ``tests/threshold.test`` (threshold-1.2, 1.3 and 2.4). The rows
-       of the asymmetric cells wait for those cells
-       (``plan:cell:c2asp_1``).
+       ``tests/threshold.test`` (threshold-1.2, 1.3 and 2.4). The bench
+       vt_c2asp_1 holds B of c2asp_1 to the window and A to the gap in
+       ``signoff run signoff/skelc.toml`` (skelc, section 1, gives the
+       figures). c2asn_1 is not drawn yet (``plan:cell:c2asn_1``).
    * - R2
      - Conventional cells have no zone 3, so kmax and the geometric
        mean were undefined, and 1.3 kmin still missed the 5 % gap at
@@ -252,8 +253,11 @@ S5 the findings of the second round of the review.
        it, and gap_pct takes the lowest VTH and the highest VTL. The
        keeper sweep uses the same rule.
      - ``tests/threshold.test`` (threshold-1.2, 1.3 and 2.3). The sweep
-       calls the same measurement. The asymmetric cells are not drawn
-       yet (``plan:cell:c2asp_1``, ``plan:cell:c2asn_1``).
+       calls the same measurement, and the keeper sweep of c2asp_1 in
+       ``make study`` measured A in both states of B at every point.
+       The bench vt_c2asp_1 runs the same plan on the extracted
+       netlist in ``signoff run``. c2asn_1 is not drawn yet
+       (``plan:cell:c2asn_1``).
    * - S1
      - RESET_B of c2wfr_1 is planned for both edges, because release
        with A = B = 1 raises Z, so the gap row holds RESET_B and the

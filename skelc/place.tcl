@@ -930,11 +930,17 @@ proc skelc::place::gate_contacts {cell} {
             set fits 1
             for {set d 0} {$d < $depth && $fits} {incr d} {
                 set other_net [lindex $wanted $d 1]
+                lassign [lindex $wanted $d 4 [lindex $pick $d]] other_item other_x other_cut other_pad other_metal
+                set pad_gap [distance $pad $other_pad]
                 if {$other_net eq $net} {
+                    # pads of one net touch or keep Gat.b, as nothing fills
+                    # a notch between them
+                    if {$pad_gap > 1e-9 && $pad_gap < [rule poly_space] - 1e-9} {
+                        set fits 0
+                    }
                     continue
                 }
-                lassign [lindex $wanted $d 4 [lindex $pick $d]] other_item other_x other_cut other_pad other_metal
-                if {[distance $pad $other_pad] < [rule poly_space] - 1e-9
+                if {$pad_gap < [rule poly_space] - 1e-9
                         || [distance $metal $other_metal] < [metal_space $metal $other_metal] - 1e-9} {
                     set fits 0
                 }
@@ -1413,13 +1419,20 @@ proc skelc::place::check_spacing {cell width} {
             set a [lindex $items $i]
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
                 set b [lindex $items $j]
-                if {[lindex $a 0] eq [lindex $b 0]} {
-                    continue
-                }
                 set box_a [lrange $a 1 end]
                 set box_b [lrange $b 1 end]
+                set gap [distance $box_a $box_b]
+                if {[lindex $a 0] eq [lindex $b 0]} {
+                    # a notch of one net, unless a third shape fills it
+                    set notch [rule [expr {$layer eq "metal" ? "metal1_space" : "poly_space"}]]
+                    if {$gap > 1e-9 && $gap < $notch - 1e-9
+                            && ![bridged $layer [lindex $a 0] $box_a $box_b]} {
+                        refuse $cell "$layer of [lindex $a 0] at [lmap v $box_a {snap $v}] and [lmap v $box_b {snap $v}] leaves a notch narrower than $notch um"
+                    }
+                    continue
+                }
                 set need [expr {$layer eq "metal" ? [metal_space $box_a $box_b] : [rule poly_space]}]
-                if {[distance $box_a $box_b] < $need - 1e-9} {
+                if {$gap < $need - 1e-9} {
                     refuse $cell "$layer of [lindex $a 0] at [lmap v $box_a {snap $v}] and of [lindex $b 0] at [lmap v $box_b {snap $v}] overlap or are closer than $need um"
                 }
             }
@@ -1435,6 +1448,24 @@ proc skelc::place::check_spacing {cell width} {
             refuse $cell "metal of $net at x [snap $x1] to [snap $x2] comes closer than [expr {[rule metal1_space] / 2.0}] um to a cell side"
         }
     }
+}
+
+# whether a shape of NET on LAYER covers the gap between boxes A and B
+proc skelc::place::bridged {layer net a b} {
+    variable state
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set gap [list [expr {min($ax2, $bx2)}] [expr {min($ay2, $by2)}] \
+        [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+    lassign $gap gx1 gy1 gx2 gy2
+    set gap [list [expr {min($gx1, $gx2)}] [expr {min($gy1, $gy2)}] \
+        [expr {max($gx1, $gx2)}] [expr {max($gy1, $gy2)}]]
+    foreach item [dict get $state $layer] {
+        if {[lindex $item 0] eq $net && [inside $gap [lrange $item 1 end]]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # ----------------------------------------------------------------------

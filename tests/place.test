@@ -76,7 +76,7 @@ test place-1.1 {every built cell is on the 5 nm grid and the site grid} -body {
             [expr {abs($sites - round($sites)) < 1e-6}]
     }
     set found
-} -result {c2wf_1 0 1 c2cv_1 0 1}
+} -result {c2wf_1 0 1 c2cv_1 0 1 c2asp_1 0 1}
 
 test place-1.2 {the built cells keep the widths of their committed LEF} -body {
     set found {}
@@ -85,7 +85,7 @@ test place-1.2 {the built cells keep the widths of their committed LEF} -body {
         lappend found $cell [dict get [skelc::place::layout $function $drive] width]
     }
     set found
-} -result {c2wf_1 3.36 c2cv_1 4.32}
+} -result {c2wf_1 3.36 c2cv_1 4.32 c2asp_1 3.84}
 
 test place-1.3 {no placer proc is named after a function} -body {
     set named {}
@@ -219,6 +219,42 @@ test place-2.18 {a pin with no room on the flow's grid keeps its first landing} 
     }]
     list [skelc::lef::points $rects 480 420] [skelc::lef::points $rects 420 480]
 } -result {{{1440 1260}} {}}
+
+# ----------------------------------------------------------------------
+# final spacing check on written shapes
+# ----------------------------------------------------------------------
+proc spacing_of {layer items} {
+    set skelc::place::state [dict create metal {} poly {}]
+    dict set skelc::place::state $layer $items
+    catch {skelc::place::check_spacing t 4.8} message
+    set message
+}
+
+test place-4.1 {two pads of one net 5 nm short of Gat.b leave a notch} -body {
+    spacing_of poly {{A 0.32 1.79 0.62 2.09} {A 0.795 1.79 1.095 2.09}}
+} -result {skelc: t placement: poly of A at 0.32 1.79 0.62 2.09 and 0.795 1.79 1.095 2.09 leaves a notch narrower than 0.18 um}
+
+test place-4.2 {the same pads at Gat.b pass} -body {
+    spacing_of poly {{A 0.32 1.79 0.62 2.09} {A 0.80 1.79 1.10 2.09}}
+} -result {}
+
+test place-4.3 {a third shape of the net that fills the notch passes} -body {
+    spacing_of poly {{A 0.32 1.79 0.62 2.09} {A 0.795 1.79 1.095 2.09} {A 0.5 1.79 0.9 2.09}}
+} -result {}
+
+test place-4.4 {pads of two nets 5 nm short of Gat.b are refused, in either order} -body {
+    list [spacing_of poly {{A 0.32 1.79 0.62 2.09} {B 0.795 1.79 1.095 2.09}}] \
+        [spacing_of poly {{B 0.795 1.79 1.095 2.09} {A 0.32 1.79 0.62 2.09}}]
+} -result {{skelc: t placement: poly of A at 0.32 1.79 0.62 2.09 and of B at 0.795 1.79 1.095 2.09 overlap or are closer than 0.18 um} {skelc: t placement: poly of B at 0.795 1.79 1.095 2.09 and of A at 0.32 1.79 0.62 2.09 overlap or are closer than 0.18 um}}
+
+test place-4.5 {Metal1 beside a rail keeps M1.e over a long run} -body {
+    list [spacing_of metal {{VSS 0 -0.22 4.8 0.22} {Y 0.5 0.42 2.0 0.58}}] \
+        [spacing_of metal {{VSS 0 -0.22 4.8 0.22} {Y 0.5 0.44 2.0 0.60}}]
+} -result {{skelc: t placement: metal of VSS at 0.0 -0.22 4.8 0.22 and of Y at 0.5 0.42 2.0 0.58 overlap or are closer than 0.22 um} {}}
+
+test place-4.6 {signal metal closer than half M1.b to a cell side is refused} -body {
+    spacing_of metal {{Y 0.085 1.0 0.245 2.0}}
+} -result {skelc: t placement: metal of Y at x 0.085 to 0.245 comes closer than 0.09 um to a cell side}
 
 # ----------------------------------------------------------------------
 # fingers and stacks, drawn and extracted in Magic

@@ -22,35 +22,43 @@ are built.
 |---|---|---|---|---|---|
 | c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
 | c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
+| c2asp_1 | C-element with positive asymmetry on B, Weak-Feedback | A B Z | 8 | 3.84 x 3.78 | 14.52 |
 
-The areas are the figures `c2wf_1.area_um2` and `c2cv_1.area_um2` of
-`signoff run signoff/skelc.toml` of 2026-12-22. The kit-built C-element of sg13g2_nand2_1, sg13g2_o21ai_1 and
-sg13g2_nand2_1 takes 23.6 um2 (1.92, 2.40 and 1.92 um wide, from the kit's
-LEF), so c2wf_1 takes 54 % and c2cv_1 69 % of its area.
+The areas are the figures `CELL.area_um2` of `signoff run
+signoff/skelc.toml` of 2026-12-23. The kit-built C-element of
+sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 takes 23.6 um2 (1.92,
+2.40 and 1.92 um wide, from the kit's LEF), so c2wf_1 takes 54 %,
+c2cv_1 69 % and c2asp_1 62 % of its area.
 
-Both cells hold two series input stacks on the storage node Y and an
-output inverter with the sizes of sg13g2_inv_1. c2wf_1 has an always-on
-keeper, a long PMOS and two minimum-length NMOS in series. In c2cv_1 the
-keeper PMOS and NMOS on Y are gated by Z and reach their rails through
-two devices in parallel gated by A and B, so the half of the keeper that
-opposes the input stacks is off once the inputs agree. The device sizes
-are those of the circuit table. The keepers were sized by the keeper
+c2wf_1 and c2cv_1 hold two series input stacks on the storage node Y,
+and every cell has an output inverter with the sizes of sg13g2_inv_1.
+c2wf_1 has an always-on keeper, a long PMOS and two minimum-length NMOS
+in series. In c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and
+reach their rails through two devices in parallel gated by A and B, so
+the half of the keeper that opposes the input stacks is off once the
+inputs agree. c2asp_1 has no PMOS on B, so B takes part in the rising
+output only, and Z falls as soon as A is 0. Its keeper has the form of
+c2wf_1's, with a wider NMOS against the single input PMOS and a narrow,
+long PMOS that keeps the threshold of B inside its window. The device
+sizes are those of the circuit table. The keepers were sized by the keeper
 sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
-VDD on every input that causes both output edges, at tt and ss and at
-1.2, 1.0 and 0.8 V. The bench ramps the measured input slowly enough
+VDD on every input that causes both output edges, and a threshold
+between 20 % and 80 % of VDD on an input that causes one edge, at tt and
+ss and at 1.2, 1.0 and 0.8 V. The bench ramps the measured input slowly enough
 that doubling the ramp moves no threshold by 2 mV or more (the document
 "Design review", row C1, gives the ramp). The following table gives the
-least gap that the benches vt_c2wf_1 and vt_c2cv_1 measured on the
-extracted netlists in `signoff run signoff/skelc.toml --only spec` of
-2026-12-22.
+least gap and the range of the one-edge thresholds that the benches
+vt_c2wf_1, vt_c2cv_1 and vt_c2asp_1 measured on the extracted netlists
+in `signoff run signoff/skelc.toml` of 2026-12-23.
 
-| cell | least gap (% of VDD) | where |
-|---|---|---|
-| c2wf_1 | 23.47 | ss, 1.2 V |
-| c2cv_1 | 8.02 | ss, 1.2 V |
+| cell | least gap (% of VDD) | where | one-edge threshold (% of VDD) |
+|---|---|---|---|
+| c2wf_1 | 23.47 | ss, 1.2 V | |
+| c2cv_1 | 8.02 | ss, 1.2 V | |
+| c2asp_1 | 19.14 | ss, 1.2 V | B rising, 41.88 (ss, 1.2 V) to 58.99 (tt, 0.8 V) |
 
 The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
@@ -77,7 +85,7 @@ wire, two wires on one track, a row too tall for the well and anything
 that leaves no room. It widens every signal pin over a Via1 landing on
 the track grid (section 3).
 
-The other ten cells (c2asp_1, c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
+The other nine cells (c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
 c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
 `signoff/skelc.toml` and not drawn yet. Each has its rows in
 `signoff/pending`.
@@ -212,6 +220,8 @@ corners.
 | c2wf_1 at ss | 11.6 s | 19.7 s |
 | c2cv_1 at tt | 13.7 s | 22.5 s |
 | c2cv_1 at ss | 16.7 s | 28.2 s |
+| c2asp_1 at tt | 11.0 s | 18.2 s |
+| c2asp_1 at ss | 11.9 s | 20.1 s |
 | budget for one cell at one corner | | 35 s |
 
 Every built cell and corner is within its share. On 2026-12-22 the

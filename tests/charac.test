@@ -266,14 +266,19 @@ proc asp_decks {} {
             lappend held [regexp -all -line {^xdut\d+ } $text]
             continue
         }
-        if {![regexp {^\* skelc arc deck: c2asp_1 (\w+) (up|down), slew} $text -> input direction]} {
+        if {![regexp {^\* skelc arc deck: c2asp_1, load} $text]} {
             lappend arcs "unread deck $deck"
             continue
         }
-        set side [expr {$input eq "A" ? "B" : "A"}]
-        set net [string tolower $side]
-        regexp -line "^v$net $net 0 pwl\\((.*)\\)$" $text -> wave
-        lappend arcs "$input $direction $side=[expr {round([lindex $wave end] / 1.2)}]"
+        # one copy for each arc and side state, one transient for each slew
+        set copies [regexp -all -inline -line {^\* copy \d+: (\w+) (up|down) from A=(\d) B=(\d) and Z=\d$} $text]
+        if {![llength $copies]} {
+            lappend arcs "deck without copies $deck"
+        }
+        foreach {line input direction a b} $copies {
+            set side [expr {$input eq "A" ? "B=$b" : "A=$a"}]
+            lappend arcs "$input $direction $side [regexp -all -line {^tran } $text]"
+        }
     }
     set counts [dict create]
     foreach arc [lsort $arcs] {
@@ -282,9 +287,9 @@ proc asp_decks {} {
     list $code [string match "*ngspice exited with an error*" $message] $counts $held
 }
 
-test charac-6.1 {c2asp_1 is characterised on its real arcs, in every enabling side state} -body {
+test charac-6.5 {c2asp_1 is characterised on its real arcs, in every enabling side state} -body {
     asp_decks
-} -result {1 1 {{A down B=0} 7 {A down B=1} 7 {A up B=1} 7 {B up A=1} 7} 5}
+} -result {1 1 {{A down B=0 7} 7 {A down B=1 7} 7 {A up B=1 7} 7 {B up A=1 7} 7} 5}
 
 # ----------------------------------------------------------------------
 # second simulation: sg13g2_inv_1 against the kit's Liberty
@@ -568,8 +573,8 @@ test charac-9.1 {the script refuses a corner the specification does not list} -b
 } -result {1 {skelc: the specification has no corner 'ff', only tt, ss}}
 
 test charac-9.2 {the script refuses a cell with no circuit} -body {
-    lassign [run [info nameofexecutable] $charac_script c2asp_1 tt] code out
-    list $code [string match "skelc: cell 'c2asp_1' has no circuit yet*" $out]
+    lassign [run [info nameofexecutable] $charac_script c2wfr_1 tt] code out
+    list $code [string match "skelc: cell 'c2wfr_1' has no circuit yet*" $out]
 } -result {1 1}
 
 test charac-9.3 {the script refuses a missing corner} -body {

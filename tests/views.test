@@ -144,7 +144,7 @@ test views-3.1 {OpenSTA knows the direction of every pin of both libraries} -bod
         lappend found $code [dict size $pins] $unread $unknown
     }
     set found
-} -result {0 8 0 {} 0 8 0 {}}
+} -result [lrepeat 2 0 [expr {4 * [llength [skelc::circuits::built_cells]]}] 0 {}]
 
 test views-3.2 {OpenSTA gives IQ no direction where it is undeclared} -body {
     lassign [pin_directions $function_iq] code pins unread

@@ -165,6 +165,20 @@ proc choose {structure k5 kmax {kwin ""}} {
 # ----------------------------------------------------------------------
 # document
 # ----------------------------------------------------------------------
+# rows of corner, supply and TEXT of each scale, for every sweep point
+proc point_table {zone scales text} {
+    set table {}
+    dict for {point by_k} [dict get $zone points] {
+        lassign $point corner vdd
+        set row [list $corner $vdd]
+        foreach k $scales {
+            lappend row [$text [dict get $by_k $k]]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
 proc gap_text {entry} {
     lassign $entry gap status
     if {$status ne "ok"} { return "stop" }
@@ -365,30 +379,12 @@ proc write_doc {cells} {
             foreach k $scales {
                 lappend header k=$k
             }
-            set table {}
-            dict for {point by_k} [dict get $zone points] {
-                lassign $point corner vdd
-                set row [list $corner $vdd]
-                foreach k $scales {
-                    lappend row [gap_text [dict get $by_k $k]]
-                }
-                lappend table $row
-            }
-            lappend out {*}[csv_table $header $table]
+            lappend out {*}[csv_table $header [point_table $zone $scales gap_text]]
             if {[llength $singles]} {
                 lappend out "The following table gives the threshold of [join $singles { and }], which"
                 lappend out "causes one edge, in % of VDD against the same scale."
                 lappend out ""
-                set table {}
-                dict for {point by_k} [dict get $zone points] {
-                    lassign $point corner vdd
-                    set row [list $corner $vdd]
-                    foreach k $scales {
-                        lappend row [single_text [dict get $by_k $k]]
-                    }
-                    lappend table $row
-                }
-                lappend out {*}[csv_table $header $table]
+                lappend out {*}[csv_table $header [point_table $zone $scales single_text]]
             }
             lassign [choose $structure [dict get $zone k5] [dict get $zone kmax] \
                 [dict get $zone kwin]] k reason

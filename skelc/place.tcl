@@ -693,6 +693,21 @@ proc skelc::place::union_spans {a b} {
 # ----------------------------------------------------------------------
 # contacts and wires
 # ----------------------------------------------------------------------
+# row and column of every contacted diffusion, as a flat list
+proc skelc::place::contacted_nodes {} {
+    variable state
+    set found {}
+    for {set c 0} {$c < [dict get $state columns]} {incr c} {
+        foreach row {p n} {
+            set entry [dict get $state cell $row $c]
+            if {[dict get $entry kind] eq "node" && [dict get $entry contact]} {
+                lappend found $row $c
+            }
+        }
+    }
+    return $found
+}
+
 proc skelc::place::add_metal {net box} {
     variable state
     dict lappend state metal [list $net {*}$box]
@@ -757,51 +772,46 @@ proc skelc::place::draw_straps {cell} {
     add_metal VSS [list -1e3 -$rail 1e3 $rail]
     add_metal VDD [list -1e3 [expr {$height - $rail}] 1e3 [expr {$height + $rail}]]
 
-    for {set c 0} {$c < [dict get $state columns]} {incr c} {
-        foreach row {p n} {
-            set entry [dict get $state cell $row $c]
-            if {[dict get $entry kind] ne "node" || ![dict get $entry contact]} {
-                continue
+    foreach {row c} [contacted_nodes] {
+        set entry [dict get $state cell $row $c]
+        set net [dict get $entry token]
+        lassign [dict get $entry cut] x1 x2
+        set box [activ_box $row $x1 $x2 [dict get $entry height]]
+        set strip_bottom [expr {[lindex $box 1] + $enclosure}]
+        set strip_top [expr {[lindex $box 3] - $enclosure}]
+        if {$net eq "VDD" || $net eq "VSS"} {
+            if {($net eq "VDD") != ($row eq "p")} {
+                refuse $cell "$net diffusion in column [expr {$c + 1}] of the [row_name $row] row"
             }
-            set net [dict get $entry token]
-            lassign [dict get $entry cut] x1 x2
-            set box [activ_box $row $x1 $x2 [dict get $entry height]]
-            set strip_bottom [expr {[lindex $box 1] + $enclosure}]
-            set strip_top [expr {[lindex $box 3] - $enclosure}]
-            if {$net eq "VDD" || $net eq "VSS"} {
-                if {($net eq "VDD") != ($row eq "p")} {
-                    refuse $cell "$net diffusion in column [expr {$c + 1}] of the [row_name $row] row"
-                }
-                set targets [expr {$net eq "VDD" ? $height - $rail : $rail}]
-            } else {
-                set targets [wire_levels $net $c]
-                if {$targets eq ""} {
-                    refuse $cell "net $net has no metal wire over column [expr {$c + 1}]"
-                }
+            set targets [expr {$net eq "VDD" ? $height - $rail : $rail}]
+        } else {
+            set targets [wire_levels $net $c]
+            if {$targets eq ""} {
+                refuse $cell "net $net has no metal wire over column [expr {$c + 1}]"
             }
-            # the contact starts as one cut at the end nearest its goal
-            set goal [expr {$row eq "p" ? [tcl::mathfunc::min {*}$targets] : [tcl::mathfunc::max {*}$targets]}]
-            if {$goal <= $strip_bottom + $cut} {
-                set seed [list $strip_bottom [expr {$strip_bottom + $cut}]]
-            } elseif {$goal >= $strip_top - $cut} {
-                set seed [list [expr {$strip_top - $cut}] $strip_top]
-            } else {
-                set seed [list [expr {$goal - $half}] [expr {$goal + $half}]]
-            }
-            if {$strip_top - $strip_bottom < $cut - 1e-9} {
-                refuse $cell "no room for the contact of $net in column [expr {$c + 1}] of the [row_name $row] row"
-            }
-            dict set state cell $row $c strip [list $strip_bottom $strip_top]
-            dict set state cell $row $c seed $seed
-            dict set state cell $row $c goal $goal
-            set low [expr {min([lindex $seed 0] - $end_cap, $goal)}]
-            set high [expr {max([lindex $seed 1] + $end_cap, $goal)}]
-            foreach target $targets {
-                set low [expr {min($low, $target - $half)}]
-                set high [expr {max($high, $target + $half)}]
-            }
-            add_metal $net [list $x1 $low $x2 $high]
         }
+        # the contact starts as one cut at the end nearest its goal
+        set goal [expr {$row eq "p" ? [tcl::mathfunc::min {*}$targets] : [tcl::mathfunc::max {*}$targets]}]
+        if {$goal <= $strip_bottom + $cut} {
+            set seed [list $strip_bottom [expr {$strip_bottom + $cut}]]
+        } elseif {$goal >= $strip_top - $cut} {
+            set seed [list [expr {$strip_top - $cut}] $strip_top]
+        } else {
+            set seed [list [expr {$goal - $half}] [expr {$goal + $half}]]
+        }
+        if {$strip_top - $strip_bottom < $cut - 1e-9} {
+            refuse $cell "no room for the contact of $net in column [expr {$c + 1}] of the [row_name $row] row"
+        }
+        dict set state cell $row $c strip [list $strip_bottom $strip_top]
+        dict set state cell $row $c seed $seed
+        dict set state cell $row $c goal $goal
+        set low [expr {min([lindex $seed 0] - $end_cap, $goal)}]
+        set high [expr {max([lindex $seed 1] + $end_cap, $goal)}]
+        foreach target $targets {
+            set low [expr {min($low, $target - $half)}]
+            set high [expr {max($high, $target + $half)}]
+        }
+        add_metal $net [list $x1 $low $x2 $high]
     }
 }
 
@@ -1132,40 +1142,35 @@ proc skelc::place::draw_contacts {cell} {
     variable state
     set end_cap [rule metal1_end_cap]
     set layers {p pdc n ndc}
-    for {set c 0} {$c < [dict get $state columns]} {incr c} {
-        foreach row {p n} {
-            set entry [dict get $state cell $row $c]
-            if {[dict get $entry kind] ne "node" || ![dict get $entry contact]} {
+    foreach {row c} [contacted_nodes] {
+        set entry [dict get $state cell $row $c]
+        set net [dict get $entry token]
+        lassign [dict get $entry cut] x1 x2
+        lassign [dict get $entry strip] bottom top
+        lassign [dict get $entry seed] seed_bottom seed_top
+        set goal [dict get $entry goal]
+        set space [rule metal1_space]
+        foreach item [dict get $state metal] {
+            lassign $item other ox1 oy1 ox2 oy2
+            if {$other eq $net || [distance [list $ox1 0 $ox2 0] [list $x1 0 $x2 0]] >= $space - 1e-9} {
                 continue
             }
-            set net [dict get $entry token]
-            lassign [dict get $entry cut] x1 x2
-            lassign [dict get $entry strip] bottom top
-            lassign [dict get $entry seed] seed_bottom seed_top
-            set goal [dict get $entry goal]
-            set space [rule metal1_space]
-            foreach item [dict get $state metal] {
-                lassign $item other ox1 oy1 ox2 oy2
-                if {$other eq $net || [distance [list $ox1 0 $ox2 0] [list $x1 0 $x2 0]] >= $space - 1e-9} {
-                    continue
-                }
-                if {$oy2 <= $seed_bottom + 1e-9} {
-                    set bottom [expr {max($bottom, $oy2 + $space + $end_cap)}]
-                } elseif {$oy1 >= $seed_top - 1e-9} {
-                    set top [expr {min($top, $oy1 - $space - $end_cap)}]
-                } else {
-                    refuse $cell "the contact of $net in column [expr {$c + 1}] of the [row_name $row] row lies under [lindex $item 0]"
-                }
+            if {$oy2 <= $seed_bottom + 1e-9} {
+                set bottom [expr {max($bottom, $oy2 + $space + $end_cap)}]
+            } elseif {$oy1 >= $seed_top - 1e-9} {
+                set top [expr {min($top, $oy1 - $space - $end_cap)}]
+            } else {
+                refuse $cell "the contact of $net in column [expr {$c + 1}] of the [row_name $row] row lies under [lindex $item 0]"
             }
-            set bottom [snap $bottom]
-            set top [snap $top]
-            if {$top - $bottom < [rule cut_size] - 1e-9} {
-                refuse $cell "no room for the contact of $net in column [expr {$c + 1}] of the [row_name $row] row"
-            }
-            dict lappend state contacts [list [dict get $layers $row] $x1 $bottom $x2 $top]
-            set box [list $x1 [expr {min($bottom - $end_cap, $goal)}] $x2 [expr {max($top + $end_cap, $goal)}]]
-            add_metal $net $box
         }
+        set bottom [snap $bottom]
+        set top [snap $top]
+        if {$top - $bottom < [rule cut_size] - 1e-9} {
+            refuse $cell "no room for the contact of $net in column [expr {$c + 1}] of the [row_name $row] row"
+        }
+        dict lappend state contacts [list [dict get $layers $row] $x1 $bottom $x2 $top]
+        set box [list $x1 [expr {min($bottom - $end_cap, $goal)}] $x2 [expr {max($top + $end_cap, $goal)}]]
+        add_metal $net $box
     }
 }
 

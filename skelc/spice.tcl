@@ -249,6 +249,8 @@ proc skelc::spice::log_problem {text {stops 0}} {
             continue
         }
         if {[regexp -nocase {^\s*error\y} $line] ||
+            [regexp -nocase {^\s*fatal error\y} $line] ||
+            [regexp -nocase {simulation\(s\) aborted} $line] ||
             [string match "*no simulations run*" $line] ||
             [string match "*simulation interrupted*" $line] ||
             [string match "*Timestep too small*" $line]} {

@@ -245,6 +245,12 @@ test threshold-4.3 {an ngspice log with an error voids the run} -body {
     skelc::spice::log_problem $text
 } -result {Error on line 4 or its substitute:}
 
+test threshold-4.10 {a fatal error or an aborted simulation on its own voids the run} -body {
+    list [skelc::spice::log_problem "Circuit: deck\nFatal error: unknown model sg13_xx\nngspice-45 done"] \
+        [skelc::spice::log_problem "Circuit: deck\ntran simulation(s) aborted\nngspice-45 done"] \
+        [skelc::spice::log_problem "Circuit: deck\nngspice-45 done"]
+} -result {{Fatal error: unknown model sg13_xx} {tran simulation(s) aborted} {}}
+
 test threshold-4.4 {a missing netlist fails} -body {
     catch {c2wf {1.2} netlist [file join $tmp none.spice]} message
     set message

@@ -1,4 +1,7 @@
 #!/bin/sh
+# ----------------------------------------------------------------------
+# fake_ngspice.sh    stand-in ngspice for the runner tests
+# ----------------------------------------------------------------------
 # Stands in for ngspice in the runner tests: a deck that asks for Gear
 # steps ends with a collapsed time step, any other deck succeeds.
 if grep -q 'method=gear' "$2"; then

@@ -33,6 +33,7 @@ if {[catch {
     set runs [skelc::threshold::run_cell cell $cell \
         behaviour [dict get $skelc::threshold::behaviours $function] \
         inputs $inputs output [dict get $info output] \
+        asserting [skelc::circuits::asserting $function] \
         netlist $netlist header $header vdd_list [list $vdd] \
         folder [file join $folder runs]]
 
@@ -44,6 +45,17 @@ if {[catch {
     foreach name {gap_pct single_min_pct single_max_pct} {
         if {[dict exists $figures $name]} {
             puts [format "%s = %.3f" $name [dict get $figures $name]]
+        }
+    }
+
+    # the release of a reset or set pin is reported, not judged
+    if {[dict exists $figures release_failed]} {
+        if {[dict get $figures release_failed]} {
+            puts "vt: release: some release edge did not switch the cell"
+        }
+        if {[dict exists $figures release_min_pct]} {
+            puts [format "vt: release: threshold %.3f to %.3f %% of VDD" \
+                [dict get $figures release_min_pct] [dict get $figures release_max_pct]]
         }
     }
 } message]} {

@@ -54,6 +54,7 @@ proc sweep_cell {cell} {
             foreach corner $corners {
                 set runs [skelc::threshold::run_cell cell $cell behaviour $behaviour \
                     inputs [dict get $info inputs] output [dict get $info output] \
+                    asserting [skelc::circuits::asserting $function] \
                     netlist $netlist header [skelc::spice::header $corner] \
                     vdd_list $supplies folder [file join $folder runs]]
                 foreach run $runs {

@@ -175,6 +175,57 @@ dict set skelc::circuits::functions c2asp {
     }
 }
 
+# ----------------------------------------------------------------------
+# c2wfr: symmetric Weak-Feedback with reset
+# ----------------------------------------------------------------------
+# RESET_B is active low and dominant. The reset PMOS pulls Y to VDD and
+# the series NMOS at the foot of the input stack opens it, so Z falls
+# when RESET_B falls, and rises on its release only where A and B are 1.
+dict set skelc::circuits::functions c2wfr {
+    inputs     {A B RESET_B}
+    output     Z
+    asserting  {RESET_B down}
+    devices {
+        MPA   pmos  p1  A        VDD  input_p
+        MPB   pmos  Y   B        p1   input_p
+        MPR   pmos  Y   RESET_B  VDD  reset_p
+        MNB   nmos  Y   B        n1   input_n
+        MNA   nmos  n1  A        n2   input_n
+        MNR   nmos  n2  RESET_B  VSS  reset_n
+        MPK   pmos  Y   Z        VDD  keeper_p
+        MNK1  nmos  Y   Z        nk   keeper_n
+        MNK2  nmos  nk  Z        VSS  keeper_n
+        MPO   pmos  Z   Y        VDD  output_p
+        MNO   nmos  Z   Y        VSS  output_n
+    }
+    sizes {
+        1 {
+            input_p   0.84
+            input_n   0.64
+            reset_p   0.42
+            reset_n   0.64
+            keeper_p  {0.42 0.44}
+            keeper_n  {0.21 0.13}
+            output_p  1.12
+            output_n  0.74
+        }
+    }
+    placement {
+        1 {
+            pmos   {Y    MPR  VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
+            nmos   {VSS  MNR  n2   MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
+            metal  {
+                RESET_B  1.46   2   2
+                A        1.46   4   4
+                B        1.46   6   6
+                Y        1.85   1  12
+                Z        1.46   8  13
+            }
+            stretch {3 0.04}
+        }
+    }
+}
+
 proc skelc::circuits::known {function} {
     variable planned
     expr {$function in $planned}
@@ -221,6 +272,15 @@ proc skelc::circuits::placement {function drive} {
         error "skelc: function '$function' has no placement for drive $drive"
     }
     dict get $info placement $drive
+}
+
+# the asserting edge of each pin that has one, as a dict PIN DIRECTION
+proc skelc::circuits::asserting {function} {
+    set info [info_of $function]
+    if {[dict exists $info asserting]} {
+        return [dict get $info asserting]
+    }
+    return {}
 }
 
 proc skelc::circuits::cell_name {function drive stack} {

@@ -1314,66 +1314,127 @@ proc skelc::place::join_level {row first other_row other_first} {
 # as most of the kit's own pins do, and the LEF test reports it.
 proc skelc::place::draw_pins {cell ports width} {
     variable state
-    variable landing
     variable track_grids
-    lassign $landing cut side end
-    set long [expr {$cut / 2.0 + $end}]
-    set short [expr {$cut / 2.0 + $side}]
-    set height [dict get $skelc::template::row row_height]
-    set margin [expr {[rule metal1_space] / 2.0}]
+    variable contact_tries
+    lassign $track_grids first_grid first_pitches second_grid second_pitches
+
+    # first grid: every pin lands, chosen together, backing up as the
+    # gate contacts do
+    set choices {}
     foreach pin $ports {
-        foreach {grid pitches} $track_grids {
-            lassign $pitches pitch_x pitch_y
-            set own {}
-            foreach item [dict get $state metal] {
-                if {[lindex $item 0] eq $pin} {
-                    lappend own [lrange $item 1 end]
-                }
-            }
-            if {$own eq ""} {
-                refuse $cell "pin $pin has no metal"
-            }
-            set best ""
-            for {set n 1} {$n * $pitch_x < $width} {incr n} {
-                for {set m 1} {$m * $pitch_y < $height} {incr m} {
-                    set x [expr {$n * $pitch_x}]
-                    set y [expr {$m * $pitch_y}]
-                    foreach half [list [list $long $short] [list $short $long]] {
-                        lassign $half hx hy
-                        set box [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
-                        if {[lindex $box 0] < $margin - 1e-9 || [lindex $box 2] > $width - $margin + 1e-9} {
-                            continue
-                        }
-                        foreach piece $own {
-                            set pad [bridge $box $piece]
-                            set area [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
-                            if {$best ne "" && $area >= $best_area - 1e-9} {
-                                continue
-                            }
-                            if {[clash metal $pin $pad] ne "" || [clash metal $pin $box] ne ""
-                                    || [notch $pin $pad] || (![inside $box $pad] && [notch $pin $box])} {
-                                continue
-                            }
-                            set best [list $pad $box]
-                            set best_area $area
+        set candidates [landing_candidates $cell $pin $width $first_pitches]
+        if {$candidates eq ""} {
+            refuse $cell "pin $pin has no room for a Via1 landing on the $first_grid track grid"
+        }
+        lappend choices $candidates
+    }
+    set count [llength $ports]
+    set pick [lrepeat $count -1]
+    set depth 0
+    set tries 0
+    while {$depth >= 0 && $depth < $count} {
+        if {[incr tries] > $contact_tries} {
+            refuse $cell "no arrangement of the pin landings within $contact_tries tries"
+        }
+        set candidates [lindex $choices $depth]
+        set next -1
+        for {set k [expr {[lindex $pick $depth] + 1}]} {$k < [llength $candidates]} {incr k} {
+            lassign [lindex $candidates $k] pad box
+            set fits 1
+            for {set d 0} {$d < $depth && $fits} {incr d} {
+                lassign [lindex $choices $d [lindex $pick $d]] other_pad other_box
+                foreach mine [list $pad $box] {
+                    foreach theirs [list $other_pad $other_box] {
+                        if {[distance $mine $theirs] < [metal_space $mine $theirs] - 1e-9} {
+                            set fits 0
                         }
                     }
                 }
             }
-            if {$best eq "" && $grid eq [lindex $track_grids 0]} {
-                refuse $cell "pin $pin has no room for a Via1 landing on the $grid track grid"
+            if {$fits} {
+                set next $k
+                break
             }
-            if {$best eq ""} {
-                continue
-            }
-            lassign $best pad box
+        }
+        lset pick $depth $next
+        if {$next < 0} {
+            incr depth -1
+        } else {
+            incr depth
+        }
+    }
+    if {$depth < 0} {
+        refuse $cell "pins [join $ports {, }] have no Via1 landings on the $first_grid track grid that keep clear of each other"
+    }
+    foreach pin $ports candidates $choices choice $pick {
+        lassign [lindex $candidates $choice] pad box
+        add_metal $pin $pad
+        add_metal $pin $box
+        dict lappend state labels [list $pin {*}$box]
+    }
+
+    # second grid, pin by pin where there is room
+    foreach pin $ports {
+        set candidates [landing_candidates $cell $pin $width $second_pitches]
+        if {$candidates ne ""} {
+            lassign [lindex $candidates 0] pad box
             add_metal $pin $pad
             add_metal $pin $box
-            if {$grid eq [lindex $track_grids 0]} {
-                dict lappend state labels [list $pin {*}$box]
+        }
+    }
+}
+
+# Landings of PIN on the grid of PITCHES {x y}, each as {pad box}: the
+# box of the landing and the metal that joins it to the pin, clear of
+# every other net drawn so far, smallest pad first.
+proc skelc::place::landing_candidates {cell pin width pitches} {
+    variable state
+    variable landing
+    lassign $landing cut side end
+    lassign $pitches pitch_x pitch_y
+    set long [expr {$cut / 2.0 + $end}]
+    set short [expr {$cut / 2.0 + $side}]
+    set height [dict get $skelc::template::row row_height]
+    set margin [expr {[rule metal1_space] / 2.0}]
+    set own {}
+    foreach item [dict get $state metal] {
+        if {[lindex $item 0] eq $pin} {
+            lappend own [lrange $item 1 end]
+        }
+    }
+    if {$own eq ""} {
+        refuse $cell "pin $pin has no metal"
+    }
+    set found {}
+    for {set n 1} {$n * $pitch_x < $width} {incr n} {
+        for {set m 1} {$m * $pitch_y < $height} {incr m} {
+            set x [expr {$n * $pitch_x}]
+            set y [expr {$m * $pitch_y}]
+            foreach half [list [list $long $short] [list $short $long]] {
+                lassign $half hx hy
+                set box [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
+                if {[lindex $box 0] < $margin - 1e-9 || [lindex $box 2] > $width - $margin + 1e-9} {
+                    continue
+                }
+                set best ""
+                foreach piece $own {
+                    set pad [bridge $box $piece]
+                    if {[clash metal $pin $pad] ne "" || [clash metal $pin $box] ne ""
+                            || [notch $pin $pad] || (![inside $box $pad] && [notch $pin $box])} {
+                        continue
+                    }
+                    set area [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
+                    if {$best eq "" || $area < [lindex $best 0] - 1e-9} {
+                        set best [list $area $pad $box]
+                    }
+                }
+                if {$best ne ""} {
+                    lappend found $best
+                }
             }
         }
     }
+    lmap item [lsort -real -index 0 $found] {lrange $item 1 2}
 }
 
 # whether BOX leaves a gap narrower than M1.b to metal of its own net
@@ -1397,12 +1458,17 @@ proc skelc::place::inside {box outer} {
     expr {$x1 >= $ox1 - 1e-9 && $y1 >= $oy1 - 1e-9 && $x2 <= $ox2 + 1e-9 && $y2 <= $oy2 + 1e-9}
 }
 
-# the box that joins a landing to a piece of the pin's metal, straight
-# across where they face each other over a wire's width
+# the box that joins a landing to a piece of the pin's metal: the landing
+# itself where they overlap, else straight across where they face each
+# other over a wire's width
 proc skelc::place::bridge {box piece} {
     lassign $box bx1 by1 bx2 by2
     lassign $piece px1 py1 px2 py2
     set width [rule cut_size]
+    # a landing that overlaps the piece needs nothing more
+    if {min($bx2, $px2) - max($bx1, $px1) > 1e-9 && min($by2, $py2) - max($by1, $py1) > 1e-9} {
+        return $box
+    }
     if {min($by2, $py2) - max($by1, $py1) >= $width - 1e-9} {
         return [list [expr {min($bx1, $px1)}] [expr {max($by1, $py1)}] [expr {max($bx2, $px2)}] [expr {min($by2, $py2)}]]
     }
@@ -1555,9 +1621,9 @@ proc skelc::place::plan {cell entry devices placement} {
     gate_cores
     draw_straps $cell
     draw_wires $cell
+    draw_pins $cell $ports $width
     draw_contacts $cell
     draw_gates $cell
-    draw_pins $cell $ports $width
     check_spacing $cell $width
 
     # shapes for Magic

@@ -303,16 +303,22 @@ proc skelc::thresholds {args} {
     set runs [skelc::threshold::run_cell cell $cell \
         behaviour [dict get $skelc::threshold::behaviours $function] \
         inputs $inputs output [dict get $info output] \
+        asserting [skelc::circuits::asserting $function] \
         netlist $netlist header $header vdd_list $supplies \
         folder [file join $root build runs thresholds $cell $corner]]
 
+    # a release is the threshold of a reset or set pin's other edge
     puts "$cell thresholds at $corner"
-    puts [format "%-8s %-6s %6s %9s %9s %8s" corner input vdd VTL VTH gap]
+    puts [format "%-8s %-8s %6s %9s %9s %8s %9s" corner input vdd VTL VTH gap release]
     foreach run $runs {
         dict for {input data} [dict get $run figures inputs] {
-            puts [format "%-8s %-6s %6.2f %9s %9s %8s" $corner $input [dict get $run vdd] \
+            set release "-"
+            if {[dict exists $data release]} {
+                set release [volts [lindex [dict get $data release] 0]]
+            }
+            puts [format "%-8s %-8s %6.2f %9s %9s %8s %9s" $corner $input [dict get $run vdd] \
                 [volts [dict get $data vtl]] [volts [dict get $data vth]] \
-                [percent [dict get $data gap_pct]]]
+                [percent [dict get $data gap_pct]] $release]
         }
         foreach result [dict get $run results] {
             if {[dict get $result status] ne "ok"} {

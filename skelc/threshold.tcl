@@ -103,8 +103,17 @@ proc skelc::threshold::vectors {count {levels {0 1}}} {
 # measurement plan
 # ----------------------------------------------------------------------
 # One row per measurement: input, direction (up or down), stored Z, the
-# starting levels of every input and the enabling levels they move to.
-proc skelc::threshold::plan {behaviour inputs} {
+# starting levels of every input, the enabling levels they move to, and
+# the role of the edge. ASSERTING names the asserting direction of a
+# reset or set pin (RESET_B down). Its edges in that direction are the
+# asserting ones and its other edges the release, and every other
+# input's edges are measured.
+proc skelc::threshold::plan {behaviour inputs {asserting {}}} {
+    dict for {pin direction} $asserting {
+        if {$pin ni $inputs || $direction ni {up down}} {
+            error "skelc: asserting edge '$pin $direction' is not an input and up or down"
+        }
+    }
     set rows {}
     foreach input $inputs {
         set index [lsearch -exact $inputs $input]
@@ -119,8 +128,12 @@ proc skelc::threshold::plan {behaviour inputs} {
                     set after [lreplace $vector $index $index $to]
                     if {[next_state $behaviour $inputs $vector $stored] != $stored} continue
                     if {[next_state $behaviour $inputs $after $stored] == $stored} continue
+                    set role measured
+                    if {[dict exists $asserting $input]} {
+                        set role [expr {[dict get $asserting $input] eq $direction ? "asserting" : "release"}]
+                    }
                     lappend rows [dict create input $input direction $direction \
-                        stored $stored start $start enable $vector]
+                        stored $stored start $start enable $vector role $role]
                 }
             }
         }
@@ -290,12 +303,26 @@ proc skelc::threshold::measure {table row inputs output vdd ramp} {
 # single_min_pct and single_max_pct, in % of VDD. VTH is the lowest
 # threshold over the enabling states of the rising input and VTL the
 # highest of the falling one, so the gap is the least one.
+# The release edges of a reset or set pin are reported apart, in
+# release_min_pct and release_max_pct, and enter neither the gap nor the
+# one-edge figures.
 proc skelc::threshold::figures {results vdd} {
     variable no_threshold_pct
     set per_input [dict create]
+    set releases [dict create]
+    set release_failed 0
     foreach result $results {
         set input [dict get $result input]
         set direction [dict get $result direction]
+        if {[dict exists $result role] && [dict get $result role] eq "release"} {
+            if {[dict get $result status] ne "ok"} {
+                set release_failed 1
+                dict lappend releases $input ""
+            } else {
+                dict lappend releases $input [dict get $result threshold]
+            }
+            continue
+        }
         if {![dict exists $per_input $input]} {
             dict set per_input $input [dict create up {} down {} failed 0]
         }
@@ -353,6 +380,26 @@ proc skelc::threshold::figures {results vdd} {
             dict set figures single_max_pct [greatest $singles]
         }
     }
+
+    set released {}
+    dict for {input values} $releases {
+        set ok [ok_values $values]
+        if {![dict exists $table $input]} {
+            dict set table $input [dict create vth "" vtl "" gap_pct "" edges one]
+        }
+        dict set table $input release [list [least $ok] [greatest $ok]]
+        foreach value $ok {
+            lappend released [expr {100.0 * $value / $vdd}]
+        }
+    }
+    dict set figures inputs $table
+    if {[dict size $releases]} {
+        dict set figures release_failed $release_failed
+        if {[llength $released]} {
+            dict set figures release_min_pct [least $released]
+            dict set figures release_max_pct [greatest $released]
+        }
+    }
     return $figures
 }
 
@@ -392,20 +439,21 @@ proc skelc::threshold::greatest {values} {
 # and measured (the inputs to ramp, default all). Returns a list of
 # dicts per supply: vdd, ramp, results (one per plan row), figures.
 proc skelc::threshold::run_cell {args} {
-    set known {cell behaviour inputs output netlist header vdd_list folder ramp_scale measured}
+    set known {cell behaviour inputs output netlist header vdd_list folder ramp_scale measured asserting}
     foreach key [dict keys $args] {
         if {$key ni $known} {
             error "skelc: run_cell: unknown setting '$key', should be one of [join $known {, }]"
         }
     }
     set ramp_scale 1.0
+    set asserting {}
     dict with args {}
     if {![info exists measured]} {
         set measured $inputs
     }
     set ports [skelc::spice::subckt_ports $netlist $cell]
     set rows {}
-    foreach row [plan $behaviour $inputs] {
+    foreach row [plan $behaviour $inputs $asserting] {
         if {[dict get $row input] in $measured} {
             lappend rows $row
         }
@@ -447,6 +495,7 @@ proc skelc::threshold::run_cell {args} {
             dict set result direction [dict get $row direction]
             dict set result enable [dict get $row enable]
             dict set result stored [dict get $row stored]
+            dict set result role [dict get $row role]
             dict set result deck [file join [dict get $job folder] deck.sp]
             lappend results $result
         }

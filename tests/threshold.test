@@ -141,6 +141,40 @@ test threshold-1.3 {A of an asn cell rises in both states of B} -body {
     set out
 } -result {{A up 0 0} {A up 0 1} {A down 1 0} {B down 0 1}}
 
+test threshold-1.4 {RESET_B asserts from every state that holds Z at 1 and releases where A and B are 1} -body {
+    set out {}
+    foreach row [skelc::threshold::plan reset {A B RESET_B} {RESET_B down}] {
+        if {[dict get $row input] ne "RESET_B"} continue
+        lappend out "[dict get $row direction] [dict get $row stored] [dict get $row enable] [dict get $row role]"
+    }
+    set out
+} -result {{up 0 1 1 0 release} {down 1 0 1 1 asserting} {down 1 1 0 1 asserting} {down 1 1 1 1 asserting}}
+
+test threshold-1.5 {SET asserts from every state that holds Z at 0 and releases where A and B are 0} -body {
+    set out {}
+    foreach row [skelc::threshold::plan set {A B SET} {SET up}] {
+        if {[dict get $row input] ne "SET"} continue
+        lappend out "[dict get $row direction] [dict get $row stored] [dict get $row enable] [dict get $row role]"
+    }
+    set out
+} -result {{up 0 0 0 0 asserting} {up 0 0 1 0 asserting} {up 0 1 0 0 asserting} {down 1 0 0 1 release}}
+
+test threshold-1.6 {the data inputs of a reset cell are measured on both edges} -body {
+    lsort -unique [lmap row [skelc::threshold::plan reset {A B RESET_B} {RESET_B down}] {
+        if {[dict get $row input] eq "RESET_B"} continue
+        list [dict get $row input] [dict get $row direction] [dict get $row role]
+    }]
+} -result {{A down measured} {A up measured} {B down measured} {B up measured}}
+
+test threshold-1.7 {an asserting edge of no input, or of no direction, is refused} -body {
+    list [catch {skelc::threshold::plan reset {A B RESET_B} {CLEAR down}} one] $one \
+        [catch {skelc::threshold::plan reset {A B RESET_B} {RESET_B low}} two] $two
+} -result {1 {skelc: asserting edge 'CLEAR down' is not an input and up or down} 1 {skelc: asserting edge 'RESET_B low' is not an input and up or down}}
+
+test threshold-1.8 {c2wfr names RESET_B falling as its asserting edge} -body {
+    skelc::circuits::asserting c2wfr
+} -result {RESET_B down}
+
 # ----------------------------------------------------------------------
 # figures: least gap, in both orders
 # ----------------------------------------------------------------------
@@ -180,6 +214,31 @@ test threshold-2.4 {one-edge extremes, both orders} -body {
     list [format %.1f [dict get $one single_min_pct]] [format %.1f [dict get $one single_max_pct]] \
          [format %.1f [dict get $two single_min_pct]] [format %.1f [dict get $two single_max_pct]]
 } -result {25.0 75.0 25.0 75.0}
+
+proc role_result {input direction threshold role} {
+    dict create input $input direction $direction threshold $threshold status ok role $role
+}
+
+test threshold-2.6 {release edges stay out of the gap and the one-edge figures, both orders} -body {
+    set results [list [role_result A up 0.7 measured] [role_result A down 0.5 measured] \
+        [role_result RESET_B down 0.30 asserting] [role_result RESET_B down 0.42 asserting] \
+        [role_result RESET_B up 0.90 release] [role_result RESET_B up 0.66 release]]
+    set out {}
+    foreach order [list $results [lreverse $results]] {
+        set figures [skelc::threshold::figures $order 1.2]
+        lappend out [lmap name {gap_pct single_min_pct single_max_pct release_min_pct release_max_pct} {
+            format %.1f [dict get $figures $name]
+        }] [dict get $figures release_failed]
+    }
+    set out
+} -result {{16.7 25.0 35.0 55.0 75.0} 0 {16.7 25.0 35.0 55.0 75.0} 0}
+
+test threshold-2.7 {a release with no threshold is reported as failed} -body {
+    set figures [skelc::threshold::figures [list [role_result RESET_B down 0.30 asserting] \
+        [dict create input RESET_B direction up threshold "" status no_switch role release]] 1.2]
+    list [dict get $figures release_failed] [dict exists $figures release_min_pct] \
+        [format %.1f [dict get $figures single_min_pct]]
+} -result {1 0 25.0}
 
 test threshold-2.5 {a measurement that holds no threshold fails the gap} -body {
     set figures [skelc::threshold::figures [list \

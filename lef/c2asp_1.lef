@@ -14,11 +14,11 @@ MACRO c2asp_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 2.065 0.585 2.245 ;
-        RECT 0.315 2.020 0.585 2.065 ;
+        RECT 0.335 2.025 0.625 2.205 ;
+        RECT 0.275 2.020 0.625 2.025 ;
         RECT 0.910 2.020 1.070 2.070 ;
-        RECT 0.315 1.860 1.070 2.020 ;
-        RECT 0.315 1.775 0.525 1.860 ;
+        RECT 0.275 1.860 1.070 2.020 ;
+        RECT 0.275 1.815 0.565 1.860 ;
         RECT 0.910 1.810 1.070 1.860 ;
     END
   END A
@@ -28,9 +28,10 @@ MACRO c2asp_1
     ANTENNAGATEAREA 0.083200 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.910 1.585 1.070 1.590 ;
-        RECT 0.735 1.295 1.070 1.585 ;
-        RECT 0.855 1.115 1.070 1.295 ;
+        RECT 0.910 1.545 1.070 1.590 ;
+        RECT 0.695 1.335 1.070 1.545 ;
+        RECT 0.855 1.330 1.070 1.335 ;
+        RECT 0.855 1.115 1.065 1.330 ;
     END
   END B
   PIN Z
@@ -40,13 +41,12 @@ MACRO c2asp_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.200 2.025 3.360 3.180 ;
-        RECT 3.200 1.930 3.505 2.025 ;
-        RECT 1.920 1.815 3.505 1.930 ;
-        RECT 1.920 1.770 3.360 1.815 ;
-        RECT 3.200 1.365 3.360 1.770 ;
-        RECT 3.200 1.155 3.505 1.365 ;
-        RECT 3.200 0.520 3.360 1.155 ;
+        RECT 1.955 1.930 2.245 2.025 ;
+        RECT 3.200 1.930 3.360 3.180 ;
+        RECT 1.920 1.770 3.360 1.930 ;
+        RECT 3.200 0.985 3.360 1.770 ;
+        RECT 3.200 0.695 3.465 0.985 ;
+        RECT 3.200 0.520 3.360 0.695 ;
     END
   END Z
   PIN VDD
@@ -56,7 +56,7 @@ MACRO c2asp_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 3.840 4.000 ;
-        RECT 0.735 2.380 0.895 3.560 ;
+        RECT 0.735 2.385 0.895 3.560 ;
         RECT 2.690 2.110 2.850 3.560 ;
     END
   END VDD

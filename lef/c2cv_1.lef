@@ -16,7 +16,6 @@ MACRO c2cv_1
       LAYER Metal1 ;
         RECT 3.565 1.975 3.945 2.245 ;
         RECT 3.515 1.815 3.945 1.975 ;
-        RECT 3.675 1.775 3.885 1.815 ;
     END
   END A
   PIN B
@@ -37,14 +36,13 @@ MACRO c2cv_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 3.085 0.340 3.160 ;
-        RECT 0.180 2.795 0.585 3.085 ;
-        RECT 0.180 2.775 0.565 2.795 ;
-        RECT 0.180 2.370 0.340 2.775 ;
+        RECT 0.180 2.370 0.340 3.160 ;
+        RECT 0.855 2.370 1.065 2.665 ;
         RECT 0.180 2.210 1.965 2.370 ;
         RECT 0.180 1.580 0.340 2.210 ;
         RECT 0.180 1.420 1.965 1.580 ;
-        RECT 0.180 0.720 0.340 1.420 ;
+        RECT 0.180 1.335 0.565 1.420 ;
+        RECT 0.180 0.720 0.340 1.335 ;
     END
   END Z
   PIN VDD
@@ -54,7 +52,7 @@ MACRO c2cv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 4.320 4.000 ;
-        RECT 0.765 2.550 0.925 3.560 ;
+        RECT 0.765 2.845 0.925 3.560 ;
         RECT 3.245 2.900 3.405 3.560 ;
     END
   END VDD

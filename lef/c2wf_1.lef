@@ -14,9 +14,9 @@ MACRO c2wf_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.545 0.585 1.825 ;
-        RECT 0.275 1.535 0.585 1.545 ;
-        RECT 0.275 1.335 0.565 1.535 ;
+        RECT 0.275 1.405 0.565 1.545 ;
+        RECT 0.275 1.335 0.585 1.405 ;
+        RECT 0.375 1.115 0.585 1.335 ;
     END
   END A
   PIN B
@@ -25,8 +25,8 @@ MACRO c2wf_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.735 2.255 0.945 2.545 ;
-        RECT 0.780 1.540 0.945 2.255 ;
+        RECT 0.735 1.775 0.945 2.065 ;
+        RECT 0.780 1.540 0.945 1.775 ;
         RECT 0.780 1.405 1.040 1.540 ;
         RECT 0.780 1.380 1.065 1.405 ;
         RECT 0.855 1.115 1.065 1.380 ;
@@ -39,13 +39,12 @@ MACRO c2wf_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.710 2.025 2.870 3.180 ;
-        RECT 2.710 1.930 3.085 2.025 ;
-        RECT 1.710 1.815 3.085 1.930 ;
-        RECT 1.710 1.770 2.870 1.815 ;
-        RECT 2.710 1.365 2.870 1.770 ;
-        RECT 2.710 1.155 3.025 1.365 ;
-        RECT 2.710 0.520 2.870 1.155 ;
+        RECT 1.955 1.930 2.245 2.025 ;
+        RECT 2.710 1.930 2.870 3.180 ;
+        RECT 1.710 1.770 2.870 1.930 ;
+        RECT 2.710 0.985 2.870 1.770 ;
+        RECT 2.710 0.695 2.985 0.985 ;
+        RECT 2.710 0.520 2.870 0.695 ;
     END
   END Z
   PIN VDD
@@ -56,7 +55,7 @@ MACRO c2wf_1
       LAYER Metal1 ;
         RECT 0.000 3.560 3.360 4.000 ;
         RECT 0.180 2.380 0.340 3.560 ;
-        RECT 2.200 2.110 2.360 3.560 ;
+        RECT 2.200 2.205 2.360 3.560 ;
     END
   END VDD
   PIN VSS
@@ -65,7 +64,7 @@ MACRO c2wf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 0.220 0.340 1.120 ;
+        RECT 0.180 0.220 0.340 0.935 ;
         RECT 2.200 0.220 2.360 1.150 ;
         RECT 0.000 -0.220 3.360 0.220 ;
     END

@@ -105,6 +105,7 @@ proc skelc::liberty::field {rows field} {
 proc skelc::liberty::cell_group {args} {
     variable max_transition
     variable max_capacitance
+    set asserting {}
     dict with args {}
     set slews $skelc::charac::slews
     set loads $skelc::charac::loads
@@ -168,19 +169,33 @@ proc skelc::liberty::cell_group {args} {
         }
         set senses [lsort -unique $senses]
         set sense [expr {[llength $senses] == 1 ? "[lindex $senses 0]_unate" : "non_unate"}]
-        lappend lines "      timing () \{"
-        lappend lines "        related_pin : \"$input\";"
-        lappend lines "        timing_sense : $sense;"
-        lappend lines "        timing_type : combinational;"
-        if {$rise ne ""} {
-            lappend lines [table cell_rise TIMING_DELAY_7x7ds1 $slews $loads [field $rise 0]]
-            lappend lines [table rise_transition TIMING_DELAY_7x7ds1 $slews $loads [field $rise 1]]
+
+        # A reset pin's asserting edge is a clear arc and a set pin's a
+        # preset arc, as in the kit's latches, and its release is an
+        # ordinary arc of its own.
+        set groups [list combinational $rise $fall]
+        if {[dict exists $asserting $input]} {
+            if {[dict get $asserting $input] eq "down"} {
+                set groups [list clear "" $fall combinational $rise ""]
+            } else {
+                set groups [list preset $rise "" combinational "" $fall]
+            }
         }
-        if {$fall ne ""} {
-            lappend lines [table cell_fall TIMING_DELAY_7x7ds1 $slews $loads [field $fall 0]]
-            lappend lines [table fall_transition TIMING_DELAY_7x7ds1 $slews $loads [field $fall 1]]
+        foreach {type group_rise group_fall} $groups {
+            lappend lines "      timing () \{"
+            lappend lines "        related_pin : \"$input\";"
+            lappend lines "        timing_sense : $sense;"
+            lappend lines "        timing_type : $type;"
+            if {$group_rise ne ""} {
+                lappend lines [table cell_rise TIMING_DELAY_7x7ds1 $slews $loads [field $group_rise 0]]
+                lappend lines [table rise_transition TIMING_DELAY_7x7ds1 $slews $loads [field $group_rise 1]]
+            }
+            if {$group_fall ne ""} {
+                lappend lines [table cell_fall TIMING_DELAY_7x7ds1 $slews $loads [field $group_fall 0]]
+                lappend lines [table fall_transition TIMING_DELAY_7x7ds1 $slews $loads [field $group_fall 1]]
+            }
+            lappend lines "      \}"
         }
-        lappend lines "      \}"
         lappend lines "      internal_power () \{"
         lappend lines "        related_pin : \"$input\";"
         if {$rise ne ""} {

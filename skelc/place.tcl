@@ -1465,8 +1465,11 @@ proc skelc::place::bridge {box piece} {
     lassign $box bx1 by1 bx2 by2
     lassign $piece px1 py1 px2 py2
     set width [rule cut_size]
-    # a landing that overlaps the piece needs nothing more
-    if {min($bx2, $px2) - max($bx1, $px1) > 1e-9 && min($by2, $py2) - max($by1, $py1) > 1e-9} {
+    # a landing that overlaps the piece over a wire's width needs nothing
+    # more, as a smaller overlap leaves a neck narrower than M1.a
+    set overlap_x [expr {min($bx2, $px2) - max($bx1, $px1)}]
+    set overlap_y [expr {min($by2, $py2) - max($by1, $py1)}]
+    if {$overlap_x > 1e-9 && $overlap_y > 1e-9 && max($overlap_x, $overlap_y) >= $width - 1e-9} {
         return $box
     }
     if {min($by2, $py2) - max($by1, $py1) >= $width - 1e-9} {

@@ -154,7 +154,7 @@ proc skelc::characterise {cell name} {
         header [skelc::spice::models [dict get $corner process] [dict get $corner temp]] \
         folder [file join $root build runs charac $cell $name]]
     set text [skelc::liberty::cell_group cell $cell behaviour $behaviour inputs $inputs \
-        output $output area $area data $data]
+        asserting [skelc::circuits::asserting $function] output $output area $area data $data]
     set path [file join $root build lib cells $name $cell.lib]
     file mkdir [file dirname $path]
     skelc::spice::write_file $path $text

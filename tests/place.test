@@ -76,7 +76,7 @@ test place-1.1 {every built cell is on the 5 nm grid and the site grid} -body {
             [expr {abs($sites - round($sites)) < 1e-6}]
     }
     set found
-} -result {c2wf_1 0 1 c2cv_1 0 1 c2asp_1 0 1}
+} -result {c2wf_1 0 1 c2cv_1 0 1 c2asp_1 0 1 c2wfr_1 0 1}
 
 test place-1.2 {the built cells keep the widths of their committed LEF} -body {
     set found {}
@@ -85,7 +85,7 @@ test place-1.2 {the built cells keep the widths of their committed LEF} -body {
         lappend found $cell [dict get [skelc::place::layout $function $drive] width]
     }
     set found
-} -result {c2wf_1 3.36 c2cv_1 4.32 c2asp_1 3.84}
+} -result {c2wf_1 3.36 c2cv_1 4.32 c2asp_1 3.84 c2wfr_1 3.84}
 
 test place-1.3 {no placer proc is named after a function} -body {
     set named {}
@@ -195,15 +195,27 @@ test place-2.14 {a garbled stretch is refused} -body {
     refusal {*}[c2wf_parts stretch {5 wide}]
 } -result {skelc: c2wf_1 placement: the stretch entry '5 wide' is not a column of 1 to 11 and one or two widths}
 
-test place-2.15 {a pin with no Via1 landing on the track grid is refused} -body {
-    refusal {*}[c2wf_parts stretch {5 0.14}]
-} -result {skelc: c2wf_1 placement: pin B has no room for a Via1 landing on the technology track grid}
+# A pin strip at x 0.40 to 0.56 between walls of another net: the
+# narrow landing at x 0.48 fits with the right wall at 0.765 and not at
+# 0.76.
+proc landing_between {right_wall} {
+    set skelc::place::state [dict create labels {} metal [list \
+        {A 0.40 0.30 0.56 3.50} {Y 0.0 0.0 0.195 3.78} [list Y $right_wall 0.0 1.2 3.78]]]
+    if {[catch {skelc::place::draw_pins t A 1.2} message]} {
+        return $message
+    }
+    lmap value [lindex [dict get $skelc::place::state labels] 0] {
+        expr {[string is double $value] ? [format %.3f $value] : $value}
+    }
+}
 
-test place-2.16 {the same pin lands once its Y contact is 5 nm further away} -body {
-    lassign [c2wf_parts stretch {5 0.15}] entry devices placement
-    set layout [skelc::place::layout_of c2wf_1 $entry $devices $placement]
-    lsearch -index 0 -inline [dict get $layout labels] B
-} -result {B 0.855 1.115 1.065 1.405}
+test place-2.15 {a pin with no Via1 landing on the track grid is refused} -body {
+    landing_between 0.76
+} -result {skelc: t placement: pin A has no room for a Via1 landing on the technology track grid}
+
+test place-2.16 {the same pin lands once the wall is 5 nm further away} -body {
+    landing_between 0.765
+} -result {A 0.375 0.275 0.585 0.565}
 
 test place-2.17 {a placement without rows is refused} -body {
     lassign [c2wf_parts] entry devices placement
@@ -255,6 +267,12 @@ test place-4.5 {Metal1 beside a rail keeps M1.e over a long run} -body {
 test place-4.6 {signal metal closer than half M1.b to a cell side is refused} -body {
     spacing_of metal {{Y 0.085 1.0 0.245 2.0}}
 } -result {skelc: t placement: metal of Y at x 0.085 to 0.245 comes closer than 0.09 um to a cell side}
+
+test place-4.7 {a landing joins a pin alone only where they overlap over a wire's width} -body {
+    list [skelc::place::bridge {1.335 1.115 1.545 1.405} {1.44 1.38 1.70 1.54}] \
+        [skelc::place::bridge {1.335 1.115 1.545 1.405} {1.385 1.38 1.70 1.54}] \
+        [skelc::place::bridge {1.335 1.115 1.545 1.405} {1.39 1.38 1.70 1.54}]
+} -result {{1.335 1.115 1.7 1.54} {1.335 1.115 1.545 1.405} {1.335 1.115 1.7 1.54}}
 
 # ----------------------------------------------------------------------
 # fingers and stacks, drawn and extracted in Magic

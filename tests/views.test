@@ -144,7 +144,9 @@ test views-3.1 {OpenSTA knows the direction of every pin of both libraries} -bod
         lappend found $code [dict size $pins] $unread $unknown
     }
     set found
-} -result [lrepeat 2 0 [expr {4 * [llength [skelc::circuits::built_cells]]}] 0 {}]
+} -result [lrepeat 2 0 [tcl::mathop::+ {*}[lmap cell [skelc::circuits::built_cells] {
+    expr {[llength [dict get [skelc::circuits::info_of [lindex [skelc::cell_parts $cell] 0]] inputs]] + 2}
+}]] 0 {}]
 
 test views-3.2 {OpenSTA gives IQ no direction where it is undeclared} -body {
     lassign [pin_directions $function_iq] code pins unread
@@ -256,6 +258,75 @@ test views-5.6 {ABC maps a gate with the kit's library and one holding c2asp_1} 
     lassign [abc_map $kit_lib $asp_library] code kit_cells own_cells
     list $code [expr {$kit_cells > 0}] $own_cells
 } -result {0 1 0}
+
+# ----------------------------------------------------------------------
+# a reset pin
+# ----------------------------------------------------------------------
+# written data of the shape skelc::charac::run_cell gives for c2wfr_1
+proc reset_data {} {
+    set rows {}
+    foreach slew $skelc::charac::slews {
+        set row {}
+        foreach load $skelc::charac::loads {
+            lappend row {0.1 0.05 0.002}
+        }
+        lappend rows $row
+    }
+    dict create \
+        leakage {{{0 0 1} 0 10.0} {{1 1 1} 1 14.0} {{1 1 0} 0 12.0}} \
+        arcs [dict create A [dict create up $rows down $rows] B [dict create up $rows down $rows] \
+            RESET_B [dict create up $rows down $rows]] \
+        capacitance [dict create A {0.002 0.002} B {0.003 0.003} RESET_B {0.002 0.002}]
+}
+
+set reset_group [skelc::liberty::cell_group cell c2wfr_1 behaviour reset inputs {A B RESET_B} \
+    asserting {RESET_B down} output Z area 14.5 data [reset_data]]
+set reset_library [file join $tmp skelc_reset_tt.lib]
+skelc::spice::write_file $reset_library [skelc::liberty::library skelc_reset_tt \
+    [dict create name tt process tt vdd 1.2 temp 25] [list $reset_group]]
+
+# timing types of RELATED in GROUP, each with its tables
+proc timing_types {group related} {
+    set found {}
+    set pattern "timing \\(\\) \\{\\s*?related_pin : \"$related\";\\s*timing_sense : (\\S+);\\s*timing_type : (\\S+);(.*?)\\n      \\}"
+    foreach {whole sense type body} [regexp -all -inline $pattern $group] {
+        set tables {}
+        foreach {table name} [regexp -all -inline {\m([a-z_]+) \(TIMING_} $body] {
+            lappend tables $name
+        }
+        lappend found [list $type $sense [lsort $tables]]
+    }
+    return $found
+}
+
+test views-6.1 {RESET_B falling is a clear arc and its release an arc of its own} -body {
+    list [timing_types $reset_group RESET_B] [timing_types $reset_group A]
+} -result {{{clear positive_unate {cell_fall fall_transition}} {combinational positive_unate {cell_rise rise_transition}}} {{combinational positive_unate {cell_fall cell_rise fall_transition rise_transition}}}}
+
+test views-6.2 {a set pin's asserting edge is a preset arc} -body {
+    set data [reset_data]
+    dict set data arcs SET [dict get $data arcs RESET_B]
+    dict unset data arcs RESET_B
+    dict set data capacitance SET {0.002 0.002}
+    dict set data leakage {{{0 0 0} 0 10.0} {{1 1 0} 1 14.0} {{0 0 1} 1 12.0}}
+    set group [skelc::liberty::cell_group cell c2wfs_1 behaviour set inputs {A B SET} \
+        asserting {SET up} output Z area 14.5 data $data]
+    timing_types $group SET
+} -result {{preset positive_unate {cell_rise rise_transition}} {combinational positive_unate {cell_fall fall_transition}}}
+
+test views-6.3 {OpenSTA reads the reset cell beside the kit with its clear arc} -body {
+    set script [file join $tmp read_reset.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty $kit_lib"
+    puts $channel "read_liberty $reset_library"
+    puts $channel "report_lib_cell skelc_reset_tt/c2wfr_1"
+    puts $channel "exit"
+    close $channel
+    lassign [run sta -no_init -exit $script] code out
+    set arcs [string range $out [string first "Timing arcs" $out] end]
+    list $code [regexp -nocase {warning|error} $out] \
+        [regexp {RESET_B -> Z\s+Reg Set/Clr\s+v -> v\s+RESET_B -> Z\s+combinational\s+\^ -> \^} $arcs]
+} -result {0 0 1}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

@@ -37,8 +37,8 @@ module c2asp_1 (Z, A, B);
     skelc_udp_c2asp state (Z, A, B);
 
     specify
-        (A => Z) = (0.1772, 0.187655);
-        (posedge B => (Z +: B)) = 0.173679;
+        (A => Z) = (0.177168, 0.18764);
+        (posedge B => (Z +: B)) = 0.173658;
     endspecify
 endmodule
 `endcelldefine

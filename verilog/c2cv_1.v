@@ -39,8 +39,8 @@ module c2cv_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.234006, 0.306901);
-        (B => Z) = (0.236424, 0.311761);
+        (A => Z) = (0.233864, 0.306744);
+        (B => Z) = (0.23628, 0.311619);
     endspecify
 endmodule
 `endcelldefine

@@ -39,8 +39,8 @@ module c2wf_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.190551, 0.261643);
-        (B => Z) = (0.194312, 0.267227);
+        (A => Z) = (0.190157, 0.260829);
+        (B => Z) = (0.193562, 0.266008);
     endspecify
 endmodule
 `endcelldefine

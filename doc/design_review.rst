@@ -117,11 +117,13 @@ S5 the findings of the second round of the review.
      - Reset and set devices are sized against the keeper at every
        sweep point, and the one-edge row covers RESET_B and SET
        (sections 2.3 and 7.2).
-     - Not built yet. The one-edge figures of section 7.2 are computed
-       by ``skelc::threshold::figures`` (``tests/threshold.test``,
-       threshold-2.4), but nothing sizes the reset and set devices, which
-       wait for their cells (``plan:cell:c2wfr_1``,
-       ``plan:cell:c2wfs_1``).
+     - The keeper sweep of c2wfr_1 in ``make study`` records the
+       RESET_B threshold at every point, and the reset devices were
+       sized against the widest keeper it allows (keeper sweep
+       document, section 3). The bench vt_c2wfr_1 holds RESET_B to the
+       one-edge rows in ``signoff run signoff/skelc.toml`` (skelc,
+       section 1, gives the figures). The set devices wait for their
+       cell (``plan:cell:c2wfs_1``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale
        netlist after a size change, and ``build`` could write c2aspl_1,
@@ -267,7 +269,12 @@ S5 the findings of the second round of the review.
        the one-edge rows judge that edge, the release threshold is
        reported beside them, and the Liberty arcs follow the statetable
        (sections 2.1 and 7.2).
-     - Not built yet (``plan:cell:c2wfr_1``, ``plan:cell:c2wfs_1``).
+     - ``skelc::threshold::plan`` and ``figures``, tested in
+       ``tests/threshold.test`` (threshold-1.4 to 1.8 for the reset and
+       set plans, 2.6 and 2.7 for the release). ``tests/views.test``
+       (views-6.1 to 6.3) covers the clear and preset arcs. The bench
+       vt_c2wfr_1 runs the plan on the extracted netlist in ``signoff
+       run``. c2wfs_1 is not drawn yet (``plan:cell:c2wfs_1``).
    * - S2
      - Yosys without ``-lib`` stops on the kit's own sg13g2_lgcp_1, and
        ABC could not read skelc_tt.lib while IQ was not declared.

@@ -30,8 +30,7 @@ MACRO c2asp_1
       LAYER Metal1 ;
         RECT 0.910 1.545 1.070 1.590 ;
         RECT 0.695 1.335 1.070 1.545 ;
-        RECT 0.855 1.330 1.070 1.335 ;
-        RECT 0.855 1.115 1.065 1.330 ;
+        RECT 0.855 1.115 1.070 1.335 ;
     END
   END B
   PIN Z
@@ -44,9 +43,9 @@ MACRO c2asp_1
         RECT 1.955 1.930 2.245 2.025 ;
         RECT 3.200 1.930 3.360 3.180 ;
         RECT 1.920 1.770 3.360 1.930 ;
-        RECT 3.200 0.985 3.360 1.770 ;
-        RECT 3.200 0.695 3.465 0.985 ;
-        RECT 3.200 0.520 3.360 0.695 ;
+        RECT 3.200 1.365 3.360 1.770 ;
+        RECT 3.200 1.155 3.505 1.365 ;
+        RECT 3.200 0.520 3.360 1.155 ;
     END
   END Z
   PIN VDD

@@ -42,9 +42,9 @@ MACRO c2wf_1
         RECT 1.955 1.930 2.245 2.025 ;
         RECT 2.710 1.930 2.870 3.180 ;
         RECT 1.710 1.770 2.870 1.930 ;
-        RECT 2.710 0.985 2.870 1.770 ;
-        RECT 2.710 0.695 2.985 0.985 ;
-        RECT 2.710 0.520 2.870 0.695 ;
+        RECT 2.710 1.365 2.870 1.770 ;
+        RECT 2.710 1.155 3.025 1.365 ;
+        RECT 2.710 0.520 2.870 1.155 ;
     END
   END Z
   PIN VDD

@@ -25,9 +25,8 @@ MACRO c2wfr_1
     ANTENNAGATEAREA 0.192400 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.410 1.405 1.570 1.590 ;
-        RECT 1.335 1.330 1.570 1.405 ;
-        RECT 1.335 1.115 1.545 1.330 ;
+        RECT 1.410 1.540 1.570 1.590 ;
+        RECT 1.335 1.115 1.570 1.540 ;
     END
   END B
   PIN RESET_B

@@ -46,16 +46,16 @@ test build-1.5 {a name outside signoff/skelc.toml is refused} -body {
 } -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml" $untouched]
 
 test build-1.6 {a listed function not built yet is refused} -body {
-    refused c2wfr -drive 1
-} -result [list 1 "skelc: cell 'c2wfr_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1" $untouched]
+    refused c3wf -drive 1
+} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.7 {the stacked variant of a built function is refused until drawn} -body {
     refused c2wf -drive 1 -stack 2
-} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1" $untouched]
+} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.8 {a second drive of a built function is refused until sized} -body {
     refused c2wf -drive 2
-} -result [list 1 "skelc: cell 'c2wf_2' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1" $untouched]
+} -result [list 1 "skelc: cell 'c2wf_2' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.9 {an unknown option is refused} -body {
     lassign [refused c2wf -drives 1] code message written
@@ -108,12 +108,12 @@ proc refused_by {args} {
 }
 
 test build-1.16 {views refuses a cell with no circuit} -body {
-    refused_by skelc::views c2wfr_1
-} -result [list 1 "skelc: cell 'c2wfr_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1" $untouched]
+    refused_by skelc::views c3wf_1
+} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.17 {thresholds refuses a cell with no circuit} -body {
-    refused_by skelc::thresholds c2wfr_1
-} -result [list 1 "skelc: cell 'c2wfr_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1" $untouched]
+    refused_by skelc::thresholds c3wf_1
+} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.18 {a supply that is no number is named as such} -body {
     refused_by skelc::thresholds c2wf_1 -vdd abc
@@ -185,9 +185,9 @@ test build-4.2 {a refused build in Magic writes nothing} -body {
     set folder [scratch_root [file join $tmp magic_refused]]
     set before [files_under $folder]
     set out [magic_run $folder {
-        if {[catch {skelc::build c2wfr -drive 1} message]} { puts "REFUSED $message" }
+        if {[catch {skelc::build c3wf -drive 1} message]} { puts "REFUSED $message" }
     }]
-    list [regexp {REFUSED skelc: cell 'c2wfr_1' has no circuit yet} $out] \
+    list [regexp {REFUSED skelc: cell 'c3wf_1' has no circuit yet} $out] \
         [expr {[lsort [concat $before run.tcl]] eq [files_under $folder]}]
 } -result {1 1}
 

@@ -573,8 +573,8 @@ test charac-9.1 {the script refuses a corner the specification does not list} -b
 } -result {1 {skelc: the specification has no corner 'ff', only tt, ss}}
 
 test charac-9.2 {the script refuses a cell with no circuit} -body {
-    lassign [run [info nameofexecutable] $charac_script c2wfr_1 tt] code out
-    list $code [string match "skelc: cell 'c2wfr_1' has no circuit yet*" $out]
+    lassign [run [info nameofexecutable] $charac_script c3wf_1 tt] code out
+    list $code [string match "skelc: cell 'c3wf_1' has no circuit yet*" $out]
 } -result {1 1}
 
 test charac-9.3 {the script refuses a missing corner} -body {

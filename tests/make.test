@@ -71,9 +71,9 @@ test make-1.5 {make cell without a cell name fails} -body {
 
 test make-1.6 {make cell on a cell with no circuit fails before drawing} -body {
     set folder [project_copy nocircuit]
-    lassign [make_in $folder {} cell CELL=c2wfr_1] code out
-    list [expr {$code != 0}] [regexp {cell 'c2wfr_1' has no circuit yet} $out] \
-        [file exists [file join $folder build mag c2wfr_1.mag]]
+    lassign [make_in $folder {} cell CELL=c3wf_1] code out
+    list [expr {$code != 0}] [regexp {cell 'c3wf_1' has no circuit yet} $out] \
+        [file exists [file join $folder build mag c3wf_1.mag]]
 } -result {1 1 0}
 
 test make-1.7 {make layout draws and extracts one cell and writes no view} -body {

@@ -391,6 +391,10 @@ if {[catch {bench_points [file join $root signoff skelc.toml] \
 }
 foreach point $points {
     lassign $point cell corners supplies
+    # every plan row at every corner and supply
+    lassign [skelc::cell_parts $cell] function
+    set expected [expr {[llength [skelc::threshold::plan [dict get $skelc::threshold::behaviours $function] \
+        [dict get [skelc::circuits::info_of $function] inputs]]] * [dict size $corners] * [llength $supplies]}]
     test threshold-5.1.$cell "doubling the ramp moves no threshold of $cell by 2 mV" -body {
         set netlist [extracted $extracted_folder $cell]
         lassign [skelc::cell_parts $cell] function
@@ -420,7 +424,7 @@ foreach point $points {
             }
         }
         list $count $misses
-    } -result {24 {}}
+    } -result [list $expected {}]
 }
 
 test threshold-5.2 {Z that flips before the ramp is a failure, not a threshold} -body {
@@ -722,7 +726,7 @@ test threshold-7.13 {the benches run at tt and ss and at 1.2, 1.0 and 0.8 V} -bo
         lassign $point cell corners supplies
         list $cell [dict keys $corners] $supplies
     }
-} -result {{c2wf_1 {tt ss} {1.2 1.0 0.8}} {c2cv_1 {tt ss} {1.2 1.0 0.8}} {c2asp_1 {tt ss} {1.2 1.0 0.8}}}
+} -result {{c2wf_1 {tt ss} {1.2 1.0 0.8}} {c2cv_1 {tt ss} {1.2 1.0 0.8}} {c2asp_1 {tt ss} {1.2 1.0 0.8}} {c2wfr_1 {tt ss} {1.2 1.0 0.8}}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

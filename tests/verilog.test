@@ -611,17 +611,17 @@ test verilog-4.14 {one table on another grid is refused, since one grid point is
 } -match glob -result {skelc: Liberty *other_grid.lib: cell c2cv_1 has delay tables on different grids, so no one grid point can be stated}
 
 test verilog-4.15 {a cell outside signoff/skelc.toml and one with no circuit are refused} -body {
-    list [lrange [written c2wf_3 $case_lib] 1 2] [lrange [written c2wfr_1 $case_lib] 1 2]
-} -result {{{skelc: cell 'c2wf_3' is not listed in signoff/skelc.toml} {}} {{skelc: cell 'c2wfr_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1} {}}}
+    list [lrange [written c2wf_3 $case_lib] 1 2] [lrange [written c3wf_1 $case_lib] 1 2]
+} -result {{{skelc: cell 'c2wf_3' is not listed in signoff/skelc.toml} {}} {{skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1} {}}}
 
 test verilog-4.20 {a function with a table entry but no sizes is refused} -setup {
-    dict set skelc::circuits::functions c2wfr [dict create inputs {A B RESET_B} output Z \
+    dict set skelc::circuits::functions c3wf [dict create inputs {A B C} output Z \
         devices {} sizes {}]
 } -body {
-    lrange [written c2wfr_1 $case_lib] 1 2
+    lrange [written c3wf_1 $case_lib] 1 2
 } -cleanup {
-    dict unset skelc::circuits::functions c2wfr
-} -result {{skelc: cell 'c2wfr_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1} {}}
+    dict unset skelc::circuits::functions c3wf
+} -result {{skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1} {}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

@@ -37,8 +37,8 @@ module c2asp_1 (Z, A, B);
     skelc_udp_c2asp state (Z, A, B);
 
     specify
-        (A => Z) = (0.177168, 0.18764);
-        (posedge B => (Z +: B)) = 0.173658;
+        (A => Z) = (0.177191, 0.187664);
+        (posedge B => (Z +: B)) = 0.173698;
     endspecify
 endmodule
 `endcelldefine

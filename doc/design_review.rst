@@ -117,11 +117,15 @@ S5 the findings of the second round of the review.
      - Reset and set devices are sized against the keeper at every
        sweep point, and the one-edge row covers RESET_B and SET
        (sections 2.3 and 7.2).
-     - Not built yet. The one-edge figures of section 7.2 are computed
-       by ``skelc::threshold::figures`` (``tests/threshold.test``,
-       threshold-2.4), but nothing sizes the reset and set devices, which
-       wait for their cells (``plan:cell:c2wfr_1``,
-       ``plan:cell:c2wfs_1``).
+     - Open. The keeper sweep of c2wfr_1 in ``make study`` records
+       the threshold of RESET_B at every point (document "Keeper
+       sweep", section 2.4). With a 1.0 um reset PMOS it lies between
+       20.2 % and 47.8 % of VDD at the table's keeper, but falls to
+       18.2 % at fs, -40 C and 0.8 V with the keeper NMOS at k = 1.4,
+       and to 16.6 % at k = 0.5. The widest reset PMOS that one finger
+       holds (1.12 um) gave 19.6 % at k = 1.4 in a schematic run, so the
+       keeper rule finds no zone 2 for the keeper NMOS. The set device
+       waits for its cell (``plan:cell:c2wfs_1``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale
        netlist after a size change, and ``build`` could write c2aspl_1,

@@ -6,6 +6,7 @@
 # the rows of scale "both", the size columns give the PMOS keeper. The
 # one-edge columns hold the least and greatest threshold of the inputs
 # that cause one edge, and are empty for a cell without such an input.
+# The release columns hold the release threshold of a reset or set pin.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
@@ -37,7 +38,7 @@ proc sweep_cell {cell} {
     set folder [file join $root build study $cell]
     file mkdir $folder
 
-    set lines [list "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,single_min_pct,single_max_pct,status"]
+    set lines [list "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,single_min_pct,single_max_pct,release_min_pct,release_max_pct,status"]
     foreach side {n p both} {
         set keepers [expr {$side eq "both" ? {n p} : $side}]
         foreach k $scales {
@@ -67,7 +68,7 @@ proc sweep_cell {cell} {
                     }
                     set figures [dict get $run figures]
                     set single {}
-                    foreach name {single_min_pct single_max_pct} {
+                    foreach name {single_min_pct single_max_pct release_min_pct release_max_pct} {
                         if {[dict exists $figures $name]} {
                             lappend single [format %.3f [dict get $figures $name]]
                         } else {
@@ -75,7 +76,7 @@ proc sweep_cell {cell} {
                         }
                     }
                     lassign [dict get $sizes keeper_[lindex $keepers end]] width length
-                    lappend lines [format "%s,%s,%.2f,%s,%s,%s,%.3f,%s,%s,%s" $side $corner \
+                    lappend lines [format "%s,%s,%.2f,%s,%s,%s,%.3f,%s,%s,%s,%s,%s" $side $corner \
                         [dict get $run vdd] $k $width $length \
                         [dict get $figures gap_pct] {*}$single $status]
                 }

@@ -7,7 +7,7 @@ set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
 package require skelc
 
 # the structure of each function, for the choice of k
-set structures {c2wf weak_feedback c2cv conventional c2asp weak_feedback}
+set structures {c2wf weak_feedback c2cv conventional c2asp weak_feedback c2wfr weak_feedback}
 # the least gap of the vt_order rows of the specification, the window
 # of its vt_single rows, and the margin of the sizing rule
 set gap_min     5.0
@@ -26,22 +26,36 @@ proc read_sweep {cell {path ""}} {
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set header "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,single_min_pct,single_max_pct,status"
-    if {[lindex $lines 0] ne $header} {
-        error "study_doc: $path has an unknown header"
-    }
+    # tables swept before the release columns hold none
+    set start "scale,corner,vdd,k,keeper_w,keeper_l,gap_pct,single_min_pct,single_max_pct"
+    switch -- [lindex $lines 0] \
+        "$start,status"                                 { set count 10 } \
+        "$start,release_min_pct,release_max_pct,status" { set count 12 } \
+        default {
+            error "study_doc: $path has an unknown header"
+        }
     set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 10} {
+        if {[llength $fields] != $count} {
             error "study_doc: $path: cannot read '$line'"
         }
-        lassign $fields side corner vdd k width length gap low high status
+        set release_low ""
+        set release_high ""
+        if {$count == 12} {
+            lassign $fields side corner vdd k width length gap low high \
+                release_low release_high status
+        } else {
+            lassign $fields side corner vdd k width length gap low high status
+        }
         set numbers [list $vdd $k $width $length $gap]
-        # the one-edge columns are empty together, for a cell with no
-        # one-edge input
+        # the one-edge and the release columns are each empty together,
+        # for a cell without such an input
         if {$low ne "" || $high ne ""} {
             lappend numbers $low $high
+        }
+        if {$release_low ne "" || $release_high ne ""} {
+            lappend numbers $release_low $release_high
         }
         foreach value $numbers {
             if {![string is double -strict $value]} {
@@ -49,7 +63,8 @@ proc read_sweep {cell {path ""}} {
             }
         }
         lappend rows [dict create side $side corner $corner vdd $vdd k $k \
-            width $width length $length gap $gap low $low high $high status $status]
+            width $width length $length gap $gap low $low high $high \
+            release_low $release_low release_high $release_high status $status]
     }
     if {![llength $rows]} {
         error "study_doc: $path holds no sweep point"
@@ -62,13 +77,15 @@ proc read_sweep {cell {path ""}} {
 # ----------------------------------------------------------------------
 # A point meets the rows at k when it switches, its gap reaches gap_min
 # and its one-edge thresholds lie in the window. Returns a dict: points
-# (corner/vdd -> k -> {gap status low high}), k5, kmax, kwin (the least
+# (corner/vdd -> k -> {gap status low high release_low release_high}),
+# k5, kmax, kwin (the least
 # k at which a point that met the rows has a one-edge threshold outside
 # the window, or ""), empty (points whose zone 2 is empty), dips (points
 # whose gap falls under the bar again at a larger k) and scales (sorted
 # k values). A stronger keeper moves a one-edge threshold towards the
 # end of its input's swing, which is 80 % for a rising input and 20 %
 # for a falling one, so leaving the window bounds zone 2 from above.
+# The release thresholds are carried along and judge nothing.
 proc zones {rows side} {
     global gap_min single_low single_high
     set points [dict create]
@@ -77,7 +94,8 @@ proc zones {rows side} {
         if {[dict get $row side] ne $side} continue
         set point "[dict get $row corner] [dict get $row vdd]"
         dict set points $point [dict get $row k] [list [dict get $row gap] \
-            [dict get $row status] [dict get $row low] [dict get $row high]]
+            [dict get $row status] [dict get $row low] [dict get $row high] \
+            [dict get $row release_low] [dict get $row release_high]]
         lappend scales [dict get $row k]
     }
     set scales [lsort -real -unique $scales]
@@ -157,7 +175,7 @@ proc choose {structure k5 kmax {kwin ""}} {
     }
     set k [expr {sqrt($k5 * $upper)}]
     if {$k / $k5 < $margin || $upper / $k < $margin} {
-        return [list "" "zone 2 is narrower than a factor of [expr {$margin * $margin}]"]
+        return [list "" "zone 2 is narrower than a factor of [format %.2f [expr {$margin * $margin}]]"]
     }
     return [list $k "geometric mean of k5 and $bound"]
 }
@@ -195,13 +213,22 @@ proc single_text {entry} {
     return "$low to $high"
 }
 
-# inputs of FUNCTION that cause one output edge
+# the release thresholds of a point, as single_text does
+proc release_text {entry} {
+    lassign $entry gap status low high release_low release_high
+    single_text [list $gap $status $release_low $release_high]
+}
+
+# inputs of FUNCTION that cause one output edge, where a reset or set
+# pin counts by its asserting edge alone
 proc one_edge_inputs {function} {
     set info [skelc::circuits::info_of $function]
     set behaviour [dict get $skelc::threshold::behaviours $function]
     set inputs [dict get $info inputs]
     set edges [dict create]
-    foreach row [skelc::threshold::plan $behaviour $inputs] {
+    foreach row [skelc::threshold::plan $behaviour $inputs \
+            [skelc::circuits::asserting $function]] {
+        if {[dict get $row role] eq "release"} continue
         dict lappend edges [dict get $row input] [dict get $row stored]
     }
     set out {}
@@ -211,6 +238,54 @@ proc one_edge_inputs {function} {
         }
     }
     return $out
+}
+
+# reset and set pins of FUNCTION that have a release edge
+proc release_inputs {function} {
+    set info [skelc::circuits::info_of $function]
+    set behaviour [dict get $skelc::threshold::behaviours $function]
+    set out {}
+    foreach row [skelc::threshold::plan $behaviour [dict get $info inputs] \
+            [skelc::circuits::asserting $function]] {
+        if {[dict get $row role] eq "release" && [dict get $row input] ni $out} {
+            lappend out [dict get $row input]
+        }
+    }
+    return $out
+}
+
+# Widest keeper of zone 2 on the grid: the largest k under the lesser of
+# kmax and kwin, with the least and greatest one-edge threshold over all
+# points there. Returns {} when zone 2 has no upper bound or no such k.
+proc widest {zone} {
+    set upper [dict get $zone kmax]
+    set kwin [dict get $zone kwin]
+    if {$kwin ne "" && ($upper eq "" || $kwin < $upper)} {
+        set upper $kwin
+    }
+    if {$upper eq "" || [dict get $zone k5] eq ""} {
+        return {}
+    }
+    set k ""
+    foreach scale [dict get $zone scales] {
+        if {$scale < $upper && $scale >= [dict get $zone k5]} {
+            set k $scale
+        }
+    }
+    if {$k eq ""} {
+        return {}
+    }
+    set low ""
+    set high ""
+    dict for {point by_k} [dict get $zone points] {
+        lassign [dict get $by_k $k] gap status single_low single_high
+        if {$single_low eq ""} {
+            return {}
+        }
+        if {$low eq "" || $single_low < $low} { set low $single_low }
+        if {$high eq "" || $single_high > $high} { set high $single_high }
+    }
+    list $k $low $high
 }
 
 # aligned csv-table block, numbers right-aligned
@@ -304,6 +379,13 @@ proc write_doc {cells} {
     lappend out "the rows leaves the window again, and the rule takes the lesser of"
     lappend out "kmax and kwin in place of kmax."
     lappend out ""
+    lappend out "A reset pin counts as an input that causes one edge, by its asserting"
+    lappend out "edge alone (RESET_B falling from Z = 1 in every state of the data"
+    lappend out "inputs that holds Z at 1). Its release, where every data input is 1,"
+    lappend out "is given in a table of its own and bounds nothing, but a point at"
+    lappend out "which the release no longer switched the cell is marked stop like"
+    lappend out "any other."
+    lappend out ""
     lappend out "The figures come from the sweep of [sweep_date $cells] with the circuit"
     lappend out "table of that day."
     lappend out ""
@@ -385,6 +467,19 @@ proc write_doc {cells} {
                 lappend out "causes one edge, in % of VDD against the same scale."
                 lappend out ""
                 lappend out {*}[csv_table $header [point_table $zone $scales single_text]]
+            }
+            foreach input [release_inputs $function] {
+                lappend out "The following table gives the release threshold of $input in % of"
+                lappend out "VDD against the same scale, where every data input is 1."
+                lappend out ""
+                lappend out {*}[csv_table $header [point_table $zone $scales release_text]]
+            }
+            if {[llength $singles] && [llength [set edge [widest $zone]]]} {
+                lassign $edge k_edge low_edge high_edge
+                lappend out "At k = $k_edge, the widest keeper of zone 2 on the grid, the threshold"
+                lappend out "of [join $singles { and }] lies between [format %.1f $low_edge] % and\
+                    [format %.1f $high_edge] % of VDD over all points."
+                lappend out ""
             }
             lassign [choose $structure [dict get $zone k5] [dict get $zone kmax] \
                 [dict get $zone kwin]] k reason

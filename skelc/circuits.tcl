@@ -181,6 +181,15 @@ dict set skelc::circuits::functions c2asp {
 # RESET_B is active low and dominant. The reset PMOS pulls Y to VDD and
 # the series NMOS at the foot of the input stack opens it, so Z falls
 # when RESET_B falls, and rises on its release only where A and B are 1.
+# The reset PMOS fights the keeper NMOS, and RESET_B is weakest at fs,
+# -40 C and 0.8 V. At 1.0 um it holds RESET_B at 20.2 % of VDD there with
+# c2wf's keeper, and under 20 % at every other keeper NMOS scale of the
+# keeper sweep (keeper sweep document, section 2.4). The widest device
+# that one finger holds (1.12 um) gave 19.6 % at k = 1.4. The keeper
+# rule therefore finds no zone 2 for the keeper NMOS, and the table
+# keeps c2wf's keepers, the one scale at which every row is met. The
+# input NMOS keep c2wf's width, and the least gap of A and B is then
+# 15.3 % of VDD (sf, 125 C, 1.2 V).
 dict set skelc::circuits::functions c2wfr {
     inputs     {A B RESET_B}
     output     Z
@@ -202,7 +211,7 @@ dict set skelc::circuits::functions c2wfr {
         1 {
             input_p   0.84
             input_n   0.64
-            reset_p   0.42
+            reset_p   1.0
             reset_n   0.64
             keeper_p  {0.42 0.44}
             keeper_n  {0.21 0.13}

@@ -130,6 +130,56 @@ test study-3.6 {the one-edge inputs of c2asp are B, and c2wf has none} -body {
     list [one_edge_inputs c2asp] [one_edge_inputs c2wf]
 } -result {B {}}
 
+test study-3.7 {RESET_B of c2wfr causes one edge by its asserting edge and has a release} -body {
+    list [one_edge_inputs c2wfr] [release_inputs c2wfr] [release_inputs c2wf]
+} -result {RESET_B RESET_B {}}
+
+test study-4.1 {release thresholds past 80 % set no kwin} -body {
+    set zone [zones_of sweep_release.csv n]
+    list [dict get $zone k5] [dict get $zone kmax] [dict get $zone kwin]
+} -result {1 4 {}}
+
+test study-4.2 {the widest keeper of zone 2 takes the least and greatest threshold, one order} -body {
+    widest [zones_of sweep_release.csv n]
+} -result {2 20.500 24.000}
+
+test study-4.3 {the same with the points in the other order} -body {
+    widest [zones_of sweep_release_reversed.csv n]
+} -result {2 20.500 24.000}
+
+test study-4.4 {the widest keeper stays under kwin, so k = kwin is left out} -body {
+    widest [zones_of sweep_window.csv p]
+} -result {1 70.000 72.000}
+
+test study-4.5 {a cell with no one-edge input has no widest-keeper figures} -body {
+    widest [zones_of sweep_two_points.csv n]
+} -result {}
+
+test study-4.6 {release_text gives one figure where the thresholds agree} -body {
+    list [release_text {9.0 ok 25.0 25.0 96.04 96.01}] [release_text {9.0 ok 25.0 25.0 60.0 64.0}] \
+        [release_text {-100.0 no_switch -100.0 200.0 {} {}}]
+} -result {96.0 {60.0 to 64.0} stop}
+
+test study-4.7 {a garbled release column fails} -body {
+    catch {read_sweep none [file join $cases sweep_release_garbled.csv]} message
+    set message
+} -match glob -result {study_doc: *sweep_release_garbled.csv: 'high' is not a number in *}
+
+test study-4.8 {a release column left empty beside a full one fails} -body {
+    catch {read_sweep none [file join $cases sweep_release_half.csv]} message
+    set message
+} -match glob -result {study_doc: *sweep_release_half.csv: '' is not a number in *}
+
+test study-4.9 {a row short of one field under the release header fails} -body {
+    catch {read_sweep none [file join $cases sweep_release_short.csv]} message
+    set message
+} -match glob -result {study_doc: *sweep_release_short.csv: cannot read *}
+
+test study-4.10 {a table swept before the release columns reads with none} -body {
+    set row [lindex [read_sweep none [file join $cases sweep_window.csv]] 0]
+    list [dict get $row release_low] [dict get $row release_high] [dict get $row high]
+} -result {{} {} 60.000}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed == 0 ? 0 : 1}]

@@ -87,8 +87,14 @@ the track grid (section 3).
 
 The other nine cells (c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
 c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
-`signoff/skelc.toml` and not drawn yet. Each has its rows in
+`signoff/skelc.toml` and not built yet. Each has its rows in
 `signoff/pending`.
+
+c2wfr_1 has its devices, sizes and placement in the circuit table. Its
+keeper sweep measured RESET_B between 20.2 % and 47.8 % of VDD with the
+table's keepers, and under 20 % at fs, -40 C and 0.8 V with any other
+keeper NMOS, so its keeper and reset PMOS are not settled (document
+"Design review", row R8).
 
 c2asp_1 has its devices and sizes in the circuit table, and its keepers
 were sized by the keeper sweep against the gap of A and against the

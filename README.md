@@ -90,12 +90,9 @@ c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
 `signoff/skelc.toml` and not drawn yet. Each has its rows in
 `signoff/pending`.
 
-c2asp_1 has its devices and sizes in the circuit table, and its keepers
-were sized by the keeper sweep against the gap of A and against the
-window of B's threshold, which must lie between 20 % and 80 % of VDD
-because B causes the rising edge only. It has no placement yet, so
-`make lib` stops when it reaches c2asp_1, and
-`SKELC_CELLS="c2wf_1 c2cv_1" make lib` builds the two drawn cells.
+The keepers of c2asp_1 were sized by the keeper sweep against the gap
+of A and against the window of B's threshold, which must lie between
+20 % and 80 % of VDD because B causes the rising edge only.
 
 ## 2 Set-up
 

@@ -90,18 +90,14 @@ c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
 `signoff/skelc.toml` and not built yet. Each has its rows in
 `signoff/pending`.
 
-c2wfr_1 has its devices, sizes and placement in the circuit table. Its
-keeper sweep measured RESET_B between 20.2 % and 47.8 % of VDD with the
-table's keepers, and under 20 % at fs, -40 C and 0.8 V with any other
-keeper NMOS, so its keeper and reset PMOS are not settled (document
-"Design review", row R8).
+The keepers of c2asp_1 were sized by the keeper sweep against the gap
+of A and against the window of B's threshold, which must lie between
+20 % and 80 % of VDD because B causes the rising edge only.
 
-c2asp_1 has its devices and sizes in the circuit table, and its keepers
-were sized by the keeper sweep against the gap of A and against the
-window of B's threshold, which must lie between 20 % and 80 % of VDD
-because B causes the rising edge only. It has no placement yet, so
-`make lib` stops when it reaches c2asp_1, and
-`SKELC_CELLS="c2wf_1 c2cv_1" make lib` builds the two drawn cells.
+The keeper sweep of c2wfr_1 measured RESET_B between 20.2 % and 47.8 %
+of VDD with the table's keepers, and under 20 % at fs, -40 C and 0.8 V
+with any other keeper NMOS, so its keeper and reset PMOS are not
+settled (document "Design review", row R8, and `plan:reset_sizing`).
 
 ## 2 Set-up
 

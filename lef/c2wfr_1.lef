@@ -32,7 +32,7 @@ MACRO c2wfr_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.137800 ;
+    ANTENNAGATEAREA 0.213200 ;
     PORT
       LAYER Metal1 ;
         RECT 0.275 1.540 0.565 1.545 ;
@@ -63,7 +63,7 @@ MACRO c2wfr_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 3.840 4.000 ;
-        RECT 0.740 2.380 0.900 3.560 ;
+        RECT 0.710 2.220 0.870 3.560 ;
         RECT 2.630 2.160 2.790 3.560 ;
     END
   END VDD

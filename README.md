@@ -23,12 +23,13 @@ are built.
 | c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
 | c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
 | c2asp_1 | C-element with positive asymmetry on B, Weak-Feedback | A B Z | 8 | 3.84 x 3.78 | 14.52 |
+| c2wfr_1 | symmetric C-element, Weak-Feedback, reset | A B RESET_B Z | 11 | 3.84 x 3.78 | 14.52 |
 
 The areas are the figures `CELL.area_um2` of `signoff run
 signoff/skelc.toml` of 2026-12-23. The kit-built C-element of
 sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 takes 23.6 um2 (1.92,
 2.40 and 1.92 um wide, from the kit's LEF), so c2wf_1 takes 54 %,
-c2cv_1 69 % and c2asp_1 62 % of its area.
+c2cv_1 69 % and c2asp_1 and c2wfr_1 62 % of its area.
 
 c2wf_1 and c2cv_1 hold two series input stacks on the storage node Y,
 and every cell has an output inverter with the sizes of sg13g2_inv_1.
@@ -39,26 +40,33 @@ the half of the keeper that opposes the input stacks is off once the
 inputs agree. c2asp_1 has no PMOS on B, so B takes part in the rising
 output only, and Z falls as soon as A is 0. Its keeper has the form of
 c2wf_1's, with a wider NMOS against the single input PMOS and a narrow,
-long PMOS that keeps the threshold of B inside its window. The device
-sizes are those of the circuit table. The keepers were sized by the keeper
+long PMOS that keeps the threshold of B inside its window. c2wfr_1 is
+c2wf_1 with an active-low, dominant RESET_B: a reset PMOS pulls Y to
+VDD and a third NMOS at the foot of the input stack opens it, so Z falls
+when RESET_B falls and rises on its release only where A and B are 1.
+The device sizes are those of the circuit table. The keepers were sized by the keeper
 sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
 VDD on every input that causes both output edges, and a threshold
 between 20 % and 80 % of VDD on an input that causes one edge, at tt and
-ss and at 1.2, 1.0 and 0.8 V. The bench ramps the measured input slowly enough
+ss and at 1.2, 1.0 and 0.8 V. For RESET_B the one-edge figures judge its
+asserting (falling) edge, measured from Z = 1 with A and B in every
+state that holds Z at 1, and the threshold of its release is reported
+beside them by the bench. The bench ramps the measured input slowly enough
 that doubling the ramp moves no threshold by 2 mV or more (the document
 "Design review", row C1, gives the ramp). The following table gives the
 least gap and the range of the one-edge thresholds that the benches
-vt_c2wf_1, vt_c2cv_1 and vt_c2asp_1 measured on the extracted netlists
-in `signoff run signoff/skelc.toml` of 2026-12-23.
+vt_c2wf_1, vt_c2cv_1, vt_c2asp_1 and vt_c2wfr_1 measured on the
+extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23.
 
 | cell | least gap (% of VDD) | where | one-edge threshold (% of VDD) |
 |---|---|---|---|
-| c2wf_1 | 23.47 | ss, 1.2 V | |
-| c2cv_1 | 8.02 | ss, 1.2 V | |
-| c2asp_1 | 19.14 | ss, 1.2 V | B rising, 41.88 (ss, 1.2 V) to 58.99 (tt, 0.8 V) |
+| c2wf_1 | 23.44 | ss, 1.2 V | |
+| c2cv_1 | 8.03 | ss, 1.2 V | |
+| c2asp_1 | 19.13 | ss, 1.2 V | B rising, 41.90 (ss, 1.2 V) to 59.00 (tt, 0.8 V) |
+| c2wfr_1 | 26.22 | ss, 1.2 V | RESET_B falling, 29.56 (tt, 0.8 V) to 39.32 (ss, 1.2 V) |
 
 The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
@@ -85,9 +93,9 @@ wire, two wires on one track, a row too tall for the well and anything
 that leaves no room. It widens every signal pin over a Via1 landing on
 the track grid (section 3).
 
-The other nine cells (c2wfr_1, c2wf_2, c2cv_2, c3wf_1, c2asn_1,
-c2wfs_1, c2wfl_1, c2cvl_1 and c2aspl_1) are listed in
-`signoff/skelc.toml` and not built yet. Each has its rows in
+The other eight cells (c2wf_2, c2cv_2, c3wf_1, c2asn_1, c2wfs_1,
+c2wfl_1, c2cvl_1 and c2aspl_1) are listed in `signoff/skelc.toml` and
+not built yet. Each has its rows in
 `signoff/pending`.
 
 The keepers of c2asp_1 were sized by the keeper sweep against the gap
@@ -205,7 +213,10 @@ of the typical library at the second slew and the second load of the
 grid (0.0966 ns, 0.0234 pF). An input that causes one edge, such as
 B of c2asp_1, has an edge-sensitive path for that edge alone,
 `(posedge B => (Z +: B))`, so no delay is stated for an edge it never
-causes. Icarus applies the specify delays only when it compiles with
+causes. The falling edge of RESET_B is a `clear` arc in Liberty, as in
+the kit's latches, and its release with A and B at 1 an arc of its own.
+The libraries and models state no recovery, removal or pulse width for
+RESET_B. Icarus applies the specify delays only when it compiles with
 `-gspecify`.
 
 The characteriser's cost was measured on 2026-12-23 with two ngspice
@@ -224,9 +235,13 @@ corners.
 | c2cv_1 at ss | 16.7 s | 28.2 s |
 | c2asp_1 at tt | 11.0 s | 18.2 s |
 | c2asp_1 at ss | 11.9 s | 20.1 s |
+| c2wfr_1 at tt | 23.9 s | 40.5 s |
+| c2wfr_1 at ss | 32.1 s | 56.9 s |
 | budget for one cell at one corner | | 35 s |
 
-Every built cell and corner is within its share. On 2026-12-22 the
+Every two-input cell and corner is within its share. c2wfr_1 has three
+inputs and twice as many arcs and side states, and takes 1.2 and 1.6
+times its share at tt and ss (`plan:charac_budget`). On 2026-12-22 the
 characteriser of commit 89c01c1, with a deck for each edge and input
 slew, took 82 core-seconds for c2wf_1 at tt on the same machine.
 

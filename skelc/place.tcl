@@ -825,7 +825,6 @@ proc skelc::place::draw_straps {cell} {
 # finds no room, and the search gives up after a fixed number of tries.
 proc skelc::place::gate_contacts {cell} {
     variable state
-    variable contact_tries
     set cut [rule cut_size]
     set half [expr {$cut / 2.0}]
     set poly_enclosure [rule poly_cut_enclosure]
@@ -924,50 +923,11 @@ proc skelc::place::gate_contacts {cell} {
     }
 
     # search
+    set choices [lmap want $wanted {lindex $want 4}]
+    set nets [lmap want $wanted {lindex $want 1}]
+    lassign [search $cell $choices [list contacts_fit $nets] "gate contacts"] pick deepest
     set count [llength $wanted]
-    set pick [lrepeat $count -1]
-    set depth 0
-    set tries 0
-    set deepest 0
-    while {$depth >= 0 && $depth < $count} {
-        if {[incr tries] > $contact_tries} {
-            refuse $cell "no arrangement of the gate contacts within $contact_tries tries"
-        }
-        lassign [lindex $wanted $depth] index net level unit candidates
-        set next -1
-        for {set k [expr {[lindex $pick $depth] + 1}]} {$k < [llength $candidates]} {incr k} {
-            lassign [lindex $candidates $k] item x cut_box pad metal
-            set fits 1
-            for {set d 0} {$d < $depth && $fits} {incr d} {
-                set other_net [lindex $wanted $d 1]
-                lassign [lindex $wanted $d 4 [lindex $pick $d]] other_item other_x other_cut other_pad other_metal
-                set pad_gap [distance $pad $other_pad]
-                if {$other_net eq $net} {
-                    # pads of one net touch or keep Gat.b, as nothing fills
-                    # a notch between them
-                    if {$pad_gap > 1e-9 && $pad_gap < [rule poly_space] - 1e-9} {
-                        set fits 0
-                    }
-                    continue
-                }
-                if {$pad_gap < [rule poly_space] - 1e-9
-                        || [distance $metal $other_metal] < [metal_space $metal $other_metal] - 1e-9} {
-                    set fits 0
-                }
-            }
-            if {$fits} {
-                set next $k
-                break
-            }
-        }
-        lset pick $depth $next
-        if {$next < 0} {
-            incr depth -1
-        } else {
-            incr depth
-            set deepest [expr {max($deepest, $depth)}]
-        }
-    }
+    set depth [expr {$pick eq "" ? -1 : $count}]
     if {$depth < 0} {
         lassign [lindex $wanted [expr {min($deepest, $count - 1)}]] index net level unit candidates reasons
         set why [expr {$candidates eq "" ? [join [lsort -unique $reasons] {, }] : "every place meets another contact"}]
@@ -985,6 +945,71 @@ proc skelc::place::gate_contacts {cell} {
         lappend placed [list $index $x]
     }
     return $placed
+}
+
+# Picks one candidate from each list of CHOICES so that every pair
+# passes COMPATIBLE (a command given the two candidates and their list
+# indices), backing up where a later list finds none. Returns the picks
+# and the deepest list reached, or no picks when there is no way. The
+# search refuses after a fixed number of tries.
+proc skelc::place::search {cell choices compatible what} {
+    variable contact_tries
+    set count [llength $choices]
+    set pick [lrepeat $count -1]
+    set depth 0
+    set deepest 0
+    set tries 0
+    while {$depth >= 0 && $depth < $count} {
+        if {[incr tries] > $contact_tries} {
+            refuse $cell "no arrangement of the $what within $contact_tries tries"
+        }
+        set candidates [lindex $choices $depth]
+        set next -1
+        for {set k [expr {[lindex $pick $depth] + 1}]} {$k < [llength $candidates]} {incr k} {
+            set fits 1
+            for {set d 0} {$d < $depth && $fits} {incr d} {
+                set fits [{*}$compatible [lindex $candidates $k] [lindex $choices $d [lindex $pick $d]] $depth $d]
+            }
+            if {$fits} {
+                set next $k
+                break
+            }
+        }
+        lset pick $depth $next
+        if {$next < 0} {
+            incr depth -1
+        } else {
+            incr depth
+            set deepest [expr {max($deepest, $depth)}]
+        }
+    }
+    list [expr {$depth < 0 ? "" : $pick}] $deepest
+}
+
+# Two gate contacts fit where pads of one net touch or keep Gat.b, as
+# nothing fills a notch between them, and contacts of two nets keep
+# Gat.b and M1.b.
+proc skelc::place::contacts_fit {nets mine theirs index other} {
+    lassign $mine item x cut_box pad metal
+    lassign $theirs other_item other_x other_cut other_pad other_metal
+    set pad_gap [distance $pad $other_pad]
+    if {[lindex $nets $index] eq [lindex $nets $other]} {
+        return [expr {$pad_gap <= 1e-9 || $pad_gap >= [rule poly_space] - 1e-9}]
+    }
+    expr {$pad_gap >= [rule poly_space] - 1e-9
+        && [distance $metal $other_metal] >= [metal_space $metal $other_metal] - 1e-9}
+}
+
+# landings of two pins keep the Metal1 space between all their boxes
+proc skelc::place::landings_fit {mine theirs index other} {
+    foreach a $mine {
+        foreach b $theirs {
+            if {[distance $a $b] < [metal_space $a $b] - 1e-9} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 # the net of the first gate core of another net closer than Gat.b to BOX
@@ -1315,7 +1340,6 @@ proc skelc::place::join_level {row first other_row other_first} {
 proc skelc::place::draw_pins {cell ports width} {
     variable state
     variable track_grids
-    variable contact_tries
     lassign $track_grids first_grid first_pitches second_grid second_pitches
 
     # first grid: every pin lands, chosen together, backing up as the
@@ -1328,41 +1352,8 @@ proc skelc::place::draw_pins {cell ports width} {
         }
         lappend choices $candidates
     }
-    set count [llength $ports]
-    set pick [lrepeat $count -1]
-    set depth 0
-    set tries 0
-    while {$depth >= 0 && $depth < $count} {
-        if {[incr tries] > $contact_tries} {
-            refuse $cell "no arrangement of the pin landings within $contact_tries tries"
-        }
-        set candidates [lindex $choices $depth]
-        set next -1
-        for {set k [expr {[lindex $pick $depth] + 1}]} {$k < [llength $candidates]} {incr k} {
-            lassign [lindex $candidates $k] pad box
-            set fits 1
-            for {set d 0} {$d < $depth && $fits} {incr d} {
-                lassign [lindex $choices $d [lindex $pick $d]] other_pad other_box
-                foreach mine [list $pad $box] {
-                    foreach theirs [list $other_pad $other_box] {
-                        if {[distance $mine $theirs] < [metal_space $mine $theirs] - 1e-9} {
-                            set fits 0
-                        }
-                    }
-                }
-            }
-            if {$fits} {
-                set next $k
-                break
-            }
-        }
-        lset pick $depth $next
-        if {$next < 0} {
-            incr depth -1
-        } else {
-            incr depth
-        }
-    }
+    lassign [search $cell $choices landings_fit "pin landings"] pick
+    set depth [expr {$pick eq "" ? -1 : [llength $ports]}]
     if {$depth < 0} {
         refuse $cell "pins [join $ports {, }] have no Via1 landings on the $first_grid track grid that keep clear of each other"
     }

@@ -217,6 +217,16 @@ test place-2.16 {the same pin lands once the wall is 5 nm further away} -body {
     landing_between 0.765
 } -result {A 0.375 0.275 0.585 0.565}
 
+test place-2.20 {a search that runs past its count of tries is refused} -body {
+    set saved $skelc::place::contact_tries
+    set skelc::place::contact_tries 2
+    try {
+        refusal {*}[c2wf_parts]
+    } finally {
+        set skelc::place::contact_tries $saved
+    }
+} -result {skelc: c2wf_1 placement: no arrangement of the gate contacts within 2 tries}
+
 test place-2.17 {a placement without rows is refused} -body {
     lassign [c2wf_parts] entry devices placement
     refusal $entry $devices [dict remove $placement nmos]

@@ -117,17 +117,17 @@ S5 the findings of the second round of the review.
      - Reset and set devices are sized against the keeper at every
        sweep point, and the one-edge row covers RESET_B and SET
        (sections 2.3 and 7.2).
-     - Open (``plan:reset_sizing``). The keeper sweep of c2wfr_1 in
-       ``make study`` records the threshold of RESET_B at every point
-       (document "Keeper sweep", section 2.4). With a 1.0 um reset PMOS
-       it lies between 20.2 % and 47.8 % of VDD at the table's keeper,
-       but falls to 18.2 % at fs, -40 C and 0.8 V with the keeper NMOS
-       at k = 1.4, and to 16.6 % at k = 0.5. The widest reset PMOS that
-       one finger holds (1.12 um) gave 19.6 % at k = 1.4 in a schematic
-       run, so the keeper rule finds no zone 2 for the keeper NMOS. The
-       bench vt_c2wfr_1 holds RESET_B to the one-edge rows at tt and ss
-       in ``signoff run signoff/skelc.toml``. The set device waits for
-       its cell (``plan:cell:c2wfs_1``).
+     - The keeper sweep of c2wfr_1 in ``make study`` records the
+       threshold of RESET_B at every point and keeper scale (document
+       "Keeper sweep", section 2.4). In the sweep of commit 0d6d5c7, a
+       1.0 um reset PMOS against c2wf's keeper NMOS gave 18.2 % of VDD
+       at fs, -40 C and 0.8 V with that keeper at k = 1.4, so the keeper
+       NMOS of c2wfr_1 is now opened by a
+       second series NMOS gated by RESET_B, and the reset PMOS no
+       longer fights it. The bench vt_c2wfr_1 holds RESET_B to the
+       one-edge rows at tt and ss in ``signoff run
+       signoff/skelc.toml``. The set device waits for its cell
+       (``plan:cell:c2wfs_1``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale
        netlist after a size change, and ``build`` could write c2aspl_1,

@@ -5,55 +5,57 @@ MACRO c2wfr_1
   CLASS CORE ;
   FOREIGN c2wfr_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.840 BY 3.780 ;
+  SIZE 4.320 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192400 ;
+    ANTENNAGATEAREA 0.218400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.880 1.405 1.140 1.540 ;
-        RECT 0.855 1.380 1.140 1.405 ;
-        RECT 0.855 1.115 1.065 1.380 ;
+        RECT 0.335 1.740 0.625 1.785 ;
+        RECT 0.300 1.580 0.625 1.740 ;
+        RECT 0.315 1.575 0.625 1.580 ;
+        RECT 0.315 1.295 0.525 1.575 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192400 ;
+    ANTENNAGATEAREA 0.218400 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.410 1.540 1.570 1.590 ;
-        RECT 1.335 1.115 1.570 1.540 ;
+        RECT 0.830 1.065 0.990 1.790 ;
+        RECT 0.695 0.945 0.990 1.065 ;
+        RECT 0.695 0.855 1.105 0.945 ;
+        RECT 0.815 0.735 1.105 0.855 ;
     END
   END B
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.213200 ;
+    ANTENNAGATEAREA 0.348400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.275 1.540 0.565 1.545 ;
-        RECT 0.275 1.380 0.645 1.540 ;
-        RECT 0.275 1.335 0.585 1.380 ;
-        RECT 0.375 1.115 0.585 1.335 ;
+        RECT 1.575 2.205 1.785 2.545 ;
+        RECT 1.540 1.970 2.065 2.205 ;
+        RECT 1.540 1.920 1.700 1.970 ;
     END
   END RESET_B
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.239400 ;
+    ANTENNAGATEAREA 0.335000 ;
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.375 1.540 2.665 1.545 ;
-        RECT 3.140 1.540 3.300 3.180 ;
-        RECT 2.140 1.380 3.300 1.540 ;
-        RECT 2.295 1.335 2.665 1.380 ;
-        RECT 2.295 1.115 2.505 1.335 ;
-        RECT 3.140 0.520 3.300 1.380 ;
+        RECT 2.735 2.130 3.025 2.205 ;
+        RECT 3.610 2.130 3.770 3.180 ;
+        RECT 2.610 1.970 3.770 2.130 ;
+        RECT 3.610 1.545 3.770 1.970 ;
+        RECT 3.610 1.335 3.925 1.545 ;
+        RECT 3.610 0.520 3.770 1.335 ;
     END
   END Z
   PIN VDD
@@ -62,9 +64,10 @@ MACRO c2wfr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 3.840 4.000 ;
-        RECT 0.710 2.220 0.870 3.560 ;
-        RECT 2.630 2.160 2.790 3.560 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+        RECT 0.180 2.380 0.340 3.560 ;
+        RECT 1.710 2.725 1.870 3.560 ;
+        RECT 3.100 2.385 3.260 3.560 ;
     END
   END VDD
   PIN VSS
@@ -73,19 +76,19 @@ MACRO c2wfr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 0.220 0.340 0.935 ;
-        RECT 2.630 0.220 2.790 0.935 ;
-        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.180 0.220 0.340 1.115 ;
+        RECT 3.100 0.220 3.260 1.220 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.180 1.930 0.340 3.180 ;
-        RECT 1.750 1.930 1.910 3.180 ;
-        RECT 2.800 1.930 2.960 1.980 ;
-        RECT 0.180 1.770 2.960 1.930 ;
-        RECT 1.750 0.520 1.910 1.770 ;
-        RECT 2.800 1.720 2.960 1.770 ;
+        RECT 1.170 1.740 1.330 3.180 ;
+        RECT 2.250 1.740 2.410 3.180 ;
+        RECT 3.270 1.740 3.430 1.790 ;
+        RECT 1.170 1.580 3.430 1.740 ;
+        RECT 1.710 0.520 1.870 1.580 ;
+        RECT 3.270 1.530 3.430 1.580 ;
   END
 END c2wfr_1
 END LIBRARY

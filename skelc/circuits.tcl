@@ -178,18 +178,16 @@ dict set skelc::circuits::functions c2asp {
 # ----------------------------------------------------------------------
 # c2wfr: symmetric Weak-Feedback with reset
 # ----------------------------------------------------------------------
-# RESET_B is active low and dominant. The reset PMOS pulls Y to VDD and
-# the series NMOS at the foot of the input stack opens it, so Z falls
-# when RESET_B falls, and rises on its release only where A and B are 1.
-# The reset PMOS fights the keeper NMOS, and RESET_B is weakest at fs,
-# -40 C and 0.8 V. At 1.0 um it holds RESET_B at 20.2 % of VDD there with
-# c2wf's keeper, and under 20 % at every other keeper NMOS scale of the
-# keeper sweep (keeper sweep document, section 2.4). The widest device
-# that one finger holds (1.12 um) gave 19.6 % at k = 1.4. The keeper
-# rule therefore finds no zone 2 for the keeper NMOS, and the table
-# keeps c2wf's keepers, the one scale at which every row is met. The
-# input NMOS keep c2wf's width, and the least gap of A and B is then
-# 15.3 % of VDD (sf, 125 C, 1.2 V).
+# RESET_B is active low and dominant. The reset PMOS pulls Y to VDD, and
+# two series NMOS gated by RESET_B open the input stack and the keeper
+# NMOS where they meet Y, so Z falls when RESET_B falls, and rises on
+# its release only where A and B are 1. With the keeper NMOS opened, the
+# reset PMOS fights no keeper, and the threshold of RESET_B is that of
+# the reset PMOS against the two series NMOS, whatever the keeper. The
+# reset PMOS is two fingers on either side of one VDD contact, and the
+# series NMOS share Y. The input stack holds three NMOS in series, so
+# its NMOS are wider than c2wf's, and the keepers are sized by the
+# keeper sweep (keeper sweep document, section 3).
 dict set skelc::circuits::functions c2wfr {
     inputs     {A B RESET_B}
     output     Z
@@ -198,11 +196,12 @@ dict set skelc::circuits::functions c2wfr {
         MPA   pmos  p1  A        VDD  input_p
         MPB   pmos  Y   B        p1   input_p
         MPR   pmos  Y   RESET_B  VDD  reset_p
-        MNB   nmos  Y   B        n1   input_n
-        MNA   nmos  n1  A        n2   input_n
-        MNR   nmos  n2  RESET_B  VSS  reset_n
+        MNR   nmos  Y   RESET_B  n2   reset_n
+        MNB   nmos  n2  B        n1   input_n
+        MNA   nmos  n1  A        VSS  input_n
         MPK   pmos  Y   Z        VDD  keeper_p
-        MNK1  nmos  Y   Z        nk   keeper_n
+        MNRK  nmos  Y   RESET_B  nr   reset_n
+        MNK1  nmos  nr  Z        nk   keeper_n
         MNK2  nmos  nk  Z        VSS  keeper_n
         MPO   pmos  Z   Y        VDD  output_p
         MNO   nmos  Z   Y        VSS  output_n
@@ -210,27 +209,29 @@ dict set skelc::circuits::functions c2wfr {
     sizes {
         1 {
             input_p   0.84
-            input_n   0.64
+            input_n   0.84
             reset_p   1.0
-            reset_n   0.64
-            keeper_p  {0.42 0.44}
-            keeper_n  {0.21 0.13}
+            reset_n   0.84
+            keeper_p  {0.59 0.44}
+            keeper_n  {0.29 0.13}
             output_p  1.12
             output_n  0.74
         }
     }
     placement {
         1 {
-            pmos   {Y    MPR  VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
-            nmos   {VSS  MNR  n2   MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
+            pmos   {VDD  MPA  p1  MPB  Y   MPR  VDD  MPR   Y   MPK   .   .     VDD  MPO  Z}
+            nmos   {VSS  MNA  n1  MNB  n2  MNR  Y    MNRK  nr  MNK1  nk  MNK2  VSS  MNO  Z}
             metal  {
-                RESET_B  1.46   2   2
-                A        1.46   4   4
-                B        1.46   6   6
-                Y        1.85   1  12
-                Z        1.46   8  13
+                A        1.66   2   2
+                B        1.66   4   4
+                RESET_B  2.05   6   8
+                Y        1.66   5  14
+                Z        2.05  10  15
             }
-            stretch {3 0.04}
+            poly   {
+                RESET_B  2.05   6   8
+            }
         }
     }
 }

@@ -17,6 +17,7 @@ namespace eval skelc::place {
         diff_space            0.21   Act.b
         sd_extension          0.23   Act.c
         cut_size              0.16   Cnt.a
+        cut_space             0.18   Cnt.b
         diff_cut_enclosure    0.07   Cnt.c
         poly_cut_enclosure    0.07   Cnt.d
         poly_cut_diff_space   0.14   Cnt.e
@@ -986,15 +987,17 @@ proc skelc::place::search {cell choices compatible what} {
     list [expr {$depth < 0 ? "" : $pick}] $deepest
 }
 
-# Two gate contacts fit where pads of one net touch or keep Gat.b, as
-# nothing fills a notch between them, and contacts of two nets keep
-# Gat.b and M1.b.
+# Two gate contacts fit where their pads keep Gat.b, as nothing fills a
+# notch between pads of one net, and where the metal of two nets keeps
+# M1.b. Pads of one net may touch only where their cuts still keep
+# Cnt.b, which the poly enclosure of Cnt.d allows at a corner alone.
 proc skelc::place::contacts_fit {nets mine theirs index other} {
     lassign $mine item x cut_box pad metal
     lassign $theirs other_item other_x other_cut other_pad other_metal
     set pad_gap [distance $pad $other_pad]
     if {[lindex $nets $index] eq [lindex $nets $other]} {
-        return [expr {$pad_gap <= 1e-9 || $pad_gap >= [rule poly_space] - 1e-9}]
+        return [expr {($pad_gap <= 1e-9 || $pad_gap >= [rule poly_space] - 1e-9)
+            && [distance $cut_box $other_cut] >= [rule cut_space] - 1e-9}]
     }
     expr {$pad_gap >= [rule poly_space] - 1e-9
         && [distance $metal $other_metal] >= [metal_space $metal $other_metal] - 1e-9}
@@ -1500,6 +1503,18 @@ proc skelc::place::check_spacing {cell width} {
                 if {$gap < $need - 1e-9} {
                     refuse $cell "$layer of [lindex $a 0] at [lmap v $box_a {snap $v}] and of [lindex $b 0] at [lmap v $box_b {snap $v}] overlap or are closer than $need um"
                 }
+            }
+        }
+    }
+    # cuts of gate and diffusion contacts, whatever their nets
+    set cuts [concat [dict get $state poly_cuts] [lmap item [dict get $state contacts] {lrange $item 1 end}]]
+    set count [llength $cuts]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set a [lindex $cuts $i]
+            set b [lindex $cuts $j]
+            if {[distance $a $b] < [rule cut_space] - 1e-9} {
+                refuse $cell "contacts at [lmap v $a {snap $v}] and [lmap v $b {snap $v}] are closer than [rule cut_space] um"
             }
         }
     }

@@ -85,7 +85,7 @@ test place-1.2 {the built cells keep the widths of their committed LEF} -body {
         lappend found $cell [dict get [skelc::place::layout $function $drive] width]
     }
     set found
-} -result {c2wf_1 3.36 c2cv_1 4.32 c2asp_1 3.84 c2wfr_1 3.84}
+} -result {c2wf_1 3.36 c2cv_1 4.32 c2asp_1 3.84 c2wfr_1 4.32}
 
 test place-1.3 {no placer proc is named after a function} -body {
     set named {}
@@ -246,7 +246,7 @@ test place-2.18 {a pin with no room on the flow's grid keeps its first landing} 
 # final spacing check on written shapes
 # ----------------------------------------------------------------------
 proc spacing_of {layer items} {
-    set skelc::place::state [dict create metal {} poly {}]
+    set skelc::place::state [dict create metal {} poly {} poly_cuts {} contacts {}]
     dict set skelc::place::state $layer $items
     catch {skelc::place::check_spacing t 4.8} message
     set message
@@ -283,6 +283,25 @@ test place-4.7 {a landing joins a pin alone only where they overlap over a wire'
         [skelc::place::bridge {1.335 1.115 1.545 1.405} {1.385 1.38 1.70 1.54}] \
         [skelc::place::bridge {1.335 1.115 1.545 1.405} {1.39 1.38 1.70 1.54}]
 } -result {{1.335 1.115 1.7 1.54} {1.335 1.115 1.545 1.405} {1.335 1.115 1.7 1.54}}
+
+test place-4.8 {gate and diffusion cuts 5 nm short of Cnt.b are refused, in either order} -body {
+    list [spacing_of poly_cuts {{1.54 1.77 1.70 1.93} {1.875 1.77 2.035 1.93}}] \
+        [spacing_of poly_cuts {{1.875 1.77 2.035 1.93} {1.54 1.77 1.70 1.93}}] \
+        [spacing_of contacts {{ndc 1.875 0.60 2.035 1.20} {ndc 1.54 0.60 1.70 1.20}}]
+} -result {{skelc: t placement: contacts at 1.54 1.77 1.7 1.93 and 1.875 1.77 2.035 1.93 are closer than 0.18 um} {skelc: t placement: contacts at 1.875 1.77 2.035 1.93 and 1.54 1.77 1.7 1.93 are closer than 0.18 um} {skelc: t placement: contacts at 1.875 0.6 2.035 1.2 and 1.54 0.6 1.7 1.2 are closer than 0.18 um}}
+
+test place-4.9 {the same cuts at Cnt.b pass} -body {
+    spacing_of poly_cuts {{1.54 1.77 1.70 1.93} {1.88 1.77 2.04 1.93}}
+} -result {}
+
+test place-4.10 {touching gate pads of one net hold cuts closer than Cnt.b and do not fit, in either order; pads Gat.b apart fit} -body {
+    set a {item 1.62 {1.54 1.77 1.70 1.93} {1.47 1.70 1.77 2.00} {1.49 1.77 1.75 1.93}}
+    set near {item 1.90 {1.82 1.77 1.98 1.93} {1.75 1.70 2.05 2.00} {1.77 1.77 2.03 1.93}}
+    set far {item 2.10 {2.02 1.77 2.18 1.93} {1.95 1.70 2.25 2.00} {1.97 1.77 2.23 1.93}}
+    list [skelc::place::contacts_fit {RESET_B RESET_B} $near $a 1 0] \
+        [skelc::place::contacts_fit {RESET_B RESET_B} $a $near 1 0] \
+        [skelc::place::contacts_fit {RESET_B RESET_B} $far $a 1 0]
+} -result {0 0 1}
 
 # ----------------------------------------------------------------------
 # fingers and stacks, drawn and extracted in Magic

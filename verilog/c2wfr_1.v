@@ -53,9 +53,9 @@ module c2wfr_1 (Z, A, B, RESET_B);
     skelc_udp_c2r state (Z, A, B, RESET_B);
 
     specify
-        (A       => Z) = (0.24251, 0.280243);
-        (B       => Z) = (0.24279, 0.284921);
-        (RESET_B => Z) = (0.247219, 0.176762);
+        (A       => Z) = (0.240783, 0.343037);
+        (B       => Z) = (0.243369, 0.349229);
+        (RESET_B => Z) = (0.235685, 0.160731);
     endspecify
 endmodule
 `endcelldefine

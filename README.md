@@ -23,13 +23,13 @@ are built.
 | c2wf_1 | symmetric C-element, Weak-Feedback | A B Z | 9 | 3.36 x 3.78 | 12.70 |
 | c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
 | c2asp_1 | C-element with positive asymmetry on B, Weak-Feedback | A B Z | 8 | 3.84 x 3.78 | 14.52 |
-| c2wfr_1 | symmetric C-element, Weak-Feedback, reset | A B RESET_B Z | 11 | 3.84 x 3.78 | 14.52 |
+| c2wfr_1 | symmetric C-element, Weak-Feedback, reset | A B RESET_B Z | 12 | 4.32 x 3.78 | 16.33 |
 
 The areas are the figures `CELL.area_um2` of `signoff run
 signoff/skelc.toml` of 2026-12-23. The kit-built C-element of
 sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 takes 23.6 um2 (1.92,
 2.40 and 1.92 um wide, from the kit's LEF), so c2wf_1 takes 54 %,
-c2cv_1 69 % and c2asp_1 and c2wfr_1 62 % of its area.
+c2asp_1 62 % and c2cv_1 and c2wfr_1 69 % of its area.
 
 c2wf_1 and c2cv_1 hold two series input stacks on the storage node Y,
 and every cell has an output inverter with the sizes of sg13g2_inv_1.
@@ -42,8 +42,9 @@ output only, and Z falls as soon as A is 0. Its keeper has the form of
 c2wf_1's, with a wider NMOS against the single input PMOS and a narrow,
 long PMOS that keeps the threshold of B inside its window. c2wfr_1 is
 c2wf_1 with an active-low, dominant RESET_B: a reset PMOS pulls Y to
-VDD and a third NMOS at the foot of the input stack opens it, so Z falls
-when RESET_B falls and rises on its release only where A and B are 1.
+VDD, and two NMOS gated by RESET_B open the input stack and the keeper
+NMOS where they meet Y, so Z falls when RESET_B falls and rises on its
+release only where A and B are 1. The reset PMOS fights no keeper.
 The device sizes are those of the circuit table. The keepers were sized by the keeper
 sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep" (section 3 gives the choice).
@@ -64,9 +65,9 @@ extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23.
 | cell | least gap (% of VDD) | where | one-edge threshold (% of VDD) |
 |---|---|---|---|
 | c2wf_1 | 23.44 | ss, 1.2 V | |
-| c2cv_1 | 8.03 | ss, 1.2 V | |
+| c2cv_1 | 8.03 | tt, 1.2 V | |
 | c2asp_1 | 19.13 | ss, 1.2 V | B rising, 41.90 (ss, 1.2 V) to 59.00 (tt, 0.8 V) |
-| c2wfr_1 | 26.22 | ss, 1.2 V | RESET_B falling, 29.56 (tt, 0.8 V) to 39.32 (ss, 1.2 V) |
+| c2wfr_1 | 26.81 | ss, 1.2 V | RESET_B falling, 47.48 to 52.20 (ss, 1.2 V) |
 
 The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
@@ -102,10 +103,11 @@ The keepers of c2asp_1 were sized by the keeper sweep against the gap
 of A and against the window of B's threshold, which must lie between
 20 % and 80 % of VDD because B causes the rising edge only.
 
-The keeper sweep of c2wfr_1 measured RESET_B between 20.2 % and 47.8 %
-of VDD with the table's keepers, and under 20 % at fs, -40 C and 0.8 V
-with any other keeper NMOS, so its keeper and reset PMOS are not
-settled (document "Design review", row R8, and `plan:reset_sizing`).
+The keepers of c2wfr_1 were sized by the same sweep, whose tables also
+hold the threshold of RESET_B at every point and keeper scale (document
+"Keeper sweep", section 2.4). Because RESET_B opens the keeper NMOS as
+well as the input stack, that threshold hardly moves with the keeper,
+and it stays inside its window over the whole of zone 2.
 
 ## 2 Set-up
 
@@ -235,13 +237,16 @@ corners.
 | c2cv_1 at ss | 16.7 s | 28.2 s |
 | c2asp_1 at tt | 11.0 s | 18.2 s |
 | c2asp_1 at ss | 11.9 s | 20.1 s |
-| c2wfr_1 at tt | 23.9 s | 40.5 s |
-| c2wfr_1 at ss | 32.1 s | 56.9 s |
+| c2wfr_1 at tt | 31.0 s | 52.6 s |
+| c2wfr_1 at ss | 36.7 s | 62.9 s |
 | budget for one cell at one corner | | 35 s |
 
 Every two-input cell and corner is within its share. c2wfr_1 has three
-inputs and twice as many arcs and side states, and takes 1.2 and 1.6
-times its share at tt and ss (`plan:charac_budget`). On 2026-12-22 the
+inputs and twice as many arcs and side states, and takes 1.5 and 1.8
+times its share at tt and ss (`plan:charac_budget`). Its figures were
+measured on the circuit of 2026-12-23 with the keeper opened by RESET_B,
+on a machine with no other work running. The four built cells take
+243 core-seconds together, 29 % of the budget for twelve. On 2026-12-22 the
 characteriser of commit 89c01c1, with a deck for each edge and input
 slew, took 82 core-seconds for c2wf_1 at tt on the same machine.
 

@@ -63,7 +63,11 @@ S5 the findings of the second round of the review.
        minimum length. The l cells cut the dominant off devices, and
        each must leak at least 20 % less than its base cell (sections
        2.2 and 8.3).
-     - Not built yet (``plan:leakage_bench``).
+     - The leakage bench (``benches/leak.tcl``) judges the four central
+       cells against sg13g2_dlhrq_1 in ``signoff run``. The l cells are
+       not drawn, and the bench does not print their ratio to the base
+       cell yet (``plan:cell:c2wfl_1``, ``plan:cell:c2cvl_1`` and
+       ``plan:cell:c2aspl_1``).
    * - R4
      - With input stages the size of sg13g2_inv_1, c2cv_1 needs a
        keeper that makes its worst held state leak more than the kit
@@ -74,8 +78,10 @@ S5 the findings of the second round of the review.
        the circuit table.
      - The row vt_order_c2cv_1, which passes (least gap in skelc,
        section 1), with the keeper sweep of c2cv_1 in the document
-       "Keeper sweep". The leakage bound is not built yet
-       (``plan:leakage_bench``).
+       "Keeper sweep". The row leakage_c2cv_1 passes in ``signoff
+       run``, with c2cv_1 at 0.806 of sg13g2_dlhrq_1 at tt and 1.2 V,
+       and its goal of 0.5 is missed (``plan:leakage_goal_c2cv_1``,
+       figures in skelc, section 1.1).
    * - R5
      - A slow side-input edge flipped Z before the ramp, and the deck
        read 0 V for both ramp lengths, so the doubling test passed a
@@ -107,9 +113,11 @@ S5 the findings of the second round of the review.
        set in row C1. One vt bench of a two-input cell, 24 decks over
        both corners and three supplies, took 21 to 23 core-seconds with
        two ngspice jobs in the runs of 2026-12-22.
-     - The time of ``.ci/run``, printed by CI. The budget of the later
-       benches is not measured yet (``plan:slope_bench``,
-       ``plan:retention_bench``, ``plan:leakage_bench``).
+     - The time of ``.ci/run``, printed by CI. The four leakage benches
+       took 46 core-seconds over both corners and three supplies in
+       the runs of 2026-12-23 (skelc, section 1.1). The budget of the
+       other benches is not measured yet (``plan:slope_bench``,
+       ``plan:retention_bench``).
    * - R8
      - The reset PMOS of c2wfr could not overcome the keeper at 0.8 V,
        and nothing in the plan checked it.
@@ -139,8 +147,8 @@ S5 the findings of the second round of the review.
        and 2.1).
      - Name check by ``tests/build.test``, and extraction of a missing
        or stale netlist by ``tests/extract.test``. ``skelc::thresholds``
-       and ``skelc::views`` both call it. ``skelc::leak`` is not built
-       yet (``plan:leak``).
+       and ``skelc::views`` both call it, as ``skelc::leak`` does after
+       checking its options (``tests/leak.test``, leak-7.1 to 7.7).
    * - R10
      - The template test asserted single NWell and pSD edges that some
        kit cells do not have, so it would fail on the kit itself.
@@ -185,7 +193,11 @@ S5 the findings of the second round of the review.
      - low
      - Both latches are measured, and sg13g2_dlhrq_1 on the same bench
        is the bound (section 8.3).
-     - Not built yet (``plan:leakage_bench``).
+     - The leakage bench prints the worst state of both latches beside
+       the cell's. ``tests/leak.test`` holds every held state of both
+       latches to the kit's typical Liberty within a factor of 1.35
+       (leak-5.2 and 5.3), and those of sg13g2_dlhrq_1 to an operating
+       point within 1 % (leak-5.4).
    * - L4
      - The flow's Metal1 and Metal2 track pitches are the opposite of
        the tech LEF, so a pin on one grid can miss the router's Via1.

@@ -39,13 +39,17 @@ namespace eval skelc::charac {
     # side edges of the leakage deck
     variable side_edge   0.1
     variable side_start  0.5
+    variable walk_step   5.0
 
     # Held states settle this long, and the last part is averaged (ns).
     # A stack node beside an on device charges through it in weak
-    # inversion and took microseconds to settle.
-    variable leak_settle  10000.0
-    variable leak_average 1000.0
-    variable leak_step    100.0
+    # inversion and took microseconds to settle. The part before it
+    # must agree within leak_drift, so a hold far too short for its
+    # corner fails. A node that settles over milliseconds passes that
+    # check: after 10 us, sg13g2_dlhrq_1 at D=0 Q=0 read 4 % low at tt,
+    # so the leakage bench holds its states for 10 ms.
+    variable leak_hold {settle 10000.0 average 1000.0 step 100.0}
+    variable leak_drift 0.01
 }
 
 # ----------------------------------------------------------------------
@@ -283,8 +287,10 @@ proc skelc::charac::read_arc {table rows vdd load} {
 # ----------------------------------------------------------------------
 # held states
 # ----------------------------------------------------------------------
-# every stored state of the cell: {vector z}, reached from a vector
-# that forces z
+# Every stored state of the cell: {vector z}, reached by a walk of
+# input vectors from one that forces z. The walk is one step where every
+# order in which its edges can land keeps z, and otherwise moves one
+# input at a time (c2asn has to pass A=B=1 to hold Z=1 at A=0 B=1).
 proc skelc::charac::held_states {behaviour inputs} {
     set states {}
     foreach vector [skelc::threshold::vectors [llength $inputs]] {
@@ -292,8 +298,7 @@ proc skelc::charac::held_states {behaviour inputs} {
             if {[skelc::threshold::next_state $behaviour $inputs $vector $z] != $z} continue
             set path ""
             foreach start [skelc::threshold::vectors [llength $inputs]] {
-                if {[skelc::threshold::next_state $behaviour $inputs $start 0] == $z &&
-                    [skelc::threshold::next_state $behaviour $inputs $start 1] == $z} {
+                if {[forces $behaviour $inputs $start $z]} {
                     set path $start
                     break
                 }
@@ -301,17 +306,97 @@ proc skelc::charac::held_states {behaviour inputs} {
             if {$path eq ""} {
                 error "skelc: no input vector stores Z=$z"
             }
-            lappend states [dict create vector $vector z $z start $path]
+            set walk [list $path $vector]
+            foreach mixed [step_orders $path $vector] {
+                if {[skelc::threshold::next_state $behaviour $inputs $mixed $z] != $z} {
+                    set walk [single_walk $behaviour $inputs $vector $z]
+                    set path [lindex $walk 0]
+                    break
+                }
+            }
+            lappend states [dict create vector $vector z $z start $path walk $walk]
         }
     }
     return $states
 }
 
-proc skelc::charac::leak_deck {args} {
-    variable leak_settle
-    variable leak_step
+proc skelc::charac::forces {behaviour inputs vector z} {
+    expr {[skelc::threshold::next_state $behaviour $inputs $vector 0] == $z &&
+          [skelc::threshold::next_state $behaviour $inputs $vector 1] == $z}
+}
+
+# every vector between FROM and TO that takes some of the changed inputs
+proc skelc::charac::step_orders {from to} {
+    set mixes [list $from]
+    set position -1
+    foreach old $from new $to {
+        incr position
+        if {$old == $new} continue
+        set more {}
+        foreach mix $mixes {
+            lappend more [lreplace $mix $position $position $new]
+        }
+        lappend mixes {*}$more
+    }
+    return $mixes
+}
+
+# The shortest walk to VECTOR that moves one input at a time, from a
+# vector that forces Z and through vectors that keep it.
+proc skelc::charac::single_walk {behaviour inputs vector z} {
+    set reached [dict create]
+    set front {}
+    foreach start [skelc::threshold::vectors [llength $inputs]] {
+        if {[forces $behaviour $inputs $start $z]} {
+            dict set reached $start [list $start]
+            lappend front $start
+        }
+    }
+    while {[llength $front]} {
+        set next {}
+        foreach from $front {
+            set walk [dict get $reached $from]
+            if {$from eq $vector} {
+                return $walk
+            }
+            for {set position 0} {$position < [llength $from]} {incr position} {
+                set to [lreplace $from $position $position [expr {1 - [lindex $from $position]}]]
+                if {[dict exists $reached $to] ||
+                    [skelc::threshold::next_state $behaviour $inputs $to $z] != $z} continue
+                dict set reached $to [concat $walk [list $to]]
+                lappend next $to
+            }
+        }
+        set front $next
+    }
+    error "skelc: no walk of single input edges reaches [join $vector {}] with Z=$z"
+}
+
+# pwl points of input POSITION along WALK, a list of input vectors.
+# The second vector is applied at side_start and every later one
+# walk_step after the one before.
+proc skelc::charac::walk_wave {walk position vdd} {
     variable side_start
     variable side_edge
+    variable walk_step
+    set level [expr {[lindex $walk 0 $position] * $vdd}]
+    set points [list 0 $level]
+    set at $side_start
+    foreach vector [lrange $walk 1 end] {
+        set next [expr {[lindex $vector $position] * $vdd}]
+        lappend points ${at}n $level [expr {$at + $side_edge}]n $next
+        set level $next
+        set at [expr {$at + $walk_step}]
+    }
+    return [join $points]
+}
+
+# ARGS: cell ports inputs vdd header netlist states, and optionally
+# hold (settle, average and step in ns). One copy of the cell for each
+# held state, each walked to its state and then held.
+proc skelc::charac::leak_deck {args} {
+    variable leak_hold
+    set hold $leak_hold
     dict with args {}
     set lines {}
     lappend lines "* skelc leakage deck: $cell"
@@ -335,12 +420,10 @@ proc skelc::charac::leak_deck {args} {
                         lappend nets z$index
                         continue
                     }
-                    set from [expr {[lindex [dict get $state start] $position] * $vdd}]
-                    set to [expr {[lindex [dict get $state vector] $position] * $vdd}]
                     set net [string tolower $name]$index
-                    lappend lines "v$net $net 0 pwl(0 $from ${side_start}n $from [expr {$side_start + $side_edge}]n $to)"
+                    lappend lines "v$net $net 0 pwl([walk_wave [dict get $state walk] $position $vdd])"
                     lappend nets $net
-                    if {$to > 0} {
+                    if {[lindex [dict get $state vector] $position]} {
                         lappend probes "i(v$net)"
                     }
                 }
@@ -354,7 +437,7 @@ proc skelc::charac::leak_deck {args} {
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     lappend lines "stop after 20000"
-    lappend lines "tran 0.1n ${leak_settle}n 0 ${leak_step}n"
+    lappend lines "tran 0.1n [dict get $hold settle]n 0 [dict get $hold step]n"
     lappend lines "wrdata data.txt [join $probes]"
     lappend lines "quit"
     lappend lines ".endc"
@@ -362,34 +445,95 @@ proc skelc::charac::leak_deck {args} {
     return "[join $lines \n]\n"
 }
 
-# Leakage power (pW) of each state, from its supply and from the input
-# sources held high, whose gate current the driving cell supplies.
-# Checks that Z held its value.
-proc skelc::charac::read_leak {table states vdd inputs} {
-    variable leak_settle
-    variable leak_average
-    set time [dict get $table time]
-    set end [expr {$leak_settle * 1e-9}]
+# Mean currents of each held state over the last part of its HOLD, as
+# {supply input total} in A: the current drawn from VDD, that drawn from
+# the input sources held high, whose gate current the driving cell
+# supplies, and their sum. Checks that Z held its value and that the sum of the two
+# had settled.
+proc skelc::charac::state_currents {table states vdd inputs {hold ""}} {
+    variable leak_hold
+    variable leak_drift
+    if {$hold eq ""} {
+        set hold $leak_hold
+    }
+    set time [column $table time]
+    set settle [dict get $hold settle]
+    set average [dict get $hold average]
+    set end [expr {$settle * 1e-9}]
+    set from [expr {($settle - $average) * 1e-9}]
+    set earliest [expr {($settle - 2 * $average) * 1e-9}]
     if {[lindex $time end] < $end * 0.999} {
         error "skelc: leakage run ended at [lindex $time end] s"
     }
-    set from [expr {($leak_settle - $leak_average) * 1e-9}]
     set out {}
     set index 0
     foreach state $states {
         incr index
-        set z [lindex [dict get $table "v(z$index)"] end]
+        set z [lindex [column $table "v(z$index)"] end]
         if {abs($z - [dict get $state z] * $vdd) > 0.1 * $vdd} {
             error "skelc: held state [dict get $state vector] with Z=[dict get $state z] settled at Z=$z V"
         }
-        set current [expr {-[integral $time [dict get $table "i(vdd$index)"] $from $end] / ($end - $from)}]
+        set columns [list [column $table "i(vdd$index)"]]
         foreach name $inputs value [dict get $state vector] {
             if {$value} {
-                set column [dict get $table "i(v[string tolower $name]$index)"]
-                set current [expr {$current - [integral $time $column $from $end] / ($end - $from)}]
+                lappend columns [column $table "i(v[string tolower $name]$index)"]
             }
         }
-        lappend out [expr {$current * $vdd * 1e12}]
+        set supply [expr {-[integral $time [lindex $columns 0] $from $end] / ($end - $from)}]
+        set total $supply
+        foreach current [lrange $columns 1 end] {
+            set total [expr {$total - [integral $time $current $from $end] / ($end - $from)}]
+        }
+        set input [expr {$total - $supply}]
+
+        # the same sum over the part of the hold before
+        set earlier 0.0
+        foreach current $columns {
+            set earlier [expr {$earlier - [integral $time $current $earliest $from] / ($from - $earliest)}]
+        }
+        if {abs($total - $earlier) > $leak_drift * abs($total)} {
+            error "skelc: held state [dict get $state vector] with Z=[dict get $state z] had not\
+                settled: [format %.4g [expr {$earlier * 1e12}]] pA, then\
+                [format %.4g [expr {$total * 1e12}]] pA over the last [dict get $hold average] ns"
+        }
+        lappend out [list $supply $input $total]
+    }
+    return $out
+}
+
+# ARGS: cell inputs netlist header vdd states folder, and optionally
+# hold. The pool job of one leakage deck.
+proc skelc::charac::leak_job {args} {
+    variable leak_hold
+    set hold $leak_hold
+    dict with args {}
+    set ports [skelc::spice::subckt_ports $netlist $cell]
+    set deck [leak_deck cell $cell ports $ports inputs $inputs vdd $vdd header $header \
+        netlist $netlist states $states hold $hold]
+    dict create name ${cell}_leak folder [file join $folder ${cell}_leak] deck $deck hold $hold
+}
+
+# Rows of a finished leakage job, one dict per state: vector, z,
+# supply and input (A), power (pW).
+proc skelc::charac::leak_result {job states vdd inputs} {
+    if {[dict get $job status] ne "ok"} {
+        error "skelc: [dict get $job message]"
+    }
+    set path [file join [dict get $job folder] data.txt]
+    set table [skelc::spice::read_table $path]
+    if {[catch {state_currents $table $states $vdd $inputs [dict get $job hold]} currents]} {
+        error "$currents, in $path"
+    }
+    set out {}
+    foreach state $states measured $currents {
+        lassign $measured supply input total
+        set power [expr {$total * $vdd * 1e12}]
+        if {$power <= 0} {
+            error "skelc: held state [dict get $state vector] with Z=[dict get $state z]\
+                draws [format %.4g $power] pW, in $path"
+        }
+        lappend out [dict create vector [dict get $state vector] z [dict get $state z] \
+            supply $supply input $input power $power]
     }
     return $out
 }
@@ -519,20 +663,14 @@ proc skelc::charac::run_cell {args} {
 
     set jobs [arc_jobs cell $cell ports $ports inputs $inputs output $output vdd $vdd \
         header $header netlist $netlist rows $rows folder $folder]
-    set deck [leak_deck cell $cell ports $ports inputs $inputs vdd $vdd header $header \
-        netlist $netlist states $states]
-    lappend jobs [dict create name ${cell}_leak folder [file join $folder ${cell}_leak] deck $deck]
+    lappend jobs [leak_job cell $cell inputs $inputs netlist $netlist header $header \
+        vdd $vdd states $states folder $folder]
     set finished [skelc::spice::run $jobs]
     set collected [collect $rows [read_arcs [lrange $finished 0 end-1] $rows $vdd]]
 
-    set leak_job [lindex $finished end]
-    if {[dict get $leak_job status] ne "ok"} {
-        error "skelc: [dict get $leak_job message]"
-    }
-    set table [skelc::spice::read_table [file join [dict get $leak_job folder] data.txt]]
     set leakage {}
-    foreach state $states power [read_leak $table $states $vdd $inputs] {
-        lappend leakage [list [dict get $state vector] [dict get $state z] $power]
+    foreach row [leak_result [lindex $finished end] $states $vdd $inputs] {
+        lappend leakage [list [dict get $row vector] [dict get $row z] [dict get $row power]]
     }
 
     set tables [dict create]

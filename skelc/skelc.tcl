@@ -4,7 +4,7 @@
 
 namespace eval skelc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    namespace export build views thresholds
+    namespace export build views thresholds leak
 }
 
 # ----------------------------------------------------------------------
@@ -327,6 +327,54 @@ proc skelc::thresholds {args} {
         }
     }
     return $runs
+}
+
+# ----------------------------------------------------------------------
+# leak
+# ----------------------------------------------------------------------
+# Every option is checked before the netlist is extracted, so a refused
+# call writes nothing. The temperature defaults to that of the corner
+# in the keeper sweep (tt 25 C, ss 125 C, ff -40 C). Returns the rows
+# printed, each {cell state power_pw}.
+proc skelc::leak {args} {
+    variable root
+    set usage "skelc::leak CELL ?-corner typical|slow|fast|tt|ss|ff?\
+        ?-temp cold|room|hot|C? ?-vdd 1.2?"
+    set cell [first_word $usage $args]
+    set options [parse_options $usage [lrange $args 1 end] {corner tt temp "" vdd 1.2}]
+    set process [skelc::leakage::process_of [dict get $options corner]]
+    set temp [dict get $options temp]
+    if {$temp eq ""} {
+        set temp [dict get [skelc::spice::corner $process] temp]
+    }
+    set temp [skelc::leakage::temp_of $temp]
+    set vdd [skelc::spice::check_vdd [dict get $options vdd]]
+    check_cell $cell
+    set kit [skelc::spice::kit_cells]
+    if {![file readable $kit]} {
+        error "skelc: cannot read the kit's cell netlist $kit"
+    }
+
+    lassign [cell_parts $cell] function
+    set info [skelc::circuits::info_of $function]
+    set netlist [extracted $cell]
+    set results [skelc::leakage::run cell $cell \
+        behaviour [dict get $skelc::threshold::behaviours $function] \
+        inputs [dict get $info inputs] output [dict get $info output] \
+        netlist $netlist header [skelc::spice::models $process $temp] vdd $vdd \
+        folder [file join $root build runs leak $cell ${process}_${temp}C_${vdd}V]]
+
+    puts [skelc::leakage::table $results \
+        "$cell leakage at $process, $temp C, $vdd V (from VDD and the inputs held high)"]
+    set rows {}
+    foreach result $results {
+        lassign $result name pins pin states
+        foreach row $states {
+            lappend rows [list $name [skelc::leakage::state_label $pins $pin $row] \
+                [format %.2f [dict get $row power]]]
+        }
+    }
+    return $rows
 }
 
 proc skelc::volts {value} {

@@ -109,6 +109,82 @@ hold the threshold of RESET_B at every point and keeper scale (document
 well as the input stack, that threshold hardly moves with the keeper,
 and it stays inside its window over the whole of zone 2.
 
+### 1.1 Leakage
+
+The leakage bench (`benches/leak.tcl`, run by signoff as leak_CELL)
+measures the extracted netlist of a cell in every held state, that is
+every input vector with every value of Z that it holds. A held state is
+reached along a path of inputs in a transient, because an operating
+point at a vector that holds Z can settle in either state. The path
+starts at a vector that forces Z and takes one step where every order
+of its edges keeps Z, and moves one input at a time otherwise. Each
+state is then held for 10 ms, with the step left to the simulator. The
+leakage is the mean power over the last 1 ms, drawn from VDD and from
+the input sources held high, as in the kit's Liberty leakage, since a
+driving cell supplies the gate current of its load. A state fails when
+Z lies more than 10 % of VDD off its level, or when the current of the
+millisecond before differs by more than 1 %. The same bench measures
+sg13g2_dlhrq_1 and sg13g2_dlhq_1 from the kit's netlist, with the same
+models, temperature and supply, in their four held states (GATE low,
+RESET_B high, every D and Q). Each latch state is reached with the latch
+open and D at Q, then GATE falling, then D moving to its level. The
+bench prints the worst state of each in pW and worst_vs_latch, the
+worst state of the cell over that of sg13g2_dlhrq_1.
+
+The rows require worst_vs_latch of at most 1, with a stretch goal of
+0.5, at tt and ss and at 1.2, 1.0 and 0.8 V. The following table gives
+the figures of `signoff run signoff/skelc.toml --only spec` of
+2026-12-23 and the worst state at tt and 1.2 V, where sg13g2_dlhrq_1
+leaks 416.8 pW (D=1, Q=0) and sg13g2_dlhq_1 395.0 pW.
+
+| cell | worst state at tt, 1.2 V | worst_vs_latch at tt | worst_vs_latch at ss | goal |
+|---|---|---|---|---|
+| c2wf_1 | A=1 B=0 Z=0, 145.1 pW | 0.3039 to 0.3483 | 0.3302 to 0.3403 | met |
+| c2cv_1 | A=1 B=1 Z=1, 335.9 pW | 0.5773 to 0.8061 | 0.6289 to 0.6568 | missed |
+| c2asp_1 | A=1 B=1 Z=1, 132.8 pW | 0.2843 to 0.3187 | 0.2825 to 0.2833 | met |
+| c2wfr_1 | A=0 B=1 RESET_B=1 Z=1, 249.3 pW | 0.5150 to 0.5982 | 0.5521 to 0.5613 | missed |
+
+Every leakage row passes. Gate current sets both missed goals. In the
+worst state of c2cv_1 the inputs supply 158.1 pA against 121.9 pA from
+VDD, and each input drives 0.151 um2 of keeper NMOS gate (0.58/0.26 um)
+beside 0.047 um2 of input NMOS gate. In that of c2wfr_1, RESET_B
+supplies 47.0 pA and B 23.7 pA, against 137.1 pA from VDD. Both goals
+stand in `signoff/pending`.
+
+The bench was checked against the kit in `tests/leak.test` at tt,
+25 C and 1.2 V. Every held state of sg13g2_dlhrq_1 and sg13g2_dlhq_1
+lies within a factor of 1.35 of the kit's typical Liberty (the bench
+gives 350.1 to 416.8 pW for sg13g2_dlhrq_1, against 371.4 and 439.0 pW
+in the kit's file, which gives the same figure for both values of Q).
+An operating point of sg13g2_dlhrq_1 in each state, with its storage
+nodes set by `.nodeset`, must agree with the bench within 1 %, and the
+states lie at least 4.7 % apart, so a swapped state fails the test as
+well as a wrong scale. The operating points agreed within 0.1 pA per
+source. A hold of 10 us, as in the Liberty deck, read
+sg13g2_dlhrq_1 at D=0 Q=0 4 % low, and at ss, -40 C and 0.8 V the
+current of c2wfr_1 still moved by 40 % per microsecond after it.
+
+`skelc::leak` prints the same table for one cell beside both latches,
+from an interactive Magic session or tclsh, and returns its rows as
+{cell state power}.
+
+    % skelc::leak c2wf_1 -corner slow -temp hot
+
+The options are listed in the following table. Every option is checked
+before the cell is extracted, and a refused value writes nothing. The
+runs go to `build/runs/leak/`.
+
+| option | accepted values | default |
+|---|---|---|
+| -corner | typical, slow, fast, or tt, ss, ff | tt |
+| -temp | cold (-40 C), room (25 C), hot (125 C), or a number from -40 to 125 C | 25 C at tt, 125 C at ss, -40 C at ff |
+| -vdd | 0.6 to 1.5 V | 1.2 |
+
+The four leak benches take 46 core-seconds in a whole `signoff run`,
+24 runs of about 2 s, measured with `/usr/bin/time` on each run of the
+bench with two ngspice jobs on 2026-12-23. Each run simulates the cell
+and both latches.
+
 ## 2 Set-up
 
 The following tools are needed. They are on the machine image, and

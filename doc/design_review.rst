@@ -134,7 +134,8 @@ S5 the findings of the second round of the review.
        second series NMOS gated by RESET_B, and the reset PMOS no
        longer fights it. The bench vt_c2wfr_1 holds RESET_B to the
        one-edge rows at tt and ss in ``signoff run
-       signoff/skelc.toml``. The set device waits for its cell
+       signoff/skelc.toml``, and leak_c2wfr_1 bounds the reset devices
+       by the leakage row and its goal (skelc, section 1.1). The set device waits for its cell
        (``plan:cell:c2wfs_1``).
    * - R9
      - ``skelc::views`` failed on a fresh checkout and read a stale

@@ -35,7 +35,7 @@ MACRO c2wfr_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.348400 ;
+    ANTENNAGATEAREA 0.211900 ;
     PORT
       LAYER Metal1 ;
         RECT 1.575 2.205 1.785 2.545 ;
@@ -51,11 +51,11 @@ MACRO c2wfr_1
     PORT
       LAYER Metal1 ;
         RECT 2.735 2.130 3.025 2.205 ;
-        RECT 3.610 2.130 3.770 3.180 ;
-        RECT 2.610 1.970 3.770 2.130 ;
-        RECT 3.610 1.545 3.770 1.970 ;
-        RECT 3.610 1.335 3.925 1.545 ;
-        RECT 3.610 0.520 3.770 1.335 ;
+        RECT 3.670 2.130 3.830 3.180 ;
+        RECT 2.670 1.970 3.830 2.130 ;
+        RECT 3.670 1.065 3.830 1.970 ;
+        RECT 3.635 0.855 3.925 1.065 ;
+        RECT 3.670 0.520 3.830 0.855 ;
     END
   END Z
   PIN VDD
@@ -66,8 +66,8 @@ MACRO c2wfr_1
       LAYER Metal1 ;
         RECT 0.000 3.560 4.320 4.000 ;
         RECT 0.180 2.380 0.340 3.560 ;
-        RECT 1.710 2.725 1.870 3.560 ;
-        RECT 3.100 2.385 3.260 3.560 ;
+        RECT 1.740 2.920 1.900 3.560 ;
+        RECT 3.160 2.385 3.320 3.560 ;
     END
   END VDD
   PIN VSS
@@ -77,18 +77,18 @@ MACRO c2wfr_1
     PORT
       LAYER Metal1 ;
         RECT 0.180 0.220 0.340 1.115 ;
-        RECT 3.100 0.220 3.260 1.220 ;
+        RECT 3.160 0.220 3.320 1.220 ;
         RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 1.170 1.740 1.330 3.180 ;
-        RECT 2.250 1.740 2.410 3.180 ;
-        RECT 3.270 1.740 3.430 1.790 ;
-        RECT 1.170 1.580 3.430 1.740 ;
-        RECT 1.710 0.520 1.870 1.580 ;
-        RECT 3.270 1.530 3.430 1.580 ;
+        RECT 2.310 1.740 2.470 3.180 ;
+        RECT 3.330 1.740 3.490 1.790 ;
+        RECT 1.170 1.580 3.490 1.740 ;
+        RECT 1.725 0.520 1.885 1.580 ;
+        RECT 3.330 1.530 3.490 1.580 ;
   END
 END c2wfr_1
 END LIBRARY

@@ -187,7 +187,9 @@ dict set skelc::circuits::functions c2asp {
 # reset PMOS is two fingers on either side of one VDD contact, and the
 # series NMOS share Y. The input stack holds three NMOS in series, so
 # its NMOS are wider than c2wf's, and the keepers are sized by the
-# keeper sweep (keeper sweep document, section 3).
+# keeper sweep (keeper sweep document, section 3). The reset PMOS and
+# the keeper's series NMOS are kept narrow because both leak in the
+# held states, the PMOS from VDD into Y and the NMOS through its gate.
 dict set skelc::circuits::functions c2wfr {
     inputs     {A B RESET_B}
     output     Z
@@ -200,7 +202,7 @@ dict set skelc::circuits::functions c2wfr {
         MNB   nmos  n2  B        n1   input_n
         MNA   nmos  n1  A        VSS  input_n
         MPK   pmos  Y   Z        VDD  keeper_p
-        MNRK  nmos  Y   RESET_B  nr   reset_n
+        MNRK  nmos  Y   RESET_B  nr   reset_k
         MNK1  nmos  nr  Z        nk   keeper_n
         MNK2  nmos  nk  Z        VSS  keeper_n
         MPO   pmos  Z   Y        VDD  output_p
@@ -210,8 +212,9 @@ dict set skelc::circuits::functions c2wfr {
         1 {
             input_p   0.84
             input_n   0.84
-            reset_p   1.0
+            reset_p   0.5
             reset_n   0.84
+            reset_k   0.29
             keeper_p  {0.59 0.44}
             keeper_n  {0.29 0.13}
             output_p  1.12

@@ -53,9 +53,9 @@ module c2wfr_1 (Z, A, B, RESET_B);
     skelc_udp_c2r state (Z, A, B, RESET_B);
 
     specify
-        (A       => Z) = (0.240783, 0.343037);
-        (B       => Z) = (0.243369, 0.349229);
-        (RESET_B => Z) = (0.235685, 0.160731);
+        (A       => Z) = (0.229383, 0.288538);
+        (B       => Z) = (0.231912, 0.294886);
+        (RESET_B => Z) = (0.223503, 0.196262);
     endspecify
 endmodule
 `endcelldefine

@@ -142,14 +142,16 @@ leaks 416.8 pW (D=1, Q=0) and sg13g2_dlhq_1 395.0 pW.
 | c2wf_1 | A=1 B=0 Z=0, 145.1 pW | 0.3039 to 0.3483 | 0.3302 to 0.3403 | met |
 | c2cv_1 | A=1 B=1 Z=1, 335.9 pW | 0.5773 to 0.8061 | 0.6289 to 0.6568 | missed |
 | c2asp_1 | A=1 B=1 Z=1, 132.8 pW | 0.2843 to 0.3187 | 0.2825 to 0.2833 | met |
-| c2wfr_1 | A=0 B=1 RESET_B=1 Z=1, 249.3 pW | 0.5150 to 0.5982 | 0.5521 to 0.5613 | missed |
+| c2wfr_1 | A=0 B=1 RESET_B=1 Z=1, 194.2 pW | 0.3907 to 0.4660 | 0.4320 to 0.4419 | met |
 
-Every leakage row passes. Gate current sets both missed goals. In the
-worst state of c2cv_1 the inputs supply 158.1 pA against 121.9 pA from
+Every leakage row passes. Gate current sets the missed goal of c2cv_1.
+In its worst state the inputs supply 158.1 pA against 121.9 pA from
 VDD, and each input drives 0.151 um2 of keeper NMOS gate (0.58/0.26 um)
-beside 0.047 um2 of input NMOS gate. In that of c2wfr_1, RESET_B
-supplies 47.0 pA and B 23.7 pA, against 137.1 pA from VDD. Both goals
-stand in `signoff/pending`.
+beside 0.047 um2 of input NMOS gate. The goal stands in
+`signoff/pending`. With the circuit of commit f1d432b, c2wfr_1 missed
+its goal too (0.598 at tt), with RESET_B supplying 47.0 pA of gate current to two 0.84 um
+series NMOS and a 1.0 um reset PMOS leaking into Y, so the series NMOS
+of its keeper was narrowed to 0.29 um and the reset PMOS to 0.5 um.
 
 The bench was checked against the kit in `tests/leak.test` at tt,
 25 C and 1.2 V. Every held state of sg13g2_dlhrq_1 and sg13g2_dlhq_1

@@ -107,9 +107,12 @@ S5 the findings of the second round of the review.
        set in row C1. One vt bench of a two-input cell, 24 decks over
        both corners and three supplies, took 21 to 23 core-seconds with
        two ngspice jobs in the runs of 2026-12-22.
-     - The time of ``.ci/run``, printed by CI. The budget of the later
-       benches is not measured yet (``plan:slope_bench``,
-       ``plan:retention_bench``, ``plan:leakage_bench``).
+     - The time of ``.ci/run``, printed by CI. The four retention
+       benches took 73 core-seconds over both corners and three
+       supplies in the runs of 2026-12-23, and the fault keeper_removed
+       about 14 more (skelc, section 1.1). The budget of the slope and
+       leakage benches is not measured yet (``plan:slope_bench``,
+       ``plan:leakage_bench``).
    * - R8
      - The reset PMOS of c2wfr could not overcome the keeper at 0.8 V,
        and nothing in the plan checked it.
@@ -177,7 +180,12 @@ S5 the findings of the second round of the review.
        states.
      - low
      - The retention bench runs every held state (section 8.2).
-     - Not built yet (``plan:retention_bench``).
+     - The benches hold_c2wf_1, hold_c2cv_1, hold_c2asp_1 and
+       hold_c2wfr_1 in ``signoff run``, whose held states and paths
+       are tested in ``tests/hold.test`` (hold-1.1 to 1.4). On the
+       extracted netlist of the keeper_removed copy, the two states
+       that hold Z at 1 lose it within 1 ms and the other two move Z by
+       less than 1 mV (skelc, section 1.1).
    * - L3
      - The kit's smallest latch was ambiguous, because sg13g2_dlhrq_1
        is the smallest by area and sg13g2_dlhq_1 has the fewest
@@ -235,8 +243,12 @@ S5 the findings of the second round of the review.
        12 us at ss, so a 1 ms hold catches keeper_removed.
      - none
      - None needed, no fault found.
-     - Not built yet (``plan:retention_bench``,
-       ``plan:fault_keeper_removed``).
+     - The fault keeper_removed in ``signoff run`` (faults), which the
+       row retention_c2wf_1 catches at 99.994 % to 100 % of VDD at
+       every point. On the extracted netlist without the keeper, Z left
+       10 % of VDD after 107 to 121 us at tt and 7 to 13 us at ss. The
+       drift of Y is checked against leakage current times time over
+       the capacitance of Y in ``tests/hold.test`` (hold-8.1).
    * - C3
      - A cell that never switches gives a failed measure, which the
        threshold row scores as a failure, so keeper_widened is caught.
@@ -319,4 +331,7 @@ S5 the findings of the second round of the review.
        its keeper, whose gap must be below -20 % of VDD (section 7.1).
      - ``tests/threshold.test``, threshold-5.6 on the schematic of
        c2wf_1 without its keeper at tt 1.2 V, with threshold-7.7 to 7.9
-       at the limit.
+       at the limit. ``tests/hold.test``, hold-6.3, runs the bench
+       script of vt_c2wf_1 on the extracted netlist of the
+       keeper_removed copy at tt 1.2 V, which gave a gap of -58.9 % in
+       the run of 2026-12-23.

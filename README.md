@@ -109,6 +109,73 @@ hold the threshold of RESET_B at every point and keeper scale (document
 well as the input stack, that threshold hardly moves with the keeper,
 and it stays inside its window over the whole of zone 2.
 
+### 1.1 Retention
+
+The retention bench (`benches/hold.tcl`, run by signoff as hold_CELL)
+holds every state that a cell keeps for 1 ms, with a maximum time step
+of 1 us, on the extracted netlist with Z loaded by one sg13g2_inv_1. A
+held state is an input vector that keeps either value of Z, taken once
+with each value. c2wf_1, c2cv_1 and c2wfr_1 (with RESET_B at 1) have
+four, with A and B disagreeing, and c2asp_1 has two, with A at 1 and B
+at 0. Each state is reached from a vector that forces its value, one
+input moving at a time with 1 ns edges 100 ns apart. The bench prints
+droop_pct, the largest departure of Z from its rail from the last input
+edge to the end of the hold, over all held states, in % of VDD. It exits
+1 when a run fails or when Z is more than 10 % of VDD from its stored
+value as the last input moves, because then the state was never reached.
+
+The following table gives the largest droop_pct of each cell, over tt
+and ss at 1.2, 1.0 and 0.8 V, from `signoff run signoff/skelc.toml
+--only spec,faults` of 2026-12-23. The row allows 10 %.
+
+| cell | droop_pct | where |
+|---|---|---|
+| c2wf_1 | 0.050 | ss, 0.8 V |
+| c2cv_1 | 0.035 | ss, 0.8 V |
+| c2asp_1 | 0.028 | ss, 0.8 V |
+| c2wfr_1 | 0.034 | ss, 0.8 V |
+
+In all 84 runs of the four cells the largest departure is the kick that
+the last input edge couples into Z at the start of the hold, and Z is
+back within 0.002 mV of its rail at the end.
+
+The planted fault keeper_removed (`tests/faults/keeper_removed.patch`)
+takes the keeper PMOS and both keeper NMOS out of c2wf_1's entry in the
+circuit table, with their sizes and placement columns, which leaves a
+2.88 um cell with six devices. Built in a scratch copy with
+`make layout CELL=c2wf_1`, it passed drc and lvs in
+`signoff run signoff/skelc.toml --only drc,lvs`. Without the keeper,
+Z leaves 10 % of VDD after 107 to 121 us at tt and 7 to 13 us at ss in
+the two states that hold Z at 1 (node Y at 0), and the row
+retention_c2wf_1 fails at 99.994 % to 100 % of VDD at every point. In
+the two states that hold Z at 0, Z moves by less than 1 mV, because Y
+settles where the leakage of its two off stacks balances.
+
+The same copy serves two tests in `tests/hold.test`. In hold-8.1 the
+drift of Y over 2 us, read from 0.5 us into the hold, is checked against
+leakage current times time over the capacitance of Y. A second deck
+holds Y at its rail with a voltage source, and its operating point gives
+the current and a 1 MHz AC run the capacitance. The following table
+gives the figures of the run of 2026-12-23 at tt, 1.2 V, which agree
+within the test's factor of 1.5.
+
+| held state | leakage into Y | capacitance of Y | predicted drift | measured drift |
+|---|---|---|---|---|
+| A=0 B=1, Z=1 | 68.4 pA | 5.13 fF | 26.70 mV | 26.45 mV |
+| A=1 B=0, Z=1 | 46.2 pA | 3.91 fF | 23.59 mV | 20.78 mV |
+
+In hold-6.3 the threshold bench runs on the copy at tt, 1.2 V, and must
+find a gap below -20 % of VDD, which a deck that swapped VTL and VTH
+could not give. It measured VTH 0.257 V on A and 0.261 V on B, VTL
+0.964 V on A and 0.960 V on B, and a gap of -58.9 %.
+
+The four hold benches took 73 core-seconds at both corners in the
+`signoff sim signoff/skelc.toml hold_CELL --corner tt` and `--corner ss`
+runs of 2026-12-23 with two ngspice jobs. The fault's build and the bench
+on the keeperless netlist at the six points, run alone, took 3.1 and
+11.2 core-seconds, so the retention rows and the fault add about 88
+core-seconds to a whole `signoff run`.
+
 ## 2 Set-up
 
 The following tools are needed. They are on the machine image, and

@@ -418,9 +418,9 @@ switch cannot be characterised, and `make lib` would fail on it.
 A second fault, c2asp_swapped, swaps A and B at the gates of the input
 stage of c2asp_1 (tests/faults/c2asp_swapped.patch), so the cell falls
 when B is 0 instead of when A is 0. It is built with
-`make layout CELL=c2asp_1` and must fail the logic check. It cannot be
-built before c2asp_1 is drawn, and it stands in `signoff/pending` until
-then.
+`make layout CELL=c2asp_1` and must fail the logic check, which it does.
+A third, keeper_removed, takes the keeper out of c2wf_1 and must fail
+the row retention_c2wf_1 (section 1.2).
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.

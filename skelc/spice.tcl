@@ -108,10 +108,10 @@ proc skelc::spice::subckt_ports {path cell} {
 # ----------------------------------------------------------------------
 # run pool
 # ----------------------------------------------------------------------
-# A job is a dict with name, folder and deck, and optionally fallback:
-# a second deck, run in the same folder when the time step of the first
-# collapses, and stops: 1 when the deck ends its transients with a stop
-# when condition. Every job gets its own folder, deck.sp and .spiceinit.
+# A job is a dict with name, folder and deck, and optionally fallbacks:
+# a list of decks, each run in the same folder in turn while the time
+# step of the one before collapses, and stops: 1 when the deck ends its
+# transients with a stop when condition. Every job gets its own folder, deck.sp and .spiceinit.
 # The result of a job is a dict with status (ok or error), message, log
 # and the job's own keys.
 proc skelc::spice::cores {} {
@@ -127,29 +127,35 @@ proc skelc::spice::cores {} {
 
 proc skelc::spice::run {jobs} {
     set finished [pool $jobs]
-    set again {}
-    foreach job $finished {
-        if {[dict get $job status] ne "ok" && [dict exists $job fallback] &&
-            [string match "*Timestep too small*" [dict get $job message]]} {
-            dict set job deck [dict get $job fallback]
-            dict unset job fallback
-            lappend again $job
+    set attempt 1
+    while 1 {
+        set again {}
+        foreach job $finished {
+            if {[dict get $job status] ne "ok" && [dict exists $job fallbacks] &&
+                [llength [dict get $job fallbacks]] &&
+                [string match "*Timestep too small*" [dict get $job message]]} {
+                set fallbacks [dict get $job fallbacks]
+                dict set job deck [lindex $fallbacks 0]
+                dict set job fallbacks [lrange $fallbacks 1 end]
+                lappend again $job
+            }
         }
+        if {![llength $again]} {
+            return $finished
+        }
+        incr attempt
+        set retried [dict create]
+        foreach job [pool $again] {
+            dict set job attempts $attempt
+            dict set retried [dict get $job name] $job
+        }
+        set out {}
+        foreach job $finished {
+            set name [dict get $job name]
+            lappend out [expr {[dict exists $retried $name] ? [dict get $retried $name] : $job}]
+        }
+        set finished $out
     }
-    if {![llength $again]} {
-        return $finished
-    }
-    set retried [dict create]
-    foreach job [pool $again] {
-        dict set job attempts 2
-        dict set retried [dict get $job name] $job
-    }
-    set out {}
-    foreach job $finished {
-        set name [dict get $job name]
-        lappend out [expr {[dict exists $retried $name] ? [dict get $retried $name] : $job}]
-    }
-    return $out
 }
 
 proc skelc::spice::pool {jobs} {

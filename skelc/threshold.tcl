@@ -187,11 +187,12 @@ proc skelc::threshold::deck {args} {
     # Near the edge of zone 3 the time step can collapse on a stack node
     # while the cell creeps over. Gear steps get through most such runs,
     # and the runner repeats the others with trapezoidal steps at a
-    # tighter reltol.
-    if {$method eq "gear"} {
-        lappend lines ".option method=gear"
-    } else {
-        lappend lines ".option method=trap reltol=1e-4"
+    # tighter reltol, then with Gear steps at that reltol.
+    switch -- $method {
+        gear       {lappend lines ".option method=gear"}
+        trap       {lappend lines ".option method=trap reltol=1e-4"}
+        gear_tight {lappend lines ".option method=gear reltol=1e-4"}
+        default    {error "skelc: unknown integration method '$method'"}
     }
     lappend lines ".include $netlist"
     lappend lines ".include [skelc::spice::kit_cells]"
@@ -473,7 +474,8 @@ proc skelc::threshold::run_cell {args} {
                 vdd $vdd header $header netlist [file normalize $netlist] row $row \
                 ramp $ramp]
             lappend jobs [dict create name $name folder [file join $folder $name] \
-                deck [deck {*}$settings] fallback [deck {*}$settings method trap] \
+                deck [deck {*}$settings] \
+                fallbacks [list [deck {*}$settings method trap] [deck {*}$settings method gear_tight]] \
                 vdd $vdd ramp $ramp row $row]
         }
     }

@@ -330,10 +330,10 @@ proc fake_jobs {decks} {
     global tmp
     set jobs {}
     set index 0
-    foreach {deck fallback} $decks {
+    foreach {deck fallbacks} $decks {
         set job [dict create name job[incr index] folder [file join $tmp fake $index] deck $deck]
-        if {$fallback ne ""} {
-            dict set job fallback $fallback
+        if {[llength $fallbacks]} {
+            dict set job fallbacks $fallbacks
         }
         lappend jobs $job
     }
@@ -361,17 +361,32 @@ proc fake_run {jobs {program fake_ngspice.sh} {keys {status attempts}}} {
 }
 
 test threshold-4.6 {a collapsed time step is run again with the fallback deck} -body {
-    fake_run [fake_jobs {".option method=gear" ".option method=trap"
-                         ".option method=trap" ""}]
+    fake_run [fake_jobs {".option method=gear" {".option method=trap"}
+                         ".option method=trap" {}}]
 } -result {ok 2 ok 1}
 
 test threshold-4.7 {a collapsed time step with no fallback is an error} -body {
-    fake_run [fake_jobs {".option method=gear" ""}]
+    fake_run [fake_jobs {".option method=gear" {}}]
 } -result {error 1}
 
 test threshold-4.8 {a fallback that collapses too is an error} -body {
-    fake_run [fake_jobs {".option method=gear" ".option method=gear"}]
+    fake_run [fake_jobs {".option method=gear" {".option method=gear"}}]
 } -result {error 2}
+
+test threshold-4.8.1 {fallbacks are tried in turn until one runs} -body {
+    fake_run [fake_jobs {".option method=gear" {".option method=gear" ".option method=trap"}
+                         ".option method=gear" {".option method=gear" ".option method=gear"}}]
+} -result {ok 3 error 3}
+
+test threshold-4.8.2 {a threshold job falls back to trapezoidal, then to tight Gear steps} -body {
+    set row [lindex [skelc::threshold::plan [dict get $skelc::threshold::behaviours c2wf] {A B}] 0]
+    set settings [list cell c2wf_1 ports {A B Z VDD VSS} inputs {A B} output Z vdd 1.2 \
+        header "" netlist /none row $row ramp 1e-6]
+    set decks [lmap method {gear trap gear_tight} {
+        lsearch -inline [split [skelc::threshold::deck {*}$settings method $method] \n] .option*
+    }]
+    list {*}$decks [catch {skelc::threshold::deck {*}$settings method euler} message] $message
+} -result {{.option method=gear} {.option method=trap reltol=1e-4} {.option method=gear reltol=1e-4} 1 {skelc: unknown integration method 'euler'}}
 
 test threshold-4.9 {an ngspice that exits non-zero with a clean log is an error naming its deck} -body {
     fake_run [fake_jobs {".option method=trap" ""}] exit_ngspice.sh {status message}

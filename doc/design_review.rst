@@ -107,9 +107,11 @@ S5 the findings of the second round of the review.
        set in row C1. One vt bench of a two-input cell, 24 decks over
        both corners and three supplies, took 21 to 23 core-seconds with
        two ngspice jobs in the runs of 2026-12-22.
-     - The time of ``.ci/run``, printed by CI. The budget of the later
-       benches is not measured yet (``plan:slope_bench``,
-       ``plan:retention_bench``, ``plan:leakage_bench``).
+     - The time of ``.ci/run``, printed by CI. The slope benches of the
+       four built cells, 48 runs over both corners and three supplies,
+       took 157 core-seconds with two ngspice jobs in the runs of
+       2026-12-23. The budget of the other benches is not measured yet
+       (``plan:retention_bench``, ``plan:leakage_bench``).
    * - R8
      - The reset PMOS of c2wfr could not overcome the keeper at 0.8 V,
        and nothing in the plan checked it.
@@ -155,7 +157,13 @@ S5 the findings of the second round of the review.
      - medium
      - The bench counts extra and missing edges and runs the
        slow-request and slow-acknowledge cases (section 8.1).
-     - Not built yet (``plan:slope_bench``).
+     - The rows slope_c2wf_1, slope_c2cv_1, slope_c2asp_1 and
+       slope_c2wfr_1 of ``signoff run``, and ``tests/slope.test``. The
+       test counts extra, missing and glitch edges on written
+       waveforms, refuses a garbled one, and matches a hand count of
+       every edge of c2wf_1 at tt and 1.2 V. The schematic of c2wf_1
+       without its keeper gave 993 to 1446 wrong edges at tt and ss and
+       1.2, 1.0 and 0.8 V in the runs of 2026-12-23.
    * - R12
      - The block fault patched the source netlist while the token test
        read the routed one, and the swapped lane fails on X after reset

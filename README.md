@@ -109,6 +109,88 @@ hold the threshold of RESET_B at every point and keeper scale (document
 well as the input stack, that threshold hardly moves with the keeper,
 and it stays inside its window over the whole of zone 2.
 
+### 1.1 Slow slope
+
+The slow-slope bench (`benches/slope.tcl`) is the single-rail circuit of
+figure 4.6 of "Robustness analysis and improvement of QDI self-timed
+circuits", run in the slow-request case of section 4.2 and the
+slow-acknowledge case of section 4.3. Two copies of the cell are placed
+as two half-buffers in series. C1 takes the request inq and the enable
+neta and drives netq, and C2 takes netq and the enable outa and drives
+outq. Each completion detector is a kit sg13g2_nor2_1 with its second
+input, the removed rail, tied to VSS. In the request case inq ramps up
+and down over 5 us each way and a NOR on outq drives outa. In the
+acknowledge case outa ramps down and up over 5 us, and two sg13g2_inv_1
+return ina to inq as a fast input environment. The bench runs on the
+netlist that signoff names, the extracted one in sign-off.
+
+The pins of each cell are connected as in the following table.
+
+| cell | request case | acknowledge case |
+|---|---|---|
+| c2wf_1, c2cv_1 | A request, B enable | A request, B enable |
+| c2asp_1 | A request, B enable | A enable, B request |
+| c2wfr_1 | A request, B enable | A request, B enable |
+
+Z of c2asp_1 falls on A alone, which follows the protocol only where A
+falls after B. The request falls last when it is the slow signal and
+the enable falls last when the acknowledge is slow, so A takes that
+signal in each case. RESET_B of c2wfr_1 is held low for the first
+0.2 us to empty both stages and is never ramped. The other cells start
+empty from an initial condition on netq and outq.
+
+An edge is counted when a net passes 80 % of VDD after last being
+below 20 %, or the reverse. Each run is cut into three windows at the
+starts of the two ramps, and the edges of netq and outq in each window
+are compared with those the protocol expects. An edge beyond the
+longest common subsequence of the two is extra and an expected edge
+outside it is missing. The figure wrong_edges is the sum of both over
+the two cases, and its row allows none. The bench also prints every
+net's edges per window, including those of inq, ina, neta and outa,
+which are shown and not judged.
+
+The runs use gear steps with trtol=1 and a 5 ns largest step. With the
+default trtol a 5 ns step gave false edges, in both directions
+(outq held at 0.62 V in c2wf_1 with gear steps, and a false outq pulse
+in c2cv_1 at 1.2 V with trapezoidal steps), where 0.1 ns steps gave
+none. A run is stopped at 20000 steps, about seven times a clean run.
+A stopped run whose waveform already holds an extra edge gives a lower
+bound on wrong_edges, and any other stopped or failed run makes the
+bench exit 1 with no figure.
+
+At a tenth of that step (`skelc::slope::run_cell` with the largest step
+set to 0.5 ns) every net had the same edges in every window at all 24
+corner and supply points of the four cells, and no edge of netq or outq
+moved by more than 6.3 ns. A run whose time step collapses is run again
+at half the step, which two of the 48 runs of that comparison needed,
+both of c2wfr_1.
+
+The following table gives the figures of the benches slope_c2wf_1,
+slope_c2cv_1, slope_c2asp_1 and slope_c2wfr_1 on the extracted
+netlists, from `signoff sim signoff/skelc.toml slope_CELL --corner tt`
+and `--corner ss` of 2026-12-23 with two ngspice jobs. The core-seconds
+are the user time of the two commands.
+
+| cell | wrong_edges at tt, 1.2, 1.0 and 0.8 V | wrong_edges at ss, 1.2, 1.0 and 0.8 V | core-seconds, both corners |
+|---|---|---|---|
+| c2wf_1 | 0, 0, 0 | 0, 0, 0 | 34.4 |
+| c2cv_1 | 0, 0, 0 | 0, 0, 0 | 42.0 |
+| c2asp_1 | 0, 0, 0 | 0, 0, 0 | 33.1 |
+| c2wfr_1 | 0, 0, 0 | 0, 0, 0 | 47.4 |
+
+The 157 core-seconds of the four benches are more than their share of
+the budget of architecture section 12, where 8 core-minutes cover the
+threshold, slope, retention and leakage rows of twelve cells.
+
+The schematic of c2wf_1 without MPK, MNK1 and MNK2
+(`tests/cases/c2wf_1_keeperless.spice`) gave 993 to 1446 wrong edges at
+tt and ss and 1.2, 1.0 and 0.8 V, run through `skelc::slope::run_cell`
+with the bench's settings on 2026-12-23. Its node Y floats while the inputs
+disagree, so C1, C2 and N2 ring as in section 4.2.4 of the thesis
+whenever inq or outa sits between the thresholds. All runs but the
+acknowledge cases at 0.8 V stopped at the step limit, so these counts
+are lower bounds.
+
 ## 2 Set-up
 
 The following tools are needed. They are on the machine image, and

@@ -178,9 +178,11 @@ are the user time of the two commands.
 | c2asp_1 | 0, 0, 0 | 0, 0, 0 | 33.1 |
 | c2wfr_1 | 0, 0, 0 | 0, 0, 0 | 47.4 |
 
-The 157 core-seconds of the four benches are more than their share of
-the budget of architecture section 12, where 8 core-minutes cover the
-threshold, slope, retention and leakage rows of twelve cells.
+`signoff run signoff/skelc.toml --only spec` of 2026-12-23 met the
+four rows at all six points each. The 157 core-seconds of the four
+benches are more than their share of the budget of architecture
+section 12, where 8 core-minutes cover the threshold, slope, retention
+and leakage rows of twelve cells.
 
 The schematic of c2wf_1 without MPK, MNK1 and MNK2
 (`tests/cases/c2wf_1_keeperless.spice`) gave 993 to 1446 wrong edges at

@@ -327,7 +327,7 @@ are the user time of the two commands.
 four rows at all six points each. The 157 core-seconds of the four
 benches are more than their share of the budget of architecture
 section 12, where 8 core-minutes cover the threshold, slope, retention
-and leakage rows of twelve cells.
+and leakage rows of twelve cells (`plan:bench_budget`).
 
 The schematic of c2wf_1 without MPK, MNK1 and MNK2
 (`tests/cases/c2wf_1_keeperless.spice`) gave 993 to 1446 wrong edges at
@@ -337,6 +337,10 @@ disagree, so C1, C2 and N2 ring as in section 4.2.4 of the thesis
 whenever inq or outa sits between the thresholds. All runs but the
 acknowledge cases at 0.8 V stopped at the step limit, so these counts
 are lower bounds.
+
+The planted fault keeper_removed_slope builds the same cell from
+`tests/faults/keeper_removed.patch` and must fail the row
+slope_c2wf_1 on the extracted netlist.
 
 ## 2 Set-up
 
@@ -504,7 +508,8 @@ stage of c2asp_1 (tests/faults/c2asp_swapped.patch), so the cell falls
 when B is 0 instead of when A is 0. It is built with
 `make layout CELL=c2asp_1` and must fail the logic check, which it does.
 A third, keeper_removed, takes the keeper out of c2wf_1 and must fail
-the row retention_c2wf_1 (section 1.2).
+the row retention_c2wf_1 (section 1.2), and keeper_removed_slope builds
+the same cell and must fail slope_c2wf_1 (section 1.3).
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.

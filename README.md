@@ -470,16 +470,17 @@ corners.
 | c2cv_1 at ss | 16.7 s | 28.2 s |
 | c2asp_1 at tt | 11.0 s | 18.2 s |
 | c2asp_1 at ss | 11.9 s | 20.1 s |
-| c2wfr_1 at tt | 31.0 s | 52.6 s |
-| c2wfr_1 at ss | 36.7 s | 62.9 s |
+| c2wfr_1 at tt | 33.6 s | 60.5 s |
+| c2wfr_1 at ss | 36.5 s | 64.0 s |
 | budget for one cell at one corner | | 35 s |
 
 Every two-input cell and corner is within its share. c2wfr_1 has three
-inputs and twice as many arcs and side states, and takes 1.5 and 1.8
+inputs and twice as many arcs and side states, and takes 1.7 and 1.8
 times its share at tt and ss (`plan:charac_budget`). Its figures were
-measured on the circuit of 2026-12-23 with the keeper opened by RESET_B,
-on a machine with no other work running. The four built cells take
-243 core-seconds together, 29 % of the budget for twelve. On 2026-12-22 the
+measured on the circuit of commit 93a5ae6, with the
+keeper opened by RESET_B and the narrow reset devices, on a machine
+with no other work running. The four built cells take 252 core-seconds
+together, 30 % of the budget for twelve. On 2026-12-22 the
 characteriser of commit 89c01c1, with a deck for each edge and input
 slew, took 82 core-seconds for c2wf_1 at tt on the same machine.
 

@@ -67,7 +67,7 @@ extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23.
 | c2wf_1 | 23.44 | ss, 1.2 V | |
 | c2cv_1 | 8.03 | tt, 1.2 V | |
 | c2asp_1 | 19.13 | ss, 1.2 V | B rising, 41.90 (ss, 1.2 V) to 59.00 (tt, 0.8 V) |
-| c2wfr_1 | 26.81 | ss, 1.2 V | RESET_B falling, 47.48 to 52.20 (ss, 1.2 V) |
+| c2wfr_1 | 22.00 | ss, 1.2 V | RESET_B falling, 44.86 to 51.80 (ss, 1.2 V) |
 
 The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
@@ -203,17 +203,19 @@ edge to the end of the hold, over all held states, in % of VDD. It exits
 value as the last input moves, because then the state was never reached.
 
 The following table gives the largest droop_pct of each cell, over tt
-and ss at 1.2, 1.0 and 0.8 V, from `signoff run signoff/skelc.toml
---only spec,faults` of 2026-12-23. The row allows 10 %.
+and ss at 1.2, 1.0 and 0.8 V, from the whole `signoff run
+signoff/skelc.toml` of 2026-12-23 at commit a2bb524. The row allows
+10 %.
 
 | cell | droop_pct | where |
 |---|---|---|
 | c2wf_1 | 0.050 | ss, 0.8 V |
 | c2cv_1 | 0.035 | ss, 0.8 V |
 | c2asp_1 | 0.028 | ss, 0.8 V |
-| c2wfr_1 | 0.034 | ss, 0.8 V |
+| c2wfr_1 | 0.038 | ss, 0.8 V |
 
-In all 84 runs of the four cells the largest departure is the kick that
+In all 84 runs of the four cells, in an earlier run with the c2wfr_1
+of commit f1d432b, the largest departure is the kick that
 the last input edge couples into Z at the start of the hold, and Z is
 back within 0.002 mV of its rail at the end.
 

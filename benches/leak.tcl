@@ -11,24 +11,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root skelc]]
 package require skelc
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "leak: $name is not set; signoff runs this bench"
-    }
-    return $::env($name)
-}
-
 if {[catch {
-    if {[llength $argv] != 1} {
-        error "leak: usage: tclsh benches/leak.tcl CELL"
-    }
-    set cell [lindex $argv 0]
-    set vdd [skelc::spice::check_vdd [environment SIGNOFF_VDD]]
-    set folder [environment SIGNOFF_DIR]
-    set netlist [environment SIGNOFF_NETLIST]
-    set channel [open [environment SIGNOFF_HEADER]]
-    set header [read $channel]
-    close $channel
+    set setting [skelc::spice::bench_setting leak $argv]
+    dict with setting {}
 
     lassign [skelc::cell_parts $cell] function
     set info [skelc::circuits::info_of $function]

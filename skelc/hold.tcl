@@ -149,14 +149,7 @@ proc skelc::hold::deck {args} {
         lappend lines "v[string tolower $name] [string tolower $name] 0 pwl([join $wave])"
     }
 
-    set nets {}
-    foreach port $ports {
-        switch -- [string toupper $port] {
-            VDD     { lappend nets vdd }
-            VSS     { lappend nets vss }
-            default { lappend nets [string tolower $port] }
-        }
-    }
+    set nets [skelc::spice::dut_nets $ports]
     set out [string tolower $output]
     lappend lines "xdut [join $nets] $cell"
     lappend lines "xload load $out vdd vss sg13g2_inv_1"
@@ -278,17 +271,7 @@ proc skelc::hold::figures {results vdd} {
 # Returns a dict: vdd and results (one per held state, with its state
 # and deck). A failed run is an error that names its deck.
 proc skelc::hold::run_cell {args} {
-    set known {cell behaviour inputs output netlist header vdd folder}
-    foreach key [dict keys $args] {
-        if {$key ni $known} {
-            error "skelc: hold run_cell: unknown setting '$key', should be one of [join $known {, }]"
-        }
-    }
-    foreach key $known {
-        if {![dict exists $args $key]} {
-            error "skelc: hold run_cell: no setting '$key'"
-        }
-    }
+    skelc::spice::check_settings "hold run_cell" $args {cell behaviour inputs output netlist header vdd folder}
     dict with args {}
     skelc::spice::check_vdd $vdd
     set ports [skelc::spice::subckt_ports $netlist $cell]

@@ -357,17 +357,7 @@ proc skelc::slope::deck {args} {
 # or ""). A stopped run that holds no extra edge is an error, because
 # it decides nothing, and one that holds some gives a lower bound.
 proc skelc::slope::run_cell {args} {
-    set known {cell behaviour netlist header vdd folder}
-    foreach key [dict keys $args] {
-        if {$key ni $known} {
-            error "skelc: slope run_cell: unknown setting '$key', should be one of [join $known {, }]"
-        }
-    }
-    foreach key $known {
-        if {![dict exists $args $key]} {
-            error "skelc: slope run_cell: no $key given"
-        }
-    }
+    skelc::spice::check_settings "slope run_cell" $args {cell behaviour netlist header vdd folder}
     dict with args {}
     skelc::spice::check_vdd $vdd
     set ports [skelc::spice::subckt_ports $netlist $cell]

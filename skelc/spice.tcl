@@ -54,6 +54,53 @@ proc skelc::spice::check_vdd {vdd} {
     return $vdd
 }
 
+# nets of a deck for the subcircuit PORTS, with the rails on vdd and vss
+proc skelc::spice::dut_nets {ports} {
+    set nets {}
+    foreach port $ports {
+        switch -- [string toupper $port] {
+            VDD     { lappend nets vdd }
+            VSS     { lappend nets vss }
+            default { lappend nets [string tolower $port] }
+        }
+    }
+    return $nets
+}
+
+# refuses SETTINGS with a key not in KNOWN or without one of them
+proc skelc::spice::check_settings {what settings known} {
+    foreach key [dict keys $settings] {
+        if {$key ni $known} {
+            error "skelc: $what: unknown setting '$key', should be one of [join $known {, }]"
+        }
+    }
+    foreach key $known {
+        if {![dict exists $settings $key]} {
+            error "skelc: $what: no setting '$key'"
+        }
+    }
+}
+
+# cell, vdd, folder, netlist and header text of a bench that signoff
+# runs as "tclsh benches/BENCH.tcl CELL"
+proc skelc::spice::bench_setting {bench arguments} {
+    if {[llength $arguments] != 1} {
+        error "$bench: usage: tclsh benches/$bench.tcl CELL"
+    }
+    set setting [dict create cell [lindex $arguments 0]]
+    foreach {key name} {vdd SIGNOFF_VDD folder SIGNOFF_DIR netlist SIGNOFF_NETLIST header SIGNOFF_HEADER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$bench: $name is not set; signoff runs this bench"
+        }
+        dict set setting $key $::env($name)
+    }
+    dict set setting vdd [check_vdd [dict get $setting vdd]]
+    set channel [open [dict get $setting header]]
+    dict set setting header [read $channel]
+    close $channel
+    return $setting
+}
+
 # model lines of the project's own runs
 proc skelc::spice::header {corner_name} {
     set corner [corner $corner_name]

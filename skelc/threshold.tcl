@@ -213,14 +213,7 @@ proc skelc::threshold::deck {args} {
         lappend lines "v$net $net 0 pwl($wave)"
     }
 
-    set nets {}
-    foreach port $ports {
-        switch -- [string toupper $port] {
-            VDD     { lappend nets vdd }
-            VSS     { lappend nets vss }
-            default { lappend nets [string tolower $port] }
-        }
-    }
+    set nets [skelc::spice::dut_nets $ports]
     set out [string tolower $output]
     lappend lines "xdut [join $nets] $cell"
     lappend lines "xload load $out vdd vss sg13g2_inv_1"

@@ -258,7 +258,7 @@ test slope-4.7 {run_cell refuses an unknown setting and a missing one} -body {
     catch {skelc::slope::run_cell cell c2wf_1 colour red} first
     catch {skelc::slope::run_cell cell c2wf_1 behaviour symmetric netlist x header x vdd 1.2} second
     list $first $second
-} -result {{skelc: slope run_cell: unknown setting 'colour', should be one of cell, behaviour, netlist, header, vdd, folder} {skelc: slope run_cell: no folder given}}
+} -result {{skelc: slope run_cell: unknown setting 'colour', should be one of cell, behaviour, netlist, header, vdd, folder} {skelc: slope run_cell: no setting 'folder'}}
 
 # ----------------------------------------------------------------------
 # simulations

@@ -5,6 +5,7 @@
 MAGIC    ?= magic
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
+PYTHON   ?= python3
 CONFIG   := signoff/skelc.toml
 
 # the same kit default as .ci/run
@@ -18,7 +19,7 @@ KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILT     = $(shell $(TCLSH) scripts/cells.tcl)
 MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
 
-.PHONY: kit lib cell layout views test signoff study clean
+.PHONY: kit lib cell layout views test signoff study explore clean
 
 kit:
 	@test -f "$(KIT_RC)" || { \
@@ -50,6 +51,10 @@ test: kit
 
 signoff: kit
 	$(SIGNOFF) run $(CONFIG)
+
+# every lane of the block netlist under unbounded gate delays
+explore: kit
+	$(PYTHON) block/explore.py block/fifo.v
 
 # keeper sweep of every cell with a circuit, into doc/study.rst
 study: kit

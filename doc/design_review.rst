@@ -278,7 +278,12 @@ S5 the findings of the second round of the review.
        settle every lane to zero.
      - none
      - None needed, no fault found.
-     - Not built yet (``plan:block``).
+     - The reset protocol by ``make explore`` (``block/explore.py``),
+       whose ternary simulation from X leaves no stage of either lane
+       undefined, and by ``tests/explorer.test`` (explorer-1.1, and
+       explorer-3.2, in which the swapped c2asp_1 instance is left at
+       X). The X rows of the UDPs are for the token test, not built yet
+       (``plan:token_test``).
    * - N1
      - The threshold bench can measure A of c2asp_1 and c2asn_1 in the
        easy side-input state only (B = 1 while A falls on c2asp_1),

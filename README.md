@@ -516,3 +516,61 @@ the same cell and must fail slope_c2wf_1 (section 1.3).
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.
+
+### 5.1 Explorer
+
+`block/explore.py` explores every state that each lane of the block
+netlist can reach, and `make explore` runs it on `block/fifo.v`. Yosys
+reads the netlist with every cell as a black box (`read_liberty -lib`).
+The behaviour of each skelc cell is its statetable in `lib/skelc_tt.lib`,
+and that of sg13g2_inv_1 is its function in the kit's typical Liberty.
+
+Every gate output is one variable, and a gate may fire at any time while
+it is excited, so gate delays are unbounded. A net read by more than one
+pin is split into one branch for each reader, a wire with a delay of its
+own, except where an inverter drives it. The inverter's forked output is
+isochronic, so every reader sees it switch at once. The producer raises
+in_req when it sees in_ack at 0 and lowers it at 1, and the consumer
+raises out_ack when it sees out_req at 1 and lowers it at 0, both with
+unbounded delays.
+
+Reset holds RESET_B and in_req low and out_ack high. A ternary
+simulation from every variable at X gives what reset defines from any
+start, and every stable state of the held inputs is a state that reset
+can leave. The exploration starts from each of them with RESET_B high,
+and its branches to the cells rise in any order while the producer and
+consumer already run. The token count of a state is the number of in_req
+rises less the number of out_ack rises since the release of reset. In a
+FIFO that neither creates nor loses tokens it is the occupancy, which is
+a function of the state. The explorer reports the findings of the
+following table, and exits with status 1 on any finding.
+
+| finding | reported when |
+|---|---|
+| hazard | a variable stops being excited without having fired |
+| deadlock | no variable is excited |
+| token count | a state is reached with two different token counts |
+| undefined | ternary simulation leaves a cell at X after reset, or reset leaves no stable state |
+
+The run stops with status 2 on an error: a netlist or Liberty file that
+cannot be read, a cell without a statetable or a function, a statetable
+without a row for some state, a missing Yosys, or a lane that reaches the
+state limit (`--limit`, 1,000,000 states by default). The following
+table gives the run of `make explore` of 2026-12-23.
+
+| lane | states | findings |
+|---|---|---|
+| 0 | 765 | none |
+| 1 | 3186 | none |
+
+`tests/explorer.test` runs the explorer on the block netlist and on the
+variants in `tests/cases`. One c2wfr_1 stage with its producer and
+consumer has the 24 states that the test derives by hand. The naive
+placement, c2asp_1 in stage 1 acknowledged by stage 2, gives hazards and
+token counts that differ. With A and B of the c2asp_1 instance of lane 0
+swapped, reset leaves stage 2 at X, and from either of its levels the
+lane has hazards and token counts that differ. Lane 0 also fails when
+stage 1 and stage 2 take !Z3 from two inverters of their own. It relies
+on the isochronic fork, which the flow must keep with dont_touch (skelc
+architecture, section 9.3). Lane 1 passes with a delay on every other
+fork.

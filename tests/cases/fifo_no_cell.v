@@ -15,8 +15,7 @@ module fifo (
     input  wire out_ack1
 );
 
-    // lane 0: stage 1 is acknowledged by stage 3, so c2asp_1 in stage 2
-    // sees B fall only after its A has fallen
+    // lane 0 with c2asn_1, which is not built yet, in stage 2
     wire l0_z1, l0_z2, l0_z3, l0_z4;
     wire l0_z3_b, l0_z4_b, l0_ack_b;
 

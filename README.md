@@ -358,6 +358,7 @@ The following tools are needed. They are on the machine image, and
 | OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
 | OpenROAD | test of the LEF views |
 | tclsh 8.6 with tcltest, GNU make | tests and targets |
+| Python 3 (`python3`, standard library) | explorer of the block |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules, device models, kit cells |
 
 Two commands build and test the library.
@@ -516,6 +517,8 @@ the same cell and must fail slope_c2wf_1 (section 1.3).
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.
+
+## 5 Block
 
 ### 5.1 Explorer
 

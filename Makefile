@@ -57,5 +57,26 @@ study: kit
 	$(TCLSH) scripts/keeper_sweep.tcl $(BUILT)
 	$(TCLSH) scripts/study_doc.tcl $(BUILT)
 
+# token test of a block netlist (make block-test NETLIST=...), in its own
+# run folder BLOCK_DIR; BLOCK_FLAGS passes iverilog options such as
+# -Pfifo_tb.TOKENS=50
+NETLIST     ?= block/fifo.v
+BLOCK_DIR   ?= build/block
+BLOCK_FLAGS ?=
+KIT_VERILOG  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: block-test
+block-test: kit
+	@test -f "$(NETLIST)" || { echo "make block-test: no netlist $(NETLIST)" >&2; exit 1; }
+	mkdir -p $(BLOCK_DIR)
+	$(TCLSH) scripts/kit_cells.tcl $(NETLIST) $(KIT_VERILOG) $(BLOCK_DIR)/kit_cells.v
+	iverilog -gspecify -s fifo_tb $(BLOCK_FLAGS) -o $(BLOCK_DIR)/fifo_tb.vvp \
+	    block/fifo_tb.v $(NETLIST) $(wildcard verilog/*.v) $(BLOCK_DIR)/kit_cells.v
+	@vvp -n $(BLOCK_DIR)/fifo_tb.vvp > $(BLOCK_DIR)/fifo_tb.log 2>&1; status=$$?; \
+	cat $(BLOCK_DIR)/fifo_tb.log; \
+	if [ $$status -ne 0 ] || ! tail -n 1 $(BLOCK_DIR)/fifo_tb.log | grep -q '^fifo_tb: PASS '; then \
+	    echo "make block-test: the token test failed on $(NETLIST)" >&2; exit 1; \
+	fi
+
 clean:
 	rm -rf build

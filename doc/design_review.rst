@@ -180,7 +180,14 @@ S5 the findings of the second round of the review.
      - The token test also runs on the block netlist, the fault uses
        that run, and X after reset fails with its own message
        (sections 9.2 and 10).
-     - Not built yet (``plan:block``).
+     - ``make block-test`` runs the token test on ``block/fifo.v``, and
+       the fault c2asp_swapped_in_block uses that command
+       (``signoff run signoff/skelc.toml --only faults``). The swapped
+       lane keeps its ports at 0 through reset and fails with
+       ``in_ack0 is x`` on the first token. X after reset at a port has
+       its own message, tested in ``tests/block.test`` (block-2.3 and
+       2.5). The run on the routed netlist is not built yet
+       (``plan:token_test``).
    * - L1
      - Decks holding many cells sometimes aborted because the time step
        became too small.

@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------
+# block.test    token test of the block netlist
+# ----------------------------------------------------------------------
+# A missing Icarus or make fails these tests, it does not skip them.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set tmp [file join $root build tests block.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+set kit_verilog [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+
+# make block-test on NETLIST in its own run folder -> {exit-code FAIL-or-PASS-lines}
+proc block_test {name netlist args} {
+    global root tmp
+    set folder [file join $tmp $name]
+    set flags [join $args " "]
+    lassign [run make -C $root --no-print-directory block-test \
+        NETLIST=$netlist BLOCK_DIR=$folder BLOCK_FLAGS=$flags] code out
+    set verdicts [regexp -all -inline -line {^fifo_tb: (?:FAIL|PASS) .*$} $out]
+    if {![llength $verdicts]} {
+        set verdicts [regexp -all -inline -line {^(?:kit_cells|make block-test): .*$} $out]
+    }
+    list [expr {$code != 0}] $verdicts
+}
+
+proc case {name} {
+    global cases
+    file join $cases $name
+}
+
+# the figure a passing run prints
+proc done_ps {name netlist args} {
+    global root tmp
+    set folder [file join $tmp $name]
+    lassign [run make -C $root --no-print-directory block-test \
+        NETLIST=$netlist BLOCK_DIR=$folder BLOCK_FLAGS=[join $args " "]] code out
+    if {$code || ![regexp -line {^fifo_tb: both lanes done at (\d+)\.(\d{3}) ns$} $out -> ns ps]} {
+        error "no passing run: $out"
+    }
+    expr {$ns * 1000 + [scan $ps %d]}
+}
+
+# ----------------------------------------------------------------------
+# the block
+# ----------------------------------------------------------------------
+test block-1.1 {the block passes 10,000 tokens on each lane} -body {
+    block_test block [file join $root block fifo.v]
+} -match glob -result {0 {{fifo_tb: PASS 10000 tokens on each lane, seed 13, *}}}
+
+# ----------------------------------------------------------------------
+# broken netlists
+# ----------------------------------------------------------------------
+test block-2.1 {A and B of the c2asp_1 instance swapped leave an X that reaches in_ack0} -body {
+    block_test swapped [case fifo_c2asp_swapped.v]
+} -match glob -result {1 {{fifo_tb: FAIL lane 0: in_ack0 is x at *}}}
+
+test block-2.2 {a kit AND gate as a stage creates tokens} -body {
+    block_test and2 [case fifo_and2_stage.v]
+} -match glob -result {1 {{fifo_tb: FAIL lane 1: token created, 2 out after 1 in at *}}}
+
+test block-2.3 {a stage deleted with its output left undriven fails} -body {
+    block_test cut [case fifo_stage_cut.v]
+} -match glob -result {1 {{fifo_tb: FAIL lane 0: X after reset, in_ack0 is 0 and out_req0 is x}}}
+
+test block-2.4 {a lane rewired to three stages fails} -body {
+    lindex [block_test three [case fifo_three_stage.v]] 0
+} -result 1
+
+test block-2.5 {a stage without reset leaves in_ack X after reset, with its own message} -body {
+    block_test no_reset [case fifo_no_reset.v]
+} -match glob -result {1 {{fifo_tb: FAIL lane 1: X after reset, in_ack1 is x and out_req1 is 0}}}
+
+# ----------------------------------------------------------------------
+# token bound and time limit
+# ----------------------------------------------------------------------
+test block-3.1 {a lane that drops tokens fails once it holds one more token than it has stages} -body {
+    block_test absorbing_5 [case fifo_absorbing.v] -Pfifo_tb.TOKENS=5
+} -match glob -result {1 {{fifo_tb: FAIL lane 1: token absorbed, 5 in and 0 out with 4 stages at *}}}
+
+test block-3.2 {a lane that drops four tokens is within the bound and fails on the time limit} -body {
+    block_test absorbing_4 [case fifo_absorbing.v] -Pfifo_tb.TOKENS=4
+} -result {1 {{fifo_tb: FAIL time limit: not done after 80.000 ns, lane 0 at 4 in and 4 out, lane 1 at 4 in and 0 out of 4}}}
+
+set short_ps [done_ps short [file join $root block fifo.v] -Pfifo_tb.TOKENS=50]
+
+test block-3.3 {a run that ends exactly at the time limit passes} -body {
+    block_test at_limit [file join $root block fifo.v] -Pfifo_tb.TOKENS=50 \
+        -Pfifo_tb.LIMIT_PS=$short_ps
+} -match glob -result {0 {{fifo_tb: PASS 50 tokens on each lane, *}}}
+
+test block-3.4 {a time limit one picosecond short of the run fails} -body {
+    block_test past_limit [file join $root block fifo.v] -Pfifo_tb.TOKENS=50 \
+        -Pfifo_tb.LIMIT_PS=[expr {$short_ps - 1}]
+} -match glob -result {1 {{fifo_tb: FAIL time limit: not done after *}}}
+
+# ----------------------------------------------------------------------
+# missing and garbled inputs
+# ----------------------------------------------------------------------
+test block-4.1 {a netlist that does not exist fails} -body {
+    block_test missing [file join $tmp nofile.v]
+} -match glob -result {1 {{make block-test: no netlist *nofile.v}}}
+
+test block-4.2 {a garbled netlist fails to compile} -body {
+    lassign [run make -C $root --no-print-directory block-test \
+        NETLIST=[case fifo_garbled.v] BLOCK_DIR=[file join $tmp garbled]] code out
+    list [expr {$code != 0}] [regexp {syntax error} $out] [regexp -line {^fifo_tb: PASS} $out]
+} -result {1 1 0}
+
+test block-4.3 {a skelc cell without a Verilog model fails to compile} -body {
+    lassign [run make -C $root --no-print-directory block-test \
+        NETLIST=[case fifo_no_model.v] BLOCK_DIR=[file join $tmp no_model]] code out
+    list [expr {$code != 0}] [regexp {Unknown module type: c3wf_1} $out]
+} -result {1 1}
+
+test block-4.4 {a kit cell that the kit lacks fails} -body {
+    block_test nocell [case fifo_nocell.v]
+} -match glob -result {1 {{kit_cells: sg13g2_nocell_1 is not in the kit's Verilog models *}}}
+
+test block-4.5 {a kit cell whose model holds an ifnone is refused} -body {
+    block_test ifnone [case fifo_ifnone.v]
+} -match glob -result {1 {{kit_cells: sg13g2_a21o_1 has an ifnone path *}}}
+
+test block-4.6 {a missing folder of kit models fails} -body {
+    run tclsh [file join $root scripts kit_cells.tcl] [file join $root block fifo.v] \
+        [file join $tmp nokit] [file join $tmp nokit_cells.v]
+} -match glob -result {1 {kit_cells: no file *nokit*sg13g2_stdcell.v
+*}}
+
+test block-4.7 {a netlist without a module fails} -body {
+    set path [file join $tmp empty.v]
+    set channel [open $path w]
+    puts $channel "// no module here"
+    close $channel
+    run tclsh [file join $root scripts kit_cells.tcl] $path $kit_verilog [file join $tmp empty_cells.v]
+} -match glob -result {1 {kit_cells: *empty.v holds no module
+*}}
+
+# ----------------------------------------------------------------------
+# copied kit cells
+# ----------------------------------------------------------------------
+test block-5.1 {only the inverter is copied for the block, with its timescale} -body {
+    set path [file join $tmp block_cells.v]
+    exec tclsh [file join $root scripts kit_cells.tcl] [file join $root block fifo.v] $kit_verilog $path
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^module } $text] [regexp {module sg13g2_inv_1 \(Y, A\);} $text] \
+        [regexp {`timescale 1ns/10ps\n`celldefine\nmodule sg13g2_inv_1} $text] [regexp {ifnone} $text]
+} -result {1 1 1 0}
+
+test block-5.2 {a kit cell named only in a comment is not copied} -body {
+    set path [file join $tmp commented.v]
+    set channel [open $path w]
+    puts $channel "module top (input a, output y);\n// sg13g2_nand2_1 u0 (.Y(y), .A(a), .B(a));\n    sg13g2_inv_1 u1 (.Y(y), .A(a));\nendmodule"
+    close $channel
+    exec tclsh [file join $root scripts kit_cells.tcl] $path $kit_verilog [file join $tmp commented_cells.v]
+    set channel [open [file join $tmp commented_cells.v]]
+    set text [read $channel]
+    close $channel
+    regexp -all -line {^module \S+} $text
+} -result 1
+
+cleanupTests

@@ -516,3 +516,87 @@ the same cell and must fail slope_c2wf_1 (section 1.3).
 
 `.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
 `signoff/pending` and ends with the summary line of the tests.
+
+## 5 Block
+
+The block (`block/fifo.v`) is a four-stage Muller pipeline FIFO of skelc
+cells and kit inverters in two lanes, as set out in section 9.1 of the
+architecture. The stages of each lane are given in the following table,
+where Zn is the output of stage n and each inverted input is taken from
+one sg13g2_inv_1.
+
+| lane | stage 1 | stage 2 | stage 3 | stage 4 |
+|---|---|---|---|---|
+| 0 | c2wfr_1 (in_req0, !Z3) | c2asp_1 (Z1, !Z3) | c2wfr_1 (Z2, !Z4) | c2wf_1 (Z3, !out_ack0) |
+| 1 | c2wfr_1 (in_req1, !Z2) | c2wfr_1 (Z1, !Z3) | c2wfr_1 (Z2, !Z4) | c2cv_1 (Z3, !out_ack1) |
+
+The ports of each lane are listed in the following table, with n the
+lane number.
+
+| port | direction | meaning |
+|---|---|---|
+| reset_bn | in | active-low reset of the lane's c2wfr_1 stages |
+| in_reqn | in | request of the producer |
+| in_ackn | out | acknowledge to the producer, Z1 |
+| out_reqn | out | request to the consumer, Z4 |
+| out_ackn | in | acknowledge of the consumer |
+
+### 5.1 Reset
+
+c2asp_1, c2wf_1 and c2cv_1 have no reset, so they are cleared through
+their inputs. RESET_B must be held low with in_req low and out_ack high,
+and is then raised. After the release both in_ack and out_req are 0, and
+the consumer leaves the reset state by lowering out_ack.
+
+### 5.2 Token test
+
+`make block-test` simulates the block netlist in Icarus (`block/fifo_tb.v`)
+with the cells' Verilog models (`verilog/`) and the kit's model of each
+kit cell the netlist uses, compiled with `-gspecify` so that the cells'
+specify delays apply. Another netlist is tested with
+`make block-test NETLIST=path/to/netlist.v`, and BLOCK_DIR moves the run
+folder from `build/block`. The producer and consumer of each lane follow
+the four-phase protocol with delays of 0 to 1000 ps in whole picoseconds,
+drawn by `$random` from fixed seeds (SEED = 13). Each lane carries 10,000
+tokens.
+
+The testbench counts a token in on each rise of in_ack and a token out on
+each rise of out_req, and it stops with a line beginning
+`fifo_tb: FAIL` on the first of the following.
+
+| failure | message |
+|---|---|
+| in_ack or out_req is X or Z when checked after reset | `X after reset` |
+| in_ack or out_req is 1 after reset | `not cleared by reset` |
+| a port becomes X or Z during the run | `in_ackn is` or `out_reqn is`, and the value |
+| more tokens out than in | `token created` |
+| more than 4 tokens in the lane, one for each stage | `token absorbed` |
+| a port edge outside the four-phase protocol | `rose with` or `fell with` |
+| both lanes not done within 20 ns a token, counted from time 0 (200 us) | `time limit` |
+
+A run passes only when vvp exits with 0 and its last line begins
+`fifo_tb: PASS`. A zero-delay loop inside the netlist would stall vvp at
+one time step, where the simulated time limit cannot stop it.
+
+The kit's `sg13g2_stdcell.v` does not compile in Icarus as shipped,
+because many of its specify blocks give an `ifnone` to an edge-sensitive
+path. `scripts/kit_cells.tcl` therefore copies only the modules that the
+netlist instantiates, each with its own timescale and the kit primitives
+it calls, into `build/block/kit_cells.v`. The kit itself is not edited,
+and a copied module that holds an `ifnone` is refused with a message
+rather than changed. The block uses sg13g2_inv_1 alone, which has none.
+
+In the run of `make block-test` of 2026-12-23 on `block/fifo.v`, lane 0
+was done at 17684.644 ns and lane 1 at 17150.453 ns, with 10,000 tokens
+in and out on each. After the 30 ns of reset and settling, that is
+1.77 ns and 1.71 ns a token, against the limit of 200,000 ns.
+
+The planted fault c2asp_swapped_in_block swaps A and B of the c2asp_1
+instance of lane 0 (`tests/faults/c2asp_swapped_in_block.patch`). Reset
+then leaves that stage at X while the ports are still 0, and the X
+reaches in_ack0 with the first token, so the fault's `command`,
+`make block-test`, must print `fifo_tb: FAIL lane 0: in_ack0 is x`.
+
+The tests are in `tests/block.test`. A lane rewired to three stages
+passes the token test, because it is still a correct FIFO that holds two
+tokens, and its test block-2.4 is listed in `tests/misses`.

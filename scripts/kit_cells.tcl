@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------
 # kit_cells.tcl    copy the kit cells a netlist uses for Icarus
 # ----------------------------------------------------------------------
-# tclsh scripts/kit_cells.tcl NETLIST KIT_VERILOG_DIR OUTPUT
-#
 # Icarus cannot compile the kit's sg13g2_stdcell.v as shipped, because
 # many of its specify blocks give an ifnone to an edge-sensitive path.
 # Only the modules that the netlist instantiates are copied, with the
@@ -70,16 +68,25 @@ foreach cell $used {
         fail "$cell has an ifnone path in its specify block, which Icarus cannot compile"
     }
     lappend copied "$timescale\n`celldefine\n$body\n`endcelldefine\n"
-    foreach {- name} [regexp -all -inline -line {^\s*(ihp_\w+)\s} [uncommented $body]] {
+    foreach {- name} [regexp -all -inline -line {^\s*(ihp_\w+)\M} [uncommented $body]] {
         lappend primitives $name
     }
 }
 
+# Each primitive of the kit sits in its own ifdef guard, which is copied
+# with it.
 foreach name [lsort -unique $primitives] {
-    if {![regexp [format {\n(primitive\s+%s\s*\(.*?\nendprimitive)} $name] $udps -> body]} {
+    set start -1
+    set end   -1
+    if {[regexp -indices [format {`ifdef\s+_udp_def_%s_\M} $name] $udps found]} {
+        set start [lindex $found 0]
+        set end [string first "`endif" $udps [string first "endprimitive" $udps $start]]
+    }
+    if {$start < 0 || $end < 0 || ![regexp [format {\mprimitive\s+%s\s*\(} $name] \
+            [string range $udps $start $end]]} {
         fail "primitive $name is not in the kit's [file join $kit_dir sg13g2_udp.v]"
     }
-    lappend copied "$body\n"
+    lappend copied "[string range $udps $start [expr {$end + 5}]]\n"
 }
 
 # ----------------------------------------------------------------------

@@ -165,4 +165,37 @@ test block-5.2 {a kit cell named only in a comment is not copied} -body {
     regexp -all -line {^module \S+} $text
 } -result 1
 
+test block-5.3 {a kit latch is copied with its primitive and compiles in Icarus} -body {
+    set path [file join $tmp latch.v]
+    set channel [open $path w]
+    puts $channel "module top (input d, input g, output q);\n    sg13g2_dlhq_1 u0 (.Q(q), .D(d), .GATE(g));\nendmodule"
+    close $channel
+    set cells [file join $tmp latch_cells.v]
+    exec tclsh [file join $root scripts kit_cells.tcl] $path $kit_verilog $cells
+    set channel [open $cells]
+    set text [read $channel]
+    close $channel
+    lassign [run iverilog -gspecify -s top -o [file join $tmp latch.vvp] $path $cells] code out
+    list [regexp -all -line {^primitive \S+} $text] [regexp {primitive ihp_latch \(} $text] \
+        [regexp -all -line {^`endif} $text] $code
+} -result {1 1 1 0}
+
+test block-5.4 {a kit primitive missing from the kit's UDP file fails} -body {
+    set kit [file join $tmp kit_without_udp]
+    file mkdir $kit
+    file copy -force [file join $kit_verilog sg13g2_stdcell.v] $kit
+    set channel [open [file join $kit sg13g2_udp.v] w]
+    puts $channel "// no primitives"
+    close $channel
+    set path [file join $tmp latch_no_udp.v]
+    set channel [open $path w]
+    puts $channel "module top (input d, input g, output q);\n    sg13g2_dlhq_1 u0 (.Q(q), .D(d), .GATE(g));\nendmodule"
+    close $channel
+    run tclsh [file join $root scripts kit_cells.tcl] $path $kit [file join $tmp latch_no_udp_cells.v]
+} -match glob -result {1 {kit_cells: primitive ihp_latch is not in the kit's *sg13g2_udp.v
+*}}
+
+file delete -force $tmp
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed == 0 ? 0 : 1}]

@@ -56,7 +56,7 @@ test block-1.1 {the block passes 10,000 tokens on each lane} -body {
 # broken netlists
 # ----------------------------------------------------------------------
 test block-2.1 {A and B of the c2asp_1 instance swapped leave an X that reaches in_ack0} -body {
-    block_test swapped [case fifo_c2asp_swapped.v]
+    block_test swapped [case fifo_swapped.v]
 } -match glob -result {1 {{fifo_tb: FAIL lane 0: in_ack0 is x at *}}}
 
 test block-2.2 {a kit AND gate as a stage creates tokens} -body {

@@ -15,8 +15,9 @@ module fifo (
     input  wire out_ack1
 );
 
-    // lane 0: stage 1 is acknowledged by stage 3, so c2asp_1 in stage 2
-    // sees B fall only after its A has fallen
+    // lane 0: stage 1 is acknowledged by stage 3, so Z1 falls only after
+    // !Z3 has fallen, and c2asp_1 in stage 2 may leave B out of its
+    // falling edge
     wire l0_z1, l0_z2, l0_z3, l0_z4;
     wire l0_z3_b, l0_z4_b, l0_ack_b;
 

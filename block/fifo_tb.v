@@ -80,6 +80,12 @@ module fifo_tb;
         for (lane = 0; lane < 2; lane = lane + 1)
             $display("fifo_tb: lane %0d: %0d tokens in, %0d out, done at %0.3f ns",
                 lane, tokens_in[lane], tokens_out[lane], done_ns[lane]);
+        for (lane = 0; lane < 2; lane = lane + 1)
+            if (tokens_in[lane] != TOKENS || tokens_out[lane] != TOKENS) begin
+                $display("fifo_tb: FAIL lane %0d: token count, %0d in and %0d out of %0d",
+                    lane, tokens_in[lane], tokens_out[lane], TOKENS);
+                stop_failed;
+            end
         $display("fifo_tb: both lanes done at %0.3f ns", finish_ns);
         $display("fifo_tb: PASS %0d tokens on each lane, seed %0d, delays 0 to %0d ps, limit %0.3f ns",
             TOKENS, SEED, DELAY_PS, LIMIT_PS * 1.0e-3);

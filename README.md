@@ -574,6 +574,7 @@ each rise of out_req, and it stops with a line beginning
 | more than 4 tokens in the lane, one for each stage | `token absorbed` |
 | a port edge outside the four-phase protocol | `rose with` or `fell with` |
 | both lanes not done within 20 ns a token, counted from time 0 (200 us) | `time limit` |
+| a lane done with other than 10,000 tokens in or out | `token count` |
 
 A run passes only when vvp exits with 0 and its last line begins
 `fifo_tb: PASS`. A zero-delay loop inside the netlist would stall vvp at

@@ -107,12 +107,7 @@ proc skelc::leakage::latch_states {inputs} {
 proc skelc::leakage::run {args} {
     variable latches
     variable hold
-    set known {cell behaviour inputs output netlist header vdd folder}
-    foreach key $known {
-        if {![dict exists $args $key]} {
-            error "skelc: leakage run: no $key"
-        }
-    }
+    skelc::spice::check_settings "leakage run" $args {cell behaviour inputs output netlist header vdd folder}
     dict with args {}
     set kit [skelc::spice::kit_cells]
     if {![file readable $kit]} {

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # slope.test    edge counter, judging and the slow-slope bench
 # ----------------------------------------------------------------------
-# The simulation tests read the netlists that make lib extracts, and
-# fail when they are missing or stale.
+# The simulations of library cells read the netlists that make lib
+# extracts, and fail when they are missing or stale.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -260,23 +260,62 @@ test slope-4.7 {run_cell refuses an unknown setting and a missing one} -body {
     list $first $second
 } -result {{skelc: slope run_cell: unknown setting 'colour', should be one of cell, behaviour, netlist, header, vdd, folder} {skelc: slope run_cell: no setting 'folder'}}
 
+# step_limits PATH -> {maximum-step step-limit} of the slope deck in PATH
+proc step_limits {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^tran \S+ \S+ 0 (\S+)$} $text -> step] ||
+        ![regexp -line {^stop after (\d+)$} $text -> steps]} {
+        error "no tran line with a maximum step or no step limit in $path"
+    }
+    list $step $steps
+}
+
+test slope-4.8 {the step scale divides the maximum step and multiplies the step limit} -body {
+    lmap scale {1 0.5 0.25} {
+        set path [file join $tmp scale_$scale.sp]
+        skelc::spice::write_file $path [skelc::slope::deck cell c2wf_1 ports {A B Z VDD VSS} \
+            behaviour symmetric case request vdd 1.2 header "* header" netlist cell.spice \
+            step_scale $scale]
+        step_limits $path
+    }
+} -result {{5e-09 20000} {2.5e-09 40000} {1.25e-09 80000}}
+
+# The stand-in ngspice collapses every Gear deck, so each case runs its
+# fallback and fails, and the deck.sp left in its folder is the fallback.
+test slope-4.9 {a collapsed time step runs again with half the step and twice the step limit} -body {
+    set saved $skelc::spice::ngspice
+    set skelc::spice::ngspice [file join $cases fake_ngspice.sh]
+    try {
+        catch {skelc::slope::run_cell cell c2wf_1 behaviour symmetric \
+            netlist [file join $root schematic c2wf_1.spice] header "* models" vdd 1.2 \
+            folder [file join $tmp fallback]} message
+    } finally {
+        set skelc::spice::ngspice $saved
+    }
+    list [string match "*Timestep too small*" $message] \
+        [step_limits [file join $tmp fallback request deck.sp]] \
+        [step_limits [file join $tmp fallback acknowledge deck.sp]]
+} -result {1 {2.5e-09 40000} {2.5e-09 40000}}
+
 # ----------------------------------------------------------------------
 # simulations
 # ----------------------------------------------------------------------
-# Hand count of every edge of c2wf_1 at tt 1.2 V. Request case: inq
-# rises and falls once, and each of netq, ina, outq, neta and outa
-# follows it once each way (12). Acknowledge case: the token enters C2
-# at once (netq rises and falls, outq rises, ina and inq fall and rise,
-# neta falls), then outa falls (outq falls, neta rises, netq rises, ina
-# and inq fall) and rises again (outq rises, neta falls, netq falls, ina
-# and inq rise), 20 edges in all.
-test slope-5.1 {c2wf_1 at tt 1.2 V: every net has the edges counted by hand} -body {
+# The edge counts of c2wf_1 at tt 1.2 V follow from the handshake of
+# the two cases. Request case: inq rises and falls once, and each of
+# netq, ina, outq, neta and outa follows it once each way (12).
+# Acknowledge case: the token enters C2 at once (netq rises and falls,
+# outq rises, ina and inq fall and rise, neta falls), then outa falls
+# (outq falls, neta rises, netq rises, ina and inq fall) and rises again
+# (outq rises, neta falls, netq falls, ina and inq rise), 20 edges in all.
+test slope-5.1 {c2wf_1 at tt 1.2 V: every net has the edges of the handshake} -body {
     set result [skelc::slope::run_cell cell c2wf_1 behaviour symmetric \
         netlist [extracted c2wf_1] header [skelc::spice::header tt] vdd 1.2 \
-        folder [file join $tmp hand]]
+        folder [file join $tmp handshake]]
     set counts {}
     foreach case {request acknowledge} {
-        set table [skelc::spice::read_table [file join $tmp hand $case data.txt]]
+        set table [skelc::spice::read_table [file join $tmp handshake $case data.txt]]
         foreach net {inq ina netq neta outq outa} {
             lappend counts $case $net [llength [skelc::slope::edges \
                 [dict get $table time] [dict get $table v($net)] 1.2]]
@@ -310,6 +349,24 @@ test slope-5.5 {c2wf_1 without its keeper gives wrong edges in both cases at tt 
         expr {[dict get $result cases $case extra] > 0}
     }
 } -result {1 1}
+
+# Without its pull-up stack Z rises once and never falls, and nothing
+# switches that is not due. Request case: netq and outq rise on the
+# first ramp and miss their falls on the second (2). Acknowledge case:
+# netq rises at once and misses the fall, rise and fall that follow,
+# and outq rises at once and misses its fall and rise (5).
+test slope-5.6 {c2wf_1 without its pull-up stack: the missing edges are wrong edges} -body {
+    set result [skelc::slope::run_cell cell c2wf_1_no_pullup behaviour symmetric \
+        netlist [file join $cases c2wf_1_no_pullup.spice] header [skelc::spice::header tt] \
+        vdd 1.2 folder [file join $tmp no_pullup]]
+    set missing {}
+    foreach case {request acknowledge} {
+        foreach net {netq outq} {
+            lappend missing $case $net [dict get $result cases $case nets $net missing]
+        }
+    }
+    list $missing [dict get $result extra] [dict get $result missing] [dict get $result wrong_edges]
+} -result {{request netq 1 request outq 1 acknowledge netq 3 acknowledge outq 2} 0 7 7}
 
 # the bench as signoff runs it -> {exit-code output}
 proc bench {cell netlist} {

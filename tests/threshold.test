@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # threshold.test    threshold measurement, runner and result reader
 # ----------------------------------------------------------------------
-# The plateau tests read the netlists that make lib extracts, and fail
-# when they are missing or stale.
+# The plateau tests and the thresholds table test read the netlists that
+# make lib extracts, and fail when they are missing or stale.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -245,6 +245,51 @@ test threshold-2.5 {a measurement that holds no threshold fails the gap} -body {
         [result A up 0.66] [dict create input A direction down status no_switch]] 1.2]
     dict get $figures gap_pct
 } -result -100.0
+
+test threshold-2.8 {a failed measurement beside a good one on the same edge fails the gap} -body {
+    set failed_down [dict create input A direction down status no_switch]
+    set failed_up [dict create input A direction up status late]
+    set out {}
+    foreach results [list \
+            [list [result A up 0.66] [result A down 0.54] $failed_down] \
+            [list $failed_down [result A down 0.54] [result A up 0.66]] \
+            [list [result A up 0.66] $failed_up [result A down 0.54]] \
+            [list [result A down 0.54] $failed_up [result A up 0.66]]] {
+        lappend out [dict get [skelc::threshold::figures $results 1.2] gap_pct]
+    }
+    set out
+} -result {-100.0 -100.0 -100.0 -100.0}
+
+test threshold-2.9 {the release thresholds of an input are given least, then greatest, both orders} -body {
+    set results [list [role_result RESET_B down 0.30 asserting] \
+        [role_result RESET_B up 0.90 release] [role_result RESET_B up 0.66 release]]
+    lmap order [list $results [lreverse $results]] {
+        dict get [skelc::threshold::figures $order 1.2] inputs RESET_B release
+    }
+} -result {{0.66 0.90} {0.66 0.90}}
+
+# run_cell is replaced by a stand-in that returns the figures of
+# ::canned, so the table is printed without a simulation.
+test threshold-2.10 {the thresholds table prints the least release of RESET_B, both orders} -body {
+    extracted $extracted_folder c2wfr_1
+    set results [list [role_result A up 0.70 measured] [role_result A down 0.50 measured] \
+        [role_result B up 0.70 measured] [role_result B down 0.50 measured] \
+        [role_result RESET_B down 0.30 asserting] \
+        [role_result RESET_B up 0.90 release] [role_result RESET_B up 0.66 release]]
+    rename skelc::threshold::run_cell saved_run_cell
+    proc skelc::threshold::run_cell {args} {
+        list [dict create vdd 1.2 ramp 10e-6 results $::canned \
+            figures [skelc::threshold::figures $::canned 1.2]]
+    }
+    try {
+        foreach ::canned [list $results [lreverse $results]] {
+            skelc::thresholds c2wfr_1 -vdd 1.2 -corner tt
+        }
+    } finally {
+        rename skelc::threshold::run_cell {}
+        rename saved_run_cell skelc::threshold::run_cell
+    }
+} -match regexp -output {RESET_B +1\.20 +0\.3000 V +- +- +0\.6600 V\n.*RESET_B +1\.20 +0\.3000 V +- +- +0\.6600 V\n}
 
 # ----------------------------------------------------------------------
 # reading one measurement: cases just past each limit

@@ -19,6 +19,8 @@ KIT_LIB = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                        "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 LIMIT = 1000000
+CUT = 2
+TRIALS = 100000
 SHOWN = 5
 TRACE = 40
 X = 2
@@ -363,9 +365,51 @@ def read_library(paths, wanted):
 # Netlist through Yosys
 # ----------------------------------------------------------------------
 
+def last_line(netlist):
+    """Number of the last line of NETLIST that holds text"""
+    try:
+        with open(netlist, encoding="utf-8", errors="replace") as channel:
+            lines = channel.read().splitlines()
+    except OSError as error:
+        raise Failure(f"cannot read the netlist {netlist}: {error.strerror}")
+    for number in range(len(lines), 0, -1):
+        if lines[number - 1].strip():
+            return number
+    return 1
+
+
+def yosys(script):
+    try:
+        run = subprocess.run(["yosys", "-q", "-p", script],
+                             capture_output=True, text=True)
+    except OSError as error:
+        raise Failure(f"cannot run yosys: {error.strerror}")
+    if run.returncode == 0:
+        return None
+    for line in (run.stderr + run.stdout).splitlines():
+        if "ERROR" in line:
+            return line.strip()
+    return f"exit {run.returncode}"
+
+
 def read_netlist(netlist, libraries, top):
     if not os.path.isfile(netlist):
         raise Failure(f"no netlist {netlist}")
+
+    # netlist alone
+    # Yosys 0.69 names line 1 (or a line past the end) for an unexpected
+    # end of file, so such an error is given the last line that holds text.
+    error = yosys(f'read_verilog "{netlist}"')
+    if error is not None:
+        match = re.match(r"(.*?):(\d+): ERROR: (.*)", error)
+        if not match:
+            raise Failure(f"yosys cannot read {netlist}: {error}")
+        line, message = int(match.group(2)), match.group(3)
+        if "unexpected end of file" in message:
+            line = last_line(netlist)
+        raise Failure(f"{netlist}:{line}: {message}")
+
+    # netlist with its cells
     for path in libraries:
         if not os.path.isfile(path):
             raise Failure(f"no Liberty file {path}")
@@ -374,15 +418,9 @@ def read_netlist(netlist, libraries, top):
         script = "".join(f'read_liberty -lib "{path}"; ' for path in libraries)
         script += (f'read_verilog "{netlist}"; hierarchy -check -top {top}; '
                    f'flatten; write_json "{output}"')
-        try:
-            run = subprocess.run(["yosys", "-q", "-p", script],
-                                 capture_output=True, text=True)
-        except OSError as error:
-            raise Failure(f"cannot run yosys: {error.strerror}")
-        if run.returncode != 0:
-            lines = [line for line in (run.stderr + run.stdout).splitlines() if "ERROR" in line]
-            message = lines[0].strip() if lines else f"exit {run.returncode}"
-            raise Failure(f"yosys cannot read {netlist} with its Liberty files: {message}")
+        error = yosys(script)
+        if error is not None:
+            raise Failure(f"yosys cannot read {netlist} with its Liberty files: {error}")
         try:
             with open(output) as channel:
                 design = json.load(channel)
@@ -485,43 +523,149 @@ def build_model(module, cells, netlist):
         if not isinstance(bit, str) and bit not in drivers:
             raise Failure(f"{netlist}: pin {pins[0][1]} of {pins[0][0]} reads a net that nothing drives")
 
-    # lanes joined by shared nets are explored together
-    group = {}
+    owner = pair_lanes(module, lanes, drivers, readers, instances, netlist)
+    return [lane_model(lane, owner, drivers, readers, instances, cells)
+            for lane in sorted(lanes, key=int)]
+
+
+# ----------------------------------------------------------------------
+# Lanes from the netlist
+# ----------------------------------------------------------------------
+# A lane is the group of stages that nets join to the stage its in_req
+# drives.  Lanes that share a net are refused rather than explored as one,
+# because their tokens would be counted together and crossed ports would
+# go unseen.
+
+def net_names(module):
+    """Bit -> the name of its net, a port name where there is one"""
+    names = {}
+    for name, port in module.get("ports", {}).items():
+        for bit in port["bits"]:
+            names.setdefault(bit, name)
+    wires = sorted(module.get("netnames", {}).items(),
+                   key=lambda item: (item[1].get("hide_name", 0), len(item[0]), item[0]))
+    for name, net in wires:
+        for bit in net["bits"]:
+            names.setdefault(bit, name)
+    return names
+
+
+def listed(items, order=int):
+    ordered = sorted(items, key=order)
+    if len(ordered) == 1:
+        return ordered[0]
+    return ", ".join(ordered[:-1]) + " and " + ordered[-1]
+
+
+def components(instances, nets, left_out=()):
+    """Instance -> a representative of the instances joined to it by NETS"""
+    parent = {instance: instance for instance in instances}
 
     def find(name):
-        while group.setdefault(name, name) != name:
-            group[name] = group[group[name]]
-            name = group[name]
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
         return name
 
+    for bit, members in nets.items():
+        if bit in left_out:
+            continue
+        first = find(members[0])
+        for member in members[1:]:
+            parent[find(member)] = first
+    return {instance: find(instance) for instance in instances}
+
+
+def joined(lanes, first, instances, nets, names, netlist):
+    """Failure naming the fewest nets whose removal parts the lanes"""
+    candidates = sorted((bit for bit, members in nets.items() if len(members) > 1), key=str)
+    trials = 0
+    for size in range(1, CUT + 1):
+        for cut in itertools.combinations(candidates, size):
+            trials += 1
+            if trials > TRIALS:
+                return Failure(f"{netlist}: lanes {listed(lanes)} are joined by nets that "
+                               f"{TRIALS} trials do not find")
+            split = components(instances, nets, set(cut))
+            roots = {lane: {split[instance] for instance in first[lane]} for lane in lanes}
+            if any(not roots[one] & roots[other]
+                   for one, other in itertools.combinations(lanes, 2)):
+                found = sorted(names.get(bit, f"net {bit}") for bit in cut)
+                plural = "net" if size == 1 else "nets"
+                return Failure(f"{netlist}: lanes {listed(lanes)} are joined by {plural} "
+                               f"{listed(found, str)}")
+    return Failure(f"{netlist}: lanes {listed(lanes)} are joined by more than {CUT} nets")
+
+
+def pair_lanes(module, lanes, drivers, readers, instances, netlist):
+    names = net_names(module)
+
+    # instances on every net
+    nets = {}
+    for bit, who in drivers.items():
+        if who[1] == "cell":
+            nets.setdefault(bit, []).append(who[0])
     for bit, pins in readers.items():
         if isinstance(bit, str):
             continue
         for reader, _ in pins:
-            group[find(reader)] = find(drivers[bit][0])
-    for lane in lanes:
-        for name in (f"in_req{lane}", f"out_ack{lane}"):
-            group[find(name)] = find(f"reset_b{lane}")
-    owners = {}
-    for lane in lanes:
-        owners.setdefault(find(f"reset_b{lane}"), set()).add(lane)
-    for instance in instances:
-        if find(instance) not in owners:
+            if reader in instances and reader not in nets.get(bit, []):
+                nets.setdefault(bit, []).append(reader)
+    root = components(instances, nets)
+
+    # first stage of each lane, and the stage that drives out_req
+    first = {}
+    for lane, found in sorted(lanes.items(), key=lambda item: int(item[0])):
+        first[lane] = sorted(reader for reader, _ in readers.get(found["in_req"], [])
+                             if reader in instances)
+        if not first[lane]:
+            raise Failure(f"{netlist}: in_req{lane} drives no stage")
+        bit = found["out_req"]
+        if isinstance(bit, str) or drivers[bit][1] != "cell":
+            raise Failure(f"{netlist}: out_req{lane} is not driven by a stage")
+
+    # one lane for each group of joined stages
+    lane_of = {}
+    for lane in sorted(lanes, key=int):
+        for instance in first[lane]:
+            lane_of.setdefault(root[instance], set()).add(lane)
+    for members in lane_of.values():
+        if len(members) > 1:
+            raise joined(sorted(members, key=int), first, instances, nets, names, netlist)
+    for instance in sorted(instances):
+        if root[instance] not in lane_of:
             raise Failure(f"{netlist}: instance {instance} is in no lane")
 
-    models = []
-    for root, members in sorted(owners.items(), key=lambda item: sorted(item[1])):
-        label = ("lane " if len(members) == 1 else "lanes ") + "+".join(sorted(members, key=int))
-        models.append(lane_model(label, root, find, drivers, readers, instances, cells))
-    return models
+    owner = {instance: min(lane_of[root[instance]]) for instance in instances}
+    for lane in lanes:
+        for port in ("reset_b", "in_req", "out_ack"):
+            owner[port + lane] = lane
+
+    # every net within one lane
+    crossing = {}
+    for bit, who in drivers.items():
+        members = {owner[who[0]]} | {owner[reader] for reader, _ in readers.get(bit, [])}
+        if len(members) > 1:
+            key = tuple(sorted(members, key=int))
+            crossing.setdefault(key, []).append(names.get(bit, f"net {bit}"))
+    if crossing:
+        members, found = min(crossing.items(), key=lambda item: [int(n) for n in item[0]])
+        plural = "net" if len(found) == 1 else "nets"
+        pairs = [f"in_req{owner[drivers[lanes[lane]['out_req']][0]]} with out_req{lane}"
+                 for lane in members
+                 if owner[drivers[lanes[lane]["out_req"]][0]] != lane]
+        paired = f" (the netlist pairs {listed(pairs, str)})" if pairs else ""
+        raise Failure(f"{netlist}: lanes {listed(members)} are joined by {plural} "
+                      f"{listed(found, str)}{paired}")
+    return owner
 
 
-def lane_model(label, root, find, drivers, readers, instances, cells):
+def lane_model(lane, owner, drivers, readers, instances, cells):
     variables = []
     index = {}
 
     for bit, who in sorted(drivers.items()):
-        if find(who[0]) == root:
+        if owner[who[0]] == lane:
             index[who[0]] = len(variables)
             variables.append(Variable(who[0], who[1]))
 
@@ -533,7 +677,7 @@ def lane_model(label, root, find, drivers, readers, instances, cells):
                 seen[pin] = ("constant", int(bit))
             continue
         driver = drivers[bit]
-        if find(driver[0]) != root:
+        if owner[driver[0]] != lane:
             continue
         source = index[driver[0]]
         isochronic = driver[1] == "cell" and cells[driver[2]].inverter
@@ -569,7 +713,7 @@ def lane_model(label, root, find, drivers, readers, instances, cells):
     for variable in variables:
         if variable.kind == "branch":
             variable.sources = [("variable", variable.sources[0])]
-    return Lane(label, variables, resets, producers, consumers, stages)
+    return Lane(f"lane {lane}", variables, resets, producers, consumers, stages)
 
 
 # ----------------------------------------------------------------------
@@ -651,7 +795,8 @@ def reset_states(lane, limit, findings):
         order.extend(ready)
         placed.update(ready)
     if 2 ** len(stateful) >= limit:
-        raise Failure(f"{lane.label}: state limit of {limit} reached by the reset states")
+        raise Failure(f"{lane.label}: state limit of {limit} reached by the "
+                      f"{2 ** len(stateful)} states that reset tries")
 
     stable = []
     for levels in itertools.product((0, 1), repeat=len(stateful)):
@@ -691,6 +836,9 @@ def explore(lane, starts, limit, findings):
     active = [number for number in range(lane.count) if number not in lane.resets]
     counts = {}
     parents = {}
+    successors = {}
+    entering = set()
+    leaving = set()
     queue = deque()
     for start in starts:
         for number in lane.resets:
@@ -711,6 +859,7 @@ def explore(lane, starts, limit, findings):
         state = queue.popleft()
         excited = [number for number in active
                    if target(lane, number, state) != (state >> number) & 1]
+        successors[state] = [state ^ (1 << number) for number in excited]
         if not excited:
             findings.append(("deadlock", f"deadlock at {describe(lane, state)} "
                                          f"after: {trace(lane, parents, state)}"))
@@ -722,7 +871,12 @@ def explore(lane, starts, limit, findings):
                     findings.append(("hazard", f"hazard: {lane.variables[other].name} is disabled "
                                                f"by {lane.variables[number].name} after: "
                                                f"{trace(lane, parents, state)}"))
-            count = counts[state] + sign(number, following)
+            step = sign(number, following)
+            if step > 0:
+                entering.add(state)
+            elif step < 0:
+                leaving.add(state)
+            count = counts[state] + step
             if following in counts:
                 if counts[following] != count:
                     findings.append(("tokens", f"token count {counts[following]} and {count} "
@@ -735,7 +889,41 @@ def explore(lane, starts, limit, findings):
             if len(counts) >= limit:
                 raise Failure(f"{lane.label}: state limit of {limit} reached")
             queue.append(following)
+
+    predecessors = {}
+    for state, following in successors.items():
+        for other in following:
+            predecessors.setdefault(other, []).append(state)
+    progress(lane, parents, predecessors, entering, "enters", findings)
+    progress(lane, parents, predecessors, leaving, "leaves", findings)
     return len(counts)
+
+
+# ----------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------
+# A token must be able to enter (in_req rises) and to leave (out_ack
+# rises) from every reachable state.  A ring that keeps firing hides a
+# stuck lane from the deadlock check, so the states that can still reach
+# such an edge are found backwards from the states that fire it.
+
+def progress(lane, parents, predecessors, firing, verb, findings):
+    able = set(firing)
+    queue = deque(firing)
+    while queue:
+        state = queue.popleft()
+        for other in predecessors.get(state, []):
+            if other not in able:
+                able.add(other)
+                queue.append(other)
+    stuck = [state for state in parents if state not in able]
+    if stuck:
+        first = stuck[0]
+        path = trace(lane, parents, first)
+        history = f"after: {path}" if path else "as reset leaves it"
+        findings.append(("progress", f"progress: no token {verb} from {len(stuck)} of "
+                                     f"{len(parents)} states, the first at "
+                                     f"{describe(lane, first)} {history}"))
 
 
 # ----------------------------------------------------------------------

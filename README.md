@@ -607,9 +607,19 @@ tokens, and its test block-2.4 is listed in `tests/misses`.
 
 `block/explore.py` explores every state that each lane of the block
 netlist can reach, and `make explore` runs it on `block/fifo.v`. Yosys
-reads the netlist with every cell as a black box (`read_liberty -lib`).
-The behaviour of each skelc cell is its statetable in `lib/skelc_tt.lib`,
-and that of sg13g2_inv_1 is its function in the kit's typical Liberty.
+first reads the netlist alone, so that a syntax error is reported with
+the file and line before any Liberty file is read. It then reads the
+netlist again with every cell as a black box (`read_liberty -lib`). The
+behaviour of each skelc cell is its statetable in `lib/skelc_tt.lib`, and
+that of sg13g2_inv_1 is its function in the kit's typical Liberty.
+
+A lane is paired from the netlist. It holds the stage that in_reqN
+drives and every stage that nets join to it, and the stage that drives
+out_reqN must be among them. Each lane is explored on its own, and its
+token count is taken at its own in_reqN and out_ackN. A net that joins
+two lanes is refused before any exploration, because the lanes would
+otherwise be explored as one and their tokens counted together, which
+hides ports that are crossed between them.
 
 Every gate output is one variable, and a gate may fire at any time while
 it is excited, so gate delays are unbounded. A net read by more than one
@@ -622,13 +632,15 @@ unbounded delays.
 
 Reset holds RESET_B and in_req low and out_ack high. A ternary
 simulation from every variable at X gives what reset defines from any
-start, and every stable state of the held inputs is a state that reset
-can leave. The exploration starts from each of them with RESET_B high,
-and its branches to the cells rise in any order while the producer and
-consumer already run. The token count of a state is the number of in_req
-rises less the number of out_ack rises since the release of reset. In a
-FIFO that neither creates nor loses tokens it is the occupancy, which is
-a function of the state. The explorer reports the findings of the
+start. Reset then tries both levels of each of the n cells that hold
+state, 2^n states, and every stable state of the held inputs among them
+is a state that reset can leave. The exploration starts from each of
+them with RESET_B high, and its branches to the cells rise in any order
+while the producer and consumer already run. A token enters when in_req
+rises and leaves when out_ack rises. The token count of a state is the
+number of tokens in less the number out since the release of reset. In
+a FIFO that neither creates nor loses tokens it is the occupancy, which
+is a function of the state. The explorer reports the findings of the
 following table, and exits with status 1 on any finding.
 
 | finding | reported when |
@@ -636,13 +648,33 @@ following table, and exits with status 1 on any finding.
 | hazard | a variable stops being excited without having fired |
 | deadlock | no variable is excited |
 | token count | a state is reached with two different token counts |
+| progress | a reachable state from which no state where a token enters, or none where one leaves, can be reached |
 | undefined | ternary simulation leaves a cell at X after reset, or reset leaves no stable state |
 
-The run stops with status 2 on an error: a netlist or Liberty file that
-cannot be read, a cell without a statetable or a function, a statetable
-without a row for some state, a missing Yosys, or a lane that reaches the
-state limit (`--limit`, 1,000,000 states by default). The following
-table gives the run of `make explore` of 2026-12-23.
+The progress check catches a lane that is stuck while some other gate
+keeps firing, such as a ring beside it, which the deadlock check cannot
+see. It gives the number of such states and the first one reached, with
+its trace.
+
+The run stops with status 2 on an error, listed in the following table.
+The state limit is a count of states (`--limit`, 1,000,000 by default)
+and is reached when a lane holds that many. Both the 2^n states that
+reset tries and the states of the exploration count against it.
+
+| error | message holds |
+|---|---|
+| syntax error in the netlist | the file and line (the last line that holds text where the file ends early, because Yosys names line 1 there) |
+| Liberty file missing or not readable | the file |
+| cell without a statetable or a function, or a statetable without a row for some state | the file and cell |
+| Yosys missing | `cannot run yosys` |
+| in_reqN that drives no stage, or out_reqN that no stage drives | the port |
+| lanes joined by a net | the lanes and the nets, with the pairing of in_req and out_req where ports are crossed |
+| state limit reached | the lane and the limit |
+
+A net that joins two lanes is named as the fewest nets (up to two) whose
+removal parts the lanes, or as the nets that cross from one lane to the
+other where the ports are crossed. The following table gives the run of
+`make explore` of 2026-12-23.
 
 | lane | states | findings |
 |---|---|---|
@@ -651,7 +683,8 @@ table gives the run of `make explore` of 2026-12-23.
 
 `tests/explorer.test` runs the explorer on the block netlist and on the
 variants in `tests/cases`. One c2wfr_1 stage with its producer and
-consumer has the 24 states that the test derives by hand. The naive
+consumer has 24 states, a count that follows from the four-phase
+protocol of its producer and consumer as set out in the test. The naive
 placement, c2asp_1 in stage 1 acknowledged by stage 2, gives hazards and
 token counts that differ. With A and B of the c2asp_1 instance of lane 0
 swapped, reset leaves stage 2 at X, and from either of its levels the
@@ -660,3 +693,12 @@ stage 1 and stage 2 take !Z3 from two inverters of their own. It relies
 on the isochronic fork, which the flow must keep with dont_touch (skelc
 architecture, section 9.3). Lane 1 passes with a delay on every other
 fork.
+
+The progress cases place a ring that reset starts beside one stage. With
+a working stage the lane passes with 150 states. A first stage whose B
+is tied low lets in_req rise once and passes no token, and a second
+stage whose B is tied high passes one token and then holds the next.
+Both fail progress with no other finding. The block with the out_req and
+out_ack ports of its two lanes swapped, a lane that reads the out_ack
+inverter of the other, and a netlist cut short are refused with the
+error of the table above.

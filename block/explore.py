@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import traceback
 import tempfile
 from collections import deque
 
@@ -969,6 +970,11 @@ def main():
             total += len(findings)
     except Failure as error:
         print(f"explore: error: {error}")
+        return 2
+    except Exception as error:
+        # a crash is an error of the run, never a finding or a pass
+        traceback.print_exc()
+        print(f"explore: error: internal: {type(error).__name__}: {error}")
         return 2
     if total:
         print(f"explore: FAIL, {total} findings")

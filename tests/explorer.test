@@ -344,6 +344,20 @@ test explorer-6.6 {an out_req that no stage drives fails} -body {
     explore [file join $cases fifo_out_tied.v]
 } -result [list 2 "explore: error: [file join $cases fifo_out_tied.v]: out_req1 is not driven by a stage"]
 
+# The model builder is replaced by one that raises, as a bug in the
+# explorer would, so the run must end as an error and not as a finding.
+test explorer-6.7 {a crash inside the explorer exits 2, never 1 or 0} -body {
+    set script [join [list \
+        "import runpy, sys" \
+        "sys.argv = \[sys.argv\[1\], sys.argv\[2\]\]" \
+        "explore = runpy.run_path(sys.argv\[0\])" \
+        "def broken(*args): raise KeyError('planted')" \
+        "explore\['main'\].__globals__\['build_model'\] = broken" \
+        "sys.exit(explore\['main'\]())"] \n]
+    lassign [run $python -c $script $explorer [file join $root block fifo.v]] code out
+    list $code [regexp -line {^explore: error: internal: KeyError: 'planted'$} $out]
+} -result {2 1}
+
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -64,7 +64,8 @@ study: kit
 
 # token test of a block netlist (make block-test NETLIST=...), in its own
 # run folder BLOCK_DIR; BLOCK_FLAGS passes iverilog options such as
-# -Pfifo_tb.TOKENS=50
+# -Pfifo_tb.TOKENS=50. kit_cells.tcl reads the netlist alone through
+# Yosys first, so a netlist that is not made of cells never reaches Icarus.
 NETLIST     ?= block/fifo.v
 BLOCK_DIR   ?= build/block
 BLOCK_FLAGS ?=

@@ -5,7 +5,8 @@
 # many of its specify blocks give an ifnone to an edge-sensitive path.
 # Only the modules that the netlist instantiates are copied, with the
 # kit's primitives they call, and a copied module that holds an ifnone
-# is refused rather than edited.
+# is refused rather than edited. The netlist itself is read by
+# netlist_cells.tcl.
 
 proc fail {message} {
     puts stderr "kit_cells: $message"
@@ -33,19 +34,20 @@ if {[llength $argv] != 3} {
 }
 lassign $argv netlist_path kit_dir output_path
 
-set netlist [uncommented [slurp $netlist_path]]
-set cells   [slurp [file join $kit_dir sg13g2_stdcell.v]]
-set udps    [slurp [file join $kit_dir sg13g2_udp.v]]
-
-if {![regexp {\mmodule\s+\w+} $netlist]} {
-    fail "$netlist_path holds no module"
-}
+set cells [slurp [file join $kit_dir sg13g2_stdcell.v]]
+set udps  [slurp [file join $kit_dir sg13g2_udp.v]]
 
 # ----------------------------------------------------------------------
 # kit cells the netlist instantiates
 # ----------------------------------------------------------------------
-set used [lsort -unique [regexp -all -inline -line {^\s*sg13g2_\w+} $netlist]]
-set used [lmap name $used {string trim $name}]
+# The reader prints its own refusal on stderr.
+set reader [file join [file dirname [file normalize [info script]]] netlist_cells.tcl]
+if {[catch {exec [info nameofexecutable] $reader $netlist_path $kit_dir 2>@ stderr} used options]} {
+    if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        exit 1
+    }
+    fail "cannot run $reader: $used"
+}
 
 # ----------------------------------------------------------------------
 # module text and the primitives it calls

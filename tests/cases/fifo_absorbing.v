@@ -34,6 +34,6 @@ module fifo (
 
     // lane 1
     assign in_ack1  = in_req1;
-    assign out_req1 = 1'b0;
+    sg13g2_tielo l1_tie (.L_LO(out_req1));
 
 endmodule

@@ -20,6 +20,7 @@ module fifo (
     // falling edge
     wire l0_z1, l0_z2, l0_z3, l0_z4;
     wire l0_z3_b, l0_z4_b, l0_ack_b;
+    wire l0_hi, l0_lo;
 
     c2wfr_1      l0_s1 (.Z(l0_z1), .A(in_req0), .B(l0_z3_b), .RESET_B(reset_b0));
     c2asp_1      l0_s2 (.Z(l0_z2), .A(l0_z1),   .B(l0_z3_b));
@@ -27,7 +28,9 @@ module fifo (
     c2wf_1       l0_s4 (.Z(l0_z4), .A(l0_z3),   .B(l0_ack_b));
     sg13g2_inv_1 l0_i3 (.Y(l0_z3_b),  .A(l0_z3));
     sg13g2_inv_1 l0_i4 (.Y(l0_z4_b),  .A(l0_z4));
-    sg13g2_a21o_1 l0_ia (.X(l0_ack_b), .A1(out_ack0), .A2(1'b1), .B1(1'b0));
+    sg13g2_tiehi  l0_th (.L_HI(l0_hi));
+    sg13g2_tielo  l0_tl (.L_LO(l0_lo));
+    sg13g2_a21o_1 l0_ia (.X(l0_ack_b), .A1(out_ack0), .A2(l0_hi), .B1(l0_lo));
 
     assign in_ack0  = l0_z1;
     assign out_req0 = l0_z4;

@@ -558,50 +558,131 @@ specify delays apply. Another netlist is tested with
 `make block-test NETLIST=path/to/netlist.v`, and BLOCK_DIR moves the run
 folder from `build/block`. The producer and consumer of each lane follow
 the four-phase protocol with delays of 0 to 1000 ps in whole picoseconds,
-drawn by `$random` from fixed seeds (SEED = 13). Each lane carries 10,000
-tokens.
+drawn by `$random` from fixed seeds (SEED = 13).
 
-The testbench counts a token in on each rise of in_ack and a token out on
-each rise of out_req, and it stops with a line beginning
-`fifo_tb: FAIL` on the first of the following.
+The test runs in the three phases of the following table, and each lane
+that runs carries 10,000 tokens in its phase. Phase 1 follows the reset
+of both lanes (section 5.1). A lane that is pulsed keeps in_req low and
+out_ack high while its RESET_B is pulsed low and high, with pulses and
+gaps of 1 to 1000 ps drawn from a seed of its own, until the running
+lane is done. A stage that takes the other lane's RESET_B is then reset
+while its own lane carries tokens.
+
+| phase | lanes that run | lane pulsed in reset |
+|---|---|---|
+| 1 | 0 and 1 | none |
+| 2 | 1 | 0 |
+| 3 | 0 | 1 |
+
+The consumer of a running lane leaves the reset state by lowering
+out_ack, and after its last token it leaves out_ack high, which is the
+reset state again. A phase ends 20 ns after its lanes are done, when the
+counts of each running lane are checked and the ports of the pulsed lane
+must be back at 0.
+
+The testbench counts, for each phase, a token in on each rise of in_ack
+and a token out on each rise of out_req, and it stops with a line
+beginning `fifo_tb: FAIL` on the first of the following.
 
 | failure | message |
 |---|---|
-| in_ack or out_req is X or Z when checked after reset | `X after reset` |
-| in_ack or out_req is 1 after reset | `not cleared by reset` |
+| in_ack or out_req is X or Z when checked after a reset | `X after reset` |
+| in_ack or out_req is 1 after a reset | `not cleared by reset` |
 | a port becomes X or Z during the run | `in_ackn is` or `out_reqn is`, and the value |
 | more tokens out than in | `token created` |
 | more than 4 tokens in the lane, one for each stage | `token absorbed` |
 | a port edge outside the four-phase protocol | `rose with` or `fell with` |
-| both lanes not done within 20 ns a token, counted from time 0 (200 us) | `time limit` |
-| a lane done with other than 10,000 tokens in or out | `token count` |
+| the three phases not done within 20 ns a token and phase, counted from time 0 (600 us) | `time limit` |
+| a lane done with other than 10,000 tokens in or out in its phase | `token count` |
+
+A token lost in a running lane leaves its consumer waiting, so the run
+stops on the time limit with fewer tokens out than in. A token created
+stops it on `token created` or on the count.
 
 A run passes only when vvp exits with 0 and its last line begins
 `fifo_tb: PASS`. A zero-delay loop inside the netlist would stall vvp at
 one time step, where the simulated time limit cannot stop it.
 
+The parameters of the testbench are listed in the following table.
+BLOCK_FLAGS sets them, as in `BLOCK_FLAGS=-Pfifo_tb.TOKENS=50`.
+
+| parameter | default | meaning |
+|---|---|---|
+| TOKENS | 10000 | tokens of each running lane in each phase |
+| PRODUCER_TOKENS | TOKENS | tokens the producer sends in a phase |
+| CONSUMER_TOKENS | TOKENS | tokens the consumer takes in a phase |
+| SEED | 13 | seed of the delays |
+| DELAY_PS | 1000 | longest delay of the producer, consumer and reset pulses, in ps |
+| STAGES | 4 | tokens a lane may hold |
+| RESET_PS | 10000 | reset of both lanes before phase 1, in ps |
+| SETTLE_PS | 20000 | settling after that reset and after each phase, in ps |
+| LIMIT_PS | 20000 x TOKENS x 3 | time limit from time 0, in ps |
+
+Before the simulation, `scripts/netlist_cells.tcl` reads the netlist alone
+through Yosys (`read_verilog -specify`, written out as RTLIL). Attributes
+on an instance line, such as `(* dont_touch = "true" *)`, and escaped
+names are then read like any other form. The netlist may hold instances
+of skelc cells (those listed in `signoff/skelc.toml` and those with a
+model in `verilog/`) and of kit cells (the sg13g2 modules of the kit's
+`sg13g2_stdcell.v`), and assigns of one net to another, which the block
+uses to name its ports. Anything else is refused with its file and line,
+as given in the following table, and the run stops with a line beginning
+`netlist_cells:`.
+
+| found in the netlist | message |
+|---|---|
+| a syntax error | the line Yosys gives and its message |
+| an assign of an expression, a gate primitive or a specify block | the Yosys cell, as in `$not is not a cell instance` |
+| an always or initial block | `a process (an always or initial block) is not a cell instance` |
+| an instance of any other module | `is neither a skelc cell nor a kit cell` |
+| a constant on a pin or on a net | `is tied to`, with the line that declares the net |
+| a module named after a skelc or kit cell | `redefines a cell` |
+| any other construct, such as a memory | `unread RTLIL line from yosys` |
+
+Yosys 0.69 names line 1 for an unexpected end of file, so the last line
+of the file is named instead. A delay on an assign of one net to another
+is dropped by Yosys and is not refused. A listed skelc cell without a
+model passes the reader and is refused by Icarus (`Unknown module type`).
+
 The kit's `sg13g2_stdcell.v` does not compile in Icarus as shipped,
 because many of its specify blocks give an `ifnone` to an edge-sensitive
-path. `scripts/kit_cells.tcl` therefore copies only the modules that the
-netlist instantiates, each with its own timescale and the kit primitives
-it calls, into `build/block/kit_cells.v`. The kit itself is not edited,
-and a copied module that holds an `ifnone` is refused with a message
-rather than changed. The block uses sg13g2_inv_1 alone, which has none.
+path. `scripts/kit_cells.tcl` therefore copies only the modules of the
+kit cells that the reader lists, each with its own timescale and the kit
+primitives it calls, into `build/block/kit_cells.v`. The kit itself is
+not edited, and a copied module that holds an `ifnone` is refused with a
+message rather than changed. The block uses sg13g2_inv_1 alone, which has
+none.
 
-In the run of `make block-test` of 2026-12-23 on `block/fifo.v`, lane 0
-was done at 17684.644 ns and lane 1 at 17150.453 ns, with 10,000 tokens
-in and out on each. After the 30 ns of reset and settling, that is
-1.77 ns and 1.71 ns a token, against the limit of 200,000 ns.
+The run of `make block-test` of 2026-12-23 on `block/fifo.v` gave the
+lane times of the following table, with 10,000 tokens in and out of each
+running lane in each phase. The time a token is the time from the start
+of the phase to the lane's done time, divided by 10,000.
+
+| phase | lane | start (ns) | done (ns) | time a token (ns) |
+|---|---|---|---|---|
+| 1 | 0 | 30.000 | 17683.991 | 1.77 |
+| 1 | 1 | 30.000 | 17150.421 | 1.71 |
+| 2 | 1 | 17703.991 | 34766.754 | 1.71 |
+| 3 | 0 | 34786.754 | 52488.645 | 1.77 |
+
+All phases were done at 52488.671 ns, when the last reset pulse of lane 1
+ended, against the limit of 600,000 ns.
 
 The planted fault c2asp_swapped_in_block swaps A and B of the c2asp_1
 instance of lane 0 (`tests/faults/c2asp_swapped_in_block.patch`). Reset
 then leaves that stage at X while the ports are still 0, and the X
-reaches in_ack0 with the first token, so the fault's `command`,
-`make block-test`, must print `fifo_tb: FAIL lane 0: in_ack0 is x`.
+reaches in_ack0 with the first token of phase 1, so the fault's
+`command`, `make block-test`, must print
+`fifo_tb: FAIL lane 0: in_ack0 is x`.
 
-The tests are in `tests/block.test`. A lane rewired to three stages
-passes the token test, because it is still a correct FIFO that holds two
-tokens, and its test block-2.4 is listed in `tests/misses`.
+The tests are in `tests/block.test`. A c2wfr_1 stage of lane 1 on
+reset_b0 fails in phase 2 and a stage of lane 0 on reset_b1 in phase 3,
+each with `token created`, because the stage passes its token again
+after the pulse. A producer one token over and a consumer one token short
+each leave one token in the lane at the end of phase 1, so only one of
+the two counts is wrong. A lane rewired to three stages passes the token
+test, because it is still a correct FIFO that holds two tokens, and its
+test block-2.4 is listed in `tests/misses`.
 
 ### 5.3 Explorer
 
@@ -651,7 +732,10 @@ table gives the run of `make explore` of 2026-12-23.
 
 `tests/explorer.test` runs the explorer on the block netlist and on the
 variants in `tests/cases`. One c2wfr_1 stage with its producer and
-consumer has the 24 states that the test derives by hand. The naive
+consumer has 24 states. While Z is 0, and again while it is 1, the
+producer's handshake is at one of three points and the consumer's at one
+of four, and the two sides move on their own, so each level of Z gives
+3 x 4 = 12 states. The naive
 placement, c2asp_1 in stage 1 acknowledged by stage 2, gives hazards and
 token counts that differ. With A and B of the c2asp_1 instance of lane 0
 swapped, reset leaves stage 2 at X, and from either of its levels the

@@ -8,7 +8,8 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CONFIG   := signoff/skelc.toml
 
-# the same kit default as .ci/run
+# The kit default of .ci/run and of skelc::spice::pdk_root, used when
+# PDK_ROOT is unset or empty.
 ifeq ($(strip $(PDK_ROOT)),)
 PDK_ROOT := /opt/pdk
 endif
@@ -17,9 +18,30 @@ KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # the cells that have a circuit, from the circuit table
 BUILT     = $(shell $(TCLSH) scripts/cells.tcl)
-MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
 
-.PHONY: kit lib cell layout views test signoff study explore clean
+# Magic is exec'd, so a SIGTERM that make passes to its shell reaches
+# Magic itself, whose end stops every ngspice run it started.
+MAGIC_RUN = exec $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
+
+.PHONY: help kit lib cell layout views test signoff study explore block block-test \
+        corners datasheet clean
+
+help:
+	@echo "make lib          draw, extract and characterise every built cell, write its views"
+	@echo "make cell CELL=   one cell and its views"
+	@echo "make layout CELL= one cell's layout and extracted netlist"
+	@echo "make views        copy the views of the last make lib over the committed ones"
+	@echo "make test         every test; the last line is \"N passed, N failed\""
+	@echo "make signoff      signoff run $(CONFIG)"
+	@echo "make study        keeper sweep of every built cell, into the document \"Keeper sweep\""
+	@echo "make explore      every lane of the block netlist under unbounded gate delays"
+	@echo "make block-test   token test of a block netlist (NETLIST=, BLOCK_FLAGS=)"
+	@echo "make block        placed and routed block (not built yet)"
+	@echo "make corners      libraries at further corners (not built yet)"
+	@echo "make datasheet    the datasheet (not built yet)"
+	@echo "make kit          check that the IHP SG13G2 kit is found under PDK_ROOT"
+	@echo "make clean        remove build/"
+	@echo "make help         this list"
 
 kit:
 	@test -f "$(KIT_RC)" || { \
@@ -61,6 +83,16 @@ study: kit
 	@test -n "$(BUILT)" || { echo "make study: no cell has a circuit" >&2; exit 1; }
 	$(TCLSH) scripts/keeper_sweep.tcl $(BUILT)
 	$(TCLSH) scripts/study_doc.tcl $(BUILT)
+
+# commands of later stages
+block:
+	@echo "make block: the placed and routed block is not built yet; stage 1h (place and route) builds it" >&2; exit 1
+
+corners:
+	@echo "make corners: the libraries at further corners are not built yet; stage 2 builds them" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet; stage 1i builds it" >&2; exit 1
 
 # token test of a block netlist (make block-test NETLIST=...), in its own
 # run folder BLOCK_DIR; BLOCK_FLAGS passes iverilog options such as

@@ -15,52 +15,6 @@ namespace eval skelc::leakage {
     # current of c2wfr_1 by 40 % per us after the 10 us hold of the
     # Liberty deck, and settled within 0.5 % by 1 ms.
     variable hold {settle 10000000 average 1000000 step 1000000}
-
-    # the user's words
-    variable corner_words {
-        typical tt
-        slow    ss
-        fast    ff
-        tt      tt
-        ss      ss
-        ff      ff
-    }
-    variable temp_words {
-        cold -40
-        room  25
-        hot  125
-    }
-    variable temp_least    -40
-    variable temp_greatest 125
-}
-
-# ----------------------------------------------------------------------
-# options
-# ----------------------------------------------------------------------
-proc skelc::leakage::process_of {word} {
-    variable corner_words
-    if {![dict exists $corner_words $word]} {
-        error "skelc: unknown corner '$word', should be one of [join [dict keys $corner_words] {, }]"
-    }
-    dict get $corner_words $word
-}
-
-# temperature in C of WORD, a word or a number
-proc skelc::leakage::temp_of {word} {
-    variable temp_words
-    variable temp_least
-    variable temp_greatest
-    set accepted "[join [dict keys $temp_words] {, }] or a number from $temp_least to $temp_greatest C"
-    if {[dict exists $temp_words $word]} {
-        return [dict get $temp_words $word]
-    }
-    if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-        error "skelc: unknown temperature '$word', should be $accepted"
-    }
-    if {$word < $temp_least || $word > $temp_greatest} {
-        error "skelc: temperature $word C is out of range, should be $accepted"
-    }
-    return $word
 }
 
 # ----------------------------------------------------------------------

@@ -5,6 +5,9 @@
 namespace eval skelc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     namespace export build views thresholds leak
+
+    # usage of the corner and temperature options
+    variable corner_usage "?-corner typical|slow|fast|tt|ss|ff|sf|fs? ?-temp cold|room|hot|C?"
 }
 
 # ----------------------------------------------------------------------
@@ -43,7 +46,37 @@ proc skelc::parse_options {usage arguments defaults} {
         lappend given $name
         dict set options $name $value
     }
+
+    # corner and temperature words, as every command takes them
+    if {[dict exists $options corner] && [dict get $options corner] ne ""} {
+        dict set options corner [skelc::spice::process_of [dict get $options corner]]
+    }
+    if {[dict exists $options temp]} {
+        set temp [dict get $options temp]
+        if {$temp eq ""} {
+            set temp [skelc::spice::corner_temp [dict get $options corner]]
+        }
+        dict set options temp [skelc::spice::temp_of $temp]
+    }
     return $options
+}
+
+# corners of the specification: name -> {name process vdd temp}
+proc skelc::spec_table {} {
+    variable root
+    skelc::liberty::corners [file join $root signoff skelc.limits.toml]
+}
+
+# the corner of the specification at a corner word
+proc skelc::spec_corner {word} {
+    set process [skelc::spice::process_of $word]
+    set corners [spec_table]
+    dict for {name corner} $corners {
+        if {[dict get $corner process] eq $process} {
+            return $name
+        }
+    }
+    error "skelc: the specification has no corner '$process', only [join [dict keys $corners] {, }]"
 }
 
 # the leading word of a command's arguments, or the usage line
@@ -90,24 +123,38 @@ proc skelc::build {args} {
     set mag [skelc::draw::cell $cell $layout $folder]
     set spice [file join $root schematic $cell.spice]
     file mkdir [file dirname $spice]
-    set channel [open $spice w]
-    puts -nonewline $channel $schematic
-    close $channel
+    skelc::spice::write_file $spice $schematic
     return [list $mag $spice]
 }
 
 # ----------------------------------------------------------------------
 # views
 # ----------------------------------------------------------------------
-# LEF (in Magic), then a characterisation at every corner of the
-# specification, the libraries of all characterised cells, and the
-# Verilog model. Returns the files written.
+# LEF (in Magic) and the characterisation at each corner of the
+# specification, or at the one given, then the libraries of all
+# characterised cells and, after a typical characterisation, the Verilog
+# model. Returns the files written.
 proc skelc::views {args} {
-    variable root
-    set cell [first_word "skelc::views CELL" $args]
-    if {[llength $args] != 1} {
-        error "skelc: wrong arguments, should be: skelc::views CELL"
+    set usage "skelc::views CELL ?-corner typical|slow|tt|ss?"
+    set cell [first_word $usage $args]
+    set options [parse_options $usage [lrange $args 1 end] {corner ""}]
+    check_cell $cell
+    set corners [spec_corners [dict get $options corner]]
+    set written [cell_views $cell $corners]
+    concat $written [library_views [expr {"tt" in $corners ? [list $cell] : {}}]]
+}
+
+# names of the corners of the specification, or the one at PROCESS
+proc skelc::spec_corners {{process ""}} {
+    if {$process ne ""} {
+        return [list [spec_corner $process]]
     }
+    dict keys [spec_table]
+}
+
+# the LEF and the Liberty groups of one cell
+proc skelc::cell_views {cell corners} {
+    variable root
     check_cell $cell
     set mag [file join $root build mag $cell.mag]
     if {![file exists $mag]} {
@@ -118,27 +165,31 @@ proc skelc::views {args} {
         puts "skelc: $cell: LEF"
         lappend written [write_lef $cell]
     }
-    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
-    foreach name [dict keys $corners] {
+    foreach name $corners {
         lappend written [characterise $cell $name]
     }
-    set written [concat $written [libraries]]
-    puts "skelc: $cell: Verilog model"
-    lappend written [skelc::verilog::write $cell [file join $root build lib skelc_tt.lib] \
-        [file join $root build verilog]]
+    return $written
+}
+
+# the libraries, and the Verilog model of each of CELLS from the typical one
+proc skelc::library_views {cells} {
+    variable root
+    set written [libraries]
+    foreach cell $cells {
+        puts "skelc: $cell: Verilog model"
+        lappend written [skelc::verilog::write $cell [file join $root build lib skelc_tt.lib] \
+            [file join $root build verilog]]
+    }
     return $written
 }
 
 # Characterises CELL at one corner of the specification and writes its
 # Liberty group. Returns the path written.
-proc skelc::characterise {cell name} {
+proc skelc::characterise {cell word} {
     variable root
     check_cell $cell
-    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
-    if {![dict exists $corners $name]} {
-        error "skelc: the specification has no corner '$name', only [join [dict keys $corners] {, }]"
-    }
-    set corner [dict get $corners $name]
+    set name [spec_corner $word]
+    set corner [dict get [spec_table] $name]
     lassign [cell_parts $cell] function stack drive
     set info [skelc::circuits::info_of $function]
     set behaviour [dict get $skelc::threshold::behaviours $function]
@@ -165,8 +216,7 @@ proc skelc::characterise {cell name} {
 proc skelc::libraries {} {
     variable root
     set written {}
-    set corners [skelc::liberty::corners [file join $root signoff skelc.limits.toml]]
-    dict for {name corner} $corners {
+    dict for {name corner} [spec_table] {
         set cells {}
         foreach cell [listed_cells] {
             set path [file join $root build lib cells $name $cell.lib]
@@ -188,26 +238,34 @@ proc skelc::write_lef {cell} {
     set mag [file join $root build mag $cell.mag]
     set folder [file join $root build lef]
     file mkdir $folder
+    set path [file join $folder $cell.lef]
+
+    # Magic writes a hidden file beside the view, so an interrupted run
+    # leaves the old LEF in place
+    set raw [file join $folder .$cell.[pid].lef]
     set here [pwd]
     cd [file dirname $mag]
-    set path [file join $folder $cell.lef]
     try {
         load $cell -silent
         # -nomaster leaves the GatPoly of the gates out of pins and OBS, as
         # in the kit's LEF, so every pin is Metal1 only
-        lef write $path -nomaster
+        lef write $raw -nomaster
+        if {![file exists $raw]} {
+            error "skelc: Magic wrote no LEF of $cell"
+        }
+
+        # Magic 8.3 writes NOWIREEXTENSIONATPIN into every header and has
+        # no option to leave it out, so the line is dropped here. LEF 5.6
+        # made it obsolete, and OpenROAD warns on every file that carries it.
+        set channel [open $raw]
+        set lines [split [read $channel] \n]
+        close $channel
+        set kept [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\M}]
+        skelc::spice::write_file $path [join $kept \n]
     } finally {
         cd $here
+        file delete -force $raw
     }
-
-    # Magic 8.3 writes NOWIREEXTENSIONATPIN into every header and has no
-    # option to leave it out, so the line is dropped here. LEF 5.6 made it
-    # obsolete, and OpenROAD warns on every file that carries it.
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set kept [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\M}]
-    skelc::spice::write_file $path [join $kept \n]
     return $path
 }
 
@@ -231,7 +289,8 @@ proc skelc::cell_parts {cell} {
 
 proc skelc::check_listed {cell} {
     if {$cell ni [listed_cells]} {
-        error "skelc: cell '$cell' is not listed in signoff/skelc.toml"
+        error "skelc: cell '$cell' is not listed in signoff/skelc.toml; the cells with a circuit are\
+            [join [skelc::circuits::built_cells] {, }]"
     }
 }
 
@@ -282,11 +341,13 @@ proc skelc::extracted {cell} {
 # ----------------------------------------------------------------------
 proc skelc::thresholds {args} {
     variable root
-    set usage "skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? ?-corner tt?"
+    variable corner_usage
+    set usage "skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? $corner_usage"
     set cell [first_word $usage $args]
-    set options [parse_options $usage [lrange $args 1 end] {vdd {1.2 1.0 0.8} corner tt}]
+    set options [parse_options $usage [lrange $args 1 end] {vdd {1.2 1.0 0.8} corner tt temp ""}]
     set supplies [dict get $options vdd]
-    set corner [dict get $options corner]
+    set process [dict get $options corner]
+    set temp [dict get $options temp]
     check_cell $cell
     if {![llength $supplies]} {
         error "skelc: no supply given"
@@ -294,7 +355,8 @@ proc skelc::thresholds {args} {
     foreach vdd $supplies {
         skelc::spice::check_vdd $vdd
     }
-    set header [skelc::spice::header $corner]
+    set header [skelc::spice::models $process $temp]
+    set corner "$process, $temp C"
     lassign [cell_parts $cell] function
     set netlist [extracted $cell]
     set info [skelc::circuits::info_of $function]
@@ -305,7 +367,7 @@ proc skelc::thresholds {args} {
         inputs $inputs output [dict get $info output] \
         asserting [skelc::circuits::asserting $function] \
         netlist $netlist header $header vdd_list $supplies \
-        folder [file join $root build runs thresholds $cell $corner]]
+        folder [file join $root build runs thresholds $cell ${process}_${temp}C]]
 
     # a release is the threshold of a reset or set pin's other edge
     puts "$cell thresholds at $corner"
@@ -316,7 +378,7 @@ proc skelc::thresholds {args} {
             if {[dict exists $data release]} {
                 set release [volts [lindex [dict get $data release] 0]]
             }
-            puts [format "%-8s %-8s %6.2f %9s %9s %8s %9s" $corner $input [dict get $run vdd] \
+            puts [format "%-8s %-8s %6.2f %9s %9s %8s %9s" $process $input [dict get $run vdd] \
                 [volts [dict get $data vtl]] [volts [dict get $data vth]] \
                 [percent [dict get $data gap_pct]] $release]
         }
@@ -333,21 +395,15 @@ proc skelc::thresholds {args} {
 # leak
 # ----------------------------------------------------------------------
 # Every option is checked before the netlist is extracted, so a refused
-# call writes nothing. The temperature defaults to that of the corner
-# in the keeper sweep (tt 25 C, ss 125 C, ff -40 C). Returns the rows
-# printed, each {cell state power_pw}.
+# call writes nothing. Returns the rows printed, each {cell state power_pw}.
 proc skelc::leak {args} {
     variable root
-    set usage "skelc::leak CELL ?-corner typical|slow|fast|tt|ss|ff?\
-        ?-temp cold|room|hot|C? ?-vdd 1.2?"
+    variable corner_usage
+    set usage "skelc::leak CELL $corner_usage ?-vdd 1.2?"
     set cell [first_word $usage $args]
     set options [parse_options $usage [lrange $args 1 end] {corner tt temp "" vdd 1.2}]
-    set process [skelc::leakage::process_of [dict get $options corner]]
+    set process [dict get $options corner]
     set temp [dict get $options temp]
-    if {$temp eq ""} {
-        set temp [dict get [skelc::spice::corner $process] temp]
-    }
-    set temp [skelc::leakage::temp_of $temp]
     set vdd [skelc::spice::check_vdd [dict get $options vdd]]
     check_cell $cell
     set kit [skelc::spice::kit_cells]

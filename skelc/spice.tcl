@@ -5,6 +5,10 @@
 namespace eval skelc::spice {
     variable ngspice   ngspice
     variable max_steps 20000
+    variable runner    [file join [file dirname [file normalize [info script]]] ngspice_run.sh]
+
+    # the kit when PDK_ROOT is unset or empty, as in the Makefile and CI
+    variable pdk_default /opt/pdk
 
     # sweep and library corners: kit process section and temperature
     variable corners {
@@ -16,17 +20,52 @@ namespace eval skelc::spice {
         fs_cold {process fs temp -40}
         fs_hot  {process fs temp 125}
     }
+
+    # the user's names of a process corner and a temperature
+    variable corner_words {
+        typical tt
+        slow    ss
+        fast    ff
+        tt      tt
+        ss      ss
+        ff      ff
+        sf      sf
+        fs      fs
+    }
+    variable temp_words {
+        cold -40
+        room  25
+        hot  125
+    }
+    variable temp_least    -40
+    variable temp_greatest 125
+
+    # Temperature of a corner given without one. tt, ss and ff take that
+    # of the sweep, and the skewed corners, swept at both ends, take room.
+    variable corner_temps {
+        tt  25
+        ss 125
+        ff -40
+        sf  25
+        fs  25
+    }
 }
 
 proc skelc::spice::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "skelc: PDK_ROOT is not set"
+    variable pdk_default
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
     }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    if {![file isdirectory $kit]} {
-        error "skelc: no ihp-sg13g2 kit under PDK_ROOT=$::env(PDK_ROOT)"
+    return $pdk_default
+}
+
+# a file of the kit under PDK_ROOT, which must exist
+proc skelc::spice::kit_file {args} {
+    set path [file join [pdk_root] ihp-sg13g2 {*}$args]
+    if {![file exists $path]} {
+        error "skelc: the IHP SG13G2 kit is not found: no $path (PDK_ROOT=[pdk_root])"
     }
-    return $::env(PDK_ROOT)
+    return $path
 }
 
 proc skelc::spice::kit_cells {} {
@@ -42,6 +81,41 @@ proc skelc::spice::corner {name} {
         error "skelc: unknown corner '$name', should be one of [join [dict keys $corners] {, }]"
     }
     dict get $corners $name
+}
+
+# process corner of a user's word
+proc skelc::spice::process_of {word} {
+    variable corner_words
+    if {![dict exists $corner_words $word]} {
+        error "skelc: unknown corner '$word', should be one of [join [dict keys $corner_words] {, }]"
+    }
+    dict get $corner_words $word
+}
+
+# temperature in C of a user's word or number
+proc skelc::spice::temp_of {word} {
+    variable temp_words
+    variable temp_least
+    variable temp_greatest
+    set accepted "[join [dict keys $temp_words] {, }] or a number from $temp_least to $temp_greatest C"
+    if {[dict exists $temp_words $word]} {
+        return [dict get $temp_words $word]
+    }
+    if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+        error "skelc: unknown temperature '$word', should be $accepted"
+    }
+    if {$word < $temp_least || $word > $temp_greatest} {
+        error "skelc: temperature $word C is out of range, should be $accepted"
+    }
+    return $word
+}
+
+proc skelc::spice::corner_temp {process} {
+    variable corner_temps
+    if {![dict exists $corner_temps $process]} {
+        error "skelc: unknown process corner '$process'"
+    }
+    dict get $corner_temps $process
 }
 
 proc skelc::spice::check_vdd {vdd} {
@@ -108,10 +182,9 @@ proc skelc::spice::header {corner_name} {
 }
 
 proc skelc::spice::models {process temp} {
-    if {$process ni {tt ss ff sf fs}} {
-        error "skelc: unknown process corner '$process'"
-    }
-    set models [file join [pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    # refuses an unknown process
+    corner_temp $process
+    set models [kit_file libs.tech ngspice models]
     return [join [list \
         ".lib [file join $models cornerMOSlv.lib] mos_$process" \
         ".temp $temp" \
@@ -121,7 +194,7 @@ proc skelc::spice::models {process temp} {
 # The kit's .spiceinit finds its OSDI models through $PDK, which a run
 # started from make or signoff may not have, so the paths are written out.
 proc skelc::spice::spiceinit {} {
-    set osdi [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
+    set osdi [kit_file libs.tech ngspice osdi]
     return [join [list \
         "* written by skelc::spice for one ngspice run" \
         "set num_threads=1" \
@@ -158,13 +231,17 @@ proc skelc::spice::subckt_ports {path cell} {
 # A job is a dict with name, folder and deck, and optionally fallbacks:
 # a list of decks, each run in the same folder in turn while the time
 # step of the one before collapses, and stops: 1 when the deck ends its
-# transients with a stop when condition. Every job gets its own folder, deck.sp and .spiceinit.
-# The result of a job is a dict with status (ok or error), message, log
-# and the job's own keys.
+# transients with a stop when condition. Every job gets its own folder,
+# deck.sp and .spiceinit. The result of a job is a dict with status (ok
+# or error), message, log and the job's own keys. A run killed by a
+# signal ends every other run, and the pool raises an error.
 proc skelc::spice::cores {} {
-    if {[info exists ::env(SKELC_JOBS)] && [string is integer -strict $::env(SKELC_JOBS)]
-        && $::env(SKELC_JOBS) > 0} {
-        return $::env(SKELC_JOBS)
+    if {[info exists ::env(SKELC_JOBS)] && $::env(SKELC_JOBS) ne ""} {
+        set count $::env(SKELC_JOBS)
+        if {![string is digit -strict $count] || $count < 1} {
+            error "skelc: SKELC_JOBS must be a whole number of runs of at least 1, not '$count'"
+        }
+        return [scan $count %d]
     }
     if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
         return 1
@@ -209,9 +286,13 @@ proc skelc::spice::pool {jobs} {
     variable pending
     variable running
     variable results
+    variable channels
+    variable interrupt
     set pending $jobs
     set running 0
     set results [dict create]
+    set channels [dict create]
+    set interrupt ""
     set limit [cores]
 
     foreach job $jobs {
@@ -226,15 +307,23 @@ proc skelc::spice::pool {jobs} {
     foreach job $jobs {
         lappend order [dict get $job name]
     }
-    while {[llength $pending] || $running} {
-        while {[llength $pending] && $running < $limit} {
-            set job [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            start $job
+    try {
+        while {$interrupt eq "" && ($running || [llength $pending])} {
+            while {[llength $pending] && $running < $limit} {
+                set job [lindex $pending 0]
+                set pending [lrange $pending 1 end]
+                start $job
+            }
+            vwait [namespace current]::running
         }
-        vwait [namespace current]::running
+    } finally {
+        set ended [end_runs]
     }
 
+    if {$interrupt ne ""} {
+        error "skelc: the ngspice runs were interrupted by $interrupt; the pool ended\
+            $ended more and did not start [llength $pending]"
+    }
     set out {}
     foreach name $order {
         lappend out [dict get $results $name]
@@ -242,25 +331,48 @@ proc skelc::spice::pool {jobs} {
     return $out
 }
 
+# Every run goes through ngspice_run.sh, whose standard input is this
+# pipe. Closing the pipe, or the end of this process, kills the run.
 proc skelc::spice::start {job} {
     variable ngspice
+    variable runner
     variable running
+    variable channels
     set folder [dict get $job folder]
     set here [pwd]
     cd $folder
     try {
-        set channel [open [list |$ngspice -b deck.sp 2>@1] r]
+        set channel [open [list |sh $runner $ngspice -b deck.sp 2>@1] r+]
     } finally {
         cd $here
     }
     fconfigure $channel -blocking 0
+    dict set channels $channel [dict get $job name]
     incr running
     fileevent $channel readable [list [namespace current]::collect $channel $job ""]
+}
+
+# Ends the runs still going, and waits for each to exit. Returns their count.
+proc skelc::spice::end_runs {} {
+    variable channels
+    variable running
+    set ended 0
+    dict for {channel name} $channels {
+        fileevent $channel readable {}
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr ended
+        incr running -1
+    }
+    set channels [dict create]
+    return $ended
 }
 
 proc skelc::spice::collect {channel job text} {
     variable running
     variable results
+    variable channels
+    variable interrupt
     append text [read $channel]
     if {![eof $channel]} {
         fileevent $channel readable [list [namespace current]::collect $channel $job $text]
@@ -268,6 +380,7 @@ proc skelc::spice::collect {channel job text} {
     }
     fconfigure $channel -blocking 1
     set code [catch {close $channel} message]
+    dict unset channels $channel
     set folder [dict get $job folder]
     write_file [file join $folder run.log] $text
     dict set job log [file join $folder run.log]
@@ -276,6 +389,10 @@ proc skelc::spice::collect {channel job text} {
     set problem [log_problem $text [expr {[dict exists $job stops] && [dict get $job stops]}]]
     if {$code} {
         set problem "ngspice exited with an error: [lindex [split $message \n] 0]"
+    }
+    if {$code && [regexp -line {^ngspice_run: interrupted by (\S+)$} $text -> signal]} {
+        set interrupt $signal
+        set problem "interrupted by $signal"
     }
     if {$problem ne ""} {
         dict set job status error
@@ -313,10 +430,22 @@ proc skelc::spice::log_problem {text {stops 0}} {
     return ""
 }
 
+# The text goes to a hidden file beside PATH, which is renamed over it
+# once whole, so an interrupted or failed write leaves the old file.
 proc skelc::spice::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    set partial [file join [file dirname $path] .[file tail $path].[pid].partial]
+    try {
+        set channel [open $partial w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+        file rename -force $partial $path
+    } on error {message options} {
+        file delete -force $partial
+        return -options $options $message
+    }
 }
 
 # ----------------------------------------------------------------------

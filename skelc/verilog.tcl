@@ -550,9 +550,7 @@ proc skelc::verilog::write {cell liberty {folder ""}} {
 
     file mkdir $folder
     set path [file join $folder $cell.v]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    skelc::spice::write_file $path $text
     return $path
 }
 

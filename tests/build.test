@@ -13,7 +13,8 @@ file mkdir [file join $root build tests]
 set tmp [file join $root build tests build.[pid]]
 file delete -force $tmp
 file mkdir [file join $tmp signoff]
-file copy [file join $root signoff skelc.toml] [file join $tmp signoff]
+file copy [file join $root signoff skelc.toml] [file join $root signoff skelc.limits.toml] \
+    [file join $tmp signoff]
 set skelc::root $tmp
 
 # refused ARGS -> {message files-after}
@@ -23,7 +24,7 @@ proc refused {args} {
     list $code $message [files_under $tmp]
 }
 
-set untouched [list signoff/skelc.toml]
+set untouched [list signoff/skelc.limits.toml signoff/skelc.toml]
 
 test build-1.1 {an unknown function is refused} -body {
     refused c9xx -drive 1
@@ -43,7 +44,7 @@ test build-1.4 {stack 3 is refused} -body {
 
 test build-1.5 {a name outside signoff/skelc.toml is refused} -body {
     refused c2asn -drive 2
-} -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml" $untouched]
+} -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.6 {a listed function not built yet is refused} -body {
     refused c3wf -drive 1
@@ -126,11 +127,72 @@ test build-1.19 {supplies just outside 0.6 to 1.5 V are refused} -body {
 
 test build-1.20 {bare views and thresholds give their usage lines} -body {
     list [lindex [refused_by skelc::views] 1] [lindex [refused_by skelc::thresholds] 1]
-} -result {{skelc: wrong arguments, should be: skelc::views CELL} {skelc: wrong arguments, should be: skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? ?-corner tt?}}
+} -result {{skelc: wrong arguments, should be: skelc::views CELL ?-corner typical|slow|tt|ss?} {skelc: wrong arguments, should be: skelc::thresholds CELL ?-vdd {1.2 1.0 0.8}? ?-corner typical|slow|fast|tt|ss|ff|sf|fs? ?-temp cold|room|hot|C?}}
 
 test build-1.21 {an unknown corner is refused} -body {
     lindex [refused_by skelc::thresholds c2wf_1 -corner hot] 1
-} -match glob -result {skelc: unknown corner 'hot', should be one of tt, ss, *}
+} -result {skelc: unknown corner 'hot', should be one of typical, slow, fast, tt, ss, ff, sf, fs}
+
+# ----------------------------------------------------------------------
+# corner and temperature words of every command
+# ----------------------------------------------------------------------
+# With no layout in the scratch root, a call whose options are accepted
+# stops at the missing layout, before anything is written.
+set no_layout "skelc: no $tmp/build/mag/c2wf_1.mag; run skelc::build first"
+set no_views_layout "skelc: no layout $tmp/build/mag/c2wf_1.mag; run skelc::build first"
+set corner_refusal "skelc: unknown corner 'nocorner', should be one of typical, slow, fast, tt, ss, ff, sf, fs"
+set temp_refusal "skelc: unknown temperature 'notemp', should be cold, room, hot or a number from -40 to 125 C"
+
+test build-3.1 {thresholds takes slow and ss alike} -body {
+    list [refused_by skelc::thresholds c2wf_1 -corner slow] [refused_by skelc::thresholds c2wf_1 -corner ss]
+} -result [lrepeat 2 [list 1 $no_layout $untouched]]
+
+test build-3.2 {leak takes slow and ss alike} -body {
+    list [refused_by skelc::leak c2wf_1 -corner slow] [refused_by skelc::leak c2wf_1 -corner ss]
+} -result [lrepeat 2 [list 1 $no_layout $untouched]]
+
+test build-3.3 {views takes slow and ss alike} -body {
+    list [refused_by skelc::views c2wf_1 -corner slow] [refused_by skelc::views c2wf_1 -corner ss]
+} -result [lrepeat 2 [list 1 $no_views_layout $untouched]]
+
+test build-3.4 {characterise takes slow and ss alike} -body {
+    list [refused_by skelc::characterise c2wf_1 slow] [refused_by skelc::characterise c2wf_1 ss]
+} -result [lrepeat 2 [list 1 $no_layout $untouched]]
+
+test build-3.5 {every command refuses an unknown corner with the accepted words} -body {
+    list [refused_by skelc::thresholds c2wf_1 -corner nocorner] \
+        [refused_by skelc::leak c2wf_1 -corner nocorner] \
+        [refused_by skelc::views c2wf_1 -corner nocorner] \
+        [refused_by skelc::characterise c2wf_1 nocorner]
+} -result [lrepeat 4 [list 1 $corner_refusal $untouched]]
+
+test build-3.6 {thresholds and leak take the same temperatures} -body {
+    list [refused_by skelc::thresholds c2wf_1 -corner sf -temp hot] \
+        [refused_by skelc::leak c2wf_1 -corner fs -temp -40] \
+        [refused_by skelc::thresholds c2wf_1 -temp notemp] \
+        [refused_by skelc::leak c2wf_1 -temp notemp]
+} -result [list [list 1 $no_layout $untouched] [list 1 $no_layout $untouched] \
+    [list 1 $temp_refusal $untouched] [list 1 $temp_refusal $untouched]]
+
+test build-3.7 {temperatures just past either end are refused by thresholds} -body {
+    list [lindex [refused_by skelc::thresholds c2wf_1 -temp -40.5] 1] \
+        [lindex [refused_by skelc::thresholds c2wf_1 -temp 125.5] 2]
+} -result [list "skelc: temperature -40.5 C is out of range, should be cold, room, hot or a number from -40 to 125 C" $untouched]
+
+test build-3.8 {views and characterise refuse a corner the specification lacks} -body {
+    list [refused_by skelc::views c2wf_1 -corner fast] [refused_by skelc::characterise c2wf_1 fs]
+} -result [list [list 1 "skelc: the specification has no corner 'ff', only tt, ss" $untouched] \
+    [list 1 "skelc: the specification has no corner 'fs', only tt, ss" $untouched]]
+
+test build-3.9 {views of an unknown cell lists the cells} -body {
+    list [refused_by skelc::views nocell_1] [refused_by skelc::views c2xx_1 -corner slow]
+} -result [list [list 1 "skelc: cell 'nocell_1' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched] \
+    [list 1 "skelc: cell 'c2xx_1' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]]
+
+test build-3.10 {views refuses a corner given twice and an unknown option} -body {
+    list [lindex [refused_by skelc::views c2wf_1 -corner tt -corner ss] 1] \
+        [lindex [refused_by skelc::views c2wf_1 -temp hot] 1]
+} -result {{skelc: option '-corner' is given twice, should be: skelc::views CELL ?-corner typical|slow|tt|ss?} {skelc: unknown option '-temp', should be: skelc::views CELL ?-corner typical|slow|tt|ss?}}
 
 # ----------------------------------------------------------------------
 # schematic

@@ -20,31 +20,31 @@ set tclsh [info nameofexecutable]
 # options
 # ----------------------------------------------------------------------
 test leak-1.1 {every corner word} -body {
-    lmap word {typical slow fast tt ss ff} {skelc::leakage::process_of $word}
-} -result {tt ss ff tt ss ff}
+    lmap word {typical slow fast tt ss ff sf fs} {skelc::spice::process_of $word}
+} -result {tt ss ff tt ss ff sf fs}
 
 test leak-1.2 {a bad corner is refused with the accepted words} -body {
-    catch {skelc::leakage::process_of nominal} message
+    catch {skelc::spice::process_of nominal} message
     set message
-} -result {skelc: unknown corner 'nominal', should be one of typical, slow, fast, tt, ss, ff}
+} -result {skelc: unknown corner 'nominal', should be one of typical, slow, fast, tt, ss, ff, sf, fs}
 
 test leak-1.3 {every temperature word and numbers at both ends} -body {
-    lmap word {cold room hot -40 125 85 -12.5} {skelc::leakage::temp_of $word}
+    lmap word {cold room hot -40 125 85 -12.5} {skelc::spice::temp_of $word}
 } -result {-40 25 125 -40 125 85 -12.5}
 
 test leak-1.4 {a temperature just below the range is refused} -body {
-    catch {skelc::leakage::temp_of -40.5} message
+    catch {skelc::spice::temp_of -40.5} message
     set message
 } -result {skelc: temperature -40.5 C is out of range, should be cold, room, hot or a number from -40 to 125 C}
 
 test leak-1.5 {a temperature just above the range is refused} -body {
-    catch {skelc::leakage::temp_of 125.5} message
+    catch {skelc::spice::temp_of 125.5} message
     set message
 } -match glob -result {skelc: temperature 125.5 C is out of range, should be cold, room, hot or a number*}
 
 test leak-1.6 {a bad temperature word is refused with the accepted ones} -body {
-    list [catch {skelc::leakage::temp_of warm} message] $message \
-        [catch {skelc::leakage::temp_of nan}] [catch {skelc::leakage::temp_of ""}]
+    list [catch {skelc::spice::temp_of warm} message] $message \
+        [catch {skelc::spice::temp_of nan}] [catch {skelc::spice::temp_of ""}]
 } -result {1 {skelc: unknown temperature 'warm', should be cold, room, hot or a number from -40 to 125 C} 1 1}
 
 # ----------------------------------------------------------------------
@@ -352,12 +352,16 @@ proc op_power {data stored} {
         ".nodeset v(q)=[expr {$stored * $vdd}] v(xlatch.qint)=[expr {$stored * $vdd}]\
             v(xlatch.qint_b)=[expr {(1 - $stored) * $vdd}] v(xlatch.db)=[expr {(1 - $data) * $vdd}]" \
         ".control" "op" "print i(vdd) i(vd) i(vreset) v(q)" ".endc" ".end"]
-    skelc::spice::write_file [file join $folder op.sp] "[join $lines \n]\n"
+    set deck [file join $folder op.sp]
+    skelc::spice::write_file $deck "[join $lines \n]\n"
     skelc::spice::write_file [file join $folder .spiceinit] [skelc::spice::spiceinit]
+
+    # ngspice reads .spiceinit from, and writes what it is not given a
+    # path for to, the folder it starts in, so it starts in the run folder
     set here [pwd]
     cd $folder
     try {
-            set log [exec ngspice -b op.sp 2>@1]
+        set log [exec ngspice -b $deck 2>@1]
     } finally {
         cd $here
     }
@@ -400,6 +404,21 @@ test leak-5.4 {sg13g2_dlhrq_1: every held state against an operating point, with
     }
     lappend out [expr {$spread > 2 * $op_tolerance}]
 } -result {1 1 1 1 1}
+
+test leak-5.5 {the operating-point deck writes nothing in the working folder} -body {
+    set work [file join $tmp op_work]
+    file mkdir $work
+    set here [pwd]
+    cd $work
+    try {
+        op_power 1 0
+    } finally {
+        cd $here
+    }
+    list [lsearch -all -inline -not -regexp [glob -nocomplain -types hidden -directory $work *] {/\.\.?$}] \
+        [glob -nocomplain -directory $work *] [file exists [file join $root op.sp]] \
+        [file exists [file join $tmp op_10 op.sp]]
+} -result {{} {} 0 1}
 
 # ----------------------------------------------------------------------
 # the bench script
@@ -509,7 +528,7 @@ proc refused {name call} {
 
 test leak-7.1 {a bad corner is refused and nothing is written} -body {
     refused corner {skelc::leak c2wf_1 -corner nominal}
-} -result {1 {skelc: unknown corner 'nominal', should be one of typical, slow, fast, tt, ss, ff} {}}
+} -result {1 {skelc: unknown corner 'nominal', should be one of typical, slow, fast, tt, ss, ff, sf, fs} {}}
 
 test leak-7.2 {a bad temperature is refused and nothing is written} -body {
     refused temp {skelc::leak c2wf_1 -corner slow -temp warm}

@@ -328,6 +328,150 @@ test views-6.3 {OpenSTA reads the reset cell beside the kit with its clear arc} 
         [regexp {RESET_B -> Z\s+Reg Set/Clr\s+v -> v\s+RESET_B -> Z\s+combinational\s+\^ -> \^} $arcs]
 } -result {0 0 1}
 
+# ----------------------------------------------------------------------
+# writers
+# ----------------------------------------------------------------------
+# Each writer runs in a fresh tclsh or Magic on a scratch root whose
+# views hold "left by an earlier run". An interrupt is planted at the
+# last moment before a view is replaced: the process exits at its first
+# file rename. A view must then be the old one, and nothing new may lie
+# where the views are globbed.
+set tclsh [info nameofexecutable]
+set old_text "left by an earlier run\n"
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a scratch root with the layouts and libraries of make lib, and every
+# view replaced by the old text
+proc writer_root {name} {
+    global root tmp old_text
+    set folder [scratch_root [file join $tmp $name]]
+    file mkdir [file join $folder build] [file join $folder schematic]
+    foreach item {mag lib} {
+        file copy [file join $root build $item] [file join $folder build]
+    }
+    foreach path {build/lef/c2wf_1.lef build/lib/skelc_tt.lib build/lib/skelc_ss.lib
+                  build/verilog/c2wf_1.v schematic/c2wf_1.spice} {
+        file mkdir [file dirname [file join $folder $path]]
+        skelc::spice::write_file [file join $folder $path] $old_text
+    }
+    return $folder
+}
+
+# runs CALL in SHELL (tclsh or magic) on FOLDER, stopping at the first
+# file rename -> {exit-code said-interrupted}
+proc interrupted_writer {folder shell call} {
+    global tclsh magic
+    set quit [expr {$shell eq "magic" ? "quit 1 -noprompt" : "exit 1"}]
+    set lines {}
+    if {$shell eq "tclsh"} {
+        lappend lines "set ::auto_path \[linsert \$::auto_path 0 [list [file join $folder skelc]]\]" \
+            "package require skelc"
+    }
+    lappend lines \
+        "rename ::file ::real_file" \
+        "proc ::file {args} \{" \
+        "    if {\[lindex \$args 0\] eq {rename}} { puts INTERRUPTED; $quit }" \
+        "    uplevel 1 \[list ::real_file {*}\$args\]" \
+        "\}" \
+        "if {\[catch {$call} message\]} { puts \"REFUSED \$message\" }" \
+        $quit
+    set script [file join $folder writer.tcl]
+    set channel [open $script w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {$shell eq "magic"} {
+        lassign [run $magic -dnull -noconsole -rcfile [file join $folder skelc magicrc] $script \
+            < /dev/null] code out
+    } else {
+        lassign [run $tclsh $script] code out
+    }
+    list $code [regexp -line {^INTERRUPTED$} $out]
+}
+
+# the views of FOLDER: {path old-or-new} for every globbed view
+proc views_of {folder} {
+    global old_text
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory $folder build/lef/*.lef build/lib/*.lib \
+            build/verilog/*.v schematic/*.spice]] {
+        lappend found [string range $path [string length $folder/] end] \
+            [expr {[read_text $path] eq $old_text ? "old" : "new"}]
+    }
+    return $found
+}
+
+set old_views [list build/lef/c2wf_1.lef old build/lib/skelc_ss.lib old build/lib/skelc_tt.lib old \
+    build/verilog/c2wf_1.v old schematic/c2wf_1.spice old]
+
+test views-7.1 {an interrupted Verilog writer leaves the old model} -body {
+    set folder [writer_root verilog_cut]
+    file copy -force [file join $root build lib skelc_tt.lib] [file join $folder build lib skelc_tt.lib]
+    set result [interrupted_writer $folder tclsh "skelc::verilog::write c2wf_1\
+        [list [file join $folder build lib skelc_tt.lib]] [list [file join $folder build verilog]]"]
+    list $result [dict get [views_of $folder] build/verilog/c2wf_1.v]
+} -result {{1 1} old}
+
+test views-7.2 {an interrupted library writer leaves the old libraries} -body {
+    set folder [writer_root libraries_cut]
+    list [interrupted_writer $folder tclsh skelc::libraries] [views_of $folder]
+} -result [list {1 1} $old_views]
+
+test views-7.3 {an interrupted LEF writer in Magic leaves the old LEF} -body {
+    set folder [writer_root lef_cut]
+    list [interrupted_writer $folder magic {skelc::write_lef c2wf_1}] [views_of $folder]
+} -result [list {1 1} $old_views]
+
+test views-7.4 {an interrupted build in Magic leaves the old schematic} -body {
+    set folder [writer_root schematic_cut]
+    list [interrupted_writer $folder magic {skelc::build c2wf -drive 1}] [views_of $folder]
+} -result [list {1 1} $old_views]
+
+test views-7.5 {a Verilog writer refused on a garbled library leaves the old model} -body {
+    set folder [writer_root verilog_garbled]
+    set code [catch {skelc::verilog::write c2wf_1 [file join $cases verilog_garbled.lib] \
+        [file join $folder build verilog]}]
+    list $code [views_of $folder] \
+        [glob -nocomplain -types {f hidden} -directory [file join $folder build verilog] *]
+} -result [list 1 $old_views {}]
+
+test views-7.6 {a write that fails at the rename leaves the old file and no partial one} -body {
+    set folder [file join $tmp failed_rename]
+    file mkdir $folder
+    set path [file join $folder c2wf_1.lef]
+    skelc::spice::write_file $path $old_text
+    rename ::file ::real_file
+    proc ::file {args} {
+        if {[lindex $args 0] eq "rename"} {
+            error "planted failure of the rename"
+        }
+        uplevel 1 [list ::real_file {*}$args]
+    }
+    try {
+        set code [catch {skelc::spice::write_file $path "a new view\n"} message]
+    } finally {
+        rename ::file {}
+        rename ::real_file ::file
+    }
+    list $code $message [expr {[read_text $path] eq $old_text}] \
+        [lsort [glob -nocomplain -types {f hidden} -directory $folder *]] \
+        [lsort [glob -nocomplain -directory $folder *]]
+} -result [list 1 {planted failure of the rename} 1 {} [list [file join $tmp failed_rename c2wf_1.lef]]]
+
+test views-7.7 {a whole write replaces the file and leaves no partial one} -body {
+    set folder [file join $tmp whole_write]
+    file mkdir $folder
+    set path [file join $folder c2wf_1.v]
+    skelc::spice::write_file $path $old_text
+    skelc::spice::write_file $path "a new view\n"
+    list [read_text $path] [glob -nocomplain -types {f hidden} -directory $folder *]
+} -result [list "a new view\n" {}]
+
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -178,8 +178,8 @@ runs go to `build/runs/leak/`.
 
 | option | accepted values | default |
 |---|---|---|
-| -corner | typical, slow, fast, or tt, ss, ff | tt |
-| -temp | cold (-40 C), room (25 C), hot (125 C), or a number from -40 to 125 C | 25 C at tt, 125 C at ss, -40 C at ff |
+| -corner | a corner name of section 2.2 | tt |
+| -temp | a temperature of section 2.2 | that of the corner (section 2.2) |
 | -vdd | 0.6 to 1.5 V | 1.2 |
 
 The four leak benches take 46 core-seconds in a whole `signoff run`,
@@ -358,8 +358,22 @@ The following tools are needed. They are on the machine image, and
 | OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
 | OpenROAD | test of the LEF views |
 | tclsh 8.6 with tcltest, GNU make | tests and targets |
-| Python 3 (`python3`, standard library) | explorer of the block |
+| Python 3 (`python3`, standard library) | explorer of the block, signal tests of the run pool |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules, device models, kit cells |
+
+The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and from `/opt/pdk` when
+`PDK_ROOT` is unset or empty. The targets, the package in Magic or
+tclsh and `.ci/run` share this default. A kit that is not found stops
+the target or the session with a message that names the file it looked
+for.
+
+The simulations run in a pool of ngspice processes, each with one
+thread. The pool uses every core that `nproc` reports, and
+`SKELC_JOBS=N` in the environment limits it to N runs at a time (for
+example `SKELC_JOBS=2 make lib` on a machine shared with other work).
+A value that is not a whole number of at least 1 is refused.
+
+### 2.1 Targets
 
 Two commands build and test the library.
 
@@ -367,16 +381,44 @@ Two commands build and test the library.
     make test    # the project's tests; the last line is "N passed, N failed"
 
 `make lib` prints one line for each cell and step, and exits non-zero when
-any step fails. The targets take the kit from `$PDK_ROOT`, and from
-`/opt/pdk` when it is unset, as `.ci/run` does. A kit that is not found
-stops the target with a message that names the file it looked for.
-The threshold tests read the netlists that `make lib` extracts, so
-`make test` must follow it. A missing or stale netlist fails them.
+any step fails. The threshold tests read the netlists that `make lib`
+extracts, so `make test` must follow it. A missing or stale netlist fails
+them. `make help` lists every target, and the following table gives
+them.
 
-`make cell CELL=c2wf_1` builds one cell and its views, and
-`make layout CELL=c2wf_1` only draws and extracts it. `make study` runs
-the keeper sweep of every built cell over seven corners and three
-supplies, and writes the document "Keeper sweep". It is not part of CI.
+| target | action |
+|---|---|
+| lib | every built cell, its LEF and Liberty groups, then the libraries and Verilog models |
+| cell CELL=c2wf_1 | one cell and its views |
+| layout CELL=c2wf_1 | one cell's layout and extracted netlist |
+| views | copies the views of the last `make lib` over the committed ones |
+| test | every test |
+| signoff | `signoff run signoff/skelc.toml` |
+| study | keeper sweep of every built cell, into the document "Keeper sweep" |
+| explore | every lane of the block netlist under unbounded gate delays (section 5.3) |
+| block-test | token test of a block netlist (section 5.2) |
+| block | not built yet, built by stage 1h (place and route) |
+| corners | not built yet, built by stage 2 |
+| datasheet | not built yet, built by stage 1i |
+| kit | checks that the kit is found |
+| clean | removes `build/` |
+| help | lists the targets |
+
+A target that is not built yet exits non-zero with a message that names
+the stage that builds it. `make study` runs the keeper sweep over seven
+corners and three supplies, and is not part of CI.
+
+`make lib` writes every view to a hidden file beside it and renames it
+into place once it is whole, and it writes the libraries and Verilog
+models only after every cell is characterised. An interrupt (SIGINT or
+SIGTERM to make, to Magic or tclsh, or to the whole process group as a
+terminal sends it) kills every ngspice run of the pool before the
+target returns, and leaves each view either whole and new or as it was.
+A hidden partial file (`.NAME.PID.partial`) can be left beside a view
+by a killed run, and no view glob matches it. A refused cell is
+refused before `build/` is touched.
+
+### 2.2 Interactive session
 
 One cell can also be built from an interactive Magic session.
 
@@ -385,18 +427,37 @@ One cell can also be built from an interactive Magic session.
     % skelc::views c2wf_1
 
 `skelc::build` writes `build/mag/c2wf_1.mag` and `schematic/c2wf_1.spice`.
+`skelc::views CELL` writes `build/lef/CELL.lef` (in Magic), characterises
+the cell at every corner of the specification, rebuilds the libraries in
+`build/lib/` and writes `build/verilog/CELL.v`. With `-corner slow` (or
+`ss`) it characterises that corner alone and leaves the Verilog model,
+whose delays are those of the typical library, as it is. It extracts
+the cell first when its netlist is missing or stale.
 `skelc::thresholds c2wf_1 -vdd {1.2 1.0 0.8} -corner tt` prints VTL, VTH
 and their gap for each input and supply, and extracts the cell first when
 its netlist is missing or older than the layout or the schematic.
+`skelc::leak` is described in section 1.1.
+
+Every command that takes a corner or a temperature reads the same names,
+which the following table gives. `skelc::views` and `scripts/charac.tcl`
+accept only the corners of the specification (tt and ss) and take their
+temperature and supply from it.
+
+| option | accepted values | temperature when none is given |
+|---|---|---|
+| -corner | typical or tt | 25 C |
+| | slow or ss | 125 C |
+| | fast or ff | -40 C |
+| | sf, fs | 25 C |
+| -temp | cold (-40 C), room (25 C), hot (125 C), or a number from -40 to 125 C | |
+
 The commands refuse an unknown function, a drive other than 1 or 2, a
 stack other than 1 or 2, an option given twice, a supply that is not a
-number or lies outside 0.6 to 1.5 V, an unknown corner, a cell that
-`signoff/skelc.toml` does not list and a cell that has no circuit yet.
-They write nothing on a refusal. `skelc::views`
-writes `build/lef/CELL.lef` (in Magic), characterises the cell at every
-corner, rebuilds the libraries in `build/lib/` and writes
-`build/verilog/CELL.v`. It extracts the cell first when its netlist is
-missing or stale.
+number or lies outside 0.6 to 1.5 V, an unknown corner or temperature,
+a cell that `signoff/skelc.toml` does not list and a cell that has no
+circuit yet. A refused corner is answered with the accepted names, and
+a refused cell with the cells that have a circuit. They write nothing
+on a refusal.
 
 ## 3 Views
 

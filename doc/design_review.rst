@@ -168,8 +168,9 @@ S5 the findings of the second round of the review.
      - The rows slope_c2wf_1, slope_c2cv_1, slope_c2asp_1 and
        slope_c2wfr_1 of ``signoff run``, and ``tests/slope.test``. The
        test counts extra, missing and glitch edges on written
-       waveforms, refuses a garbled one, and matches a hand count of
-       every edge of c2wf_1 at tt and 1.2 V. The schematic of c2wf_1
+       waveforms, refuses a garbled one, and matches every edge of
+       c2wf_1 at tt and 1.2 V with the count that follows from the
+       handshake of the two cases. The schematic of c2wf_1
        without its keeper gave 993 to 1446 wrong edges at tt and ss and
        1.2, 1.0 and 0.8 V in the runs of 2026-12-23.
    * - R12
@@ -364,3 +365,155 @@ S5 the findings of the second round of the review.
        script of vt_c2wf_1 on the extracted netlist of the
        keeper_removed copy at tt 1.2 V, which gave a gap of -58.9 % in
        the run of 2026-12-23.
+
+2  Review of the block checks and the user's session
+=====================================================
+
+A review of the project at commit 50f7a7b ran the block checks on lane
+variants and bad netlists, planted one-line bugs in a scratch copy, and
+ran the user's session and the make targets as the README gives them.
+Rows B1 to B7 are the block checks, of which B1 to B6 are the findings
+of section 5 of "Design review of the skelc architecture", M1 to M5 the
+session and the targets, and D1 to D3 the documents and lists. The
+findings and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 34 20
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - B1
+     - A lane whose first stage never rises, beside a ring that reset
+       starts, passed the explorer, because its deadlock check fired
+       only when nothing was excited.
+     - high
+     - From every reachable state of a lane, a state in which a token
+       enters and one in which a token leaves must be reachable, and a
+       lane that fails is a progress finding (section 9.2).
+     - ``tests/explorer.test``, explorer-3.7 (the first stage never
+       rises) and 3.8 (one token passes, then the lane holds), with
+       explorer-3.6, the ring beside a working stage, which passes.
+   * - B2
+     - With the out_req and out_ack ports of the two lanes swapped, the
+       explorer merged the lanes, counted their tokens together and
+       stopped at its state limit naming no net.
+     - high
+     - Each lane's ports are paired from the netlist, each lane is
+       explored alone, and a net that joins two lanes is named as an
+       error before exploring.
+     - ``tests/explorer.test``, explorer-6.1 to 6.6, of which 6.2 runs
+       the swapped block with a limit of 100,000,000 states.
+   * - B3
+     - A stage reset by the other lane's RESET_B passed both checks,
+       because both resets were released together.
+     - medium
+     - The token test pulses each lane in reset while the other carries
+       tokens, and the running lane must neither create nor lose one.
+     - ``tests/block.test``, block-2.7 and 2.8, one stage of each lane
+       on the other lane's reset.
+   * - B4
+     - A netlist with ``assign x = ~y`` in place of a kit inverter passed
+       the token test.
+     - high
+     - The netlist is read alone through Yosys before simulation, and
+       anything but instances of skelc and kit cells and connections of
+       one net to another is refused with its file and line.
+     - ``tests/block.test``, block-6.1 to 6.8 (assign, always block,
+       gate primitive, unknown module, constants, a module named after a
+       cell, a specify block, an unread line).
+   * - B5
+     - An attribute on a kit instance's line hid it from the kit-cell
+       copier, which stopped Icarus on an unknown module.
+     - high
+     - The kit cells are listed from the netlist read through Yosys.
+     - ``tests/block.test``, block-1.2 (attributes on every inverter
+       line) and 1.3 (a netlist in the form OpenROAD writes, with escaped
+       names and fill cells).
+   * - B6
+     - Six planted bugs passed ``make test``: missing edges dropped from
+       wrong_edges, the fallback deck's step scale ignored, the release
+       figures written greatest first, a failed run dropped from the
+       gap beside a good one, the reset-state limit compared with >,
+       and the final token count compared with &&.
+     - medium
+     - A case for each.
+     - ``tests/slope.test``, slope-5.6 (a simulated run with missing
+       edges), 4.8 and 4.9 (the fallback deck's step and step limit).
+       ``tests/threshold.test``, threshold-2.9 and 2.10 (release order),
+       2.8 (a failed run beside a good one). ``tests/explorer.test``,
+       explorer-4.4 and 4.5 (at the reset limit and one past it).
+       ``tests/block.test``, block-3.5 and 3.6 (one token over on one
+       side alone). Each planted bug was applied to a scratch copy and
+       made its case fail.
+   * - B7
+     - A netlist cut short made Icarus blame a cell model and the
+       explorer name line 1.
+     - medium
+     - Yosys reads the netlist alone first, and an unexpected end of
+       file is named at the last line of the file, because Yosys 0.69
+       names line 1.
+     - ``tests/block.test``, block-4.2, 4.8 and 4.9.
+       ``tests/explorer.test``, explorer-5.12 to 5.14.
+   * - M1
+     - The user's session with PDK_ROOT unset stopped at once, while
+       make took /opt/pdk.
+     - medium
+     - The package takes /opt/pdk when PDK_ROOT is unset or empty, as
+       make and CI do (skelc, section 2).
+     - ``tests/make.test``, make-2.1 to 2.4.
+   * - M2
+     - ``make block`` did nothing and exited 0, because the folder block/
+       stood for the target, and ``make corners`` had no rule.
+     - medium
+     - Every command of the README is a phony target, ``make help``
+       lists them, and a command not built yet fails with the stage
+       that builds it.
+     - ``tests/make.test``, make-3.1 to 3.7.
+   * - M3
+     - ``skelc::thresholds -corner slow`` was refused while ``skelc::leak``
+       took it, and ``skelc::views`` of an unknown cell listed nothing.
+     - low
+     - One table of corner and temperature words and one option parser
+       serve every command.
+     - ``tests/build.test``, build-3.1 to 3.10.
+   * - M4
+     - ``make cell CELL=c2xx_1`` was refused but touched build/lib.stamp.
+     - low
+     - The cell names are checked before anything is written.
+     - ``tests/make.test``, make-1.8.
+   * - M5
+     - An interrupt of ``make lib`` left ngspice runs going after make
+       returned, and libraries holding new and old cells side by side.
+     - medium
+     - Each ngspice run is started by a wrapper that ends it with its
+       caller, the pool ends its runs when one is killed, and every view
+       is written to a temporary file and renamed into place.
+     - ``tests/runner.test``, runner-3.1 to 3.6. ``tests/make.test``,
+       make-4.1 to 4.3. ``tests/views.test``, views-7.1 to 7.7.
+   * - D1
+     - plan:slope_bench stood in ``signoff/pending`` though the benches
+       were built and passed.
+     - low
+     - The row was removed.
+     - ``signoff/pending``.
+   * - D2
+     - The README and two test files said that a count was derived or
+       counted by a person.
+     - low
+     - Each now says how the count follows from the protocol or the
+       handshake, or that it was recorded from a run.
+     - README section 5.3, ``tests/explorer.test`` and
+       ``tests/slope.test``.
+   * - D3
+     - ``signoff run`` left an empty op.sp in the project's root.
+     - low
+     - The only deck named op.sp, the operating point of
+       ``tests/leak.test``, runs by its full path in its own folder.
+     - ``tests/leak.test``, leak-5.5, and ``tests/runner.test``,
+       runner-4.1. A whole ``signoff run`` of the merged tree left no
+       op.sp, so the source of the file seen in the review was not
+       found.

@@ -376,7 +376,11 @@ proc skelc::thresholds {args} {
         dict for {input data} [dict get $run figures inputs] {
             set release "-"
             if {[dict exists $data release]} {
-                set release [volts [lindex [dict get $data release] 0]]
+                lassign [dict get $data release] least greatest
+                set release [volts $least]
+                if {$greatest != $least} {
+                    set release "[format %.4f $least] to [volts $greatest]"
+                }
             }
             puts [format "%-8s %-8s %6.2f %9s %9s %8s %9s" $process $input [dict get $run vdd] \
                 [volts [dict get $data vtl]] [volts [dict get $data vth]] \

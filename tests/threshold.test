@@ -270,7 +270,7 @@ test threshold-2.9 {the release thresholds of an input are given least, then gre
 
 # run_cell is replaced by a stand-in that returns the figures of
 # ::canned, so the table is printed without a simulation.
-test threshold-2.10 {the thresholds table prints the least release of RESET_B, both orders} -body {
+test threshold-2.10 {the thresholds table prints the release of RESET_B least to greatest, both orders} -body {
     extracted $extracted_folder c2wfr_1
     set results [list [role_result A up 0.70 measured] [role_result A down 0.50 measured] \
         [role_result B up 0.70 measured] [role_result B down 0.50 measured] \
@@ -289,7 +289,7 @@ test threshold-2.10 {the thresholds table prints the least release of RESET_B, b
         rename skelc::threshold::run_cell {}
         rename saved_run_cell skelc::threshold::run_cell
     }
-} -match regexp -output {RESET_B +1\.20 +0\.3000 V +- +- +0\.6600 V\n.*RESET_B +1\.20 +0\.3000 V +- +- +0\.6600 V\n}
+} -match regexp -output {RESET_B +1\.20 +0\.3000 V +- +- +0\.6600 to 0\.9000 V\n.*RESET_B +1\.20 +0\.3000 V +- +- +0\.6600 to 0\.9000 V\n}
 
 # ----------------------------------------------------------------------
 # reading one measurement: cases just past each limit

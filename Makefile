@@ -36,7 +36,7 @@ help:
 	@echo "make study        keeper sweep of every built cell, into the document \"Keeper sweep\""
 	@echo "make explore      every lane of the block netlist under unbounded gate delays"
 	@echo "make block-test   token test of a block netlist (NETLIST=, BLOCK_FLAGS=)"
-	@echo "make block        placed and routed block (not built yet)"
+	@echo "make block        place and route the FIFO, check it and run its token test"
 	@echo "make corners      libraries at further corners (not built yet)"
 	@echo "make datasheet    the datasheet (not built yet)"
 	@echo "make kit          check that the IHP SG13G2 kit is found under PDK_ROOT"
@@ -84,9 +84,45 @@ study: kit
 	$(TCLSH) scripts/keeper_sweep.tcl $(BUILT)
 	$(TCLSH) scripts/study_doc.tcl $(BUILT)
 
-# commands of later stages
-block:
-	@echo "make block: the placed and routed block is not built yet; stage 1h (place and route) builds it" >&2; exit 1
+# placed and routed block: the flow in one run folder, its figures and
+# route checks, the routed netlist against block/fifo.v, the loop delays
+# and the token test on the routed netlist
+FLOW_HOME  ?= /opt/orfs/flow
+NUM_CORES  ?= $(shell nproc)
+ORFS_WORK   = build/orfs
+ORFS_LOGS   = $(ORFS_WORK)/logs/ihp-sg13g2/fifo/base
+ORFS_OUT    = $(ORFS_WORK)/results/ihp-sg13g2/fifo/base
+ROUTED      = build/block
+TYP_LIBS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib lib/skelc_tt.lib
+
+block: kit
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make block: no OpenROAD flow at FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
+	@for cell in $(BUILT); do \
+	    test -f build/extracted/$$cell.gds && test -f build/mag/$$cell.mag || { \
+	        echo "make block: no layout of $$cell; run make lib first" >&2; exit 1; }; \
+	done
+	rm -rf $(ORFS_WORK) $(ROUTED)
+	mkdir -p $(ORFS_WORK) $(ROUTED)
+	@start=$$(date +%s%N); \
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
+	    SKELC=$(CURDIR) WORK_HOME=$(CURDIR)/$(ORFS_WORK) NUM_CORES=$(NUM_CORES) \
+	    > $(ORFS_WORK)/flow.log 2>&1; status=$$?; \
+	end=$$(date +%s%N); \
+	echo $$(( (end - start) / 1000000 )) | awk '{ printf "%.1f\n", $$1 / 1000 }' > $(ORFS_WORK)/wall_seconds; \
+	if [ $$status -ne 0 ]; then \
+	    tail -n 30 $(ORFS_WORK)/flow.log; \
+	    echo "make block: the flow failed; its log is $(ORFS_WORK)/flow.log" >&2; exit 1; \
+	fi
+	cp $(ORFS_OUT)/6_final.odb $(ORFS_OUT)/6_final.gds $(ORFS_OUT)/6_final.v $(ORFS_OUT)/6_final.spef $(ROUTED)/
+	@$(TCLSH) scripts/flow_report.tcl $(ORFS_LOGS) $$(cat $(ORFS_WORK)/wall_seconds) \
+	    > $(ROUTED)/flow_report.txt; status=$$?; cat $(ROUTED)/flow_report.txt; exit $$status
+	$(PYTHON) block/compare.py block/fifo.v $(ROUTED)/6_final.v
+	@NETLIST=$(ROUTED)/6_final.v SPEF=$(ROUTED)/6_final.spef LIBERTY="$(TYP_LIBS)" \
+	    sta -no_init -exit block/timing.tcl > $(ROUTED)/timing.txt 2>&1; status=$$?; \
+	    sed -n '/^lane /,$$p' $(ROUTED)/timing.txt; \
+	    tail -n 1 $(ROUTED)/timing.txt | grep -q '^timing: [0-9]* loops, [0-9]* lanes$$' && [ $$status -eq 0 ] || { \
+	        tail -n 5 $(ROUTED)/timing.txt; echo "make block: the loop delays failed" >&2; exit 1; }
+	$(MAKE) --no-print-directory block-test NETLIST=$(ROUTED)/6_final.v BLOCK_DIR=$(ROUTED)/token
 
 corners:
 	@echo "make corners: the libraries at further corners are not built yet; stage 2 builds them" >&2; exit 1

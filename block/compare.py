@@ -91,7 +91,7 @@ def main():
         print(f"compare: error: {options.golden} holds no instance")
         return 2
     if found:
-        print(f"compare: FAIL, {len(found)} differences")
+        print(f"compare: FAIL, {len(found)} difference{'' if len(found) == 1 else 's'}")
         return 1
     print(f"compare: PASS, {len(instances)} instances and {len(nets)} nets alike")
     return 0

@@ -253,8 +253,9 @@ proc main {} {
         set rise [half $stage $chain $inverter rise]
         set fall [half $stage $chain $inverter fall]
         set lane [lane_of $stage]
+        # a number left to expr would lose its trailing zeros
         set shown [lmap value [list $rise $fall] {
-            expr {$value eq "" ? "-" : [format %.4f $value]}
+            if {$value eq ""} { string cat - } else { format %.4f $value }
         }]
         if {$rise ne "" && $fall ne ""} {
             set cycle [expr {$rise + $fall}]

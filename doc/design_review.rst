@@ -187,8 +187,8 @@ S5 the findings of the second round of the review.
        lane keeps its ports at 0 through reset and fails with
        ``in_ack0 is x`` on the first token. X after reset at a port has
        its own message, tested in ``tests/block.test`` (block-2.3 and
-       2.5). The run on the routed netlist is not built yet
-       (``plan:token_test``).
+       2.5). ``make block`` runs the same test on the routed netlist
+       (skelc, section 5.4).
    * - L1
      - Decks holding many cells sometimes aborted because the time step
        became too small.
@@ -290,8 +290,9 @@ S5 the findings of the second round of the review.
        whose ternary simulation from X leaves no stage of either lane
        undefined, and by ``tests/explorer.test`` (explorer-1.1, and
        explorer-3.2, in which the swapped c2asp_1 instance is left at
-       X). The X rows of the UDPs are for the token test, not built yet
-       (``plan:token_test``).
+       X). The X rows of the UDPs by the token test, which fails on a
+       port at X after reset (``tests/block.test``, block-2.3 and 2.5),
+       on the block netlist and, in ``make block``, on the routed one.
    * - N1
      - The threshold bench can measure A of c2asp_1 and c2asn_1 in the
        easy side-input state only (B = 1 while A falls on c2asp_1),

@@ -4,8 +4,9 @@
 # tclsh scripts/flow_report.tcl LOG_DIR WALL_SECONDS
 #
 # LOG_DIR is the flow's log folder of the design. Exits 1 when the
-# detailed router left a violation or a pin has no access point, and 2
-# when a log or metric is missing or cannot be read.
+# detailed router left a violation or a net that breaks an antenna rule,
+# or a pin has no access point, and 2 when a log or metric is missing or
+# cannot be read.
 
 package require json
 
@@ -78,6 +79,7 @@ set cells       [metric $finish $finish_path finish__design__instance__area__std
 set utilisation [metric $finish $finish_path finish__design__instance__utilization__stdcell]
 set wire        [metric $route $route_path detailedroute__route__wirelength]
 set violations  [metric $route $route_path detailedroute__route__drc_errors]
+set antennas    [metric $route $route_path detailedroute__antenna__violating__nets]
 set no_access   [expr {[counted $log $log_path stdCellPinNoAp] + [counted $log $log_path macroNoAp]}]
 
 puts [format "%-28s %10.2f um2" "core area" $core]
@@ -85,6 +87,7 @@ puts [format "%-28s %10.2f um2" "cell area" $cells]
 puts [format "%-28s %10.2f %%" "utilisation" [expr {100.0 * $utilisation}]]
 puts [format "%-28s %10.0f um" "routed wire length" $wire]
 puts [format "%-28s %10.0f" "detailed router violations" $violations]
+puts [format "%-28s %10.0f" "nets breaking antenna rules" $antennas]
 puts [format "%-28s %10d" "pins without access point" $no_access]
 puts [format "%-28s %10.1f s" "flow wall time" $seconds]
 
@@ -94,6 +97,9 @@ puts [format "%-28s %10.1f s" "flow wall time" $seconds]
 set faults {}
 if {$violations > 0} {
     lappend faults "the detailed router left [format %.0f $violations] violations"
+}
+if {$antennas > 0} {
+    lappend faults "[format %.0f $antennas] nets break an antenna rule"
 }
 if {$no_access > 0} {
     lappend faults "$no_access pins have no access point"

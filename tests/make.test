@@ -176,9 +176,9 @@ test make-3.3 {make with no target prints the help} -body {
     list $code [regexp -line {^make lib } $out]
 } -result {0 1}
 
-test make-3.4 {make block fails: not built yet, by stage 1h} -body {
-    make_in $root {} --no-print-directory block
-} -match regexp -result {^2 {make block: the placed and routed block is not built yet; stage 1h \(place and route\) builds it\nmake(\[\d+\])?: \*\*\* \[Makefile:\d+: block\] Error 1\nchild process exited abnormally}$}
+test make-3.4 {make block with no flow at FLOW_HOME fails and names the folder} -body {
+    make_in $root {} --no-print-directory block FLOW_HOME=[file join $tmp noflow]
+} -match regexp -result "^2 {make block: no OpenROAD flow at FLOW_HOME=[file join $tmp noflow]\n.*Error 1\nchild process exited abnormally}\$"
 
 test make-3.5 {make corners fails: not built yet, by stage 2} -body {
     make_in $root {} --no-print-directory corners
@@ -193,6 +193,13 @@ test make-3.6 {make datasheet fails: not built yet, by stage 1i} -body {
 test make-3.7 {a folder named block does not stand in for make block} -body {
     list [file isdirectory [file join $root block]] [lindex [make_in $root {} -q block] 0]
 } -result {1 1}
+
+test make-3.8 {make block in a folder with no layouts fails before the flow starts} -body {
+    set folder [project_copy nolayout]
+    lassign [make_in $folder {} --no-print-directory block] code out
+    list $code [regexp {make block: no layout of c2\w+; run make lib first} $out] \
+        [file exists [file join $folder build orfs]]
+} -result {2 1 0}
 
 # ----------------------------------------------------------------------
 # an interrupted make lib

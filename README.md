@@ -356,7 +356,8 @@ The following tools are needed. They are on the machine image, and
 | KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS |
 | ngspice | thresholds, keeper sweep, characterisation |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
-| OpenROAD | test of the LEF views |
+| OpenROAD | test of the LEF views, place and route of the block |
+| OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`), with its ihp-sg13g2 platform | `make block` |
 | tclsh 8.6 with tcltest, GNU make | tests and targets |
 | Python 3 (`python3`, standard library) | explorer of the block, signal tests of the run pool |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules, device models, kit cells |
@@ -397,7 +398,7 @@ them.
 | study | keeper sweep of every built cell, into the document "Keeper sweep" |
 | explore | every lane of the block netlist under unbounded gate delays (section 5.3) |
 | block-test | token test of a block netlist (section 5.2) |
-| block | not built yet, built by stage 1h (place and route) |
+| block | places and routes the block, with its figures, route checks, loop delays and token test (section 5.4) |
 | corners | not built yet, built by stage 2 |
 | datasheet | not built yet, built by stage 1i |
 | kit | checks that the kit is found |
@@ -576,8 +577,13 @@ A third, keeper_removed, takes the keeper out of c2wf_1 and must fail
 the row retention_c2wf_1 (section 1.2), and keeper_removed_slope builds
 the same cell and must fail slope_c2wf_1 (section 1.3).
 
-`.ci/run` runs `make lib`, `make test` and the whole `signoff run`, prints
-`signoff/pending` and ends with the summary line of the tests.
+`.ci/run` runs `make lib`, `make block`, `make test` and the whole
+`signoff run`, prints `signoff/pending` and ends with the summary line of
+the tests. `make block` comes before `make test` because the tests of the
+routed block read `build/block`. The routed block is judged by signoff's
+`routed` check, from the [routed] section of `signoff/skelc.toml`
+(section 5.4).
+
 
 ## 5 Block
 
@@ -846,3 +852,111 @@ Both fail progress with no other finding. The block with the out_req and
 out_ack ports of its two lanes swapped, a lane that reads the out_ack
 inverter of the other, and a netlist cut short are refused with the
 error of the table above.
+
+### 5.4 Place and route
+
+`make block` places and routes `block/fifo.v` with OpenROAD-flow-scripts
+on the ihp-sg13g2 platform, from `block/flow/config.mk`. The flow runs
+once, in one run folder (`build/orfs`, with its log in
+`build/orfs/flow.log`), on every core that `nproc` reports (`NUM_CORES=N`
+sets it). skelc's LEF, typical and slow Liberty and extracted GDS are
+added to the platform's, so `make lib` must come first. The target then
+copies the routed database, GDS, netlist and SPEF to `build/block`, and
+checks them in the order of the following table. It stops at the first
+step that fails.
+
+| step | command | fails when |
+|---|---|---|
+| figures and route checks | `scripts/flow_report.tcl` | the detailed router left a violation or a net that breaks an antenna rule, a pin has no access point, or a log or metric is missing or unreadable |
+| routed netlist against `block/fifo.v` | `block/compare.py` | an instance is added, missing or of another master, or a net joins other pins or ports |
+| loop delays | `block/timing.tcl` in OpenSTA | the SPEF leaves a driver unannotated, or a loop cannot be traced |
+| token test | `make block-test NETLIST=build/block/6_final.v` | as in section 5.2 |
+
+The netlist of the block is taken as the synthesis result
+(SYNTH_NETLIST_FILES), so no cell is mapped again. `block/flow/keep.tcl`,
+run after synthesis, marks every net dont_touch, then connects VDD and
+VSS, then marks every instance dont_touch. The order matters, because
+global_connect skips an instance that is already dont_touch and the
+power grid cannot add a terminal to a dont_touch supply net. The
+resizer therefore neither buffers the !Z3 fork of lane 0 nor swaps a
+cell (skelc architecture, section 9.3), and `block/compare.py` checks
+that the routed netlist holds the instances and nets of `block/fifo.v`,
+leaving out the fill cells. The die is 140 um and the core 100 um on a
+side, as the kit's power ring needs. FILL_CELLS holds sg13g2_fill_1 and
+sg13g2_fill_2 only, because the kit's decap cells break rule M1.b.
+
+The run of `make block` of 2026-12-23 gave the
+figures of the following table (`build/block/flow_report.txt`). Core area,
+cell area, utilisation and wire length are the flow's own metrics; the
+pin count is the router's log line.
+
+| figure | value |
+|---|---|
+| core area | 9434.88 um2 |
+| cell area | 163.30 um2 |
+| utilisation | 1.73 % |
+| routed wire length | 363 um |
+| detailed router violations | 0 (4 after the first pass) |
+| nets that break an antenna rule | 0 |
+| pins without an access point | 0 of 73 |
+| wall time of the flow, 8 cores | 42.9 s |
+
+The routed block passes signoff's `routed` check: LVS matches 103
+devices, KLayout DRC finds no violation, and each of the four drawn
+cells is used as it is now drawn (`signoff run signoff/skelc.toml --only
+routed`, 2026-12-23). The eight cells that are not drawn yet stand as
+rows `skelc:routed:CELL` in `signoff/pending`, and their lanes are
+`plan:stage2_lanes`.
+
+The token test on the routed netlist passes with the same lane times as
+on `block/fifo.v` (section 5.2), because the Verilog models carry the
+cells' specify delays and not the routed wires.
+
+`block/timing.tcl` reads the routed netlist with the flow's SPEF and the
+kit's and skelc's typical Liberty (tt, 1.2 V, 25 C), with 5 fF on every
+output port. Each stage whose B is driven by the inverter of a later
+stage's Z forms a loop: its Z runs forward along the A pins to that
+stage, through the inverter and back into B. A half loop starts with one
+edge of the first stage's Z and ends with the other: the wires and A to Z
+arcs forward, the inverter, and the B to Z arc. OpenSTA breaks each such
+loop by disabling the B to Z arc, so that arc is computed by report_dcalc
+at the slew and load of the timing graph. The cycle of a loop is the sum
+of its halves, and the cycle of a lane is its slowest loop. It is the
+cycle of the lane under a producer and consumer that answer at once, and
+it holds no handshake delay of theirs. The run of 2026-12-23 gave the
+loop delays of the following table.
+
+| lane | loop of | forward through | rising half (ns) | falling half (ns) | cycle (ns) |
+|---|---|---|---|---|---|
+| 0 | l0_s1 | l0_s2, l0_s3, l0_i3 | 0.5313 | 0.5437 | 1.0750 |
+| 0 | l0_s2 | l0_s3, l0_i3 | none | 0.3409 | none |
+| 0 | l0_s3 | l0_s4, l0_i4 | 0.3829 | 0.3975 | 0.7804 |
+| 1 | l1_s1 | l1_s2, l1_i2 | 0.4403 | 0.4419 | 0.8823 |
+| 1 | l1_s2 | l1_s3, l1_i3 | 0.4102 | 0.4155 | 0.8257 |
+| 1 | l1_s3 | l1_s4, l1_i4 | 0.4385 | 0.4606 | 0.8991 |
+
+The cycle time of lane 0 is 1.0750 ns, set by the loop of l0_s1, which
+runs through two stages forward, and that of lane 1 is 0.8991 ns, set by
+the loop of l1_s3 through the c2cv_1 of stage 4. c2asp_1 (l0_s2) leaves
+B out of its rising edge, so its Liberty has no arc from a falling B to a
+rising Z and its loop has a falling half only. The token test's time a
+token (1.71 to 1.77 ns) is longer, because it holds the producer's and
+consumer's delays of 0 to 1 ns.
+
+The tests are in `tests/routed.test`. The flow report is tested on the
+logs of one flow run (`tests/fixtures/flow`) and on copies with one
+figure past its limit: one violation, one antenna net, one cell pin and,
+apart, one macro pin without access, and on missing, doubled, cut and
+unreadable lines, which are errors. The netlist comparison is tested
+with renamed nets, which pass, and with two B inputs swapped (in both
+orders), an added buffer, a missing instance, a changed master, a
+garbled and a missing netlist, which fail. The loop delays are tested on
+`build/block`, on `block/fifo.v` with a lumped load on every net
+(`tests/lumped_spef.py`), and with one net left out of the SPEF, a
+garbled and a missing SPEF, an unset netlist and a missing Liberty,
+which are errors. One half loop is compared with a second calculation
+(test routed-4.1): the falling half of l1_s1 is the time from Z falling
+to B rising in OpenSTA's own path report, plus the arc from B rising to
+Z rising interpolated by hand from the c2wfr_1 table of `lib/skelc_tt.lib`
+at the slew on B and the whole load on Z. The two agree within 3 ps,
+where the arc of the other edge would differ by more than 40 ps.

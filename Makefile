@@ -78,6 +78,15 @@ signoff: kit
 explore: kit
 	$(PYTHON) block/explore.py block/fifo.v
 
+# Python with the plotting packages, in a venv under build
+PLOT_PYTHON = build/venv/bin/python3
+
+$(PLOT_PYTHON): scripts/requirements.txt
+	rm -rf build/venv
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/pip install --quiet -r scripts/requirements.txt
+	touch $@
+
 # keeper sweep of every cell with a circuit, into doc/study.rst
 study: kit
 	@test -n "$(BUILT)" || { echo "make study: no cell has a circuit" >&2; exit 1; }

@@ -78,10 +78,12 @@ signoff: kit
 explore: kit
 	$(PYTHON) block/explore.py block/fifo.v
 
-# Python with the plotting packages, in a venv under build
+# Python with the plotting packages, in a venv under build; targets that
+# plot depend on PLOT_STAMP and run PLOT_PYTHON
 PLOT_PYTHON = build/venv/bin/python3
+PLOT_STAMP  = build/venv/installed
 
-$(PLOT_PYTHON): scripts/requirements.txt
+$(PLOT_STAMP): scripts/requirements.txt
 	rm -rf build/venv
 	$(PYTHON) -m venv build/venv
 	build/venv/bin/pip install --quiet -r scripts/requirements.txt

@@ -588,8 +588,8 @@ The 60 minute budget of CI is set for a machine of 2 cores (skelc
 architecture, section 12). `.ci/run` on a clean clone of commit 4e1bfe2,
 run on 2 cores (`taskset -c 0,1`) with an empty environment and
 HOME, took 586 s from start to end on 2026-12-23 and ended with exit 0.
-The flow of `make block` took 33.6 s of it, and the whole `signoff run`
-was the longest part. CI was not timed on 8 cores at that commit.
+The flow of `make block` took 33.6 s of it. CI was not timed on 8 cores
+at that commit.
 
 
 ## 5 Block

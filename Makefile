@@ -23,7 +23,7 @@ BUILT     = $(shell $(TCLSH) scripts/cells.tcl)
 # Magic itself, whose end stops every ngspice run it started.
 MAGIC_RUN = exec $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
 
-.PHONY: help kit lib cell layout views test signoff study explore block block-test \
+.PHONY: help kit lib cell layout views test signoff study trend explore block block-test \
         corners datasheet clean
 
 help:
@@ -33,7 +33,8 @@ help:
 	@echo "make views        copy the views of the last make lib over the committed ones"
 	@echo "make test         every test; the last line is \"N passed, N failed\""
 	@echo "make signoff      signoff run $(CONFIG)"
-	@echo "make study        keeper sweep of every built cell, into the document \"Keeper sweep\""
+	@echo "make study        keeper sweep of every built cell and the supply trend, into doc/study.rst"
+	@echo "make trend        supply trend of c2wf_1 and c2cv_1 and the off current, into doc/study.rst"
 	@echo "make explore      every lane of the block netlist under unbounded gate delays"
 	@echo "make block-test   token test of a block netlist (NETLIST=, BLOCK_FLAGS=)"
 	@echo "make block        place and route the FIFO, check it and run its token test"
@@ -89,10 +90,30 @@ $(PLOT_STAMP): scripts/requirements.txt
 	build/venv/bin/pip install --quiet -r scripts/requirements.txt
 	touch $@
 
-# keeper sweep of every cell with a circuit, into doc/study.rst
-study: kit
+# Supply trend: threshold gap, saturation current ratio and off current
+# into build/study, its plots beside doc/study.rst, and the document.
+# make trend keeps the keeper sweep of the committed document, which
+# make study runs again.
+TREND_CELLS = c2wf_1 c2cv_1
+
+define TREND_RUN
+@for cell in $(TREND_CELLS); do \
+    test -f build/extracted/$$cell.spice || { \
+        echo "make $@: no extracted netlist of $$cell; run make lib first" >&2; exit 1; }; \
+done
+$(TCLSH) scripts/trend.tcl -run "make $@" $(TREND_CELLS)
+$(PLOT_PYTHON) scripts/trend_plot.py build/study
+cp build/study/study_gap.png build/study/study_ratio.png doc/
+endef
+
+trend: kit $(PLOT_STAMP)
+	$(TREND_RUN)
+	$(TCLSH) scripts/study_doc.tcl -keeper committed
+
+study: kit $(PLOT_STAMP)
 	@test -n "$(BUILT)" || { echo "make study: no cell has a circuit" >&2; exit 1; }
 	$(TCLSH) scripts/keeper_sweep.tcl $(BUILT)
+	$(TREND_RUN)
 	$(TCLSH) scripts/study_doc.tcl $(BUILT)
 
 # placed and routed block: the flow in one run folder, its figures and

@@ -78,7 +78,7 @@ S5 the findings of the second round of the review.
        the circuit table.
      - The row vt_order_c2cv_1, which passes (least gap in skelc,
        section 1), with the keeper sweep of c2cv_1 in the document
-       "Keeper sweep". The row leakage_c2cv_1 passes in ``signoff
+       "Keeper sweep and supply trend". The row leakage_c2cv_1 passes in ``signoff
        run``, with c2cv_1 at 0.806 of sg13g2_dlhrq_1 at tt and 1.2 V,
        and its goal of 0.5 is missed (``plan:leakage_goal_c2cv_1``,
        figures in skelc, section 1.1).
@@ -128,7 +128,7 @@ S5 the findings of the second round of the review.
        (sections 2.3 and 7.2).
      - The keeper sweep of c2wfr_1 in ``make study`` records the
        threshold of RESET_B at every point and keeper scale (document
-       "Keeper sweep", section 2.4). In the sweep of commit 0d6d5c7, a
+       "Keeper sweep and supply trend", section 2.4). In the sweep of commit 0d6d5c7, a
        1.0 um reset PMOS against c2wf's keeper NMOS gave 18.2 % of VDD
        at fs, -40 C and 0.8 V with that keeper at k = 1.4, so the keeper
        NMOS of c2wfr_1 is now opened by a

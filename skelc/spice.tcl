@@ -453,8 +453,9 @@ proc skelc::spice::write_file {path text} {
 # ----------------------------------------------------------------------
 # Reads a wrdata table written with wr_singlescale and wr_vecnames:
 # a header of column names, then rows of numbers. Returns a dict of
-# columns (lists) under their names.
-proc skelc::spice::read_table {path} {
+# columns (lists) under their names. SCALE names the first column,
+# which is v-sweep for a DC sweep.
+proc skelc::spice::read_table {path {scale time}} {
     if {![file readable $path]} {
         error "skelc: no simulation output $path"
     }
@@ -466,7 +467,7 @@ proc skelc::spice::read_table {path} {
     }
     set names [lindex $lines 0]
     set width [llength $names]
-    if {$width < 2 || [lindex $names 0] ne "time"} {
+    if {$width < 2 || [lindex $names 0] ne $scale} {
         error "skelc: simulation output $path has no header line of vector names"
     }
     set columns [dict create]

@@ -397,6 +397,22 @@ proc skelc::threshold::figures {results vdd} {
     return $figures
 }
 
+# The input of FIGURES with the least gap, as a dict of input, vth, vtl
+# and gap_pct, or "" when no input causes both edges. An input that
+# holds no threshold has the gap no_threshold_pct, so it is the least.
+# Of two equal gaps the first input is taken.
+proc skelc::threshold::least_input {figures} {
+    set best ""
+    dict for {input data} [dict get $figures inputs] {
+        if {[dict get $data edges] ne "both"} continue
+        if {$best eq "" || [dict get $data gap_pct] < [dict get $best gap_pct]} {
+            set best [dict create input $input vth [dict get $data vth] \
+                vtl [dict get $data vtl] gap_pct [dict get $data gap_pct]]
+        }
+    }
+    return $best
+}
+
 proc skelc::threshold::ok_values {values} {
     set out {}
     foreach value $values {

@@ -47,7 +47,7 @@ NMOS where they meet Y, so Z falls when RESET_B falls and rises on its
 release only where A and B are 1. The reset PMOS fights no keeper.
 The device sizes are those of the circuit table. The keepers were sized by the keeper
 sweep of `make study`, whose tables and choice are in the document
-"Keeper sweep" (section 3 gives the choice).
+"Keeper sweep and supply trend" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
 VDD on every input that causes both output edges, and a threshold
@@ -105,7 +105,7 @@ of A and against the window of B's threshold, which must lie between
 
 The keepers of c2wfr_1 were sized by the same sweep, whose tables also
 hold the threshold of RESET_B at every point and keeper scale (document
-"Keeper sweep", section 2.4). Because RESET_B opens the keeper NMOS as
+"Keeper sweep and supply trend", section 2.4). Because RESET_B opens the keeper NMOS as
 well as the input stack, that threshold hardly moves with the keeper,
 and it stays inside its window over the whole of zone 2.
 
@@ -395,7 +395,8 @@ them.
 | views | copies the views of the last `make lib` over the committed ones |
 | test | every test |
 | signoff | `signoff run signoff/skelc.toml` |
-| study | keeper sweep of every built cell, into the document "Keeper sweep" |
+| study | keeper sweep of every built cell, then `make trend`, into the document "Keeper sweep and supply trend" |
+| trend | threshold gap of c2wf_1 and c2cv_1, saturation current ratio and off current against the supply, into the same document (section 2.1.1) |
 | explore | every lane of the block netlist under unbounded gate delays (section 5.3) |
 | block-test | token test of a block netlist (section 5.2) |
 | block | places and routes the block, with its figures, route checks, loop delays and token test (section 5.4) |
@@ -408,6 +409,46 @@ them.
 A target that is not built yet exits non-zero with a message that names
 the stage that builds it. `make study` runs the keeper sweep over seven
 corners and three supplies, and is not part of CI.
+
+#### 2.1.1 Supply trend
+
+`make trend` repeats the study of "Robustness analysis and improvement of
+QDI self-timed circuits", section 5.4.2, on SG13G2, as set out in section
+7.3 of the architecture. It measures the least threshold gap VTH - VTL of
+c2wf_1 and c2cv_1 on their extracted netlists, with `skelc::thresholds`,
+from 1.5 V down to 0.6 V in 0.1 V steps at tt, 25 C and ss, 125 C. A
+point at which the cell does not switch is recorded as such. The runs at
+1.5 and 0.6 V are repeated with twice the ramp, because the ramp rule was
+proven between 0.8 and 1.2 V. At the same points it measures the ratio of
+the saturation current (Vgs = Vds = VDD) of a 0.15 um sg13_lv_nmos to
+that of a 0.45 um one at L = 0.13 um (curve N1 of figure 5.7 of the
+thesis), with the sg13_lv_pmos pair beside it. It also measures the off
+current per um (Vgs = 0, |Vds| = VDD) of both devices at L = 0.13, 0.30
+and 1.0 um and W = 0.15, 0.5 and 1.0 um, at tt, 25 C at 1.2 and 0.8 V
+and at ss, 125 C at 1.08 and 0.8 V. `make lib` must come first.
+
+The target writes the tables of the following table to `build/study`,
+with `trend_run.txt`, which records the date, command and commit of the
+run. `scripts/trend_plot.py`, run with the Python of the plotting venv
+(`build/venv`, from `scripts/requirements.txt`), draws
+`doc/study_gap.png` and `doc/study_ratio.png` from them, and
+`scripts/study_doc.tcl` writes sections 4 and 5 of the document "Keeper
+sweep and supply trend" (`doc/study.rst`). `make trend` keeps sections 1
+to 3, the keeper sweep, as they stand in the committed document, and
+`make study` writes them again from its own sweep. The generator fails,
+and leaves the document as it was, when a table, the record of the run
+or the keeper sweep is missing or unreadable. The run takes about
+90 core-seconds (about 50 s with `SKELC_JOBS=2`).
+
+| file | header |
+|---|---|
+| gap_vs_vdd.csv | cell,corner,temp_c,vdd,vth,vtl,gap_mv,gap_pct,switches |
+| current_ratio.csv | device,corner,temp_c,vdd,w_small_um,w_large_um,id_small_ua,id_large_ua,ratio |
+| off_current.csv | device,l_um,w_um,corner,temp_c,vdd,ioff_pa_per_um |
+
+The column switches is yes, no (an input did not move Z across VDD/2
+within its ramp) or flipped (Z left its stored level before the ramp),
+and the threshold columns are empty where it is not yes.
 
 `make lib` writes every view to a hidden file beside it and renames it
 into place once it is whole, and it writes the libraries and Verilog

@@ -437,8 +437,9 @@ sweep and supply trend" (`doc/study.rst`). `make trend` keeps sections 1
 to 3, the keeper sweep, as they stand in the committed document, and
 `make study` writes them again from its own sweep. The generator fails,
 and leaves the document as it was, when a table, the record of the run
-or the keeper sweep is missing or unreadable. The run takes about
-90 core-seconds (about 50 s with `SKELC_JOBS=2`).
+or the keeper sweep is missing or unreadable. The run of 2026-12-23 at
+commit bc0d77d took 54 s and 101 core-seconds with `SKELC_JOBS=2`,
+measured with `/usr/bin/time`.
 
 | file | header |
 |---|---|

@@ -589,6 +589,11 @@ proc movement {first last format unit high low} {
     return "$verb from $first_text at $high V to $last_text at $low V"
 }
 
+# the threshold ramp at VDD in us
+proc ramp_us {vdd} {
+    format %.3g [expr {1e6 * [skelc::threshold::ramp_time $vdd]}]
+}
+
 proc run_text {record} {
     return "the trend study of [dict get $record date] (``[dict get $record command]``,\
         commit [dict get $record commit])"
@@ -763,8 +768,10 @@ proc trend_sections {folder} {
     # ------------------------------------------------------------------
     lappend out "4.1  Method" "-----------" ""
     lappend out {*}[wrap "Each point is the threshold measurement of skelc::thresholds on the\
-        extracted netlist (``build/extracted/CELL.spice``), with the ramp that doubles for\
-        every 0.2 V below 1.2 V. The gap VTH - VTL of an input is its lowest VTH less its\
+        extracted netlist (``build/extracted/CELL.spice``). The measured input ramps over\
+        10 us at 1.2 V, and the ramp doubles for every 0.2 V below and halves for every\
+        0.2 V above ([ramp_us [lindex $supplies 0]] us at [lindex $supplies 0] V,\
+        [ramp_us [lindex $supplies end]] us at [lindex $supplies end] V). The gap VTH - VTL of an input is its lowest VTH less its\
         highest VTL over the states of the other inputs, and the tables give the input\
         with the least gap. \"stop\" marks a point at which some input did not move Z\
         across VDD/2 within its ramp, and \"flipped\" one at which Z left its stored level\

@@ -38,7 +38,7 @@ help:
 	@echo "make block-test   token test of a block netlist (NETLIST=, BLOCK_FLAGS=)"
 	@echo "make block        place and route the FIFO, check it and run its token test"
 	@echo "make corners      libraries at further corners (not built yet)"
-	@echo "make datasheet    the datasheet (not built yet)"
+	@echo "make datasheet    thresholds and layout pictures of every built cell, into doc/datasheet.rst"
 	@echo "make kit          check that the IHP SG13G2 kit is found under PDK_ROOT"
 	@echo "make clean        remove build/"
 	@echo "make help         this list"
@@ -138,8 +138,29 @@ block: kit
 corners:
 	@echo "make corners: the libraries at further corners are not built yet; stage 2 builds them" >&2; exit 1
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet; stage 1i builds it" >&2; exit 1
+# The datasheet reads the comparison of make compare and the off-current
+# figures of the device study. DATASHEET_NEEDS names the targets that
+# write them, which then run first; left empty, the files must be there.
+COMPARE_CSV     ?= build/compare/compare.csv
+OFF_CURRENT_CSV ?= build/study/off_current.csv
+DATASHEET_NEEDS ?=
+KLAYOUT_PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
+
+# thresholds, layout pictures and figures of every built cell, into
+# doc/datasheet.rst beside its pictures doc/datasheet_CELL.png
+datasheet: kit $(DATASHEET_NEEDS)
+	@test -n "$(BUILT)" || { echo "make datasheet: no cell has a circuit" >&2; exit 1; }
+	@test -f "$(COMPARE_CSV)" || { \
+	    echo "make datasheet: no comparison $(COMPARE_CSV); make compare writes it" >&2; exit 1; }
+	@test -f "$(OFF_CURRENT_CSV)" || { \
+	    echo "make datasheet: no off-current figures $(OFF_CURRENT_CSV); the device study writes them" >&2; exit 1; }
+	@for cell in $(BUILT); do \
+	    test -f build/extracted/$$cell.gds || { \
+	        echo "make datasheet: no layout of $$cell; run make lib first" >&2; exit 1; }; \
+	done
+	$(TCLSH) scripts/datasheet_vt.tcl $(BUILT)
+	$(KLAYOUT_PYTHON) scripts/datasheet_layout.py $(BUILT)
+	$(PYTHON) scripts/datasheet.py --compare $(COMPARE_CSV) --off-current $(OFF_CURRENT_CSV) $(BUILT)
 
 # token test of a block netlist (make block-test NETLIST=...), in its own
 # run folder BLOCK_DIR; BLOCK_FLAGS passes iverilog options such as

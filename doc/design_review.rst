@@ -235,9 +235,9 @@ S5 the findings of the second round of the review.
        stage's W/L, which costs about 20 % in delay.
      - low
      - None needed. The delay cost is expected and is reported.
-     - The delays are in the Liberty files of both cells. The datasheet
-       that sets them side by side is not built yet
-       (``plan:datasheet``).
+     - The delays are in the Liberty files of both cells. ``make
+       datasheet`` sets them side by side, but its document waits for
+       the comparison with the kit's cells (``plan:datasheet``).
    * - L6
      - A keeper_widened patch that breaks the build could be taken for
        a caught fault.

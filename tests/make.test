@@ -184,9 +184,9 @@ test make-3.5 {make corners fails: not built yet, by stage 2} -body {
     make_in $root {} --no-print-directory corners
 } -match regexp -result {^2 {make corners: the libraries at further corners are not built yet; stage 2 builds them\nmake(\[\d+\])?: \*\*\* \[Makefile:\d+: corners\] Error 1\nchild process exited abnormally}$}
 
-test make-3.6 {make datasheet fails: not built yet, by stage 1i} -body {
-    make_in $root {} --no-print-directory datasheet
-} -match regexp -result {^2 {make datasheet: the datasheet is not built yet; stage 1i builds it\nmake(\[\d+\])?: \*\*\* \[Makefile:\d+: datasheet\] Error 1\nchild process exited abnormally}$}
+test make-3.6 {make datasheet without the comparison fails before any run and names the file} -body {
+    make_in $root {} --no-print-directory datasheet COMPARE_CSV=[file join $tmp none.csv]
+} -match regexp -result "^2 {make datasheet: no comparison [file join $tmp none.csv]; make compare writes it\n.*Error 1\nchild process exited abnormally}\$"
 
 # make -q exits 0 for a target that is up to date and 1 for one that
 # must be made, as a phony target always must
@@ -199,6 +199,21 @@ test make-3.8 {make block in a folder with no layouts fails before the flow star
     lassign [make_in $folder {} --no-print-directory block] code out
     list $code [regexp {make block: no layout of c2\w+; run make lib first} $out] \
         [file exists [file join $folder build orfs]]
+} -result {2 1 0}
+
+test make-3.9 {make datasheet without the off-current figures fails and names the file} -body {
+    make_in $root {} --no-print-directory datasheet \
+        COMPARE_CSV=[file join $root tests cases datasheet_compare.csv] \
+        OFF_CURRENT_CSV=[file join $tmp none.csv]
+} -match regexp -result "^2 {make datasheet: no off-current figures [file join $tmp none.csv]; the device study writes them\n.*Error 1\nchild process exited abnormally}\$"
+
+test make-3.10 {make datasheet in a folder with no layouts fails before any run} -body {
+    set folder [project_copy nolayout_sheet]
+    lassign [make_in $folder {} --no-print-directory datasheet \
+        COMPARE_CSV=[file join $root tests cases datasheet_compare.csv] \
+        OFF_CURRENT_CSV=[file join $root tests cases datasheet_off_current.csv]] code out
+    list $code [regexp {make datasheet: no layout of c2\w+; run make lib first} $out] \
+        [file exists [file join $folder build runs datasheet]]
 } -result {2 1 0}
 
 # ----------------------------------------------------------------------

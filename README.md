@@ -353,7 +353,7 @@ The following tools are needed. They are on the machine image, and
 |---|---|
 | Magic 8.3 | drawing, LEF |
 | `signoff` | extraction and sign-off |
-| KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS |
+| KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS, layout pictures of the datasheet |
 | ngspice | thresholds, keeper sweep, characterisation |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
 | OpenROAD | test of the LEF views, place and route of the block |
@@ -400,7 +400,7 @@ them.
 | block-test | token test of a block netlist (section 5.2) |
 | block | places and routes the block, with its figures, route checks, loop delays and token test (section 5.4) |
 | corners | not built yet, built by stage 2 |
-| datasheet | not built yet, built by stage 1i |
+| datasheet | thresholds and layout pictures of every built cell, with the figures of the comparison and the device study, into the document "Datasheet" (`doc/datasheet.rst`) |
 | kit | checks that the kit is found |
 | clean | removes `build/` |
 | help | lists the targets |
@@ -408,6 +408,21 @@ them.
 A target that is not built yet exits non-zero with a message that names
 the stage that builds it. `make study` runs the keeper sweep over seven
 corners and three supplies, and is not part of CI.
+
+`make datasheet` is not part of CI either, and must follow `make lib`.
+It runs the threshold bench of every built cell at tt and ss and at
+1.2, 1.0 and 0.8 V (`scripts/datasheet_vt.tcl`, into
+`build/datasheet/thresholds.csv`), draws each extracted GDS with
+KLayout (`scripts/datasheet_layout.py`, into `build/datasheet/` and the
+committed `doc/datasheet_CELL.png`), and writes `doc/datasheet.rst`
+(`scripts/datasheet.py`). The pins, function, delays and leakage come
+from the committed LEF and Liberty views. The comparison with the kit's
+cells is read from `build/compare/compare.csv` (COMPARE_CSV=) and the
+off current of the devices from `build/study/off_current.csv`
+(OFF_CURRENT_CSV=). Either file missing stops the target before any
+run, with a message that names it, and DATASHEET_NEEDS= names targets
+that write them first. The threshold runs took 31 s on two ngspice
+jobs (58 core-seconds) on 2026-12-23.
 
 `make lib` writes every view to a hidden file beside it and renames it
 into place once it is whole, and it writes the libraries and Verilog

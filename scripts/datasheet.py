@@ -286,7 +286,7 @@ class Library:
         self.path = path
         self.texts = explore.cell_texts(path)
         with open(path, encoding="utf-8", errors="replace") as channel:
-            head = channel.read().split("cell (", 1)[0]
+            head = re.split(r"\bcell\s*\(", channel.read(), maxsplit=1)[0]
         self.scale = {}
         for name, accepted in UNITS.items():
             match = re.search(rf'\b{name}\s*:\s*"?([^";\s]+)"?\s*;', head)
@@ -324,9 +324,12 @@ def complex_value(body, name, where):
 
 def floats(text, where):
     try:
-        return [float(value) for value in text.replace(",", " ").split()]
+        values = [float(value) for value in text.replace(",", " ").split()]
     except ValueError:
         raise Failure(f"{where}: cannot read the numbers '{text}'")
+    if not all(math.isfinite(value) for value in values):
+        raise Failure(f"{where}: '{text}' holds a number that is not finite")
+    return values
 
 
 def grid_index(values, wanted, name, where):
@@ -418,10 +421,10 @@ def leakage(library, cell, names):
         text = " ".join(f"{name}={levels[name]}" for name in names)
         if text in (state for state, _ in states):
             raise Failure(f"{where}: the state {text} is given twice")
-        try:
-            power = float(value) * library.scale["leakage_power_unit"]
-        except ValueError:
-            raise Failure(f"{where}: leakage '{value}' is not a number")
+        power = floats(value, where)
+        if len(power) != 1:
+            raise Failure(f"{where}: leakage '{value}' is not one number")
+        power = power[0] * library.scale["leakage_power_unit"]
         states.append((text, power))
     if not states:
         raise Failure(f"{where}: no leakage of a held state")

@@ -15,9 +15,7 @@ proc number {value} {
     format %.4f $value
 }
 
-# rows of one cell at one corner of the specification. A measurement that
-# did not switch the cell stops the table, because a datasheet figure
-# must not stand in for a failed run.
+# rows of one cell at one corner of the specification
 proc cell_rows {cell corner} {
     global root supplies
     set process [dict get $corner process]
@@ -32,7 +30,13 @@ proc cell_rows {cell corner} {
         netlist [skelc::extracted $cell] \
         header [skelc::spice::models $process $temp] vdd_list $supplies \
         folder [file join $root build runs datasheet $cell ${process}_${temp}C]]
+    table_rows $cell $process $temp $inputs $runs
+}
 
+# Rows of the runs of skelc::threshold::run_cell. A measurement that did
+# not switch the cell stops the table, because a datasheet figure must
+# not stand in for a failed run.
+proc table_rows {cell process temp inputs runs} {
     set rows {}
     foreach run $runs {
         set vdd [dict get $run vdd]
@@ -70,10 +74,13 @@ proc cell_rows {cell corner} {
                 set single_max [skelc::threshold::greatest $values]
             }
             set gap [dict get $data gap_pct]
+            if {$gap ne ""} {
+                set gap [format %.3f $gap]
+            }
             lappend rows [join [list $cell $process $temp [format %.2f $vdd] $input \
                 [dict get $data edges] [number [dict get $data vtl]] \
                 [number [dict get $data vth]] \
-                [expr {$gap eq "" ? "" : [format %.3f $gap]}] \
+                $gap \
                 [number $single_min] [number $single_max] \
                 [number $release_min] [number $release_max]] ,]
         }
@@ -109,7 +116,10 @@ proc main {cells} {
     puts "datasheet_vt: wrote $path"
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr $message
-    exit 1
+# tests source this file for its procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

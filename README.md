@@ -421,8 +421,10 @@ cells is read from `build/compare/compare.csv` (COMPARE_CSV=) and the
 off current of the devices from `build/study/off_current.csv`
 (OFF_CURRENT_CSV=). Either file missing stops the target before any
 run, with a message that names it, and DATASHEET_NEEDS= names targets
-that write them first. The threshold runs took 31 s on two ngspice
-jobs (58 core-seconds) on 2026-12-23.
+that write them first. The threshold runs of 2026-12-23 took 31 s on
+two ngspice jobs (58 core-seconds). Their least gaps and one-edge
+ranges were those of the vt benches of `signoff run` in section 1, to
+0.01 % of VDD at every cell.
 
 `make lib` writes every view to a hidden file beside it and renames it
 into place once it is whole, and it writes the libraries and Verilog

@@ -493,12 +493,7 @@ def function_rows(behaviour):
     for key in sorted({key[:-1] for key in behaviour.table}):
         low = behaviour.table[key + (0,)]
         high = behaviour.table[key + (1,)]
-        if low == high:
-            following = str(low)
-        elif (low, high) == (0, 1):
-            following = "holds"
-        else:
-            following = "inverts"
+        following = str(low) if low == high else "holds"
         rows.append([str(level) for level in key] + [following])
     return rows
 

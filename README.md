@@ -353,7 +353,7 @@ The following tools are needed. They are on the machine image, and
 |---|---|
 | Magic 8.3 | drawing, LEF |
 | `signoff` | extraction and sign-off |
-| KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS |
+| KLayout Python module, run by `$PYTHON_EXE` | template test against the kit's GDS, layout pictures of the datasheet |
 | ngspice | thresholds, keeper sweep, characterisation |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | tests of the Liberty and Verilog views |
 | OpenROAD | test of the LEF views, place and route of the block |
@@ -401,7 +401,7 @@ them.
 | block-test | token test of a block netlist (section 5.2) |
 | block | places and routes the block, with its figures, route checks, loop delays and token test (section 5.4) |
 | corners | not built yet, built by stage 2 |
-| datasheet | not built yet, built by stage 1i |
+| datasheet | thresholds and layout pictures of every built cell, with the figures of the comparison and the device study, into the document "Datasheet" (`doc/datasheet.rst`) |
 | kit | checks that the kit is found |
 | clean | removes `build/` |
 | help | lists the targets |
@@ -409,6 +409,33 @@ them.
 A target that is not built yet exits non-zero with a message that names
 the stage that builds it. `make study` runs the keeper sweep over seven
 corners and three supplies, and is not part of CI.
+
+`make datasheet` is not part of CI either, and must follow `make lib`.
+It runs the threshold bench of every built cell at tt and ss and at
+1.2, 1.0 and 0.8 V (`scripts/datasheet_vt.tcl`, into
+`build/datasheet/thresholds.csv`), draws each extracted GDS with
+KLayout (`scripts/datasheet_layout.py`, into `build/datasheet/` and the
+committed `doc/datasheet_CELL.png`), and writes `doc/datasheet.rst`
+(`scripts/datasheet.py`). The pins, function, delays and leakage come
+from the committed LEF and Liberty views. The comparison with the kit's
+cells is read from `build/compare/compare.csv` (COMPARE_CSV=) and the
+off current of the devices from `build/study/off_current.csv`
+(OFF_CURRENT_CSV=). Either file missing stops the target before any
+run, with a message that names it, and DATASHEET_NEEDS= names targets
+that write them first. The threshold runs of 2026-12-23 took 31 s on
+two ngspice jobs (58 core-seconds). Their least gaps and one-edge
+ranges were those of the vt benches of `signoff run` in section 1, to
+0.01 % of VDD at every cell.
+
+`make lib` writes every view to a hidden file beside it and renames it
+into place once it is whole, and it writes the libraries and Verilog
+models only after every cell is characterised. An interrupt (SIGINT or
+SIGTERM to make, to Magic or tclsh, or to the whole process group as a
+terminal sends it) kills every ngspice run of the pool before the
+target returns, and leaves each view either whole and new or as it was.
+A hidden partial file (`.NAME.PID.partial`) can be left beside a view
+by a killed run, and no view glob matches it. A refused cell is
+refused before `build/` is touched.
 
 #### 2.1.1 Supply trend
 
@@ -450,16 +477,6 @@ measured with `/usr/bin/time`.
 The column switches is yes, no (an input did not move Z across VDD/2
 within its ramp) or flipped (Z left its stored level before the ramp),
 and the threshold columns are empty where it is not yes.
-
-`make lib` writes every view to a hidden file beside it and renames it
-into place once it is whole, and it writes the libraries and Verilog
-models only after every cell is characterised. An interrupt (SIGINT or
-SIGTERM to make, to Magic or tclsh, or to the whole process group as a
-terminal sends it) kills every ngspice run of the pool before the
-target returns, and leaves each view either whole and new or as it was.
-A hidden partial file (`.NAME.PID.partial`) can be left beside a view
-by a killed run, and no view glob matches it. A refused cell is
-refused before `build/` is touched.
 
 ### 2.2 Interactive session
 

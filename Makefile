@@ -23,7 +23,7 @@ BUILT     = $(shell $(TCLSH) scripts/cells.tcl)
 # Magic itself, whose end stops every ngspice run it started.
 MAGIC_RUN = exec $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
 
-.PHONY: help kit lib cell layout views test signoff study explore block block-test \
+.PHONY: help kit lib cell layout views test signoff study compare explore block block-test \
         corners datasheet clean
 
 help:
@@ -34,6 +34,7 @@ help:
 	@echo "make test         every test; the last line is \"N passed, N failed\""
 	@echo "make signoff      signoff run $(CONFIG)"
 	@echo "make study        keeper sweep of every built cell, into the document \"Keeper sweep\""
+	@echo "make compare      built cells beside the kit-built C-element and sg13g2_dlhrq_1"
 	@echo "make explore      every lane of the block netlist under unbounded gate delays"
 	@echo "make block-test   token test of a block netlist (NETLIST=, BLOCK_FLAGS=)"
 	@echo "make block        place and route the FIFO, check it and run its token test"
@@ -94,6 +95,12 @@ study: kit
 	@test -n "$(BUILT)" || { echo "make study: no cell has a circuit" >&2; exit 1; }
 	$(TCLSH) scripts/keeper_sweep.tcl $(BUILT)
 	$(TCLSH) scripts/study_doc.tcl $(BUILT)
+
+# every built cell beside a C-element of kit cells and the kit's latch,
+# into build/compare/compare.csv; not part of CI
+compare: kit
+	@test -n "$(BUILT)" || { echo "make compare: no cell has a circuit" >&2; exit 1; }
+	$(TCLSH) scripts/compare.tcl $(BUILT)
 
 # placed and routed block: the flow in one run folder, its figures and
 # route checks, the routed netlist against block/fifo.v, the loop delays

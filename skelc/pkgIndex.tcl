@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 package ifneeded skelc 0.1 [list apply {{dir} {
-    foreach file {template circuits netlist place spice threshold hold slope charac leakage liberty verilog lef skelc} {
+    foreach file {template circuits netlist place spice threshold hold slope charac leakage compare liberty verilog lef skelc} {
         source [file join $dir $file.tcl]
     }
     if {[info commands ::box] ne "" || [info commands ::magic::box] ne ""} {

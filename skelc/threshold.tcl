@@ -433,6 +433,12 @@ proc skelc::threshold::greatest {values} {
 # and measured (the inputs to ramp, default all). Returns a list of
 # dicts per supply: vdd, ramp, results (one per plan row), figures.
 proc skelc::threshold::run_cell {args} {
+    results [skelc::spice::run [jobs {*}$args]]
+}
+
+# The pool jobs of run_cell, so that a caller can run them in a pool
+# with others. Each job carries its supply, plan row, inputs and output.
+proc skelc::threshold::jobs {args} {
     set known {cell behaviour inputs output netlist header vdd_list folder ramp_scale measured asserting}
     foreach key [dict keys $args] {
         if {$key ni $known} {
@@ -469,23 +475,34 @@ proc skelc::threshold::run_cell {args} {
             lappend jobs [dict create name $name folder [file join $folder $name] \
                 deck [deck {*}$settings] \
                 fallbacks [list [deck {*}$settings method trap] [deck {*}$settings method gear_tight]] \
-                vdd $vdd ramp $ramp row $row]
+                vdd $vdd ramp $ramp row $row inputs $inputs output $output]
         }
     }
+    return $jobs
+}
 
-    set finished [skelc::spice::run $jobs]
+# The per-supply results of FINISHED jobs of one cell, in the order of
+# their supplies.
+proc skelc::threshold::results {finished} {
+    set supplies {}
+    foreach job $finished {
+        if {[dict get $job vdd] ni $supplies} {
+            lappend supplies [dict get $job vdd]
+        }
+    }
     set out {}
-    foreach vdd $vdd_list {
+    foreach vdd $supplies {
         set results {}
         foreach job $finished {
             if {[dict get $job vdd] != $vdd} continue
             if {[dict get $job status] ne "ok"} {
                 error "skelc: [dict get $job message]"
             }
+            set inputs [dict get $job inputs]
             set table [skelc::spice::read_table [file join [dict get $job folder] data.txt]]
             set row [dict get $job row]
             set ramp [dict get $job ramp]
-            set result [measure $table $row $inputs $output $vdd $ramp]
+            set result [measure $table $row $inputs [dict get $job output] $vdd $ramp]
             dict set result input [dict get $row input]
             dict set result direction [dict get $row direction]
             dict set result enable [dict get $row enable]

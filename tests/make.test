@@ -154,11 +154,11 @@ proc phony_targets {} {
 
 test make-3.1 {every command of the README is a phony target} -body {
     set phony [phony_targets]
-    lmap target {lib test cell layout views signoff study explore block block-test corners
-                 datasheet clean help kit} {
+    lmap target {lib test cell layout views signoff study compare explore block block-test
+                 corners datasheet clean help kit} {
         expr {$target in $phony ? "" : $target}
     }
-} -result [lrepeat 15 {}]
+} -result [lrepeat 16 {}]
 
 test make-3.2 {make help gives one line for every phony target} -body {
     lassign [make_in $root {} --no-print-directory help] code out

@@ -396,6 +396,7 @@ them.
 | test | every test |
 | signoff | `signoff run signoff/skelc.toml` |
 | study | keeper sweep of every built cell, into the document "Keeper sweep" |
+| compare | every built cell beside a C-element of kit cells and sg13g2_dlhrq_1, into `build/compare/compare.csv` (section 2.3) |
 | explore | every lane of the block netlist under unbounded gate delays (section 5.3) |
 | block-test | token test of a block netlist (section 5.2) |
 | block | places and routes the block, with its figures, route checks, loop delays and token test (section 5.4) |
@@ -407,7 +408,8 @@ them.
 
 A target that is not built yet exits non-zero with a message that names
 the stage that builds it. `make study` runs the keeper sweep over seven
-corners and three supplies, and is not part of CI.
+corners and three supplies, and `make compare` the comparison of section
+2.3. Neither is part of CI.
 
 `make lib` writes every view to a hidden file beside it and renames it
 into place once it is whole, and it writes the libraries and Verilog
@@ -459,6 +461,48 @@ a cell that `signoff/skelc.toml` does not list and a cell that has no
 circuit yet. A refused corner is answered with the accepted names, and
 a refused cell with the cells that have a circuit. They write nothing
 on a refusal.
+
+### 2.3 Comparison with the kit's cells
+
+`make compare` (`scripts/compare.tcl`) measures every built cell beside
+a C-element built from kit cells (kit_c2) and beside the kit's latch
+sg13g2_dlhrq_1, in one pool of ngspice runs. kit_c2 is a sg13g2_nand2_1
+on A and B (n1), a sg13g2_o21ai_1 with A1 on A, A2 on B and B1 on Z
+(n2), and a second sg13g2_nand2_1 with A on n1 and B on n2 driving Z, so
+Z = AB + Z(A + B). The target first runs `signoff extract
+signoff/skelc.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_dlhrq_1 --to
+build/kit`, and kit_c2 (`build/kit/kit_c2.spice`) holds its own copies
+of the extracted kit cells inside it, so a deck that also reads the
+kit's cell netlist keeps the two apart. Every figure is taken on
+extracted netlists. The figures are listed in the following table.
+
+| figure | unit | bench |
+|---|---|---|
+| area_um2, width_sites | um2, sites of 0.48 um | the SIZE line of the LEF (the kit's for kit_c2, the sum of its three cells) |
+| gap_pct, gap_mv | % of VDD, mV | least threshold gap of `skelc::threshold` at tt, 25 C and 1.2, 1.0 and 0.8 V, with one sg13g2_inv_1 on Z |
+| delay_rise_ps, delay_fall_ps | ps | handshake bench at tt, 25 C and 1.2 V, from 50 % of A to 50 % of Z |
+| charge_fc, energy_fj | fC, fJ | charge drawn from VDD over the whole handshake, and that charge times VDD |
+| leakage_worst_pa, leakage_worst_state | pA | greatest held-state current of `skelc::leakage` (from VDD and the inputs held high, 10 ms holds) at tt 1.2 and 0.8 V and ss (125 C) 1.08 and 0.8 V, and its state |
+
+The handshake bench loads Z with 5 fF and drives each input from an
+ideal source whose edges take 0.1 ns from 10 % to 90 % of VDD
+(0.125 ns from rail to rail). B rises at 1 ns and A at 3 ns, which
+switches Z up, then B falls at 6 ns and A at 8 ns, which switches Z
+down, and the run ends at 11 ns. A moves last, so the delays are those
+of A. The run fails when Z is more than 10 % of VDD from its level as A
+moves or more than 0.1 % from 0 V at the end. RESET_B of c2wfr_1 is held
+at 1. sg13g2_dlhrq_1 is measured with GATE and RESET_B at 1, from D to Q
+while the latch is transparent, on the same edges as A. A latch has no
+handshake and no pair of thresholds around a held state, so it has no
+charge, energy or gap rows. Its leakage is taken in its four held states
+(GATE low) as in section 1.1, from the extracted netlist, where the
+leak benches read the kit's schematic netlist.
+
+`tests/compare.test` checks the bench. On c2wf_1 at the Liberty grid
+point of 0.0966 ns (20 to 80 %) and 23.4 fF its delays must agree with
+`lib/skelc_tt.lib` within 3 %, and ideal 50 kOhm switches on a 5 fF
+load (`tests/cases/switched_c2.spice`) must give C V = 6 fC from VDD
+within 1 % and R C ln 2 = 173.3 ps on each edge within 2 %.
 
 ## 3 Views
 

@@ -23,7 +23,7 @@ BUILT     = $(shell $(TCLSH) scripts/cells.tcl)
 # Magic itself, whose end stops every ngspice run it started.
 MAGIC_RUN = exec $(MAGIC) -dnull -noconsole -rcfile skelc/magicrc scripts/lib.tcl </dev/null
 
-.PHONY: help kit lib cell layout views test signoff study trend explore block block-test \
+.PHONY: help kit lib cell layout views test signoff study trend compare explore block block-test \
         corners datasheet clean
 
 help:
@@ -35,6 +35,7 @@ help:
 	@echo "make signoff      signoff run $(CONFIG)"
 	@echo "make study        keeper sweep of every built cell and the supply trend, into doc/study.rst"
 	@echo "make trend        supply trend of c2wf_1 and c2cv_1 and the off current, into doc/study.rst"
+	@echo "make compare      built cells beside the kit-built C-element and sg13g2_dlhrq_1"
 	@echo "make explore      every lane of the block netlist under unbounded gate delays"
 	@echo "make block-test   token test of a block netlist (NETLIST=, BLOCK_FLAGS=)"
 	@echo "make block        place and route the FIFO, check it and run its token test"
@@ -116,6 +117,12 @@ study: kit $(PLOT_STAMP)
 	$(TREND_RUN)
 	$(TCLSH) scripts/study_doc.tcl $(BUILT)
 
+# every built cell beside a C-element of kit cells and the kit's latch,
+# into build/compare/compare.csv; not part of CI
+compare: kit
+	@test -n "$(BUILT)" || { echo "make compare: no cell has a circuit" >&2; exit 1; }
+	$(TCLSH) scripts/compare.tcl $(BUILT)
+
 # placed and routed block: the flow in one run folder, its figures and
 # route checks, the routed netlist against block/fifo.v, the loop delays
 # and the token test on the routed netlist
@@ -160,11 +167,11 @@ corners:
 	@echo "make corners: the libraries at further corners are not built yet; stage 2 builds them" >&2; exit 1
 
 # The datasheet reads the comparison of make compare and the off-current
-# figures of the device study. DATASHEET_NEEDS names the targets that
-# write them, which then run first; left empty, the files must be there.
+# figures of make trend, which run first. With DATASHEET_NEEDS= left
+# empty, the files must be there.
 COMPARE_CSV     ?= build/compare/compare.csv
 OFF_CURRENT_CSV ?= build/study/off_current.csv
-DATASHEET_NEEDS ?=
+DATASHEET_NEEDS ?= compare trend
 KLAYOUT_PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 
 # thresholds, layout pictures and figures of every built cell, into

@@ -154,11 +154,11 @@ proc phony_targets {} {
 
 test make-3.1 {every command of the README is a phony target} -body {
     set phony [phony_targets]
-    lmap target {lib test cell layout views signoff study trend explore block block-test corners
+    lmap target {lib test cell layout views signoff study trend compare explore block block-test corners
                  datasheet clean help kit} {
         expr {$target in $phony ? "" : $target}
     }
-} -result [lrepeat 16 {}]
+} -result [lrepeat 17 {}]
 
 test make-3.2 {make help gives one line for every phony target} -body {
     lassign [make_in $root {} --no-print-directory help] code out
@@ -185,7 +185,7 @@ test make-3.5 {make corners fails: not built yet, by stage 2} -body {
 } -match regexp -result {^2 {make corners: the libraries at further corners are not built yet; stage 2 builds them\nmake(\[\d+\])?: \*\*\* \[Makefile:\d+: corners\] Error 1\nchild process exited abnormally}$}
 
 test make-3.6 {make datasheet without the comparison fails before any run and names the file} -body {
-    make_in $root {} --no-print-directory datasheet COMPARE_CSV=[file join $tmp none.csv]
+    make_in $root {} --no-print-directory datasheet DATASHEET_NEEDS= COMPARE_CSV=[file join $tmp none.csv]
 } -match regexp -result "^2 {make datasheet: no comparison [file join $tmp none.csv]; make compare writes it\n.*Error 1\nchild process exited abnormally}\$"
 
 # make -q exits 0 for a target that is up to date and 1 for one that
@@ -202,14 +202,14 @@ test make-3.8 {make block in a folder with no layouts fails before the flow star
 } -result {2 1 0}
 
 test make-3.9 {make datasheet without the off-current figures fails and names the file} -body {
-    make_in $root {} --no-print-directory datasheet \
+    make_in $root {} --no-print-directory datasheet DATASHEET_NEEDS= \
         COMPARE_CSV=[file join $root tests cases datasheet_compare.csv] \
         OFF_CURRENT_CSV=[file join $tmp none.csv]
 } -match regexp -result "^2 {make datasheet: no off-current figures [file join $tmp none.csv]; the device study writes them\n.*Error 1\nchild process exited abnormally}\$"
 
 test make-3.10 {make datasheet in a folder with no layouts fails before any run} -body {
     set folder [project_copy nolayout_sheet]
-    lassign [make_in $folder {} --no-print-directory datasheet \
+    lassign [make_in $folder {} --no-print-directory datasheet DATASHEET_NEEDS= \
         COMPARE_CSV=[file join $root tests cases datasheet_compare.csv] \
         OFF_CURRENT_CSV=[file join $root tests cases datasheet_off_current.csv]] code out
     list $code [regexp {make datasheet: no layout of c2\w+; run make lib first} $out] \

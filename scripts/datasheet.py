@@ -53,6 +53,20 @@ POINT_FIGURES = {
     "leakage_worst_state": ("worst held state", None),
 }
 
+# the points at which the comparison must give each figure of a
+# C-element, as (corner, temp_c, vdd)
+REQUIRED = {
+    "gap_pct":             [("tt", 25.0, 1.2), ("tt", 25.0, 1.0), ("tt", 25.0, 0.8)],
+    "delay_rise_ps":       [("tt", 25.0, 1.2)],
+    "charge_fc":           [("tt", 25.0, 1.2)],
+    "leakage_worst_pa":    [("tt", 25.0, 1.2), ("tt", 25.0, 0.8),
+                            ("ss", 125.0, 1.08), ("ss", 125.0, 0.8)],
+}
+REQUIRED["gap_mv"] = REQUIRED["gap_pct"]
+REQUIRED["delay_fall_ps"] = REQUIRED["delay_rise_ps"]
+REQUIRED["energy_fj"] = REQUIRED["charge_fc"]
+REQUIRED["leakage_worst_state"] = REQUIRED["leakage_worst_pa"]
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS = (0.13, 0.30, 1.0)
 
@@ -164,10 +178,10 @@ def read_compare(path, cells):
                 raise Failure(f"{path}: no {figure} of {cell}")
     if not points:
         raise Failure(f"{path}: no figure at a corner and supply")
-    for point, by_cell in points.items():
-        for cell in elements:
-            for figure in POINT_FIGURES:
-                if figure not in by_cell.get(cell, {}):
+    for figure, wanted_points in REQUIRED.items():
+        for point in wanted_points:
+            for cell in elements:
+                if figure not in points.get(point, {}).get(cell, {}):
                     raise Failure(f"{path}: no {figure} of {cell} at {point_text(point)}")
     return {"size": size, "points": points, "units": units}
 
@@ -764,7 +778,9 @@ def cell_section(section, cell, view, liberty, compare, thresholds, options, com
         one four-phase handshake, from the comparison of section {compared}.""")
     rows = []
     for point in sorted(compare["points"], key=point_order):
-        figures = compare["points"][point][cell]
+        figures = compare["points"][point].get(cell, {})
+        if "energy_fj" not in figures:
+            continue
         rows.append([point_text(point), shown("energy_fj", figures["energy_fj"]),
                      shown("charge_fc", figures["charge_fc"])])
     out += table(["corner and supply", f"energy ({compare['units']['energy_fj']})",
@@ -823,6 +839,8 @@ def compare_section(section, cells, compare):
         out += paragraph(f"The following table gives the figures at {point_text(point)}.")
         rows = []
         for figure, (words, _) in POINT_FIGURES.items():
+            if not any(figure in by_cell.get(cell, {}) for cell in others):
+                continue
             unit = compare["units"].get(figure, "")
             rows.append([f"{words} ({unit})" if unit else words]
                         + [shown(figure, by_cell.get(cell, {}).get(figure)) for cell in others])

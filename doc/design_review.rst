@@ -185,7 +185,8 @@ S5 the findings of the second round of the review.
        the fault c2asp_swapped_in_block uses that command
        (``signoff run signoff/skelc.toml --only faults``). The swapped
        lane keeps its ports at 0 through reset and fails with
-       ``in_ack0 is x`` on the first token. X after reset at a port has
+       ``out_req0 is x`` on the first token (``in_ack0 is x`` before
+       c2wf_1 was resized in stage 1i). X after reset at a port has
        its own message, tested in ``tests/block.test`` (block-2.3 and
        2.5). ``make block`` runs the same test on the routed netlist
        (skelc, section 5.4).

@@ -11,40 +11,39 @@ MACRO c2wf_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192400 ;
+    ANTENNAGATEAREA 0.267800 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.275 1.405 0.565 1.545 ;
-        RECT 0.275 1.335 0.585 1.405 ;
-        RECT 0.375 1.115 0.585 1.335 ;
+        RECT 0.375 1.740 0.585 1.825 ;
+        RECT 0.300 1.580 0.585 1.740 ;
+        RECT 0.315 1.535 0.585 1.580 ;
+        RECT 0.315 1.295 0.525 1.535 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192400 ;
+    ANTENNAGATEAREA 0.267800 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.735 1.775 0.945 2.065 ;
-        RECT 0.780 1.540 0.945 1.775 ;
-        RECT 0.780 1.405 1.040 1.540 ;
-        RECT 0.780 1.380 1.065 1.405 ;
-        RECT 0.855 1.115 1.065 1.380 ;
+        RECT 0.855 1.740 1.065 1.825 ;
+        RECT 0.780 1.535 1.065 1.740 ;
+        RECT 0.780 1.105 0.945 1.535 ;
+        RECT 0.735 0.815 0.945 1.105 ;
     END
   END B
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.239400 ;
+    ANTENNAGATEAREA 0.122600 ;
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.955 1.930 2.245 2.025 ;
-        RECT 2.710 1.930 2.870 3.180 ;
-        RECT 1.710 1.770 2.870 1.930 ;
-        RECT 2.710 1.365 2.870 1.770 ;
-        RECT 2.710 1.155 3.025 1.365 ;
-        RECT 2.710 0.520 2.870 1.155 ;
+        RECT 1.775 2.130 2.065 2.205 ;
+        RECT 2.415 2.130 2.625 2.545 ;
+        RECT 3.000 2.130 3.160 3.180 ;
+        RECT 1.640 1.970 3.160 2.130 ;
+        RECT 3.000 0.520 3.160 1.970 ;
     END
   END Z
   PIN VDD
@@ -54,8 +53,9 @@ MACRO c2wf_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 3.360 4.000 ;
-        RECT 0.180 2.380 0.340 3.560 ;
-        RECT 2.200 2.205 2.360 3.560 ;
+        RECT 0.180 2.100 0.340 3.560 ;
+        RECT 1.910 2.920 2.070 3.560 ;
+        RECT 2.455 2.725 2.615 3.560 ;
     END
   END VDD
   PIN VSS
@@ -64,18 +64,18 @@ MACRO c2wf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 0.220 0.340 0.935 ;
-        RECT 2.200 0.220 2.360 1.150 ;
+        RECT 0.180 0.220 0.340 1.115 ;
+        RECT 2.490 0.220 2.650 1.220 ;
         RECT 0.000 -0.220 3.360 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.245 1.540 1.405 3.180 ;
-        RECT 2.370 1.540 2.530 1.590 ;
-        RECT 1.245 1.380 2.530 1.540 ;
-        RECT 1.245 0.520 1.405 1.380 ;
-        RECT 2.370 1.330 2.530 1.380 ;
+        RECT 1.245 1.740 1.405 3.180 ;
+        RECT 2.660 1.740 2.820 1.790 ;
+        RECT 1.245 1.580 2.820 1.740 ;
+        RECT 1.245 0.520 1.405 1.580 ;
+        RECT 2.660 1.530 2.820 1.580 ;
   END
 END c2wf_1
 END LIBRARY

@@ -17,11 +17,15 @@ namespace eval skelc::circuits {
 # ----------------------------------------------------------------------
 # c2wf: symmetric Weak-Feedback
 # ----------------------------------------------------------------------
-# The keepers are sized by the keeper sweep (keeper sweep document,
-# section 3). The keeper PMOS is lengthened because a long PMOS leaks
-# less, and the keeper NMOS is two minimum-length devices in series,
-# because a long NMOS leaks more in this kit. The output stage has the
-# sizes of the kit's sg13g2_inv_1.
+# The input stacks are as wide as the rows allow, so that both edges
+# are as fast as those of the C-element of kit cells (README section
+# 2.3), and the keepers are sized by the keeper sweep (keeper sweep
+# document, section 3). The keeper PMOS has the minimum length, because
+# its gate loads Z, and it sits in a column of its own with its gate
+# joined to those of the keeper NMOS by a strap in the gap. The keeper
+# NMOS is two minimum-length devices in series, because a long NMOS
+# leaks more in this kit. The output stage has the sizes of the kit's
+# sg13g2_inv_1.
 dict set skelc::circuits::functions c2wf {
     inputs  {A B}
     output  Z
@@ -38,23 +42,26 @@ dict set skelc::circuits::functions c2wf {
     }
     sizes {
         1 {
-            input_p   0.84
-            input_n   0.64
-            keeper_p  {0.42 0.44}
-            keeper_n  {0.21 0.13}
+            input_p   1.12
+            input_n   0.94
+            keeper_p  {0.28 0.15}
+            keeper_n  {0.31 0.13}
             output_p  1.12
             output_n  0.74
         }
     }
     placement {
         1 {
-            pmos   {VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
-            nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
+            pmos   {VDD  MPA  p1  MPB  Y  MPK   VDD  -     VDD  MPO  Z}
+            nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk   MNK2  VSS  MNO  Z}
             metal  {
-                A  1.46   2   2
-                B  1.46   4   4
-                Y  1.46   5  10
-                Z  1.85   6  11
+                A  1.66   2   2
+                B  1.66   4   4
+                Y  1.66   5  10
+                Z  2.05   6  11
+            }
+            poly   {
+                Z  1.86   6   8
             }
             stretch {5 0.15}
         }

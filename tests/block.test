@@ -63,9 +63,12 @@ test block-1.3 {a netlist in the form OpenROAD writes passes, with its fill cell
 # ----------------------------------------------------------------------
 # broken netlists
 # ----------------------------------------------------------------------
-test block-2.1 {A and B of the c2asp_1 instance swapped leave an X that reaches in_ack0} -body {
+# The X of the swapped stage reaches out_req0 through stage 4 before it
+# reaches in_ack0 through the inverter and stage 1, since the resized
+# c2wf_1 of stage 4 switches in 0.170 ns where it took 0.190 ns.
+test block-2.1 {A and B of the c2asp_1 instance swapped leave an X that reaches out_req0} -body {
     block_test swapped [case fifo_swapped.v]
-} -match glob -result {1 {{fifo_tb: FAIL lane 0: in_ack0 is x at *}}}
+} -match glob -result {1 {{fifo_tb: FAIL lane 0: out_req0 is x at *}}}
 
 test block-2.2 {a kit AND gate as a stage creates tokens} -body {
     block_test and2 [case fifo_and2_stage.v]

@@ -416,8 +416,8 @@ test place-3.3 {the keeper_widened fault draws its keeper PMOS as two fingers} -
     set sizes [$interp eval {skelc::circuits::sizes c2wf 1}]
     interp delete $interp
     set shapes [dict get $layout shapes]
-    list [dict get $sizes keeper_p] [pmos_gates $shapes 0.44] [llength [off_grid $shapes]]
-} -result {{1.68 0.44} 2 0}
+    list [dict get $sizes keeper_p] [pmos_gates $shapes 0.15] [llength [off_grid $shapes]]
+} -result {{1.12 0.15} 2 0}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

@@ -39,8 +39,8 @@ module c2wf_1 (Z, A, B);
     skelc_udp_c2 state (Z, A, B);
 
     specify
-        (A => Z) = (0.190166, 0.260845);
-        (B => Z) = (0.193571, 0.266024);
+        (A => Z) = (0.170321, 0.242772);
+        (B => Z) = (0.173473, 0.248323);
     endspecify
 endmodule
 `endcelldefine

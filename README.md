@@ -33,8 +33,10 @@ c2asp_1 62 % and c2cv_1 and c2wfr_1 69 % of its area.
 
 c2wf_1 and c2cv_1 hold two series input stacks on the storage node Y,
 and every cell has an output inverter with the sizes of sg13g2_inv_1.
-c2wf_1 has an always-on keeper, a long PMOS and two minimum-length NMOS
-in series. In c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and
+c2wf_1 has an always-on keeper, a minimum-length PMOS and two
+minimum-length NMOS in series, and input stacks as wide as its rows
+allow, so that both its edges are at least as fast as those of the
+C-element of kit cells (section 2.3). In c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and
 reach their rails through two devices in parallel gated by A and B, so
 the half of the keeper that opposes the input stacks is off once the
 inputs agree. c2asp_1 has no PMOS on B, so B takes part in the rising
@@ -73,16 +75,18 @@ The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
 is shown below. A device name is its gate, a net name is diffusion
 between gates, `.` carries the gate on its left over one more column
-(the long keeper PMOS over the two keeper NMOS fingers), and `-` leaves
-a column without diffusion. A device named twice is drawn as two fingers
-of half its width. A metal row gives the net, the level of the wire's
-centre in um and its first and last column, and a poly row joins gates
-of one net by a GatPoly strap in the gap. A stretch widens a column,
-and with two widths it also sets how far the contact moves right.
+(as the long keeper PMOS of c2asp_1 spans its two keeper NMOS), and `-`
+leaves a column without diffusion. A device named twice is drawn as two
+fingers of half its width. A metal row gives the net, the level of the
+wire's centre in um and its first and last column, and a poly row joins
+gates of one net by a GatPoly strap in the gap (here the keeper PMOS
+and both keeper NMOS). A stretch widens a column, and with two widths
+it also sets how far the contact moves right.
 
-    pmos   {VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
-    nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
-    metal  {A 1.46 2 2   B 1.46 4 4   Y 1.46 5 10   Z 1.85 6 11}
+    pmos   {VDD  MPA  p1  MPB  Y  MPK   VDD  -     VDD  MPO  Z}
+    nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk   MNK2  VSS  MNO  Z}
+    metal  {A 1.66 2 2   B 1.66 4 4   Y 1.66 5 10   Z 2.05 6 11}
+    poly   {Z 1.86 6 8}
     stretch {5 0.15}
 
 The placer sizes each column from the kit's rules, contacts every
@@ -498,6 +502,22 @@ charge, energy or gap rows. Its leakage is taken in its four held states
 (GATE low) as in section 1.1, from the extracted netlist, where the
 leak benches read the kit's schematic netlist.
 
+An independent deck had given, at tt, 1.2 V and 5 fF with A last, 110
+and 197 ps for kit_c2, 123 and 184 ps for c2wf_1 before its resize and
+167 and 242 ps for c2cv_1, and 40.2, 33.1 and 30.1 fJ a handshake. This
+bench gave 123.0 and 183.9 ps for that c2wf_1 and 167.5 and 242.3 ps
+for c2cv_1, so both take the 0.1 ns edge from 10 % to 90 %, since
+20 % to 80 % gave 9 to 10 ps more. It gave 105.3 and 176.4 ps for
+kit_c2. Built from the kit's schematic netlists
+(`sg13g2_stdcell.spice`), whose devices carry unshared drain and source
+areas and no wiring, kit_c2 gives 109.6 and 196.9 ps on this bench, so
+the other deck took those netlists. The energies of this bench (39.2,
+31.7 and 29.0 fJ) are 2.5 % to 4 % below the other deck's. With A and B
+moving together and kit_c2 from the schematic netlists, the bench gives
+39.6, 32.4 and 30.1 fJ, within 2 % of them. These runs used
+the jobs of `skelc::compare` of commit 360a25c, on 2026-12-23, and are
+not part of `make compare`.
+
 `tests/compare.test` checks the bench. On c2wf_1 at the Liberty grid
 point of 0.0966 ns (20 to 80 %) and 23.4 fF its delays must agree with
 `lib/skelc_tt.lib` within 3 %, and ideal 50 kOhm switches on a 5 fF
@@ -764,9 +784,9 @@ not edited, and a copied module that holds an `ifnone` is refused with a
 message rather than changed. The block uses sg13g2_inv_1 alone, which has
 none.
 
-The run of `make block-test` of 2026-12-23 on `block/fifo.v` gave the
-lane times of the following table, with 10,000 tokens in and out of each
-running lane in each phase. The time a token is the time from the start
+The run of `make block-test` of 2026-12-23 at commit 9e5f6c6 on
+`block/fifo.v` gave the lane times of the following table, with 10,000
+tokens in and out of each running lane in each phase. The time a token is the time from the start
 of the phase to the lane's done time, divided by 10,000.
 
 | phase | lane | start (ns) | done (ns) | time a token (ns) |
@@ -777,14 +797,20 @@ of the phase to the lane's done time, divided by 10,000.
 | 3 | 0 | 34786.754 | 52488.645 | 1.77 |
 
 All phases were done at 52488.671 ns, when the last reset pulse of lane 1
-ended, against the limit of 600,000 ns.
+ended, against the limit of 600,000 ns. With the resized c2wf_1 of stage
+1i, the token test of `make block` of 2026-12-23 on the routed netlist
+gave lane 0 done at 17576.903 ns in phase 1 and 52279.200 ns in phase 3
+(1.75 ns a token), lane 1 as in the table, and all phases done at
+52279.518 ns.
 
 The planted fault c2asp_swapped_in_block swaps A and B of the c2asp_1
 instance of lane 0 (`tests/faults/c2asp_swapped_in_block.patch`). Reset
 then leaves that stage at X while the ports are still 0, and the X
-reaches in_ack0 with the first token of phase 1, so the fault's
-`command`, `make block-test`, must print
-`fifo_tb: FAIL lane 0: in_ack0 is x`.
+reaches out_req0 through stages 3 and 4 with the first token of phase 1,
+so the fault's `command`, `make block-test`, must print
+`fifo_tb: FAIL lane 0: out_req0 is x`. Before c2wf_1 was resized in
+stage 1i, stage 4 switched in 0.190 ns and the X reached in_ack0 first,
+through the inverter of Z3 and stage 1.
 
 The tests are in `tests/block.test`. A c2wfr_1 stage of lane 1 on
 reset_b0 fails in phase 2 and a stage of lane 0 on reset_b1 in phase 3,
@@ -929,8 +955,9 @@ leaving out the fill cells. The die is 140 um and the core 100 um on a
 side, as the kit's power ring needs. FILL_CELLS holds sg13g2_fill_1 and
 sg13g2_fill_2 only, because the kit's decap cells break rule M1.b.
 
-The run of `make block` of 2026-12-23 gave the
-figures of the following table (`build/block/flow_report.txt`). Core area,
+The run of `make block NUM_CORES=2` of 2026-12-23, with the resized
+c2wf_1 of stage 1i, gave the figures of the following table
+(`build/block/flow_report.txt`). Core area,
 cell area, utilisation and wire length are the flow's own metrics; the
 pin count is the router's log line.
 
@@ -943,7 +970,7 @@ pin count is the router's log line.
 | detailed router violations | 0 (4 after the first pass) |
 | nets that break an antenna rule | 0 |
 | pins without an access point | 0 of 73 |
-| wall time of the flow, 8 cores | 42.9 s |
+| wall time of the flow, 2 cores | 37.0 s |
 
 The routed block passes signoff's `routed` check: LVS matches 103
 devices, KLayout DRC finds no violation, and each of the four drawn
@@ -967,25 +994,30 @@ loop by disabling the B to Z arc, so that arc is computed by report_dcalc
 at the slew and load of the timing graph. The cycle of a loop is the sum
 of its halves, and the cycle of a lane is its slowest loop. It is the
 cycle of the lane under a producer and consumer that answer at once, and
-it holds no handshake delay of theirs. The run of 2026-12-23 gave the
-loop delays of the following table.
+it holds no handshake delay of theirs. The run of `make block` of
+2026-12-23 with the resized c2wf_1 gave the loop delays of the following
+table.
 
 | lane | loop of | forward through | rising half (ns) | falling half (ns) | cycle (ns) |
 |---|---|---|---|---|---|
-| 0 | l0_s1 | l0_s2, l0_s3, l0_i3 | 0.5313 | 0.5437 | 1.0750 |
-| 0 | l0_s2 | l0_s3, l0_i3 | none | 0.3409 | none |
-| 0 | l0_s3 | l0_s4, l0_i4 | 0.3829 | 0.3975 | 0.7804 |
+| 0 | l0_s1 | l0_s2, l0_s3, l0_i3 | 0.5526 | 0.5660 | 1.1186 |
+| 0 | l0_s2 | l0_s3, l0_i3 | none | 0.3491 | none |
+| 0 | l0_s3 | l0_s4, l0_i4 | 0.3710 | 0.3871 | 0.7581 |
 | 1 | l1_s1 | l1_s2, l1_i2 | 0.4403 | 0.4419 | 0.8823 |
 | 1 | l1_s2 | l1_s3, l1_i3 | 0.4102 | 0.4155 | 0.8257 |
 | 1 | l1_s3 | l1_s4, l1_i4 | 0.4385 | 0.4606 | 0.8991 |
 
-The cycle time of lane 0 is 1.0750 ns, set by the loop of l0_s1, which
+The cycle time of lane 0 is 1.1186 ns, set by the loop of l0_s1, which
 runs through two stages forward, and that of lane 1 is 0.8991 ns, set by
 the loop of l1_s3 through the c2cv_1 of stage 4. c2asp_1 (l0_s2) leaves
 B out of its rising edge, so its Liberty has no arc from a falling B to a
 rising Z and its loop has a falling half only. The token test's time a
 token (1.71 to 1.77 ns) is longer, because it holds the producer's and
-consumer's delays of 0 to 1 ns.
+consumer's delays of 0 to 1 ns. The loop of l0_s3 runs through c2wf_1,
+and it took 0.7804 ns before c2wf_1 was resized. The loop of l0_s1 took
+1.0750 ns, and it is slower now because Z3 drives A of c2wf_1, whose
+capacitance grew from 2.16 to 2.86 fF with its wider input stacks
+(`lib/skelc_tt.lib`).
 
 The tests are in `tests/routed.test`. The flow report is tested on the
 logs of one flow run (`tests/fixtures/flow`) and on copies with one

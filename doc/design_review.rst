@@ -270,9 +270,11 @@ S5 the findings of the second round of the review.
      - none
      - None needed, no fault found.
      - The fault keeper_removed in ``signoff run`` (faults), which the
-       row retention_c2wf_1 catches at 99.994 % to 100 % of VDD at
+       row retention_c2wf_1 catches at 99.969 % to 100 % of VDD at
        every point. On the extracted netlist without the keeper, Z left
-       10 % of VDD after 107 to 121 us at tt and 7 to 13 us at ss. The
+       10 % of VDD after 110 to 127 us at tt and 6 to 12 us at ss, in
+       the run of 2026-12-23 at commit ab166bb, after the resize of
+       c2wf_1 (107 to 121 us and 7 to 13 us before it). The
        drift of Y is checked against leakage current times time over
        the capacitance of Y in ``tests/hold.test`` (hold-8.1).
    * - C3
@@ -365,8 +367,9 @@ S5 the findings of the second round of the review.
        c2wf_1 without its keeper at tt 1.2 V, with threshold-7.7 to 7.9
        at the limit. ``tests/hold.test``, hold-6.3, runs the bench
        script of vt_c2wf_1 on the extracted netlist of the
-       keeper_removed copy at tt 1.2 V, which gave a gap of -58.9 % in
-       the run of 2026-12-23.
+       keeper_removed copy at tt 1.2 V, which gave a gap of -60.6 % in
+       the run of 2026-12-23 at commit ab166bb (-58.9 % before the
+       resize of c2wf_1).
 
 2  Review of the block checks and the user's session
 =====================================================

@@ -62,11 +62,12 @@ that doubling the ramp moves no threshold by 2 mV or more (the document
 "Design review", row C1, gives the ramp). The following table gives the
 least gap and the range of the one-edge thresholds that the benches
 vt_c2wf_1, vt_c2cv_1, vt_c2asp_1 and vt_c2wfr_1 measured on the
-extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23.
+extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23,
+the row of c2wf_1 in the run at commit ab166bb, after its resize.
 
 | cell | least gap (% of VDD) | where | one-edge threshold (% of VDD) |
 |---|---|---|---|
-| c2wf_1 | 23.44 | ss, 1.2 V | |
+| c2wf_1 | 24.05 | ss, 1.2 V | |
 | c2cv_1 | 8.03 | tt, 1.2 V | |
 | c2asp_1 | 19.13 | ss, 1.2 V | B rising, 41.90 (ss, 1.2 V) to 59.00 (tt, 0.8 V) |
 | c2wfr_1 | 22.00 | ss, 1.2 V | RESET_B falling, 44.86 to 51.80 (ss, 1.2 V) |
@@ -138,12 +139,13 @@ worst state of the cell over that of sg13g2_dlhrq_1.
 The rows require worst_vs_latch of at most 1, with a stretch goal of
 0.5, at tt and ss and at 1.2, 1.0 and 0.8 V. The following table gives
 the figures of `signoff run signoff/skelc.toml --only spec` of
-2026-12-23 and the worst state at tt and 1.2 V, where sg13g2_dlhrq_1
-leaks 416.8 pW (D=1, Q=0) and sg13g2_dlhq_1 395.0 pW.
+2026-12-23 (for c2wf_1, the whole run at commit ab166bb) and the worst
+state at tt and 1.2 V, where sg13g2_dlhrq_1 leaks 416.8 pW (D=1, Q=0)
+and sg13g2_dlhq_1 395.0 pW.
 
 | cell | worst state at tt, 1.2 V | worst_vs_latch at tt | worst_vs_latch at ss | goal |
 |---|---|---|---|---|
-| c2wf_1 | A=1 B=0 Z=0, 145.1 pW | 0.3039 to 0.3483 | 0.3302 to 0.3403 | met |
+| c2wf_1 | A=0 B=1 Z=1, 165.4 pW | 0.3627 to 0.3969 | 0.4046 to 0.4080 | met |
 | c2cv_1 | A=1 B=1 Z=1, 335.9 pW | 0.5773 to 0.8061 | 0.6289 to 0.6568 | missed |
 | c2asp_1 | A=1 B=1 Z=1, 132.8 pW | 0.2843 to 0.3187 | 0.2825 to 0.2833 | met |
 | c2wfr_1 | A=0 B=1 RESET_B=1 Z=1, 194.2 pW | 0.3907 to 0.4660 | 0.4320 to 0.4419 | met |
@@ -208,12 +210,12 @@ value as the last input moves, because then the state was never reached.
 
 The following table gives the largest droop_pct of each cell, over tt
 and ss at 1.2, 1.0 and 0.8 V, from the whole `signoff run
-signoff/skelc.toml` of 2026-12-23 at commit a2bb524. The row allows
-10 %.
+signoff/skelc.toml` of 2026-12-23 at commit a2bb524, and for c2wf_1 at
+commit ab166bb. The row allows 10 %.
 
 | cell | droop_pct | where |
 |---|---|---|
-| c2wf_1 | 0.050 | ss, 0.8 V |
+| c2wf_1 | 0.051 | ss, 0.8 V |
 | c2cv_1 | 0.035 | ss, 0.8 V |
 | c2asp_1 | 0.028 | ss, 0.8 V |
 | c2wfr_1 | 0.038 | ss, 0.8 V |
@@ -228,30 +230,32 @@ takes the keeper PMOS and both keeper NMOS out of c2wf_1's entry in the
 circuit table, with their sizes and placement columns, which leaves a
 2.88 um cell with six devices. Built in a scratch copy with
 `make layout CELL=c2wf_1`, it passed drc and lvs in
-`signoff run signoff/skelc.toml --only drc,lvs`. Without the keeper,
-Z leaves 10 % of VDD after 107 to 121 us at tt and 7 to 13 us at ss in
-the two states that hold Z at 1 (node Y at 0), and the row
-retention_c2wf_1 fails at 99.994 % to 100 % of VDD at every point. In
-the two states that hold Z at 0, Z moves by less than 1 mV, because Y
-settles where the leakage of its two off stacks balances.
+`signoff run signoff/skelc.toml --only drc,lvs`. In the fault run of
+the whole `signoff run` of 2026-12-23 at commit ab166bb, read from the
+waveforms of its 1 us steps, Z left 10 % of VDD after 110 to 127 us at
+tt and 6 to 12 us at ss in the two states that hold Z at 1 (node Y at
+0), and the row retention_c2wf_1 failed at 99.969 % to 100 % of VDD at
+every point. In the two states that hold Z at 0, Z moved by at most
+2.5 mV, because Y settles where the leakage of its two off stacks
+balances.
 
 The same copy serves two tests in `tests/hold.test`. In hold-8.1 the
 drift of Y over 2 us, read from 0.5 us into the hold, is checked against
 leakage current times time over the capacitance of Y. A second deck
 holds Y at its rail with a voltage source, and its operating point gives
 the current and a 1 MHz AC run the capacitance. The following table
-gives the figures of the run of 2026-12-23 at tt, 1.2 V, which agree
-within the test's factor of 1.5.
+gives the figures of the `make test` run of 2026-12-23 at commit
+ab166bb, at tt, 1.2 V, which agree within the test's factor of 1.5.
 
 | held state | leakage into Y | capacitance of Y | predicted drift | measured drift |
 |---|---|---|---|---|
-| A=0 B=1, Z=1 | 68.4 pA | 5.13 fF | 26.70 mV | 26.45 mV |
-| A=1 B=0, Z=1 | 46.2 pA | 3.91 fF | 23.59 mV | 20.78 mV |
+| A=0 B=1, Z=1 | 88.1 pA | 6.16 fF | 28.62 mV | 29.29 mV |
+| A=1 B=0, Z=1 | 53.9 pA | 4.38 fF | 24.64 mV | 21.38 mV |
 
 In hold-6.3 the threshold bench runs on the copy at tt, 1.2 V, and must
 find a gap below -20 % of VDD, which a deck that swapped VTL and VTH
-could not give. It measured VTH 0.257 V on A and 0.261 V on B, VTL
-0.964 V on A and 0.960 V on B, and a gap of -58.9 %.
+could not give. In the same run it measured VTH 0.243 V on A and
+0.247 V on B, VTL 0.970 V on A and 0.965 V on B, and a gap of -60.6 %.
 
 The four hold benches took 73 core-seconds at both corners in the
 `signoff sim signoff/skelc.toml hold_CELL --corner tt` and `--corner ss`
@@ -324,10 +328,15 @@ are the user time of the two commands.
 
 | cell | wrong_edges at tt, 1.2, 1.0 and 0.8 V | wrong_edges at ss, 1.2, 1.0 and 0.8 V | core-seconds, both corners |
 |---|---|---|---|
-| c2wf_1 | 0, 0, 0 | 0, 0, 0 | 34.4 |
+| c2wf_1 | 0, 0, 0 | 0, 0, 0 | 19.0 |
 | c2cv_1 | 0, 0, 0 | 0, 0, 0 | 42.0 |
 | c2asp_1 | 0, 0, 0 | 0, 0, 0 | 33.1 |
 | c2wfr_1 | 0, 0, 0 | 0, 0, 0 | 47.4 |
+
+The row of c2wf_1 was measured again after its resize, at commit
+ab166bb, on a machine with less other work, where one characterisation
+of c2cv_1 took 0.62 of its core time of section 3, so its core-seconds
+cannot be set against those of the other cells.
 
 `signoff run signoff/skelc.toml --only spec` of 2026-12-23 met the
 four rows at all six points each. The 157 core-seconds of the four
@@ -336,7 +345,8 @@ section 12, where 8 core-minutes cover the threshold, slope, retention
 and leakage rows of twelve cells (`plan:bench_budget`).
 
 The schematic of c2wf_1 without MPK, MNK1 and MNK2
-(`tests/cases/c2wf_1_keeperless.spice`) gave 993 to 1446 wrong edges at
+(`tests/cases/c2wf_1_keeperless.spice`, which keeps the input stacks of
+0.84 and 0.64 um that c2wf_1 had before stage 1i) gave 993 to 1446 wrong edges at
 tt and ss and 1.2, 1.0 and 0.8 V, run through `skelc::slope::run_cell`
 with the bench's settings on 2026-12-23. Its node Y floats while the inputs
 disagree, so C1, C2 and N2 ring as in section 4.2.4 of the thesis
@@ -502,6 +512,29 @@ charge, energy or gap rows. Its leakage is taken in its four held states
 (GATE low) as in section 1.1, from the extracted netlist, where the
 leak benches read the kit's schematic netlist.
 
+The run of `make compare` of 2026-12-23 at commit ab166bb gave the
+figures of the following table (`build/compare/compare.csv`). The gaps
+are at tt, 25 C, the delays and energy at tt, 1.2 V, and the leakage is
+the worst held state in pA.
+
+| cell | area (um2) | sites | gap at 1.2, 1.0, 0.8 V (% of VDD) | rise (ps) | fall (ps) | energy (fJ) | leakage tt 1.2 V | tt 0.8 V | ss 1.08 V | ss 0.8 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c2wf_1 | 12.70 | 7 | 26.77, 36.62, 47.79 | 104.2 | 168.3 | 32.94 | 137.84 | 59.41 | 794.87 | 627.35 |
+| c2cv_1 | 16.33 | 9 | 8.03, 8.54, 9.03 | 167.5 | 242.3 | 29.04 | 279.95 | 94.54 | 1244.78 | 1009.89 |
+| c2asp_1 | 14.52 | 8 | 21.19, 26.50, 35.90 | 114.5 | 118.1 | 29.36 | 110.69 | 46.57 | 551.72 | 435.62 |
+| c2wfr_1 | 16.33 | 9 | 24.60, 35.44, 49.06 | 158.9 | 211.6 | 38.31 | 161.84 | 63.99 | 849.65 | 679.43 |
+| kit_c2 | 23.59 | 13 | 2.14, 1.68, 1.46 | 105.3 | 176.4 | 39.17 | 294.28 | 111.84 | 1570.11 | 1256.32 |
+| sg13g2_dlhrq_1 | 27.22 | 15 | | 216.9 | 192.1 | | 337.12 | 161.00 | 1950.18 | 1536.17 |
+
+The gap of kit_c2, 1.46 % to 2.14 % of VDD at tt, is under the 5 %
+that the specification asks of the skelc cells. c2cv_1 stays slower
+than kit_c2 because its input stacks are 0.46 um PMOS and 0.36 um NMOS,
+small enough that its gated keeper, at 1.3 k5, still meets the leakage
+row. On its schematic netlist (163.7 and 239.0 ps on this bench,
+2026-12-23), input stacks of 0.84 and 0.64 um gave 126.6 and 173.1 ps,
+while a keeper too weak to fight (0.15/2.0 um devices) gained 10.6 ps
+on the rising edge and cost 5.4 ps on the falling one.
+
 An independent deck had given, at tt, 1.2 V and 5 fF with A last, 110
 and 197 ps for kit_c2, 123 and 184 ps for c2wf_1 before its resize and
 167 and 242 ps for c2cv_1, and 40.2, 33.1 and 30.1 fJ a handshake. This
@@ -593,8 +626,8 @@ corners.
 
 | cell and corner | wall time | core time |
 |---|---|---|
-| c2wf_1 at tt | 11.4 s | 19.2 s |
-| c2wf_1 at ss | 11.6 s | 19.7 s |
+| c2wf_1 at tt | 6.5 s | 11.1 s |
+| c2wf_1 at ss | 7.1 s | 12.3 s |
 | c2cv_1 at tt | 13.7 s | 22.5 s |
 | c2cv_1 at ss | 16.7 s | 28.2 s |
 | c2asp_1 at tt | 11.0 s | 18.2 s |
@@ -612,6 +645,13 @@ with no other work running. The four built cells take 252 core-seconds
 together, 30 % of the budget for twelve. On 2026-12-22 the
 characteriser of commit 89c01c1, with a deck for each edge and input
 slew, took 82 core-seconds for c2wf_1 at tt on the same machine.
+
+The rows of c2wf_1 were measured again on 2026-12-23 at commit ab166bb,
+after its resize, on a machine with less other work. There one run of
+c2cv_1 at tt took 8.1 s and 14.0 core-seconds against the 13.7 s and
+22.5 s of the table, so c2wf_1 costs about what it cost before (19.2 and
+19.7 core-seconds at tt and ss), and the total of 252 core-seconds is
+that of the earlier runs.
 
 ## 4 Sign-off
 

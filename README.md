@@ -33,8 +33,10 @@ c2asp_1 62 % and c2cv_1 and c2wfr_1 69 % of its area.
 
 c2wf_1 and c2cv_1 hold two series input stacks on the storage node Y,
 and every cell has an output inverter with the sizes of sg13g2_inv_1.
-c2wf_1 has an always-on keeper, a long PMOS and two minimum-length NMOS
-in series. In c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and
+c2wf_1 has an always-on keeper, a minimum-length PMOS and two
+minimum-length NMOS in series, and input stacks as wide as its rows
+allow, so that both its edges are at least as fast as those of the
+C-element of kit cells (section 2.3). In c2cv_1 the keeper PMOS and NMOS on Y are gated by Z and
 reach their rails through two devices in parallel gated by A and B, so
 the half of the keeper that opposes the input stacks is off once the
 inputs agree. c2asp_1 has no PMOS on B, so B takes part in the rising
@@ -60,11 +62,12 @@ that doubling the ramp moves no threshold by 2 mV or more (the document
 "Design review", row C1, gives the ramp). The following table gives the
 least gap and the range of the one-edge thresholds that the benches
 vt_c2wf_1, vt_c2cv_1, vt_c2asp_1 and vt_c2wfr_1 measured on the
-extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23.
+extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23,
+the row of c2wf_1 in the run at commit ab166bb, after its resize.
 
 | cell | least gap (% of VDD) | where | one-edge threshold (% of VDD) |
 |---|---|---|---|
-| c2wf_1 | 23.44 | ss, 1.2 V | |
+| c2wf_1 | 24.05 | ss, 1.2 V | |
 | c2cv_1 | 8.03 | tt, 1.2 V | |
 | c2asp_1 | 19.13 | ss, 1.2 V | B rising, 41.90 (ss, 1.2 V) to 59.00 (tt, 0.8 V) |
 | c2wfr_1 | 22.00 | ss, 1.2 V | RESET_B falling, 44.86 to 51.80 (ss, 1.2 V) |
@@ -73,16 +76,18 @@ The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
 is shown below. A device name is its gate, a net name is diffusion
 between gates, `.` carries the gate on its left over one more column
-(the long keeper PMOS over the two keeper NMOS fingers), and `-` leaves
-a column without diffusion. A device named twice is drawn as two fingers
-of half its width. A metal row gives the net, the level of the wire's
-centre in um and its first and last column, and a poly row joins gates
-of one net by a GatPoly strap in the gap. A stretch widens a column,
-and with two widths it also sets how far the contact moves right.
+(as the long keeper PMOS of c2asp_1 spans its two keeper NMOS), and `-`
+leaves a column without diffusion. A device named twice is drawn as two
+fingers of half its width. A metal row gives the net, the level of the
+wire's centre in um and its first and last column, and a poly row joins
+gates of one net by a GatPoly strap in the gap (here the keeper PMOS
+and both keeper NMOS). A stretch widens a column, and with two widths
+it also sets how far the contact moves right.
 
-    pmos   {VDD  MPA  p1  MPB  Y  MPK   .   .     VDD  MPO  Z}
-    nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk  MNK2  VSS  MNO  Z}
-    metal  {A 1.46 2 2   B 1.46 4 4   Y 1.46 5 10   Z 1.85 6 11}
+    pmos   {VDD  MPA  p1  MPB  Y  MPK   VDD  -     VDD  MPO  Z}
+    nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk   MNK2  VSS  MNO  Z}
+    metal  {A 1.66 2 2   B 1.66 4 4   Y 1.66 5 10   Z 2.05 6 11}
+    poly   {Z 1.86 6 8}
     stretch {5 0.15}
 
 The placer sizes each column from the kit's rules, contacts every
@@ -134,12 +139,13 @@ worst state of the cell over that of sg13g2_dlhrq_1.
 The rows require worst_vs_latch of at most 1, with a stretch goal of
 0.5, at tt and ss and at 1.2, 1.0 and 0.8 V. The following table gives
 the figures of `signoff run signoff/skelc.toml --only spec` of
-2026-12-23 and the worst state at tt and 1.2 V, where sg13g2_dlhrq_1
-leaks 416.8 pW (D=1, Q=0) and sg13g2_dlhq_1 395.0 pW.
+2026-12-23 (for c2wf_1, the whole run at commit ab166bb) and the worst
+state at tt and 1.2 V, where sg13g2_dlhrq_1 leaks 416.8 pW (D=1, Q=0)
+and sg13g2_dlhq_1 395.0 pW.
 
 | cell | worst state at tt, 1.2 V | worst_vs_latch at tt | worst_vs_latch at ss | goal |
 |---|---|---|---|---|
-| c2wf_1 | A=1 B=0 Z=0, 145.1 pW | 0.3039 to 0.3483 | 0.3302 to 0.3403 | met |
+| c2wf_1 | A=0 B=1 Z=1, 165.4 pW | 0.3627 to 0.3969 | 0.4046 to 0.4080 | met |
 | c2cv_1 | A=1 B=1 Z=1, 335.9 pW | 0.5773 to 0.8061 | 0.6289 to 0.6568 | missed |
 | c2asp_1 | A=1 B=1 Z=1, 132.8 pW | 0.2843 to 0.3187 | 0.2825 to 0.2833 | met |
 | c2wfr_1 | A=0 B=1 RESET_B=1 Z=1, 194.2 pW | 0.3907 to 0.4660 | 0.4320 to 0.4419 | met |
@@ -204,12 +210,12 @@ value as the last input moves, because then the state was never reached.
 
 The following table gives the largest droop_pct of each cell, over tt
 and ss at 1.2, 1.0 and 0.8 V, from the whole `signoff run
-signoff/skelc.toml` of 2026-12-23 at commit a2bb524. The row allows
-10 %.
+signoff/skelc.toml` of 2026-12-23 at commit a2bb524, and for c2wf_1 at
+commit ab166bb. The row allows 10 %.
 
 | cell | droop_pct | where |
 |---|---|---|
-| c2wf_1 | 0.050 | ss, 0.8 V |
+| c2wf_1 | 0.051 | ss, 0.8 V |
 | c2cv_1 | 0.035 | ss, 0.8 V |
 | c2asp_1 | 0.028 | ss, 0.8 V |
 | c2wfr_1 | 0.038 | ss, 0.8 V |
@@ -224,30 +230,32 @@ takes the keeper PMOS and both keeper NMOS out of c2wf_1's entry in the
 circuit table, with their sizes and placement columns, which leaves a
 2.88 um cell with six devices. Built in a scratch copy with
 `make layout CELL=c2wf_1`, it passed drc and lvs in
-`signoff run signoff/skelc.toml --only drc,lvs`. Without the keeper,
-Z leaves 10 % of VDD after 107 to 121 us at tt and 7 to 13 us at ss in
-the two states that hold Z at 1 (node Y at 0), and the row
-retention_c2wf_1 fails at 99.994 % to 100 % of VDD at every point. In
-the two states that hold Z at 0, Z moves by less than 1 mV, because Y
-settles where the leakage of its two off stacks balances.
+`signoff run signoff/skelc.toml --only drc,lvs`. In the fault run of
+the whole `signoff run` of 2026-12-23 at commit ab166bb, read from the
+waveforms of its 1 us steps, Z left 10 % of VDD after 110 to 127 us at
+tt and 6 to 12 us at ss in the two states that hold Z at 1 (node Y at
+0), and the row retention_c2wf_1 failed at 99.969 % to 100 % of VDD at
+every point. In the two states that hold Z at 0, Z moved by at most
+2.5 mV, because Y settles where the leakage of its two off stacks
+balances.
 
 The same copy serves two tests in `tests/hold.test`. In hold-8.1 the
 drift of Y over 2 us, read from 0.5 us into the hold, is checked against
 leakage current times time over the capacitance of Y. A second deck
 holds Y at its rail with a voltage source, and its operating point gives
 the current and a 1 MHz AC run the capacitance. The following table
-gives the figures of the run of 2026-12-23 at tt, 1.2 V, which agree
-within the test's factor of 1.5.
+gives the figures of the `make test` run of 2026-12-23 at commit
+ab166bb, at tt, 1.2 V, which agree within the test's factor of 1.5.
 
 | held state | leakage into Y | capacitance of Y | predicted drift | measured drift |
 |---|---|---|---|---|
-| A=0 B=1, Z=1 | 68.4 pA | 5.13 fF | 26.70 mV | 26.45 mV |
-| A=1 B=0, Z=1 | 46.2 pA | 3.91 fF | 23.59 mV | 20.78 mV |
+| A=0 B=1, Z=1 | 88.1 pA | 6.16 fF | 28.62 mV | 29.29 mV |
+| A=1 B=0, Z=1 | 53.9 pA | 4.38 fF | 24.64 mV | 21.38 mV |
 
 In hold-6.3 the threshold bench runs on the copy at tt, 1.2 V, and must
 find a gap below -20 % of VDD, which a deck that swapped VTL and VTH
-could not give. It measured VTH 0.257 V on A and 0.261 V on B, VTL
-0.964 V on A and 0.960 V on B, and a gap of -58.9 %.
+could not give. In the same run it measured VTH 0.243 V on A and
+0.247 V on B, VTL 0.970 V on A and 0.965 V on B, and a gap of -60.6 %.
 
 The four hold benches took 73 core-seconds at both corners in the
 `signoff sim signoff/skelc.toml hold_CELL --corner tt` and `--corner ss`
@@ -320,10 +328,15 @@ are the user time of the two commands.
 
 | cell | wrong_edges at tt, 1.2, 1.0 and 0.8 V | wrong_edges at ss, 1.2, 1.0 and 0.8 V | core-seconds, both corners |
 |---|---|---|---|
-| c2wf_1 | 0, 0, 0 | 0, 0, 0 | 34.4 |
+| c2wf_1 | 0, 0, 0 | 0, 0, 0 | 19.0 |
 | c2cv_1 | 0, 0, 0 | 0, 0, 0 | 42.0 |
 | c2asp_1 | 0, 0, 0 | 0, 0, 0 | 33.1 |
 | c2wfr_1 | 0, 0, 0 | 0, 0, 0 | 47.4 |
+
+The row of c2wf_1 was measured again after its resize, at commit
+ab166bb, on a machine with less other work, where one characterisation
+of c2cv_1 took 0.62 of its core time of section 3, so its core-seconds
+cannot be set against those of the other cells.
 
 `signoff run signoff/skelc.toml --only spec` of 2026-12-23 met the
 four rows at all six points each. The 157 core-seconds of the four
@@ -332,7 +345,8 @@ section 12, where 8 core-minutes cover the threshold, slope, retention
 and leakage rows of twelve cells (`plan:bench_budget`).
 
 The schematic of c2wf_1 without MPK, MNK1 and MNK2
-(`tests/cases/c2wf_1_keeperless.spice`) gave 993 to 1446 wrong edges at
+(`tests/cases/c2wf_1_keeperless.spice`, which keeps the input stacks of
+0.84 and 0.64 um that c2wf_1 had before stage 1i) gave 993 to 1446 wrong edges at
 tt and ss and 1.2, 1.0 and 0.8 V, run through `skelc::slope::run_cell`
 with the bench's settings on 2026-12-23. Its node Y floats while the inputs
 disagree, so C1, C2 and N2 ring as in section 4.2.4 of the thesis
@@ -558,6 +572,45 @@ charge, energy or gap rows. Its leakage is taken in its four held states
 (GATE low) as in section 1.1, from the extracted netlist, where the
 leak benches read the kit's schematic netlist.
 
+The run of `make compare` of 2026-12-23 at commit ab166bb gave the
+figures of the following table (`build/compare/compare.csv`). The gaps
+are at tt, 25 C, the delays and energy at tt, 1.2 V, and the leakage is
+the worst held state in pA.
+
+| cell | area (um2) | sites | gap at 1.2, 1.0, 0.8 V (% of VDD) | rise (ps) | fall (ps) | energy (fJ) | leakage tt 1.2 V | tt 0.8 V | ss 1.08 V | ss 0.8 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c2wf_1 | 12.70 | 7 | 26.77, 36.62, 47.79 | 104.2 | 168.3 | 32.94 | 137.84 | 59.41 | 794.87 | 627.35 |
+| c2cv_1 | 16.33 | 9 | 8.03, 8.54, 9.03 | 167.5 | 242.3 | 29.04 | 279.95 | 94.54 | 1244.78 | 1009.89 |
+| c2asp_1 | 14.52 | 8 | 21.19, 26.50, 35.90 | 114.5 | 118.1 | 29.36 | 110.69 | 46.57 | 551.72 | 435.62 |
+| c2wfr_1 | 16.33 | 9 | 24.60, 35.44, 49.06 | 158.9 | 211.6 | 38.31 | 161.84 | 63.99 | 849.65 | 679.43 |
+| kit_c2 | 23.59 | 13 | 2.14, 1.68, 1.46 | 105.3 | 176.4 | 39.17 | 294.28 | 111.84 | 1570.11 | 1256.32 |
+| sg13g2_dlhrq_1 | 27.22 | 15 | | 216.9 | 192.1 | | 337.12 | 161.00 | 1950.18 | 1536.17 |
+
+The gap of kit_c2, 1.46 % to 2.14 % of VDD at tt, is under the 5 %
+that the specification asks of the skelc cells. c2cv_1 stays slower
+than kit_c2 because its input stacks are 0.46 um PMOS and 0.36 um NMOS,
+small enough that its gated keeper, at 1.3 k5, still meets the leakage
+row. On its schematic netlist (163.7 and 239.0 ps on this bench,
+2026-12-23), input stacks of 0.84 and 0.64 um gave 126.6 and 173.1 ps,
+while a keeper too weak to fight (0.15/2.0 um devices) gained 10.6 ps
+on the rising edge and cost 5.4 ps on the falling one.
+
+An independent deck had given, at tt, 1.2 V and 5 fF with A last, 110
+and 197 ps for kit_c2, 123 and 184 ps for c2wf_1 before its resize and
+167 and 242 ps for c2cv_1, and 40.2, 33.1 and 30.1 fJ a handshake. This
+bench gave 123.0 and 183.9 ps for that c2wf_1 and 167.5 and 242.3 ps
+for c2cv_1, so both take the 0.1 ns edge from 10 % to 90 %, since
+20 % to 80 % gave 9 to 10 ps more. It gave 105.3 and 176.4 ps for
+kit_c2. Built from the kit's schematic netlists
+(`sg13g2_stdcell.spice`), whose devices carry unshared drain and source
+areas and no wiring, kit_c2 gives 109.6 and 196.9 ps on this bench, so
+the other deck took those netlists. The energies of this bench (39.2,
+31.7 and 29.0 fJ) are 2.5 % to 4 % below the other deck's. With A and B
+moving together and kit_c2 from the schematic netlists, the bench gives
+39.6, 32.4 and 30.1 fJ, within 2 % of them. These runs used
+the jobs of `skelc::compare` of commit 360a25c, on 2026-12-23, and are
+not part of `make compare`.
+
 `tests/compare.test` checks the bench. On c2wf_1 at the Liberty grid
 point of 0.0966 ns (20 to 80 %) and 23.4 fF its delays must agree with
 `lib/skelc_tt.lib` within 3 %, and ideal 50 kOhm switches on a 5 fF
@@ -633,8 +686,8 @@ corners.
 
 | cell and corner | wall time | core time |
 |---|---|---|
-| c2wf_1 at tt | 11.4 s | 19.2 s |
-| c2wf_1 at ss | 11.6 s | 19.7 s |
+| c2wf_1 at tt | 6.5 s | 11.1 s |
+| c2wf_1 at ss | 7.1 s | 12.3 s |
 | c2cv_1 at tt | 13.7 s | 22.5 s |
 | c2cv_1 at ss | 16.7 s | 28.2 s |
 | c2asp_1 at tt | 11.0 s | 18.2 s |
@@ -652,6 +705,13 @@ with no other work running. The four built cells take 252 core-seconds
 together, 30 % of the budget for twelve. On 2026-12-22 the
 characteriser of commit 89c01c1, with a deck for each edge and input
 slew, took 82 core-seconds for c2wf_1 at tt on the same machine.
+
+The rows of c2wf_1 were measured again on 2026-12-23 at commit ab166bb,
+after its resize, on a machine with less other work. There one run of
+c2cv_1 at tt took 8.1 s and 14.0 core-seconds against the 13.7 s and
+22.5 s of the table, so c2wf_1 costs about what it cost before (19.2 and
+19.7 core-seconds at tt and ss), and the total of 252 core-seconds is
+that of the earlier runs.
 
 ## 4 Sign-off
 
@@ -831,9 +891,9 @@ not edited, and a copied module that holds an `ifnone` is refused with a
 message rather than changed. The block uses sg13g2_inv_1 alone, which has
 none.
 
-The run of `make block-test` of 2026-12-23 on `block/fifo.v` gave the
-lane times of the following table, with 10,000 tokens in and out of each
-running lane in each phase. The time a token is the time from the start
+The run of `make block-test` of 2026-12-23 at commit 9e5f6c6 on
+`block/fifo.v` gave the lane times of the following table, with 10,000
+tokens in and out of each running lane in each phase. The time a token is the time from the start
 of the phase to the lane's done time, divided by 10,000.
 
 | phase | lane | start (ns) | done (ns) | time a token (ns) |
@@ -844,14 +904,20 @@ of the phase to the lane's done time, divided by 10,000.
 | 3 | 0 | 34786.754 | 52488.645 | 1.77 |
 
 All phases were done at 52488.671 ns, when the last reset pulse of lane 1
-ended, against the limit of 600,000 ns.
+ended, against the limit of 600,000 ns. With the resized c2wf_1 of stage
+1i, the token test of `make block` of 2026-12-23 on the routed netlist
+gave lane 0 done at 17576.903 ns in phase 1 and 52279.200 ns in phase 3
+(1.75 ns a token), lane 1 as in the table, and all phases done at
+52279.518 ns.
 
 The planted fault c2asp_swapped_in_block swaps A and B of the c2asp_1
 instance of lane 0 (`tests/faults/c2asp_swapped_in_block.patch`). Reset
 then leaves that stage at X while the ports are still 0, and the X
-reaches in_ack0 with the first token of phase 1, so the fault's
-`command`, `make block-test`, must print
-`fifo_tb: FAIL lane 0: in_ack0 is x`.
+reaches out_req0 through stages 3 and 4 with the first token of phase 1,
+so the fault's `command`, `make block-test`, must print
+`fifo_tb: FAIL lane 0: out_req0 is x`. Before c2wf_1 was resized in
+stage 1i, stage 4 switched in 0.190 ns and the X reached in_ack0 first,
+through the inverter of Z3 and stage 1.
 
 The tests are in `tests/block.test`. A c2wfr_1 stage of lane 1 on
 reset_b0 fails in phase 2 and a stage of lane 0 on reset_b1 in phase 3,
@@ -996,8 +1062,9 @@ leaving out the fill cells. The die is 140 um and the core 100 um on a
 side, as the kit's power ring needs. FILL_CELLS holds sg13g2_fill_1 and
 sg13g2_fill_2 only, because the kit's decap cells break rule M1.b.
 
-The run of `make block` in `.ci/run` of 2026-12-23 on commit 4e1bfe2 gave the
-figures of the following table (`build/block/flow_report.txt`). Core area,
+The run of `make block NUM_CORES=2` of 2026-12-23, with the resized
+c2wf_1 of stage 1i, gave the figures of the following table
+(`build/block/flow_report.txt`). Core area,
 cell area, utilisation and wire length are the flow's own metrics; the
 pin count is the router's log line.
 
@@ -1010,7 +1077,7 @@ pin count is the router's log line.
 | detailed router violations | 0 (4 after the first pass) |
 | nets that break an antenna rule | 0 |
 | pins without an access point | 0 of 73 |
-| wall time of the flow, 2 cores | 33.6 s |
+| wall time of the flow, 2 cores | 37.0 s |
 
 The routed block passes signoff's `routed` check: LVS matches 103
 devices, KLayout DRC finds no violation, and each of the four drawn
@@ -1034,25 +1101,30 @@ loop by disabling the B to Z arc, so that arc is computed by report_dcalc
 at the slew and load of the timing graph. The cycle of a loop is the sum
 of its halves, and the cycle of a lane is its slowest loop. It is the
 cycle of the lane under a producer and consumer that answer at once, and
-it holds no handshake delay of theirs. The same run gave the loop
-delays of the following table.
+it holds no handshake delay of theirs. The run of `make block` of
+2026-12-23 with the resized c2wf_1 gave the loop delays of the following
+table.
 
 | lane | loop of | forward through | rising half (ns) | falling half (ns) | cycle (ns) |
 |---|---|---|---|---|---|
-| 0 | l0_s1 | l0_s2, l0_s3, l0_i3 | 0.5313 | 0.5437 | 1.0750 |
-| 0 | l0_s2 | l0_s3, l0_i3 | none | 0.3409 | none |
-| 0 | l0_s3 | l0_s4, l0_i4 | 0.3829 | 0.3975 | 0.7804 |
+| 0 | l0_s1 | l0_s2, l0_s3, l0_i3 | 0.5526 | 0.5660 | 1.1186 |
+| 0 | l0_s2 | l0_s3, l0_i3 | none | 0.3491 | none |
+| 0 | l0_s3 | l0_s4, l0_i4 | 0.3710 | 0.3871 | 0.7581 |
 | 1 | l1_s1 | l1_s2, l1_i2 | 0.4403 | 0.4419 | 0.8823 |
 | 1 | l1_s2 | l1_s3, l1_i3 | 0.4102 | 0.4155 | 0.8257 |
 | 1 | l1_s3 | l1_s4, l1_i4 | 0.4385 | 0.4606 | 0.8991 |
 
-The cycle time of lane 0 is 1.0750 ns, set by the loop of l0_s1, which
+The cycle time of lane 0 is 1.1186 ns, set by the loop of l0_s1, which
 runs through two stages forward, and that of lane 1 is 0.8991 ns, set by
 the loop of l1_s3 through the c2cv_1 of stage 4. c2asp_1 (l0_s2) leaves
 B out of its rising edge, so its Liberty has no arc from a falling B to a
 rising Z and its loop has a falling half only. The token test's time a
 token (1.71 to 1.77 ns) is longer, because it holds the producer's and
-consumer's delays of 0 to 1 ns.
+consumer's delays of 0 to 1 ns. The loop of l0_s3 runs through c2wf_1,
+and it took 0.7804 ns before c2wf_1 was resized. The loop of l0_s1 took
+1.0750 ns, and it is slower now because Z3 drives A of c2wf_1, whose
+capacitance grew from 2.16 to 2.86 fF with its wider input stacks
+(`lib/skelc_tt.lib`).
 
 The tests are in `tests/routed.test`. The flow report is tested on the
 logs of one flow run (`tests/fixtures/flow`) and on copies with one

@@ -67,6 +67,18 @@ REQUIRED["delay_fall_ps"] = REQUIRED["delay_rise_ps"]
 REQUIRED["energy_fj"] = REQUIRED["charge_fc"]
 REQUIRED["leakage_worst_state"] = REQUIRED["leakage_worst_pa"]
 
+# why a cell is slower than the kit-built C-element on the handshake
+# bench; a slower cell without a reason here stops the generator
+SLOWER_BECAUSE = {
+    "c2cv_1": """its input stacks are 0.46 um PMOS and 0.36 um NMOS, small enough
+        that its gated keeper, at 1.3 k5, still meets the leakage row""",
+    "c2asp_1": """its input stacks keep the sizes of the earlier c2wf_1 (0.84 um
+        PMOS and 0.64 um NMOS), and they were not widened in stage 1i""",
+    "c2wfr_1": """Y falls through three NMOS in series (A, B and the reset device)
+        and carries the reset PMOS, with the input stacks of the earlier
+        c2wf_1 (0.84 um), which were not widened in stage 1i""",
+}
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS = (0.13, 0.30, 1.0)
 
@@ -845,7 +857,34 @@ def compare_section(section, cells, compare):
             rows.append([f"{words} ({unit})" if unit else words]
                         + [shown(figure, by_cell.get(cell, {}).get(figure)) for cell in others])
         out += table(["figure"] + others, rows)
+    out += speed_paragraph(cells, compare)
     return out
+
+
+def speed_paragraph(cells, compare):
+    """the delays of each cell against the kit-built C-element"""
+    point = ("tt", 25.0, 1.2)
+    by_cell = compare["points"][point]
+    kit = by_cell[KIT_C2]
+    faster, sentences = [], []
+    for cell in cells:
+        slower = [edge for edge, figure in (("rising", "delay_rise_ps"), ("falling", "delay_fall_ps"))
+                  if by_cell[cell][figure] > kit[figure]]
+        if not slower:
+            faster.append(cell)
+            continue
+        if cell not in SLOWER_BECAUSE:
+            raise Failure(f"{cell} is slower than {KIT_C2} on the {' and '.join(slower)} "
+                          f"edge and the datasheet gives no reason")
+        sentences.append(f"{cell} is slower on the {' and '.join(slower)} edge "
+                         f"because {' '.join(SLOWER_BECAUSE[cell].split())}.")
+    words = {True: "is", False: "are"}[len(faster) == 1]
+    text = f"""On the handshake bench at {point_text(point)}, {KIT_C2} switches Z up in
+        {kit['delay_rise_ps']:.1f} ps and down in {kit['delay_fall_ps']:.1f} ps."""
+    if faster:
+        text += f""" {', '.join(faster)} {words} no slower on either edge."""
+    text += " " + " ".join(sentences)
+    return paragraph(text)
 
 
 def device_section(section, off_current):

@@ -236,9 +236,10 @@ S5 the findings of the second round of the review.
        stage's W/L, which costs about 20 % in delay.
      - low
      - None needed. The delay cost is expected and is reported.
-     - The delays are in the Liberty files of both cells. ``make
-       datasheet`` sets them side by side, but its document waits for
-       the comparison with the kit's cells (``plan:datasheet``).
+     - The delays are in the Liberty files of both cells, and the
+       document "Datasheet", section 6, sets them beside the C-element
+       of kit cells on one handshake bench, with the reason c2cv_1 is
+       slower.
    * - L6
      - A keeper_widened patch that breaks the build could be taken for
        a caught fault.

@@ -892,7 +892,10 @@ def device_section(section, off_current):
     out += paragraph("""
         The cells use only sg13_lv_nmos and sg13_lv_pmos, so their leakage is
         set by stacking and by channel length. The off current per um of width
-        (Vgs = 0, Vds = VDD) was simulated with the kit's models.""")
+        (Vgs = 0, Vds = VDD) was simulated with the kit's models, in the same
+        run of ``make trend`` that gives the threshold gap of c2wf_1 and c2cv_1
+        and the saturation current ratio against the supply in the document
+        "Keeper sweep and supply trend", section 4.""")
     for point in sorted(off_current, key=point_order):
         rows_at = off_current[point]
         lengths = sorted({length for values in rows_at.values() for length in values})

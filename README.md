@@ -439,7 +439,10 @@ off current of the devices from `build/study/off_current.csv`
 (OFF_CURRENT_CSV=). `make compare` and `make trend` run first to write
 them, unless DATASHEET_NEEDS= names other targets or none. A file still
 missing then stops the target before any run, with a message that
-names it. The threshold runs of 2026-12-23 took 31 s on
+names it. The committed document was written on 2026-12-23 by
+`make datasheet DATASHEET_NEEDS=` at commit 3baa693, from the files of
+`make datasheet` run at commit fb1c482 a few minutes before, with the
+same views. The threshold runs of 2026-12-23 took 31 s on
 two ngspice jobs (58 core-seconds). Their least gaps and one-edge
 ranges were those of the vt benches of `signoff run` in section 1, to
 0.01 % of VDD at every cell.

@@ -752,11 +752,14 @@ routed block read `build/block`. The routed block is judged by signoff's
 (section 5.4).
 
 The 60 minute budget of CI is set for a machine of 2 cores (skelc
-architecture, section 12). `.ci/run` on a clean clone of commit 4e1bfe2,
-run on 2 cores (`taskset -c 0,1`) with an empty environment and
-HOME, took 586 s from start to end on 2026-12-23 and ended with exit 0.
-The flow of `make block` took 33.6 s of it. CI was not timed on 8 cores
-at that commit.
+architecture, section 12). `.ci/run` on a clean clone, with an empty
+environment and HOME, took the wall times of the following table on
+2026-12-23, and each run ended with exit 0.
+
+| commit | cores | wall time | flow of `make block` |
+|---|---|---|---|
+| 4e1bfe2 | 2 (`taskset -c 0,1`) | 586 s | 33.6 s |
+| 16a7da8 | 8 | 395 s | 31.5 s |
 
 
 ## 5 Block
@@ -1065,9 +1068,9 @@ leaving out the fill cells. The die is 140 um and the core 100 um on a
 side, as the kit's power ring needs. FILL_CELLS holds sg13g2_fill_1 and
 sg13g2_fill_2 only, because the kit's decap cells break rule M1.b.
 
-The run of `make block NUM_CORES=2` of 2026-12-23, with the resized
-c2wf_1 of stage 1i, gave the figures of the following table
-(`build/block/flow_report.txt`). Core area,
+The run of `make block` in `.ci/run` of 2026-12-23 on commit 16a7da8,
+with the resized c2wf_1 of stage 1i, gave the figures of the following
+table (`build/block/flow_report.txt`). Core area,
 cell area, utilisation and wire length are the flow's own metrics; the
 pin count is the router's log line.
 
@@ -1080,7 +1083,7 @@ pin count is the router's log line.
 | detailed router violations | 0 (4 after the first pass) |
 | nets that break an antenna rule | 0 |
 | pins without an access point | 0 of 73 |
-| wall time of the flow, 2 cores | 37.0 s |
+| wall time of the flow, 8 cores | 31.5 s |
 
 The routed block passes signoff's `routed` check: LVS matches 103
 devices, KLayout DRC finds no violation, and each of the four drawn
@@ -1104,9 +1107,8 @@ loop by disabling the B to Z arc, so that arc is computed by report_dcalc
 at the slew and load of the timing graph. The cycle of a loop is the sum
 of its halves, and the cycle of a lane is its slowest loop. It is the
 cycle of the lane under a producer and consumer that answer at once, and
-it holds no handshake delay of theirs. The run of `make block` of
-2026-12-23 with the resized c2wf_1 gave the loop delays of the following
-table.
+it holds no handshake delay of theirs. The same run gave the loop
+delays of the following table.
 
 | lane | loop of | forward through | rising half (ns) | falling half (ns) | cycle (ns) |
 |---|---|---|---|---|---|

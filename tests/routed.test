@@ -268,8 +268,8 @@ test routed-3.10 {a netlist without the kit's Liberty cannot be linked} -body {
 # and ends with it rising through B. The path report of OpenSTA gives
 # the time from Z falling to B rising; the arc from B rising to Z rising
 # is read here from the c2wfr_1 table of skelc_tt.lib and interpolated
-# by hand at the slew on B and the whole load on Z, where OpenSTA takes
-# an effective load. A swapped edge (B falling to Z falling) differs by
+# bilinearly by the test's own code at the slew on B and the whole load
+# on Z, where OpenSTA takes an effective load. A swapped edge (B falling to Z falling) differs by
 # more than 40 ps, and the tolerance is 3 ps.
 
 # TABLE (cell_rise or cell_fall) of CELL, pin OUT, related pin IN in

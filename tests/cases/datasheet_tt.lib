@@ -1,5 +1,6 @@
 /* datasheet_tt.lib: c2wf_1 of lib/skelc_tt.lib at commit 93a5ae6, copied for
-   the datasheet tests, which read its tables by hand */
+   the datasheet tests, which compare the generator's readings with
+   values written into the test from its tables */
 library (skelc_tt) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -1145,6 +1145,7 @@ garbled and a missing SPEF, an unset netlist and a missing Liberty,
 which are errors. One half loop is compared with a second calculation
 (test routed-4.1): the falling half of l1_s1 is the time from Z falling
 to B rising in OpenSTA's own path report, plus the arc from B rising to
-Z rising interpolated by hand from the c2wfr_1 table of `lib/skelc_tt.lib`
-at the slew on B and the whole load on Z. The two agree within 3 ps,
+Z rising, which the test reads from the c2wfr_1 table of
+`lib/skelc_tt.lib` and interpolates bilinearly at the slew on B and the
+whole load on Z. The two agree within 3 ps,
 where the arc of the other edge would differ by more than 40 ps.

@@ -760,6 +760,7 @@ environment and HOME, took the wall times of the following table on
 |---|---|---|---|
 | 4e1bfe2 | 2 (`taskset -c 0,1`) | 586 s | 33.6 s |
 | 16a7da8 | 8 | 395 s | 31.5 s |
+| c5a13e1 | 2 (`taskset -c 0,1`) | 590 s | 32.7 s |
 
 
 ## 5 Block

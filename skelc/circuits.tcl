@@ -25,11 +25,7 @@ namespace eval skelc::circuits {
 # joined to those of the keeper NMOS by a strap in the gap. The keeper
 # NMOS is two minimum-length devices in series, because a long NMOS
 # leaks more in this kit. The output stage has the sizes of the kit's
-# sg13g2_inv_1 at drive 1 and of sg13g2_inv_2, in two fingers, at drive
-# 2. Drive 2 keeps the input stacks, which already fill the rows, and
-# narrows the keeper NMOS from 0.31 to 0.22 um, so that Z falls at twice
-# the load as fast as drive 1's at one load. The keeper sweep has not
-# been run on drive 2.
+# sg13g2_inv_1.
 dict set skelc::circuits::functions c2wf {
     inputs  {A B}
     output  Z
@@ -53,14 +49,6 @@ dict set skelc::circuits::functions c2wf {
             output_p  1.12
             output_n  0.74
         }
-        2 {
-            input_p   1.12
-            input_n   0.94
-            keeper_p  {0.28 0.15}
-            keeper_n  {0.22 0.13}
-            output_p  2.24
-            output_n  1.48
-        }
     }
     placement {
         1 {
@@ -77,22 +65,39 @@ dict set skelc::circuits::functions c2wf {
             }
             stretch {5 0.15}
         }
-        2 {
-            pmos   {VDD  MPA  p1  MPB  Y  MPK   VDD  -     VDD  MPO  Z  MPO  VDD}
-            nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk   MNK2  VSS  MNO  Z  MNO  VSS}
-            metal  {
-                A  1.66   2   2
-                B  1.66   4   4
-                Y  1.66   5  10
-                Z  2.05   6  11
-            }
-            poly   {
-                Z  1.86   6   8
-                Y  1.66  10  12
-            }
-            stretch {5 0.15}
-        }
     }
+}
+
+# ----------------------------------------------------------------------
+# c2wf_2: c2wf with the output stage of sg13g2_inv_2
+# ----------------------------------------------------------------------
+# The output stage is two fingers on either side of Z, their gates
+# joined by a strap in the gap. The input stacks already fill the rows,
+# so drive 2 narrows the keeper NMOS from 0.31 to 0.22 um instead, which
+# lets Z fall at twice the load as fast as drive 1's at one load. The
+# keeper sweep has not been run on drive 2.
+dict set skelc::circuits::functions c2wf sizes 2 {
+    input_p   1.12
+    input_n   0.94
+    keeper_p  {0.28 0.15}
+    keeper_n  {0.22 0.13}
+    output_p  2.24
+    output_n  1.48
+}
+dict set skelc::circuits::functions c2wf placement 2 {
+    pmos   {VDD  MPA  p1  MPB  Y  MPK   VDD  -     VDD  MPO  Z  MPO  VDD}
+    nmos   {VSS  MNA  n1  MNB  Y  MNK1  nk   MNK2  VSS  MNO  Z  MNO  VSS}
+    metal  {
+        A  1.66   2   2
+        B  1.66   4   4
+        Y  1.66   5  10
+        Z  2.05   6  11
+    }
+    poly   {
+        Z  1.86   6   8
+        Y  1.66  10  12
+    }
+    stretch {5 0.15}
 }
 
 # ----------------------------------------------------------------------

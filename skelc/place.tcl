@@ -496,6 +496,7 @@ proc skelc::place::draw_diffusion {cell} {
                     set span [dict get $state span $row $c]
                     set width [dict get $span width]
                     set last [dict get $span last]
+                    fingers_fit $cell $row [dict get $span device] $width
                     lappend_activ $row [activ_box $row $left [dict get $state right $last] $width]
                     set tallest [expr {max($tallest, $width)}]
                 }
@@ -549,6 +550,25 @@ proc skelc::place::draw_diffusion {cell} {
                 refuse $cell "the pmos row is $tallest um tall, which does not fit: its bottom at [snap $bottom] um is below the well limit of [skelc::template::value pdiff_bottom_min] um"
             }
         }
+    }
+}
+
+# A device of several fingers that leaves the row is named, because its
+# drive and not the row's order is what has to change.
+proc skelc::place::fingers_fit {cell row name width} {
+    variable state
+    set fingers [dict get $state device $name fingers]
+    if {$fingers < 2} {
+        return
+    }
+    set total [dict get $state device $name width]
+    if {$row eq "n"} {
+        set room [expr {[skelc::template::value ndiff_top_max] - [dict get $state nmos_bottom]}]
+    } else {
+        set room [expr {[dict get $state pmos_top] - [skelc::template::value pdiff_bottom_min]}]
+    }
+    if {$width > $room + 1e-9} {
+        refuse $cell "device $name of $total um in $fingers fingers of [snap $width] um does not fit the [row_name $row] row, which holds [snap $room] um"
     }
 }
 

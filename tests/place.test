@@ -76,7 +76,7 @@ test place-1.1 {every built cell is on the 5 nm grid and the site grid} -body {
             [expr {abs($sites - round($sites)) < 1e-6}]
     }
     set found
-} -result {c2wf_1 0 1 c2cv_1 0 1 c2asp_1 0 1 c2wfr_1 0 1}
+} -result {c2wf_1 0 1 c2wf_2 0 1 c2cv_1 0 1 c2asp_1 0 1 c2wfr_1 0 1}
 
 test place-1.2 {the built cells keep the widths of their committed LEF} -body {
     set found {}
@@ -85,7 +85,7 @@ test place-1.2 {the built cells keep the widths of their committed LEF} -body {
         lappend found $cell [dict get [skelc::place::layout $function $drive] width]
     }
     set found
-} -result {c2wf_1 3.36 c2cv_1 4.32 c2asp_1 3.84 c2wfr_1 4.32}
+} -result {c2wf_1 3.36 c2wf_2 4.32 c2cv_1 4.32 c2asp_1 3.84 c2wfr_1 4.32}
 
 test place-1.3 {no placer proc is named after a function} -body {
     set named {}
@@ -161,6 +161,28 @@ test place-2.7 {a pmos row too tall for the well edge is refused} -body {
     }]
     refusal $entry $devices $placement
 } -result {skelc: c2wf_1 placement: the pmos row is 1.145 um tall, which does not fit: its bottom at 2.055 um is below the well limit of 2.06 um}
+
+# the c2wf_2 entry with DEVICE widened to WIDTH over its two fingers
+proc c2wf_2_widened {device width} {
+    set entry [skelc::circuits::info_of c2wf]
+    set devices [lmap row [skelc::circuits::devices c2wf 2] {
+        expr {[lindex $row 0] eq $device ? [lreplace $row 5 5 $width] : $row}
+    }]
+    catch {skelc::place::layout_of c2wf_2 $entry $devices [skelc::circuits::placement c2wf 2]} message
+    set message
+}
+
+test place-2.21 {a drive whose nmos fingers are too tall for the row is refused, naming the device} -body {
+    c2wf_2_widened MNO 1.89
+} -result {skelc: c2wf_2 placement: device MNO of 1.89 um in 2 fingers of 0.945 um does not fit the nmos row, which holds 0.94 um}
+
+test place-2.22 {the same fingers at the row's height fit} -body {
+    dict get [c2wf_2_widened MNO 1.88] width
+} -result 4.32
+
+test place-2.23 {a drive whose pmos fingers are too tall for the row is refused, naming the device} -body {
+    c2wf_2_widened MPO 2.29
+} -result {skelc: c2wf_2 placement: device MPO of 2.29 um in 2 fingers of 1.145 um does not fit the pmos row, which holds 1.14 um}
 
 test place-2.8 {a device between the wrong nets is refused} -body {
     refusal {*}[c2wf_parts pmos {VDD MPB p1 MPA Y MPK . . VDD MPO Z}]

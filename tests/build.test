@@ -44,19 +44,19 @@ test build-1.4 {stack 3 is refused} -body {
 
 test build-1.5 {a name outside signoff/skelc.toml is refused} -body {
     refused c2asn -drive 2
-} -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
+} -result [list 1 "skelc: cell 'c2asn_2' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.6 {a listed function not built yet is refused} -body {
     refused c3wf -drive 1
-} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
+} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.7 {the stacked variant of a built function is refused until drawn} -body {
     refused c2wf -drive 1 -stack 2
-} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
+} -result [list 1 "skelc: cell 'c2wfl_1' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.8 {a second drive of a built function is refused until sized} -body {
-    refused c2wf -drive 2
-} -result [list 1 "skelc: cell 'c2wf_2' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
+    refused c2cv -drive 2
+} -result [list 1 "skelc: cell 'c2cv_2' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.9 {an unknown option is refused} -body {
     lassign [refused c2wf -drives 1] code message written
@@ -110,11 +110,11 @@ proc refused_by {args} {
 
 test build-1.16 {views refuses a cell with no circuit} -body {
     refused_by skelc::views c3wf_1
-} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
+} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.17 {thresholds refuses a cell with no circuit} -body {
     refused_by skelc::thresholds c3wf_1
-} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]
+} -result [list 1 "skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]
 
 test build-1.18 {a supply that is no number is named as such} -body {
     refused_by skelc::thresholds c2wf_1 -vdd abc
@@ -186,8 +186,8 @@ test build-3.8 {views and characterise refuse a corner the specification lacks} 
 
 test build-3.9 {views of an unknown cell lists the cells} -body {
     list [refused_by skelc::views nocell_1] [refused_by skelc::views c2xx_1 -corner slow]
-} -result [list [list 1 "skelc: cell 'nocell_1' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched] \
-    [list 1 "skelc: cell 'c2xx_1' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1" $untouched]]
+} -result [list [list 1 "skelc: cell 'nocell_1' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched] \
+    [list 1 "skelc: cell 'c2xx_1' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1" $untouched]]
 
 test build-3.10 {views refuses a corner given twice and an unknown option} -body {
     list [lindex [refused_by skelc::views c2wf_1 -corner tt -corner ss] 1] \

@@ -550,8 +550,8 @@ test leak-7.8 {numbers and the short words reach the netlist} -body {
 } -result {{1 1 {}} {1 1 {}}}
 
 test leak-7.5 {a cell with no circuit is refused} -body {
-    refused circuit {skelc::leak c2wf_2 -corner fast -temp cold}
-} -match glob -result {1 {skelc: cell 'c2wf_2' has no circuit yet*} {}}
+    refused circuit {skelc::leak c2cv_2 -corner fast -temp cold}
+} -match glob -result {1 {skelc: cell 'c2cv_2' has no circuit yet*} {}}
 
 test leak-7.6 {an unknown option is refused} -body {
     refused option {skelc::leak c2wf_1 -process ss}

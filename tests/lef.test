@@ -170,9 +170,9 @@ proc openroad_read {args} {
 # ----------------------------------------------------------------------
 # committed and written abstracts
 # ----------------------------------------------------------------------
-test lef-1.1 {the built cells are the four central cells} -body {
+test lef-1.1 {the built cells are the four central cells and c2wf_2} -body {
     set built
-} -result {c2wf_1 c2cv_1 c2asp_1 c2wfr_1}
+} -result {c2wf_1 c2wf_2 c2cv_1 c2asp_1 c2wfr_1}
 
 foreach cell $built {
     test lef-1.2.$cell "the committed LEF of $cell is Metal1 only with ABUTMENT rails" -body {

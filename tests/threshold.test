@@ -786,7 +786,7 @@ test threshold-7.13 {the benches run at tt and ss and at 1.2, 1.0 and 0.8 V} -bo
         lassign $point cell corners supplies
         list $cell [dict keys $corners] $supplies
     }
-} -result {{c2wf_1 {tt ss} {1.2 1.0 0.8}} {c2cv_1 {tt ss} {1.2 1.0 0.8}} {c2asp_1 {tt ss} {1.2 1.0 0.8}} {c2wfr_1 {tt ss} {1.2 1.0 0.8}}}
+} -result {{c2wf_1 {tt ss} {1.2 1.0 0.8}} {c2cv_1 {tt ss} {1.2 1.0 0.8}} {c2asp_1 {tt ss} {1.2 1.0 0.8}} {c2wfr_1 {tt ss} {1.2 1.0 0.8}} {c2wf_2 {tt ss} {1.2 1.0 0.8}}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

@@ -612,7 +612,7 @@ test verilog-4.14 {one table on another grid is refused, since one grid point is
 
 test verilog-4.15 {a cell outside signoff/skelc.toml and one with no circuit are refused} -body {
     list [lrange [written c2wf_3 $case_lib] 1 2] [lrange [written c3wf_1 $case_lib] 1 2]
-} -result {{{skelc: cell 'c2wf_3' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1} {}} {{skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1} {}}}
+} -result {{{skelc: cell 'c2wf_3' is not listed in signoff/skelc.toml; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1} {}} {{skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1} {}}}
 
 test verilog-4.20 {a function with a table entry but no sizes is refused} -setup {
     dict set skelc::circuits::functions c3wf [dict create inputs {A B C} output Z \
@@ -621,7 +621,7 @@ test verilog-4.20 {a function with a table entry but no sizes is refused} -setup
     lrange [written c3wf_1 $case_lib] 1 2
 } -cleanup {
     dict unset skelc::circuits::functions c3wf
-} -result {{skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2cv_1, c2asp_1, c2wfr_1} {}}
+} -result {{skelc: cell 'c3wf_1' has no circuit yet; the cells with a circuit are c2wf_1, c2wf_2, c2cv_1, c2asp_1, c2wfr_1} {}}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)

@@ -24,9 +24,13 @@ are built.
 | c2cv_1 | symmetric C-element, conventional | A B Z | 12 | 4.32 x 3.78 | 16.33 |
 | c2asp_1 | C-element with positive asymmetry on B, Weak-Feedback | A B Z | 8 | 3.84 x 3.78 | 14.52 |
 | c2wfr_1 | symmetric C-element, Weak-Feedback, reset | A B RESET_B Z | 12 | 4.32 x 3.78 | 16.33 |
+| c2wf_2 | c2wf_1 with twice the output drive | A B Z | 9 | 4.32 x 3.78 | 16.33 |
+| sg13g2_inv_2 (kit, for scale) | inverter | A Y | 2 | 1.92 x 3.78 | 7.26 |
 
 The areas are the figures `CELL.area_um2` of `signoff run
-signoff/skelc.toml` of 2026-12-23. The kit-built C-element of
+signoff/skelc.toml` of 2026-12-23 (c2wf_2 at commit 67a8103). The
+cells are 7, 9, 8, 9 and 9 sites of 0.48 um wide, and sg13g2_inv_2,
+whose size is that of the kit's LEF, is 4. The kit-built C-element of
 sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 takes 23.6 um2 (1.92,
 2.40 and 1.92 um wide, from the kit's LEF), so c2wf_1 takes 54 %,
 c2asp_1 62 % and c2cv_1 and c2wfr_1 69 % of its area.
@@ -47,6 +51,12 @@ c2wf_1 with an active-low, dominant RESET_B: a reset PMOS pulls Y to
 VDD, and two NMOS gated by RESET_B open the input stack and the keeper
 NMOS where they meet Y, so Z falls when RESET_B falls and rises on its
 release only where A and B are 1. The reset PMOS fights no keeper.
+c2wf_2 is c2wf_1 with the output stage of sg13g2_inv_2 (1.48/0.13 um
+NMOS and 2.24/0.13 um PMOS, each in two fingers on either side of Z).
+Its input stacks keep the widths of c2wf_1, which already fill the
+rows, and its keeper NMOS is narrowed from 0.31 to 0.22 um, so that Z
+falls at twice the load as fast as c2wf_1's at one load. The keeper
+sweep has not been run on c2wf_2.
 The device sizes are those of the circuit table. The keepers were sized by the keeper
 sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep and supply trend" (section 3 gives the choice).
@@ -63,7 +73,28 @@ that doubling the ramp moves no threshold by 2 mV or more (the document
 least gap and the range of the one-edge thresholds that the benches
 vt_c2wf_1, vt_c2cv_1, vt_c2asp_1 and vt_c2wfr_1 measured on the
 extracted netlists in `signoff run signoff/skelc.toml` of 2026-12-23,
-the row of c2wf_1 in the run at commit ab166bb, after its resize.
+the row of c2wf_1 in the run at commit ab166bb, after its resize, and
+that of c2wf_2 in `signoff run signoff/skelc.toml --only
+logic,liberty,arcs,spec` at commit 41665cf, whose circuit is that of
+commit 67a8103.
+
+A second drive is judged against the first at twice the load. The
+following table gives the delays of c2wf_1 at 0.0234 pF and of c2wf_2 at
+0.0468 pF, both at an input slew of 0.0966 ns, read from the typical
+tables of `lib/skelc_tt.lib` of commit 67a8103 (1.2 V, 25 C). The
+c2wf_2 figures are linear between the grid points 0.039 and 0.0648 pF.
+The goal is at most 10 % above drive 1 on each edge.
+
+| arc | c2wf_1 at 0.0234 pF (ns) | c2wf_2 at 0.0468 pF (ns) | ratio |
+|---|---|---|---|
+| A to Z rising | 0.1703 | 0.1790 | 1.051 |
+| B to Z rising | 0.1735 | 0.1822 | 1.050 |
+| A to Z falling | 0.2428 | 0.2428 | 1.000 |
+| B to Z falling | 0.2483 | 0.2482 | 1.000 |
+
+With the keeper NMOS of c2wf_1 (0.31 um), Z fell 11.9 % (A) and 11.5 %
+(B) slower than c2wf_1's, and with 0.15 um no faster than with 0.22 um
+(0.998).
 
 | cell | least gap (% of VDD) | where | one-edge threshold (% of VDD) |
 |---|---|---|---|
@@ -71,6 +102,7 @@ the row of c2wf_1 in the run at commit ab166bb, after its resize.
 | c2cv_1 | 8.03 | tt, 1.2 V | |
 | c2asp_1 | 19.13 | ss, 1.2 V | B rising, 41.90 (ss, 1.2 V) to 59.00 (tt, 0.8 V) |
 | c2wfr_1 | 22.00 | ss, 1.2 V | RESET_B falling, 44.86 to 51.80 (ss, 1.2 V) |
+| c2wf_2 | 19.13 | ss, 1.2 V | |
 
 The placement of a function is a stick diagram of its two rows, read
 column by column, with the Metal1 wire of each net. The entry of c2wf_1
@@ -95,12 +127,13 @@ diffusion of a net that reaches more than its two devices, straps it to
 its rail or wire, and gives every gate a contact on each wire of its net
 above it. It chooses where each gate contact and pin landing sits, and
 refuses, naming the part, a device without a place, a net without a
-wire, two wires on one track, a row too tall for the well and anything
-that leaves no room. It widens every signal pin over a Via1 landing on
+wire, two wires on one track, a row too tall for the well, a device
+whose fingers are too tall for its row and anything that leaves no
+room. It widens every signal pin over a Via1 landing on
 the track grid (section 3).
 
-The other eight cells (c2wf_2, c2cv_2, c3wf_1, c2asn_1, c2wfs_1,
-c2wfl_1, c2cvl_1 and c2aspl_1) are listed in `signoff/skelc.toml` and
+The other seven cells (c2cv_2, c3wf_1, c2asn_1, c2wfs_1, c2wfl_1,
+c2cvl_1 and c2aspl_1) are listed in `signoff/skelc.toml` and
 not built yet. Each has its rows in
 `signoff/pending`.
 
@@ -149,8 +182,18 @@ and sg13g2_dlhq_1 395.0 pW.
 | c2cv_1 | A=1 B=1 Z=1, 335.9 pW | 0.5773 to 0.8061 | 0.6289 to 0.6568 | missed |
 | c2asp_1 | A=1 B=1 Z=1, 132.8 pW | 0.2843 to 0.3187 | 0.2825 to 0.2833 | met |
 | c2wfr_1 | A=0 B=1 RESET_B=1 Z=1, 194.2 pW | 0.3907 to 0.4660 | 0.4320 to 0.4419 | met |
+| c2wf_2 | A=1 B=0 Z=0, 238.3 pW | 0.5396 to 0.5717 | 0.5424 to 0.5431 | missed |
 
-Every leakage row passes. Gate current sets the missed goal of c2cv_1.
+Every leakage row passes. c2wf_2 leaks more than a third of the
+latch because its output stage is twice as wide. Its Z=0 states draw
+about 65 pA more from VDD than those of c2wf_1 (171.9 against 106.8 pA
+in the worst state) and its Z=1 states about 26 pA more, so in the
+worst state the off output PMOS MPO (2.24 um) leaks most, at least
+130 pA of the 171.9 pA. This is inferred from the two cells' figures,
+not measured on the device. The figures of c2wf_2 are those of the run
+at commit 41665cf, and its state table of `skelc::leak c2wf_2` at
+commit 67a8103. The goal stands in `signoff/pending`. Gate current sets
+the missed goal of c2cv_1.
 In its worst state the inputs supply 158.1 pA against 121.9 pA from
 VDD, and each input drives 0.151 um2 of keeper NMOS gate (0.58/0.26 um)
 beside 0.047 um2 of input NMOS gate. The goal stands in
@@ -697,6 +740,8 @@ corners.
 | c2asp_1 at ss | 11.9 s | 20.1 s |
 | c2wfr_1 at tt | 33.6 s | 60.5 s |
 | c2wfr_1 at ss | 36.5 s | 64.0 s |
+| c2wf_2 at tt | 7.2 s | 11.9 s |
+| c2wf_2 at ss | 10.2 s | 12.5 s |
 | budget for one cell at one corner | | 35 s |
 
 Every two-input cell and corner is within its share. c2wfr_1 has three
@@ -715,6 +760,11 @@ c2cv_1 at tt took 8.1 s and 14.0 core-seconds against the 13.7 s and
 22.5 s of the table, so c2wf_1 costs about what it cost before (19.2 and
 19.7 core-seconds at tt and ss), and the total of 252 core-seconds is
 that of the earlier runs.
+
+The rows of c2wf_2 are one run each at commit 67a8103 on 2026-12-23,
+while `make test` ran on the same machine. In the same minute c2wf_1 at
+tt took 9.1 s and 11.3 core-seconds, so c2wf_2 costs about what c2wf_1
+costs.
 
 ## 4 Sign-off
 

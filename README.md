@@ -57,8 +57,8 @@ Its input stacks keep the widths of c2wf_1, which already fill the
 rows, and its keeper NMOS is narrowed from 0.31 to 0.22 um, so that Z
 falls at twice the load as fast as c2wf_1's at one load. The keeper
 sweep has not been run on c2wf_2.
-The device sizes are those of the circuit table. The keepers were sized by the keeper
-sweep of `make study`, whose tables and choice are in the document
+The device sizes are those of the circuit table. The keepers of the
+other cells were sized by the keeper sweep of `make study`, whose tables and choice are in the document
 "Keeper sweep and supply trend" (section 3 gives the choice).
 
 The specification asks for a threshold gap VTH - VTL of at least 5 % of

@@ -466,8 +466,13 @@ them.
 
 A target that is not built yet exits non-zero with a message that names
 the stage that builds it. `make study` runs the keeper sweep over seven
-corners and three supplies, and `make compare` the comparison of section
-2.3. Neither is part of CI.
+corners and three supplies. On a clean clone of commit 1c8aee3, `make
+lib` and then `make study` on 2 cores (`taskset -c 0,1`) took 3699 s on
+2026-12-23, wrote the committed document "Keeper sweep and supply trend"
+and gave every sweep table as the sweeps of c2wf_1 and of the other
+cells before it had given them. That run swept the four central cells,
+before c2wf_2 was built. Neither `make study` nor `make compare` (the
+comparison of section 2.3) is part of CI.
 
 `make datasheet` is not part of CI either, and must follow `make lib`.
 It runs the threshold bench of every built cell at tt and ss and at

@@ -380,8 +380,9 @@ variants and bad netlists, planted one-line bugs in a scratch copy, and
 ran the user's session and the make targets as the README gives them.
 Rows B1 to B7 are the block checks, of which B1 to B6 are the findings
 of section 5 of "Design review of the skelc architecture", M1 to M5 the
-session and the targets, and D1 to D3 the documents and lists. The
-findings and their cover are listed in the following table.
+session and the targets, and D1 to D3 the documents and lists. Row D4
+was found after that review. The findings and their cover are listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -523,3 +524,9 @@ findings and their cover are listed in the following table.
        runner-4.1. A whole ``signoff run`` of the merged tree left no
        op.sp, so the source of the file seen in the review was not
        found.
+   * - D4
+     - No document gave the supply range; above 1.2 V, input A of c2wf_2
+       and c2wfr_1 loses the threshold order.
+     - medium
+     - The range, and the failing case above it, are stated.
+     - README section 1, and section 1 of the datasheet.

@@ -681,6 +681,11 @@ def library_section(cells, views, options, date, command, tree):
                      f"{view['width']:.2f} x {view['height']:.2f}",
                      f"{view['width'] * view['height']:.2f}"])
     out += table(["cell", "signal pins", "width (sites)", "size (um)", "area (um2)"], rows)
+    out += paragraph("""
+        The cells are specified for supplies of 0.8 to 1.2 V. Above that range
+        the threshold order fails: with fast transistors at 125 C and 1.32 V,
+        the VTL of input A of c2wf_2 and of c2wfr_1 lies above its VTH, so a
+        slow or held input A can make either cell switch falsely.""")
     out += paragraph(f"""
         This document was written by ``{command}`` on {date}, at {tree}. Its
         figures come from the files of the following table. A committed file

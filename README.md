@@ -64,7 +64,13 @@ other cells were sized by the keeper sweep of `make study`, whose tables and cho
 The specification asks for a threshold gap VTH - VTL of at least 5 % of
 VDD on every input that causes both output edges, and a threshold
 between 20 % and 80 % of VDD on an input that causes one edge, at tt and
-ss and at 1.2, 1.0 and 0.8 V. For RESET_B the one-edge figures judge its
+ss and at 1.2, 1.0 and 0.8 V. The cells are specified for supplies of
+0.8 to 1.2 V. Above that range the threshold order fails: with fast
+transistors at 125 C and 1.32 V, the VTL of input A of c2wf_2 and of
+c2wfr_1 lies above its VTH, so a slow or held input A can make either
+cell switch falsely, and the block of section 5, whose first stages are
+c2wfr_1, can create tokens there; no bench of the project runs that
+point. For RESET_B the one-edge figures judge its
 asserting (falling) edge, measured from Z = 1 with A and B in every
 state that holds Z at 1, and the threshold of its release is reported
 beside them by the bench. The bench ramps the measured input slowly enough
